@@ -1,0 +1,32 @@
+# feqcrit: `make` builds the default library, `make test` runs what CI runs
+CONFIG ?= feqcrit.toml
+CORNER ?= tt
+SIGNOFF_CONFIG ?= signoff/feqcrit.toml
+FEQCRIT = target/release/feqcrit
+
+.PHONY: all lib binary extract test unit signoff guard clean
+
+all: extract lib
+
+binary:
+	cargo build --release --locked
+
+extract:
+	signoff extract $(SIGNOFF_CONFIG)
+
+lib: binary
+	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER)
+
+unit: binary
+	cargo test --release --locked
+
+guard: binary
+	$(FEQCRIT) pending-guard signoff/pending signoff
+
+signoff:
+	signoff run $(SIGNOFF_CONFIG)
+
+test: unit extract lib guard signoff
+
+clean:
+	rm -rf build/runs build/lib build/signoff

@@ -1,0 +1,37 @@
+* largest load of arc {{arc}}: {{pin}} to {{out}} with {{when}}
+{{set_inputs}}
+alter @v_{{pin}}[pulse] = [ 0 {{vdd}} {{delay}} {{ramp}} {{ramp}} {{width}} {{period}} ]
+let target = {{target}}
+let load = {{first}}
+let load_a = 0
+let slew_a = 0
+let slew = 0
+let round = 0
+while round < {{rounds}}
+  alter c_{{out}} = $&load
+  tran {{step}} {{stop}} 0 {{tmax}}
+  meas tran slew_rise trig v({{out}}) val={{low}} rise=1 targ v({{out}}) val={{high}} rise=1
+  meas tran slew_fall trig v({{out}}) val={{high}} fall=1 targ v({{out}}) val={{low}} fall=1
+  let slew = slew_rise
+  if slew_fall > slew_rise
+    let slew = slew_fall
+  end
+  destroy $curplot
+  let round = round + 1
+  if abs(slew - target) < {{tolerance}} * target
+    let round = {{rounds}}
+  end
+  if round < {{rounds}}
+    let next = {{second}}
+    if round > 1
+      let next = load + (target - slew) * (load - load_a) / (slew - slew_a)
+    end
+    let load_a = load
+    let slew_a = slew
+    let load = next
+  end
+end
+echo "mc_{{arc}} = $&load" >> values.txt
+echo "ms_{{arc}} = $&slew" >> values.txt
+alter @v_{{pin}}[pulse] = [ 0 0 0 1p 1p 1 2 ]
+alter c_{{out}} = {{rest_load}}

@@ -1,0 +1,7 @@
+* state {{state}}: {{when}}
+{{set_inputs}}
+op
+{{levels}}
+destroy $curplot
+{{caps}}
+{{forces}}

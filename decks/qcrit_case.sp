@@ -1,0 +1,96 @@
+* case {{case}}: {{polarity}} strike on {{node}} with {{when}}
+{{set_inputs}}
+{{vectors}}
+let load_index = 0
+while load_index < {{count}}
+  let extra = extras[load_index]
+  alter c_load = $&extra
+  let low = 0
+  let high = 0
+  let charge = (loads[load_index] + {{node_cap}}) * vdd
+  let doublings = 0
+  let steps = 0
+  let phase = 0
+  while phase < 2
+    let peak = {{sign}} * charge / (tau_fall - tau_rise)
+    alter @i_strike{{node_index}}[exp] = [ 0 $&peak $&strike $&tau_rise $&strike $&tau_fall ]
+    let stop = stops[load_index]
+    let reruns = 0
+    let done = 0
+    while done = 0
+      tran 0.1p $&stop 0 {{tmax}}
+      let quiet = v({{out}})[0]
+      let extreme = {{extreme}}(v({{out}}))
+      let last = v({{out}})[length(v({{out}})) - 1]
+      destroy $curplot
+
+      * upset: the output moves by more than half of vdd from its quiescent level
+      let upset = 0
+      if {{level}} * (quiet - extreme) > vdd / 2
+        let upset = 1
+      end
+
+      * a second crossing must be seen before the stop time
+      let back = 1
+      if {{level}} * (quiet - last) > vdd / 2
+        let back = 0
+      end
+      if upset = 0 | back = 1
+        let done = 1
+      else
+        let reruns = reruns + 1
+        if reruns > 2
+          echo "error case {{case}} load $&load_index: the output crosses once, at $&charge C" >> values.txt
+          quit
+        end
+        let stop = 2 * stop
+      end
+    end
+
+    if phase = 0
+      if upset = 1
+        let high = charge
+        let phase = 1
+      else
+        let low = charge
+        if doublings >= {{doublings}} | charge >= charge_limit
+          * no upset at the limit: written as none, with the largest charge tried
+          let high = charge
+          let phase = 3
+        else
+          let doublings = doublings + 1
+          let charge = 2 * charge
+          if charge > charge_limit
+            let charge = charge_limit
+          end
+        end
+      end
+    else
+      if upset = 1
+        let high = charge
+      else
+        let low = charge
+      end
+      let steps = steps + 1
+    end
+
+    if phase = 1
+      let width = high - low
+      if width < {{rel_tol}} * high | width < {{abs_tol}} | steps >= {{steps}}
+        let phase = 2
+      else
+        let charge = (low + high) / 2
+      end
+    end
+  end
+  let seen = 1
+  if phase = 3
+    let seen = 0
+  end
+  echo "q_{{case}}_l$&load_index = $&high" >> values.txt
+  echo "u_{{case}}_l$&load_index = $&seen" >> values.txt
+  echo "n_{{case}}_l$&load_index = $&steps" >> values.txt
+  echo "d_{{case}}_l$&load_index = $&doublings" >> values.txt
+  let load_index = load_index + 1
+end
+alter @i_strike{{node_index}}[exp] = [ 0 0 $&strike $&tau_rise $&strike $&tau_fall ]

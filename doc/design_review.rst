@@ -1,0 +1,214 @@
+Design review
+=============
+
+This is the project's own table of review findings. Rows 1 to 14 are the findings of the review of the
+architecture, rows R1 to R5 those of the review of the change for cases with no upset at the bracket's
+limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), and rows B1
+and B2 faults found while building. Each names the test or run that covers it, or says that its part is
+not built yet; such parts stand on ``signoff/pending``.
+
+Findings of the architecture review
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 1
+     - polarity_swapped on a copy: in-flow playback removed the exchanged rows, and the gate saw only
+       rows that had passed
+     - high
+     - feqcrit never removes a row by its own judgement. A row is left out only when
+       ``signoff/pending`` lists it, and feqcrit reads that list and never writes it.
+     - signoff run, check faults: charge_scaled_1000, threshold_at_rail and polarity_swapped each fail
+       their qcrit_ratio row; ``pending::tests::left_out_rows_match_by_key``
+   * - 2
+     - the 64-step strike-time sweep misses spans narrower than a step
+     - high
+     - search by bisection on charge with edges found to 1 ps
+     - not built yet (window and capture)
+   * - 3
+     - the latch's loop picks a stored value by its Newton start
+     - high
+     - stored value as part of the state, set by a write phase and checked on Q
+     - not built yet (latch, issue 4)
+   * - 4
+     - a pulse filtered by the next stage failed the whole cell
+     - high
+     - extreme values first; a filtered pulse is recorded with pw_next_ps = 0
+     - not built yet (pulse tables, issue 3). The qcrit deck already reads extremes with vecmin and
+       vecmax and needs no crossing to decide an upset.
+   * - 5
+     - a_419_21 of lpflow_isobufsrc_4 with SLEEP = 1 drove the bracket to 1.9 nC
+     - high
+     - DC masking test; at most 8 doublings and never past 10 pC; polarity_swapped exchanges two rows
+       that differ beyond the bound
+     - ``tests/limits.rs`` (eight_doublings_reach_an_upset_and_a_ninth_is_not_tried,
+       the_bracket_never_passes_ten_picocoulomb); ``tests/polarity.rs``
+       (swapped_rows_differ_beyond_the_bound); the masked row a_150_297 of lpflow_inputiso1p_1 in
+       the written table. lpflow_isobufsrc_4 itself is not built yet.
+   * - 6
+     - CI came to about 3.3 hours on 2 cores
+     - high
+     - counted runs, 3 by 3 constraint tables, playback run once
+     - .ci/run on a clean clone, timed on 2 cores (see the CI time in the closing note of issue 2)
+   * - 7
+     - the full Monte Carlo came to about 11 hours on 8 cores
+     - high
+     - the search of finding 2
+     - not built yet (Monte Carlo)
+   * - 8
+     - pulses at the largest loads outlast a 1 ns transient
+     - medium
+     - stop at the strike time plus 5 tau_fall plus three delays at that load, doubled at most twice;
+       a single crossing fails the job
+     - ``tests/limits.rs`` (a_pulse_that_outlasts_the_stop_time_is_run_again_twice_then_fails) for the
+       critical-charge deck; the pulse tables are not built yet (issue 3)
+   * - 9
+     - the latch has no delay at its closing edge
+     - medium
+     - setup_falling and hold_falling by their own definitions
+     - not built yet (latch, issue 4)
+   * - 10
+     - capture loads on a net driven by a plain-netlist inv_1
+     - medium
+     - inv_1 joins the library, extracted and characterised
+     - signoff run (logic, liberty, arcs and reference judge inv_1); every qcrit deck drives the next
+       stage from the extracted inv_1. Capture is not built yet.
+   * - 11
+     - three corners tripled the CI work
+     - medium
+     - a fixed sample at ss and ff in a second configuration
+     - not built yet (corners)
+   * - 12
+     - three passes that halve every interval took axes to 33 and 49 points
+     - medium
+     - at most two passes and three added points an axis
+     - ``table::tests::refinement_takes_the_worst_within_budget_in_either_order``; the characterize
+       report prints the added points (3 on each axis of each cell)
+   * - 13
+     - one strike source cannot be moved to another node
+     - low
+     - a zero-amplitude source on every candidate node, armed by alter
+     - characterize: lpflow_inputiso1p_1 has cases on X and a_68_297 from one session;
+       ``tests/polarity.rs``
+   * - 14
+     - ``Istrike xdut.a_68_297 0`` makes a new, unconnected node
+     - medium
+     - a renamed copy of the subckt with the struck inner nodes as last ports; playback does the same
+       to signoff's netlist
+     - ``netlist::tests::renamed_copy_brings_out_inner_nodes``; ``qcrit::tests::none_only_above_the_loads_that_upset``
+       (a strike that does nothing fails the job at the smallest load); playback_inputiso1p_1
+
+Findings of the review of the no-upset change
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - R1
+     - a case with one ``none`` load had an interval that playback could not judge, so the whole row had
+       to be listed and left out, good loads included
+     - high
+     - an interval from a charge to ``none`` is a one-sided claim: playback passes where the fresh
+       critical charge is at least that charge, within the bound, or where there is no upset
+     - ``playback::tests::none_rows_give_one_sided_and_grid_checks``,
+       ``playback::tests::judging_just_past_the_bound``
+   * - R2
+     - refinement next to a ``none`` load was undefined
+     - medium
+     - the midpoint of such an interval goes in first, within the three-point budget
+     - characterize run: the load 0.0982 pF of lpflow_inputiso1p_1 was added this way
+   * - R3
+     - a ``none`` at the last load was never checked by playback
+     - medium
+     - playback replays every ``none`` load at the charge it tried and fails on an upset
+     - ``playback::tests::none_rows_give_one_sided_and_grid_checks``; playback_inputiso1p_1 before the
+       a_68_297 rows were listed
+   * - R4
+     - the limit is 8 doublings at light loads and 10 pC at heavy ones, so an ordering rule could fail
+       a correct job
+     - low
+     - fail only where a larger load upset at or below the charge that a smaller load tried
+     - ``qcrit::tests::none_only_above_the_loads_that_upset``
+   * - R5
+     - pulse and broadening rows at a ``none`` load are undefined
+     - medium
+     - those rows are to be written as ``none`` too
+     - not built yet (pulse tables); the rule stands in the pending row feqcrit-unbuilt:table/pulse
+
+Cases of the second review of the plan (issue 6)
+------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - S1
+     - the minimum capturable width search loses a span that shrinks from its early edge
+     - high
+     - scan the whole previous span before calling a charge uncaptured
+     - not built yet; the rule stands in feqcrit-unbuilt:check/capturable-width-search
+   * - S2
+     - ss and ff tables written without any sign-off
+     - high
+     - a release configuration that lists every written cell, table and corner
+     - not built yet; feqcrit-unbuilt:release-configuration
+   * - S3
+     - capture runs that start 150 ps before the edge cut off the window at large loads
+     - high
+     - set the start from load and charge, and fail where a captured span touches it
+     - not built yet; feqcrit-unbuilt:check/capture-timing
+   * - S4
+     - the CI budget left out ss and ff and undercounted the search
+     - medium
+     - recount when those parts are built; the slice built here is timed whole
+     - .ci/run on a clean clone, timed on 2 cores
+   * - S5
+     - a timed-path row could stand on the pending list
+     - medium
+     - the guard treats every spec row of a signoff configuration, timed paths included, as an
+       accuracy gate
+     - ``pending::tests::accuracy_rows_are_found`` lists a path row and expects the guard to find it;
+       ``make guard`` in CI
+
+Faults found while building
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - B1
+     - a midpoint that missed in two tables was counted twice against the budget of three, so only two
+       points were added
+     - medium
+     - each point's worst miss is taken once
+     - ``table::tests::refinement_takes_the_worst_within_budget_in_either_order``
+   * - B2
+     - a case with one load left in a pass composed a one-value vector, which ngspice makes a scalar that
+       cannot be indexed
+     - medium
+     - a one-value vector gets a spare copy
+     - ``tests/limits.rs``, whose bisections ask one load

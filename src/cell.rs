@@ -1,0 +1,224 @@
+use std::collections::BTreeMap;
+
+use crate::config::{fail, Config, Result};
+use crate::logic::{self, Expr};
+use crate::netlist::{self, Subckt};
+
+/// A library cell as the decks see it: its extracted netlist, pins, supplies and functions.
+#[derive(Debug, Clone)]
+pub struct Cell {
+    pub name: String,
+    pub netlist: Subckt,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub supplies: Vec<(String, String)>,
+    pub power: String,
+    pub functions: Vec<(String, Expr)>,
+    /// each output's function as the configuration writes it
+    pub function_texts: Vec<(String, String)>,
+    pub area: f64,
+}
+
+/// A timing arc: `pin` to `output` with the side inputs held at `side`.
+#[derive(Debug, Clone)]
+pub struct Arc {
+    pub index: usize,
+    pub pin: String,
+    pub output: String,
+    pub side: Vec<(String, bool)>,
+    /// the output rises when the pin rises
+    pub positive: bool,
+}
+
+impl Cell {
+    pub fn load(config: &Config, name: &str, lef: &str) -> Result<Cell> {
+        let netlist = Subckt::read(&config.extracted(name), name)?;
+        Self::from_netlist(config, name, netlist, lef)
+    }
+
+    pub fn from_netlist(config: &Config, name: &str, netlist: Subckt, lef: &str) -> Result<Cell> {
+        let cell_config = config.cell(name)?;
+        let supplies: Vec<(String, String)> = netlist
+            .ports
+            .iter()
+            .filter_map(|port| config.supplies.get(port).map(|kind| (port.clone(), kind.clone())))
+            .collect();
+        let mut functions = Vec::new();
+        let mut used = Vec::new();
+        for (output, text) in &cell_config.function {
+            if !netlist.ports.contains(output) {
+                return fail(format!("{}: the function names output {}, which is not a port", name, output));
+            }
+            let expr = Expr::parse(text)?;
+            expr.pins(&mut used);
+            functions.push((output.clone(), expr));
+        }
+        let outputs: Vec<String> = netlist.ports.iter().filter(|port| cell_config.function.contains_key(*port)).cloned().collect();
+        let inputs: Vec<String> = netlist
+            .ports
+            .iter()
+            .filter(|port| !outputs.contains(port) && !config.supplies.contains_key(*port))
+            .cloned()
+            .collect();
+        for pin in &used {
+            if !inputs.contains(pin) {
+                return fail(format!("{}: the function reads {}, which is not an input port", name, pin));
+            }
+        }
+        for pin in &inputs {
+            if !used.contains(pin) {
+                return fail(format!("{}: input {} is in no function", name, pin));
+            }
+        }
+        let power = netlist.power_port(&supplies)?;
+        let (width, height) = netlist::lef_size(lef, name)?;
+        let function_texts = cell_config.function.iter().map(|(pin, text)| (pin.clone(), text.clone())).collect();
+        Ok(Cell { name: name.to_string(), netlist, inputs, outputs, supplies, power, functions, function_texts, area: width * height })
+    }
+
+    /// Every input vector, the first input as the most significant bit.
+    pub fn states(&self) -> Vec<Vec<(String, bool)>> {
+        let count = self.inputs.len();
+        (0..1usize << count)
+            .map(|code| {
+                self.inputs
+                    .iter()
+                    .enumerate()
+                    .map(|(at, pin)| (pin.clone(), code >> (count - 1 - at) & 1 == 1))
+                    .collect()
+            })
+            .collect()
+    }
+
+    pub fn evaluate(&self, output: &str, state: &[(String, bool)]) -> Result<bool> {
+        let values: BTreeMap<String, bool> = state.iter().cloned().collect();
+        match self.functions.iter().find(|(pin, _)| pin == output) {
+            Some((_, expr)) => expr.eval(&values),
+            None => fail(format!("{} has no output {}", self.name, output)),
+        }
+    }
+
+    pub fn arcs(&self) -> Result<Vec<Arc>> {
+        let mut arcs = Vec::new();
+        for output in &self.outputs {
+            for pin in &self.inputs {
+                let others: Vec<&String> = self.inputs.iter().filter(|other| *other != pin).collect();
+                for code in 0..1usize << others.len() {
+                    let side: Vec<(String, bool)> = others
+                        .iter()
+                        .enumerate()
+                        .map(|(at, other)| ((*other).clone(), code >> (others.len() - 1 - at) & 1 == 1))
+                        .collect();
+                    let with = |value: bool| {
+                        let mut state = side.clone();
+                        state.push((pin.clone(), value));
+                        self.evaluate(output, &state)
+                    };
+                    let (low, high) = (with(false)?, with(true)?);
+                    if low != high {
+                        arcs.push(Arc { index: arcs.len(), pin: pin.clone(), output: output.clone(), side, positive: high });
+                    }
+                }
+            }
+        }
+        Ok(arcs)
+    }
+
+    pub fn when(&self, state: &[(String, bool)]) -> String {
+        logic::when(state)
+    }
+}
+
+/// Top-level net of a port.
+pub fn net(port: &str) -> String {
+    port.to_lowercase()
+}
+
+/// Top-level net of an inner node that a renamed copy brings out.
+pub fn inner_net(node: &str) -> String {
+    format!("n_{}", node.to_lowercase())
+}
+
+pub fn supply_level(kind: &str, vdd: f64) -> f64 {
+    if kind.ends_with("_power") || kind == "nwell" { vdd } else { 0.0 }
+}
+
+/// One source for each supply net of these cells, each its own, so a deck can move one alone.
+pub fn supply_lines(cells: &[&Cell], vdd: f64) -> String {
+    let mut seen: BTreeMap<String, f64> = BTreeMap::new();
+    for cell in cells {
+        for (port, kind) in &cell.supplies {
+            seen.insert(net(port), supply_level(kind, vdd));
+        }
+    }
+    seen.iter().map(|(net, level)| format!("v_{} {} 0 {}\n", net, net, level)).collect::<String>().trim_end().to_string()
+}
+
+pub fn input_lines(cell: &Cell) -> String {
+    cell.inputs
+        .iter()
+        .map(|pin| format!("v_{} {} 0 pulse(0 0 0 1p 1p 1 2)", net(pin), net(pin)))
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+pub fn set_inputs(state: &[(String, bool)], vdd: f64) -> String {
+    state
+        .iter()
+        .map(|(pin, value)| {
+            let level = if *value { vdd } else { 0.0 };
+            format!("alter @v_{}[pulse] = [ {} {} 0 1p 1p 1 2 ]", net(pin), level, level)
+        })
+        .collect::<Vec<_>>()
+        .join("\n")
+}
+
+/// Nets of an instance: ports on their own nets, then `extra` nets, then the subckt name.
+pub fn connections(cell: &Cell, subckt: &str, extra: &[String], renamed: &BTreeMap<String, String>) -> String {
+    let mut words = Vec::new();
+    for port in &cell.netlist.ports {
+        words.push(renamed.get(port).cloned().unwrap_or_else(|| net(port)));
+    }
+    words.extend(extra.iter().cloned());
+    words.push(subckt.to_string());
+    words.join(" ")
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub fn sample_cell(name: &str) -> Cell {
+        let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
+        let text = std::fs::read_to_string(format!("tests/fixtures/extracted/{}.spice", name)).unwrap();
+        let lef = std::fs::read_to_string(config.lef()).unwrap();
+        Cell::from_netlist(&config, name, Subckt::parse(&text, name).unwrap(), &lef).unwrap()
+    }
+
+    #[test]
+    fn isolation_cell_pins_and_arcs() {
+        let cell = sample_cell("sky130_fd_sc_hd__lpflow_inputiso1p_1");
+        assert_eq!(cell.inputs, vec!["A", "SLEEP"]);
+        assert_eq!(cell.outputs, vec!["X"]);
+        assert_eq!(cell.power, "VPWR");
+        let arcs = cell.arcs().unwrap();
+        assert_eq!(arcs.len(), 2);
+        assert_eq!(arcs[0].pin, "A");
+        assert_eq!(arcs[0].side, vec![("SLEEP".to_string(), false)]);
+        assert!(arcs[0].positive);
+        assert_eq!(cell.states().len(), 4);
+        assert_eq!(cell.when(&cell.states()[2]), "A&!SLEEP");
+        assert!((cell.area - 6.256).abs() < 1e-6);
+    }
+
+    #[test]
+    fn kapwr_cell_is_powered_from_kapwr() {
+        let cell = sample_cell("sky130_fd_sc_hd__lpflow_clkinvkapwr_2");
+        assert_eq!(cell.power, "KAPWR");
+        let arcs = cell.arcs().unwrap();
+        assert_eq!(arcs.len(), 1);
+        assert!(!arcs[0].positive);
+        let lines = supply_lines(&[&cell], 1.8);
+        assert!(lines.contains("v_kapwr kapwr 0 1.8") && lines.contains("v_vpwr vpwr 0 1.8") && lines.contains("v_vgnd vgnd 0 0"));
+    }
+}

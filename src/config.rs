@@ -1,0 +1,291 @@
+use std::collections::BTreeMap;
+use std::fmt;
+use std::path::{Path, PathBuf};
+
+use serde::Deserialize;
+
+#[derive(Debug)]
+pub struct Error(pub String);
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        f.write_str(&self.0)
+    }
+}
+
+impl std::error::Error for Error {}
+
+impl From<std::io::Error> for Error {
+    fn from(error: std::io::Error) -> Self {
+        Error(error.to_string())
+    }
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+pub fn fail<T>(text: impl Into<String>) -> Result<T> {
+    Err(Error(text.into()))
+}
+
+// kits this machine holds, with the model library and LEF of each
+const KITS: &[(&str, &str, &str)] = &[(
+    "sky130hd",
+    "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice",
+    "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+)];
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub library: Library,
+    pub supplies: BTreeMap<String, String>,
+    #[serde(rename = "cell")]
+    pub cells: Vec<CellConfig>,
+    #[serde(rename = "corner")]
+    pub corners: Vec<Corner>,
+    pub strike: Strike,
+    pub liberty: LibertyConfig,
+    pub refine: Refine,
+    pub qcrit: QcritConfig,
+    pub seeds: Seeds,
+    #[serde(skip)]
+    pub root: PathBuf,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Library {
+    pub name: String,
+    pub kit: String,
+    pub extracted: String,
+    pub out: String,
+    pub runs: String,
+    pub pending: String,
+    pub next_stage: String,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct CellConfig {
+    pub name: String,
+    pub function: BTreeMap<String, String>,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Corner {
+    pub name: String,
+    pub process: String,
+    pub vdd: f64,
+    pub temp: f64,
+    pub liberty_name: String,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Strike {
+    pub tau_rise_ps: f64,
+    pub tau_fall_ps: f64,
+    pub time_ps: f64,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct LibertyConfig {
+    pub first_transition_ns: f64,
+    pub last_transition_ns: f64,
+    pub first_load_pf: f64,
+    pub points: usize,
+    pub max_transition_ns: f64,
+    pub bound_pct: f64,
+    pub bound_ps: f64,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Refine {
+    pub passes: usize,
+    pub added_points: usize,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct QcritConfig {
+    pub doublings: usize,
+    pub max_charge_pc: f64,
+    pub rel_tol: f64,
+    pub abs_tol_fc: f64,
+    pub steps: usize,
+    pub bound_pct: f64,
+    pub bound_fc: f64,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Seeds {
+    pub spice: u64,
+}
+
+impl Config {
+    pub fn load(path: &Path) -> Result<Config> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+        let mut config = Self::parse(&text).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+        config.root = path
+            .parent()
+            .map(|parent| if parent.as_os_str().is_empty() { Path::new(".") } else { parent })
+            .unwrap_or(Path::new("."))
+            .to_path_buf();
+        Ok(config)
+    }
+
+    pub fn parse(text: &str) -> Result<Config> {
+        let config: Config = toml::from_str(text).map_err(|error| Error(error.to_string()))?;
+        config.check()?;
+        Ok(config)
+    }
+
+    fn check(&self) -> Result<()> {
+        if !KITS.iter().any(|kit| kit.0 == self.library.kit) {
+            let known: Vec<&str> = KITS.iter().map(|kit| kit.0).collect();
+            return fail(format!("kit {} is not on this machine; feqcrit knows {}", self.library.kit, known.join(", ")));
+        }
+        let strike = &self.strike;
+        if !(strike.tau_rise_ps > 0.0 && strike.tau_rise_ps < strike.tau_fall_ps) {
+            return fail(format!(
+                "strike time constants need 0 < tau_rise < tau_fall, and are {} ps and {} ps",
+                strike.tau_rise_ps, strike.tau_fall_ps
+            ));
+        }
+        if strike.time_ps <= 0.0 {
+            return fail("strike time_ps must be positive");
+        }
+        if self.cells.is_empty() {
+            return fail("the library lists no [[cell]]");
+        }
+        if !self.cells.iter().any(|cell| cell.name == self.library.next_stage) {
+            return fail(format!("next_stage {} is not one of the library's cells", self.library.next_stage));
+        }
+        for cell in &self.cells {
+            if cell.function.is_empty() {
+                return fail(format!("cell {} has no function", cell.name));
+            }
+            for (pin, expression) in &cell.function {
+                crate::logic::Expr::parse(expression)
+                    .map_err(|error| Error(format!("cell {} pin {}: {}", cell.name, pin, error)))?;
+            }
+        }
+        for corner in &self.corners {
+            if !["tt", "ss", "ff", "sf", "fs"].contains(&corner.process.as_str()) {
+                return fail(format!("corner {}: process {} is not one of tt ss ff sf fs", corner.name, corner.process));
+            }
+            if corner.vdd <= 0.0 {
+                return fail(format!("corner {}: vdd must be positive", corner.name));
+            }
+        }
+        for (pin, kind) in &self.supplies {
+            if !["primary_power", "primary_ground", "backup_power", "nwell", "pwell"].contains(&kind.as_str()) {
+                return fail(format!("supply {} has pg_type {}, which Liberty does not know", pin, kind));
+            }
+        }
+        let liberty = &self.liberty;
+        if liberty.points < 2 || !(liberty.first_transition_ns > 0.0 && liberty.first_transition_ns < liberty.last_transition_ns) {
+            return fail("the liberty grid needs at least 2 points and 0 < first_transition_ns < last_transition_ns");
+        }
+        let qcrit = &self.qcrit;
+        if qcrit.steps == 0 || qcrit.rel_tol <= 0.0 || qcrit.abs_tol_fc <= 0.0 || qcrit.max_charge_pc <= 0.0 {
+            return fail("qcrit limits must be positive");
+        }
+        Ok(())
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        match self.corners.iter().find(|corner| corner.name == name) {
+            Some(corner) => Ok(corner),
+            None => {
+                let known: Vec<&str> = self.corners.iter().map(|corner| corner.name.as_str()).collect();
+                fail(format!("corner {} is not in the configuration ({})", name, known.join(", ")))
+            }
+        }
+    }
+
+    pub fn cell(&self, name: &str) -> Result<&CellConfig> {
+        match self.cells.iter().find(|cell| cell.name == name) {
+            Some(cell) => Ok(cell),
+            None => fail(format!("cell {} is not in the configuration", name)),
+        }
+    }
+
+    pub fn path(&self, relative: &str) -> PathBuf {
+        self.root.join(expand(relative))
+    }
+
+    pub fn model_library(&self) -> PathBuf {
+        PathBuf::from(expand(KITS.iter().find(|kit| kit.0 == self.library.kit).unwrap().1))
+    }
+
+    pub fn lef(&self) -> PathBuf {
+        PathBuf::from(expand(KITS.iter().find(|kit| kit.0 == self.library.kit).unwrap().2))
+    }
+
+    pub fn extracted(&self, cell: &str) -> PathBuf {
+        self.path(&self.library.extracted).join(format!("{}.spice", cell))
+    }
+
+    pub fn out_folder(&self, corner: &str) -> PathBuf {
+        self.path(&self.library.out).join(corner)
+    }
+
+    pub fn runs_folder(&self, corner: &str) -> PathBuf {
+        self.path(&self.library.runs).join(corner)
+    }
+
+    pub fn file_stem(&self, corner: &str) -> String {
+        format!("{}_{}", self.library.name, corner)
+    }
+}
+
+pub fn expand(text: &str) -> String {
+    let root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    text.replace("$PDK_ROOT", &root)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    pub const SAMPLE: &str = include_str!("../feqcrit.toml");
+
+    #[test]
+    fn sample_configuration_reads() {
+        let config = Config::parse(SAMPLE).unwrap();
+        assert_eq!(config.strike.tau_rise_ps, 5.0);
+        assert_eq!(config.strike.tau_fall_ps, 50.0);
+        assert!(config.corner("tt").is_ok());
+    }
+
+    #[test]
+    fn wrong_kit_fails() {
+        let text = SAMPLE.replace("kit = \"sky130hd\"", "kit = \"nokit\"");
+        let error = Config::parse(&text).unwrap_err().to_string();
+        assert!(error.contains("kit nokit is not on this machine"), "{}", error);
+    }
+
+    #[test]
+    fn time_constants_in_wrong_order_fail() {
+        let text = SAMPLE.replace("tau_rise_ps = 5.0", "tau_rise_ps = 60.0");
+        assert!(Config::parse(&text).unwrap_err().to_string().contains("tau_rise < tau_fall"));
+    }
+
+    #[test]
+    fn unknown_key_fails() {
+        let text = SAMPLE.replace("[strike]", "[strike]\nspeed = 3");
+        assert!(Config::parse(&text).is_err());
+    }
+
+    #[test]
+    fn unknown_corner_fails() {
+        let config = Config::parse(SAMPLE).unwrap();
+        assert!(config.corner("nocorner").unwrap_err().to_string().contains("not in the configuration"));
+    }
+}

@@ -1,0 +1,147 @@
+use std::collections::VecDeque;
+use std::io::{IsTerminal, Write};
+use std::path::{Path, PathBuf};
+use std::sync::{Arc, Mutex};
+use std::time::Instant;
+
+use crate::config::{Error, Result};
+use crate::ngspice::{Run, Values};
+
+#[derive(Debug, Clone)]
+pub enum Mode {
+    /// run what is not done, with this many workers
+    Run(usize),
+    /// write the folders that are not done into this plan file, and run nothing
+    Plan(PathBuf),
+}
+
+pub struct Planned(pub usize);
+
+/// Run every job that has no result for its hash yet; in plan mode, list them instead.
+pub fn run_all(runs: &[Run], mode: &Mode) -> Result<std::result::Result<Vec<Values>, Planned>> {
+    let mut values: Vec<Option<Values>> = runs.iter().map(Run::reusable).collect();
+    let todo: VecDeque<usize> = (0..runs.len()).filter(|index| values[*index].is_none()).collect();
+    if todo.is_empty() {
+        return Ok(Ok(values.into_iter().map(Option::unwrap).collect()));
+    }
+    match mode {
+        Mode::Plan(file) => {
+            let mut lines = String::new();
+            for index in &todo {
+                runs[*index].write()?;
+                lines.push_str(&format!("{}\n", runs[*index].folder.display()));
+            }
+            append(file, &lines)?;
+            Ok(Err(Planned(todo.len())))
+        }
+        Mode::Run(workers) => {
+            let done = pool(runs, todo, (*workers).max(1))?;
+            for (index, found) in done {
+                values[index] = Some(found);
+            }
+            Ok(Ok(values.into_iter().map(Option::unwrap).collect()))
+        }
+    }
+}
+
+fn append(file: &Path, text: &str) -> Result<()> {
+    if let Some(parent) = file.parent() {
+        std::fs::create_dir_all(parent)?;
+    }
+    let mut handle = std::fs::OpenOptions::new().create(true).append(true).open(file)?;
+    handle.write_all(text.as_bytes())?;
+    Ok(())
+}
+
+struct Shared {
+    todo: VecDeque<usize>,
+    running: Vec<String>,
+    done: Vec<(usize, Values)>,
+    failed: Option<Error>,
+    finished: usize,
+}
+
+fn pool(runs: &[Run], todo: VecDeque<usize>, workers: usize) -> Result<Vec<(usize, Values)>> {
+    let total = todo.len();
+    let shared = Arc::new(Mutex::new(Shared { todo, running: Vec::new(), done: Vec::new(), failed: None, finished: 0 }));
+    let progress = Progress::new(total);
+    std::thread::scope(|scope| {
+        for _ in 0..workers.min(total) {
+            let shared = Arc::clone(&shared);
+            let progress = &progress;
+            scope.spawn(move || loop {
+                let index = {
+                    let mut state = shared.lock().unwrap();
+                    if state.failed.is_some() {
+                        return;
+                    }
+                    let Some(index) = state.todo.pop_front() else { return };
+                    state.running.push(runs[index].label.clone());
+                    progress.show(&state.running, state.finished);
+                    index
+                };
+                let outcome = runs[index].execute();
+                let mut state = shared.lock().unwrap();
+                state.running.retain(|label| *label != runs[index].label);
+                state.finished += 1;
+                match outcome {
+                    Ok(values) => {
+                        progress.finished(&runs[index].label, state.finished);
+                        state.done.push((index, values));
+                    }
+                    Err(error) => {
+                        if state.failed.is_none() {
+                            state.failed = Some(Error(format!("{}: {}", runs[index].label, error)));
+                        }
+                    }
+                }
+                progress.show(&state.running, state.finished);
+            });
+        }
+    });
+    progress.end();
+    let mut state = shared.lock().unwrap();
+    if let Some(error) = state.failed.take() {
+        return Err(error);
+    }
+    Ok(std::mem::take(&mut state.done))
+}
+
+/// Jobs done and left on stderr: a bar on a terminal, a line a job in a log.
+struct Progress {
+    total: usize,
+    start: Instant,
+    terminal: bool,
+}
+
+impl Progress {
+    fn new(total: usize) -> Progress {
+        Progress { total, start: Instant::now(), terminal: std::io::stderr().is_terminal() }
+    }
+
+    fn show(&self, running: &[String], finished: usize) {
+        if !self.terminal {
+            return;
+        }
+        let width = 24;
+        let filled = finished * width / self.total.max(1);
+        let bar: String = "#".repeat(filled) + &"-".repeat(width - filled);
+        let mut line = format!("\r[{}] {}/{} jobs, {:.0} s", bar, finished, self.total, self.start.elapsed().as_secs_f64());
+        if !running.is_empty() {
+            line.push_str(&format!(", running {}", running.join(", ")));
+        }
+        eprint!("{:<120}", line);
+    }
+
+    fn finished(&self, label: &str, finished: usize) {
+        if !self.terminal {
+            eprintln!("  {}/{} done: {} ({:.0} s)", finished, self.total, label, self.start.elapsed().as_secs_f64());
+        }
+    }
+
+    fn end(&self) {
+        if self.terminal {
+            eprintln!();
+        }
+    }
+}

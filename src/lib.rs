@@ -1,0 +1,14 @@
+pub mod cell;
+pub mod config;
+pub mod deck;
+pub mod flow;
+pub mod jobs;
+pub mod liberty;
+pub mod logic;
+pub mod netlist;
+pub mod ngspice;
+pub mod pending;
+pub mod playback;
+pub mod set;
+pub mod sidecar;
+pub mod table;

@@ -1,0 +1,435 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::cell::{self, Arc, Cell};
+use crate::config::{fail, Config, Corner, Result};
+use crate::deck::{self, fields, number, vector};
+use crate::ngspice::{get, Run, Values};
+use crate::table::Table2;
+
+/// Liberty's slew thresholds: a transition is the 20% to 80% time, so a full ramp is 1/0.6 of it.
+pub const SLEW_SHARE: f64 = 0.6;
+
+pub fn ramp(transition: f64) -> f64 {
+    transition / SLEW_SHARE
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Pins {
+    /// rise and fall capacitance of each input, in F
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    /// largest load of each output, in F
+    pub max_capacitance: BTreeMap<String, f64>,
+}
+
+impl Pins {
+    pub fn mean(&self, pin: &str) -> f64 {
+        let (rise, fall) = self.capacitance[pin];
+        (rise + fall) / 2.0
+    }
+}
+
+/// Charge over swing on each input, and the load at which the slowest output transition reaches max_transition.
+pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, folder: &Path) -> Result<Run> {
+    let vdd = corner.vdd;
+    let grid = &config.liberty;
+    let arcs = cell.arcs()?;
+    let mut expect = BTreeSet::new();
+    let loads: Vec<String> = cell.outputs.iter().map(|out| format!("c_{} {} 0 {}", cell::net(out), cell::net(out), grid.first_load_pf * 1e-12)).collect();
+    let set_loads: Vec<String> = cell.outputs.iter().map(|out| format!("alter c_{} = {}", cell::net(out), number(grid.first_load_pf * 1e-12))).collect();
+
+    // capacitance at the middle transition of the grid
+    let transition = crate::table::geometric(grid.first_transition_ns, grid.last_transition_ns, grid.points)[grid.points / 2] * 1e-9;
+    let rise = ramp(transition);
+    let (delay, width) = (20e-12, 1e-9);
+    let stop = delay + 2.0 * rise + width + 1e-9;
+    let mut caps = Vec::new();
+    for pin in &cell.inputs {
+        let Some(arc) = arcs.iter().find(|arc| &arc.pin == pin) else {
+            return fail(format!("{}: input {} moves no output", cell.name, pin));
+        };
+        caps.push(deck::render(
+            "pins_cap.sp",
+            &fields([
+                ("pin", cell::net(pin)),
+                ("when", cell.when(&arc.side)),
+                ("set_inputs", cell::set_inputs(&arc.side, vdd)),
+                ("set_loads", set_loads.join("\n")),
+                ("vdd", vdd.to_string()),
+                ("delay", number(delay)),
+                ("ramp", number(rise)),
+                ("width", number(width)),
+                ("period", number(2.0 * stop)),
+                ("step", "1p".into()),
+                ("stop", number(stop)),
+                ("tmax", number(rise / 20.0)),
+                ("rise_from", "0".into()),
+                ("rise_to", number(delay + rise + width / 2.0)),
+                ("fall_from", number(delay + rise + width / 2.0)),
+                ("fall_to", number(stop)),
+            ]),
+        )?);
+        expect.insert(format!("cr_{}", cell::net(pin)));
+        expect.insert(format!("cf_{}", cell::net(pin)));
+    }
+
+    // largest load, by secant on the slowest input transition
+    let rise = ramp(grid.last_transition_ns * 1e-9);
+    let settle = 16e-9;
+    let mut maxcaps = Vec::new();
+    for arc in &arcs {
+        maxcaps.push(deck::render(
+            "pins_maxcap.sp",
+            &fields([
+                ("arc", arc.index.to_string()),
+                ("pin", cell::net(&arc.pin)),
+                ("out", cell::net(&arc.output)),
+                ("when", cell.when(&arc.side)),
+                ("set_inputs", cell::set_inputs(&arc.side, vdd)),
+                ("vdd", vdd.to_string()),
+                ("delay", number(delay)),
+                ("ramp", number(rise)),
+                ("width", number(rise + settle)),
+                ("period", number(1.0)),
+                ("target", number(grid.max_transition_ns * 1e-9)),
+                ("first", number(0.05e-12)),
+                ("second", number(0.2e-12)),
+                ("rounds", "8".into()),
+                ("tolerance", "1e-4".into()),
+                ("step", "1p".into()),
+                ("tmax", "20p".into()),
+                ("stop", number(delay + 3.0 * rise + 2.0 * settle)),
+                ("low", number(0.2 * vdd)),
+                ("high", number(0.8 * vdd)),
+                ("rest_load", number(grid.first_load_pf * 1e-12)),
+            ]),
+        )?);
+        expect.insert(format!("mc_{}", arc.index));
+        expect.insert(format!("ms_{}", arc.index));
+    }
+    let text = deck::render(
+        "pins.sp",
+        &fields([
+            ("cell", cell.name.clone()),
+            ("corner", corner.name.clone()),
+            ("supplies", cell::supply_lines(&[cell], vdd)),
+            ("inputs", cell::input_lines(cell)),
+            ("ports", cell::connections(cell, &cell.name, &[], &BTreeMap::new())),
+            ("loads", loads.join("\n")),
+            ("vdd", vdd.to_string()),
+            ("caps", caps.join("\n")),
+            ("maxcaps", maxcaps.join("\n")),
+        ]),
+    )?;
+    Ok(Run {
+        label: format!("pins {}", crate::set::probe::short(&cell.name)),
+        folder: folder.to_path_buf(),
+        deck: text,
+        files: vec![("header.spice".into(), header.to_string()), ("cells.spice".into(), cell.netlist.text())],
+        expect,
+    })
+}
+
+pub fn pins_read(config: &Config, cell: &Cell, values: &Values) -> Result<Pins> {
+    let mut pins = Pins::default();
+    for pin in &cell.inputs {
+        let rise = get(values, &format!("cr_{}", cell::net(pin)))?;
+        let fall = get(values, &format!("cf_{}", cell::net(pin)))?;
+        for value in [rise, fall] {
+            if !(value > 0.0 && value < 1e-12) {
+                return fail(format!("{}: pin {} shows {} F by charge over swing", cell.name, pin, value));
+            }
+        }
+        pins.capacitance.insert(pin.clone(), (rise, fall));
+    }
+    let target = config.liberty.max_transition_ns * 1e-9;
+    for arc in cell.arcs()? {
+        let load = get(values, &format!("mc_{}", arc.index))?;
+        let slew = get(values, &format!("ms_{}", arc.index))?;
+        if (slew - target).abs() > 0.005 * target || load <= config.liberty.first_load_pf * 1e-12 {
+            return fail(format!(
+                "{}: the search for the largest load of {} to {} ended at {} F with a transition of {} s, not {} s",
+                cell.name, arc.pin, arc.output, load, slew, target
+            ));
+        }
+        let entry = pins.max_capacitance.entry(arc.output.clone()).or_insert(load);
+        *entry = entry.min(load);
+    }
+    for output in &cell.outputs {
+        let load = pins.max_capacitance[output];
+        pins.max_capacitance.insert(output.clone(), crate::table::round(load));
+    }
+    Ok(pins)
+}
+
+/// One simulated point of an arc: delays and output transitions, in s.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Measured {
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+    pub rise_transition: f64,
+    pub fall_transition: f64,
+}
+
+impl Measured {
+    pub fn get(&self, table: usize) -> f64 {
+        [self.cell_rise, self.cell_fall, self.rise_transition, self.fall_transition][table]
+    }
+}
+
+pub const TABLES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Point {
+    pub transition: f64,
+    pub load: f64,
+}
+
+/// A rough output transition, so that each point runs long enough and steps finely enough.
+fn transition_guess(config: &Config, load: f64, max_load: f64) -> f64 {
+    20e-12 + config.liberty.max_transition_ns * 1e-9 * load / max_load
+}
+
+pub fn liberty_run(
+    config: &Config,
+    corner: &Corner,
+    cell: &Cell,
+    pins: &Pins,
+    requests: &[(usize, Vec<Point>)],
+    header: &str,
+    folder: &Path,
+    pass: usize,
+) -> Result<Run> {
+    let vdd = corner.vdd;
+    let arcs = cell.arcs()?;
+    let mut expect = BTreeSet::new();
+    let mut blocks = Vec::new();
+    for (arc_index, points) in requests {
+        let arc = &arcs[*arc_index];
+        let max_load = pins.max_capacitance[&arc.output];
+        let ramps: Vec<f64> = points.iter().map(|point| ramp(point.transition)).collect();
+        let loads: Vec<f64> = points.iter().map(|point| point.load).collect();
+        let guesses: Vec<f64> = points.iter().map(|point| transition_guess(config, point.load, max_load)).collect();
+        let settles: Vec<f64> = guesses.iter().zip(&ramps).map(|(guess, ramp)| 200e-12 + 6.0 * guess + ramp).collect();
+        let steps: Vec<f64> = guesses.iter().map(|guess| (guess / 40.0).max(0.2e-12)).collect();
+        let vectors = [vector("ramps", &ramps), vector("loads", &loads), vector("settles", &settles), vector("steps", &steps)].join("\n");
+        let (after_rise, after_fall) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
+        let (level_a, level_b) = if arc.positive { (vdd, 0.0) } else { (0.0, vdd) };
+        blocks.push(deck::render(
+            "liberty_arc.sp",
+            &fields([
+                ("arc", arc.index.to_string()),
+                ("pin", cell::net(&arc.pin)),
+                ("out", cell::net(&arc.output)),
+                ("when", cell.when(&arc.side)),
+                ("set_inputs", cell::set_inputs(&arc.side, vdd)),
+                ("vectors", vectors),
+                ("count", points.len().to_string()),
+                ("vdd", vdd.to_string()),
+                ("middle", number(0.5 * vdd)),
+                ("low", number(0.2 * vdd)),
+                ("high", number(0.8 * vdd)),
+                ("after_rise", after_rise.into()),
+                ("after_fall", after_fall.into()),
+                ("level_a", level_a.to_string()),
+                ("level_b", level_b.to_string()),
+            ]),
+        )?);
+        for index in 0..points.len() {
+            for prefix in ["da", "db", "sr", "sf"] {
+                expect.insert(format!("{}_{}_p{}", prefix, arc.index, index));
+            }
+        }
+    }
+    let loads: Vec<String> = cell.outputs.iter().map(|out| format!("c_{} {} 0 1f", cell::net(out), cell::net(out))).collect();
+    let text = deck::render(
+        "liberty.sp",
+        &fields([
+            ("cell", cell.name.clone()),
+            ("corner", corner.name.clone()),
+            ("pass", pass.to_string()),
+            ("supplies", cell::supply_lines(&[cell], vdd)),
+            ("inputs", cell::input_lines(cell)),
+            ("ports", cell::connections(cell, &cell.name, &[], &BTreeMap::new())),
+            ("loads", loads.join("\n")),
+            ("vdd", vdd.to_string()),
+            ("arcs", blocks.join("\n")),
+        ]),
+    )?;
+    Ok(Run {
+        label: format!("liberty {} pass {}", crate::set::probe::short(&cell.name), pass),
+        folder: folder.to_path_buf(),
+        deck: text,
+        files: vec![("header.spice".into(), header.to_string()), ("cells.spice".into(), cell.netlist.text())],
+        expect,
+    })
+}
+
+pub fn liberty_read(cell: &Cell, requests: &[(usize, Vec<Point>)], values: &Values) -> Result<Vec<(usize, Point, Measured)>> {
+    let arcs = cell.arcs()?;
+    let mut found = Vec::new();
+    for (arc_index, points) in requests {
+        let arc = &arcs[*arc_index];
+        for (index, point) in points.iter().enumerate() {
+            let value = |prefix: &str| get(values, &format!("{}_{}_p{}", prefix, arc.index, index));
+            let (after_rise, after_fall) = (value("da")?, value("db")?);
+            let (cell_rise, cell_fall) = if arc.positive { (after_rise, after_fall) } else { (after_fall, after_rise) };
+            let measured = Measured { cell_rise, cell_fall, rise_transition: value("sr")?, fall_transition: value("sf")? };
+            // a delay may be negative (a slow input and a light load), a transition not
+            for table in 2..4 {
+                if measured.get(table) <= 0.0 {
+                    return fail(format!(
+                        "{}: {} of {} to {} at {} s and {} F is {} s",
+                        cell.name, TABLES[table], arc.pin, arc.output, point.transition, point.load, measured.get(table)
+                    ));
+                }
+            }
+            found.push((*arc_index, *point, measured));
+        }
+    }
+    Ok(found)
+}
+
+/// The timing of one input to one output: the slowest side state at each point.
+#[derive(Debug, Clone)]
+pub struct Timing {
+    pub pin: String,
+    pub output: String,
+    pub positive: bool,
+    /// cell_rise, cell_fall, rise_transition, fall_transition, in ns against (ns, pF)
+    pub tables: [Table2; 4],
+}
+
+pub struct LibertyCell<'a> {
+    pub cell: &'a Cell,
+    pub pins: &'a Pins,
+    pub timings: Vec<Timing>,
+}
+
+pub fn slowest(arcs: &[Arc]) -> Vec<(String, String, Vec<usize>)> {
+    let mut groups: Vec<(String, String, Vec<usize>)> = Vec::new();
+    for arc in arcs {
+        match groups.iter_mut().find(|(pin, output, _)| *pin == arc.pin && *output == arc.output) {
+            Some(group) => group.2.push(arc.index),
+            None => groups.push((arc.pin.clone(), arc.output.clone(), vec![arc.index])),
+        }
+    }
+    groups
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| format!("{:.7}", value)).collect::<Vec<_>>().join(", ")
+}
+
+fn table_text(out: &mut String, name: &str, table: &Table2) {
+    let template = format!("feqcrit_{}x{}", table.index_1.len(), table.index_2.len());
+    let _ = writeln!(out, "        {} (\"{}\") {{", name, template);
+    let _ = writeln!(out, "          index_1 (\"{}\");", list(&table.index_1));
+    let _ = writeln!(out, "          index_2 (\"{}\");", list(&table.index_2));
+    let rows: Vec<String> = table.values.iter().map(|row| format!("\"{}\"", list(row))).collect();
+    let _ = writeln!(out, "          values ({});", rows.join(", \\\n            "));
+    let _ = writeln!(out, "        }}");
+}
+
+pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &str) -> Result<String> {
+    let name = config.file_stem(&corner.name);
+    let mut out = String::new();
+    let mut sizes = BTreeSet::new();
+    for one in cells {
+        for timing in &one.timings {
+            for table in &timing.tables {
+                table.check()?;
+                sizes.insert((table.index_1.len(), table.index_2.len()));
+            }
+        }
+    }
+    let _ = writeln!(out, "/* Written by `{}` from feqcrit's own ngspice runs. */", command);
+    let _ = writeln!(out, "library (\"{}\") {{", name);
+    let _ = writeln!(out, "  technology (cmos);");
+    let _ = writeln!(out, "  delay_model : table_lookup;");
+    let _ = writeln!(out, "  time_unit : \"1ns\";");
+    let _ = writeln!(out, "  voltage_unit : \"1V\";");
+    let _ = writeln!(out, "  current_unit : \"1mA\";");
+    let _ = writeln!(out, "  pulling_resistance_unit : \"1kohm\";");
+    let _ = writeln!(out, "  leakage_power_unit : \"1nW\";");
+    let _ = writeln!(out, "  capacitive_load_unit (1, pf);");
+    let _ = writeln!(out, "  nom_process : 1;");
+    let _ = writeln!(out, "  nom_temperature : {};", corner.temp);
+    let _ = writeln!(out, "  nom_voltage : {};", corner.vdd);
+    let _ = writeln!(out, "  operating_conditions (\"{}\") {{", corner.liberty_name);
+    let _ = writeln!(out, "    process : 1;\n    temperature : {};\n    voltage : {};\n  }}", corner.temp, corner.vdd);
+    let _ = writeln!(out, "  default_operating_conditions : \"{}\";", corner.liberty_name);
+    for (pin, kind) in &config.supplies {
+        let _ = writeln!(out, "  voltage_map (\"{}\", {});", pin, cell::supply_level(kind, corner.vdd));
+    }
+    for (key, value) in [
+        ("input_threshold_pct_rise", 50),
+        ("input_threshold_pct_fall", 50),
+        ("output_threshold_pct_rise", 50),
+        ("output_threshold_pct_fall", 50),
+        ("slew_lower_threshold_pct_rise", 20),
+        ("slew_lower_threshold_pct_fall", 20),
+        ("slew_upper_threshold_pct_rise", 80),
+        ("slew_upper_threshold_pct_fall", 80),
+    ] {
+        let _ = writeln!(out, "  {} : {};", key, value);
+    }
+    let _ = writeln!(out, "  slew_derate_from_library : 1;");
+    let _ = writeln!(out, "  default_max_transition : {};", config.liberty.max_transition_ns);
+    let _ = writeln!(out, "  default_input_pin_cap : 0;\n  default_output_pin_cap : 0;\n  default_inout_pin_cap : 0;");
+    let _ = writeln!(out, "  default_leakage_power_density : 0;\n  default_cell_leakage_power : 0;\n  default_fanout_load : 1;");
+    for (rows, columns) in &sizes {
+        let _ = writeln!(out, "  lu_table_template (\"feqcrit_{}x{}\") {{", rows, columns);
+        let _ = writeln!(out, "    variable_1 : input_net_transition;\n    variable_2 : total_output_net_capacitance;");
+        let _ = writeln!(out, "    index_1 (\"{}\");", (1..=*rows).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+        let _ = writeln!(out, "    index_2 (\"{}\");\n  }}", (1..=*columns).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
+    }
+    for one in cells {
+        let cell = one.cell;
+        let ground = cell
+            .supplies
+            .iter()
+            .find(|(_, kind)| kind == "primary_ground")
+            .map(|(pin, _)| pin.clone())
+            .ok_or_else(|| crate::config::Error(format!("{} has no primary ground", cell.name)))?;
+        let _ = writeln!(out, "  cell (\"{}\") {{", cell.name);
+        let _ = writeln!(out, "    area : {:.6};", cell.area);
+        for (pin, kind) in &cell.supplies {
+            let _ = writeln!(out, "    pg_pin (\"{}\") {{\n      pg_type : {};\n      voltage_name : \"{}\";\n    }}", pin, kind, pin);
+        }
+        for pin in &cell.inputs {
+            let (rise, fall) = one.pins.capacitance[pin];
+            let _ = writeln!(out, "    pin (\"{}\") {{", pin);
+            let _ = writeln!(out, "      direction : input;");
+            let _ = writeln!(out, "      capacitance : {:.6};", one.pins.mean(pin) * 1e12);
+            let _ = writeln!(out, "      rise_capacitance : {:.6};", rise * 1e12);
+            let _ = writeln!(out, "      fall_capacitance : {:.6};", fall * 1e12);
+            let _ = writeln!(out, "      max_transition : {};", config.liberty.max_transition_ns);
+            let _ = writeln!(out, "      related_power_pin : \"{}\";\n      related_ground_pin : \"{}\";\n    }}", cell.power, ground);
+        }
+        for (output, expr) in &cell.function_texts {
+            let _ = writeln!(out, "    pin (\"{}\") {{", output);
+            let _ = writeln!(out, "      direction : output;");
+            let _ = writeln!(out, "      function : \"{}\";", expr);
+            let _ = writeln!(out, "      max_capacitance : {:.7};", one.pins.max_capacitance[output] * 1e12);
+            let _ = writeln!(out, "      max_transition : {};", config.liberty.max_transition_ns);
+            let _ = writeln!(out, "      related_power_pin : \"{}\";\n      related_ground_pin : \"{}\";", cell.power, ground);
+            for timing in one.timings.iter().filter(|timing| &timing.output == output) {
+                let _ = writeln!(out, "      timing () {{");
+                let _ = writeln!(out, "        related_pin : \"{}\";", timing.pin);
+                let sense = if timing.positive { "positive_unate" } else { "negative_unate" };
+                let _ = writeln!(out, "        timing_sense : {};\n        timing_type : combinational;", sense);
+                for (index, table) in timing.tables.iter().enumerate() {
+                    table_text(&mut out, TABLES[index], table);
+                }
+                let _ = writeln!(out, "      }}");
+            }
+            let _ = writeln!(out, "    }}");
+        }
+        let _ = writeln!(out, "  }}");
+    }
+    let _ = writeln!(out, "}}");
+    Ok(out)
+}
+

@@ -1,0 +1,133 @@
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use feqcrit::config::{fail, Result};
+use feqcrit::jobs::Mode;
+
+const USAGE: &str = "\
+usage:
+  feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan]
+  feqcrit run-job FOLDER
+  feqcrit playback CONFIG --cell NAME [--corner NAME]
+  feqcrit pending-guard [PENDING] [SIGNOFF_FOLDER]";
+
+struct Arguments {
+    words: Vec<String>,
+    options: Vec<(String, Option<String>)>,
+}
+
+fn parse(arguments: &[String], valued: &[&str], flags: &[&str]) -> Result<Arguments> {
+    let mut words = Vec::new();
+    let mut options = Vec::new();
+    let mut iter = arguments.iter();
+    while let Some(argument) = iter.next() {
+        if valued.contains(&argument.as_str()) {
+            match iter.next() {
+                Some(value) => options.push((argument.clone(), Some(value.clone()))),
+                None => return fail(format!("{} needs a value\n{}", argument, USAGE)),
+            }
+        } else if flags.contains(&argument.as_str()) {
+            options.push((argument.clone(), None));
+        } else if argument.starts_with("--") {
+            return fail(format!("unknown option {}\n{}", argument, USAGE));
+        } else {
+            words.push(argument.clone());
+        }
+    }
+    Ok(Arguments { words, options })
+}
+
+impl Arguments {
+    fn value(&self, name: &str) -> Option<String> {
+        self.options.iter().find(|(key, _)| key == name).and_then(|(_, value)| value.clone())
+    }
+
+    fn flag(&self, name: &str) -> bool {
+        self.options.iter().any(|(key, _)| key == name)
+    }
+
+    fn one_word(&self, what: &str) -> Result<PathBuf> {
+        match self.words.as_slice() {
+            [word] => Ok(PathBuf::from(word)),
+            _ => fail(format!("give one {}\n{}", what, USAGE)),
+        }
+    }
+}
+
+fn cores() -> usize {
+    std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+}
+
+fn run(arguments: &[String]) -> Result<()> {
+    let Some(command) = arguments.first() else {
+        return fail(USAGE);
+    };
+    let rest = &arguments[1..];
+    match command.as_str() {
+        "characterize" => {
+            let parsed = parse(rest, &["--corner", "--jobs"], &["--plan"])?;
+            let config = parsed.one_word("configuration")?;
+            let Some(corner) = parsed.value("--corner") else {
+                return fail(format!("characterize needs --corner\n{}", USAGE));
+            };
+            let jobs = match parsed.value("--jobs") {
+                Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).ok_or_else(|| {
+                    feqcrit::config::Error(format!("--jobs takes a positive count, not {}", text))
+                })?,
+                None => cores(),
+            };
+            let mode = if parsed.flag("--plan") {
+                let loaded = feqcrit::config::Config::load(&config)?;
+                Mode::Plan(loaded.runs_folder(&corner).join("plan.txt"))
+            } else {
+                Mode::Run(jobs)
+            };
+            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode)? {
+                println!("wrote {}", done.liberty.display());
+                println!("wrote {}", done.qcrit.display());
+            }
+            Ok(())
+        }
+        "run-job" => {
+            let parsed = parse(rest, &[], &[])?;
+            let folder = parsed.one_word("run folder")?;
+            let values = feqcrit::ngspice::run_folder(&folder)?;
+            println!("{}: {} values", folder.display(), values.len());
+            Ok(())
+        }
+        "playback" => {
+            let parsed = parse(rest, &["--cell", "--corner"], &[])?;
+            let config = parsed.one_word("configuration")?;
+            let Some(cell) = parsed.value("--cell") else {
+                return fail(format!("playback needs --cell\n{}", USAGE));
+            };
+            let corner = match parsed.value("--corner").or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
+                Some(corner) => corner,
+                None => return fail("playback needs --corner or SIGNOFF_CORNER"),
+            };
+            feqcrit::playback::playback(&config, &cell, &corner)
+        }
+        "pending-guard" => {
+            let parsed = parse(rest, &[], &[])?;
+            let pending = parsed.words.first().cloned().unwrap_or_else(|| "signoff/pending".into());
+            let folder = parsed.words.get(1).cloned().unwrap_or_else(|| "signoff".into());
+            feqcrit::pending::guard(&PathBuf::from(pending), &PathBuf::from(folder))
+        }
+        "help" | "--help" | "-h" => {
+            println!("{}", USAGE);
+            Ok(())
+        }
+        other => fail(format!("unknown command {}\n{}", other, USAGE)),
+    }
+}
+
+fn main() -> ExitCode {
+    let arguments: Vec<String> = std::env::args().skip(1).collect();
+    match run(&arguments) {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(error) => {
+            eprintln!("feqcrit: {}", error);
+            ExitCode::FAILURE
+        }
+    }
+}

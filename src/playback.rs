@@ -1,0 +1,549 @@
+//! Replays the written sidecar at loads that the tables never held, in decks written here and not from
+//! decks/, on signoff's own netlist and model header.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use crate::config::{fail, Config, Error, Result};
+use crate::logic;
+use crate::netlist::Subckt;
+use crate::ngspice::{self, Values};
+use crate::sidecar::{self, Qcrit, QcritRow};
+use crate::table;
+
+/// What one replayed point checks.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Check {
+    /// a fresh bisection at an unseen load against the interpolated table
+    Interpolated { expected_fc: f64 },
+    /// between a charge and a none: the critical charge is at least the charge
+    AtLeast { floor_fc: f64 },
+    /// a none: no upset at the charge that the table tried
+    NoUpsetAt { charge_fc: f64 },
+    /// between two nones: no upset up to the limit
+    NoUpsetUpTo { charge_fc: f64 },
+    /// a masked case: the output keeps its level with the node forced to the other rail
+    Masked,
+}
+
+#[derive(Debug, Clone)]
+pub struct Point {
+    pub case: usize,
+    pub load_pf: f64,
+    pub check: Check,
+}
+
+/// One (state, node, polarity) of the written table, with its rows in load order.
+#[derive(Debug, Clone)]
+pub struct CaseRows {
+    pub when: String,
+    pub node: String,
+    pub polarity: String,
+    pub rows: Vec<QcritRow>,
+}
+
+pub fn group(rows: &[QcritRow], cell: &str) -> Result<Vec<CaseRows>> {
+    let mut cases: Vec<CaseRows> = Vec::new();
+    for row in rows.iter().filter(|row| row.cell == cell) {
+        match cases.iter_mut().find(|case| case.when == row.when && case.node == row.node && case.polarity == row.polarity) {
+            Some(case) => case.rows.push(row.clone()),
+            None => cases.push(CaseRows {
+                when: row.when.clone(),
+                node: row.node.clone(),
+                polarity: row.polarity.clone(),
+                rows: vec![row.clone()],
+            }),
+        }
+    }
+    if cases.is_empty() {
+        return fail(format!("the written table holds no row of {}", cell));
+    }
+    for case in &mut cases {
+        case.rows.sort_by(|a, b| a.load_pf.total_cmp(&b.load_pf));
+        if case.rows.len() < 2 || case.rows.windows(2).any(|pair| pair[0].load_pf == pair[1].load_pf) {
+            return fail(format!("{} {}/{}/{}: needs two or more distinct loads", cell, case.when, case.node, case.polarity));
+        }
+    }
+    Ok(cases)
+}
+
+fn limit_of(row: &QcritRow) -> Result<f64> {
+    let words: Vec<&str> = row.note.split_whitespace().collect();
+    match words.as_slice() {
+        ["no", "upset", "up", "to", value, "fC"] => value.parse().map_err(|_| Error(format!("'{}' has no charge", row.note))),
+        _ => fail(format!("a none row must note the charge it tried, not '{}'", row.note)),
+    }
+}
+
+/// The points that replay a case: one third into each interval, the last included, and each none on the grid.
+pub fn plan(cases: &[CaseRows]) -> Result<Vec<Point>> {
+    let mut points = Vec::new();
+    for (index, case) in cases.iter().enumerate() {
+        let kinds: BTreeSet<&str> = case
+            .rows
+            .iter()
+            .map(|row| match row.qcrit {
+                Qcrit::Masked => "masked",
+                _ => "simulated",
+            })
+            .collect();
+        if kinds.len() > 1 {
+            return fail(format!("{}/{}/{}: masked at some loads only", case.when, case.node, case.polarity));
+        }
+        if kinds.contains("masked") {
+            points.push(Point { case: index, load_pf: case.rows[0].load_pf, check: Check::Masked });
+            continue;
+        }
+        for row in &case.rows {
+            if row.qcrit == Qcrit::NoUpset {
+                points.push(Point { case: index, load_pf: row.load_pf, check: Check::NoUpsetAt { charge_fc: limit_of(row)? } });
+            }
+        }
+        for pair in case.rows.windows(2) {
+            let load_pf = table::third(pair[0].load_pf, pair[1].load_pf);
+            let check = match (pair[0].qcrit, pair[1].qcrit) {
+                (Qcrit::Charge(low), Qcrit::Charge(high)) => {
+                    Check::Interpolated { expected_fc: low + (high - low) * (load_pf - pair[0].load_pf) / (pair[1].load_pf - pair[0].load_pf) }
+                }
+                (Qcrit::Charge(low), Qcrit::NoUpset) => Check::AtLeast { floor_fc: low },
+                (Qcrit::NoUpset, Qcrit::NoUpset) => Check::NoUpsetUpTo { charge_fc: limit_of(&pair[0])?.min(limit_of(&pair[1])?) },
+                _ => return fail(format!("{}/{}/{}: an upset above a none load", case.when, case.node, case.polarity)),
+            };
+            points.push(Point { case: index, load_pf, check });
+        }
+    }
+    Ok(points)
+}
+
+/// Error of one point as a share of its bound; `fresh_fc` is None where the fresh run saw no upset up to `limit_fc`.
+pub fn judge(check: &Check, fresh_fc: Option<f64>, limit_fc: f64, percent: f64, absolute_fc: f64) -> f64 {
+    let bound = |value: f64| (percent / 100.0 * value.abs()).max(absolute_fc);
+    match (check, fresh_fc) {
+        (Check::Interpolated { expected_fc }, Some(fresh)) => (expected_fc - fresh).abs() / bound(fresh),
+        (Check::Interpolated { expected_fc }, None) => ((limit_fc - expected_fc) / bound(*expected_fc)).max(1.0 + f64::EPSILON),
+        (Check::AtLeast { floor_fc }, Some(fresh)) => ((floor_fc - fresh) / bound(fresh)).max(0.0),
+        (Check::AtLeast { .. }, None) => 0.0,
+        (Check::NoUpsetAt { charge_fc } | Check::NoUpsetUpTo { charge_fc }, Some(fresh)) => {
+            // an upset where the table says none: by how far the fresh charge lies under the charge tried
+            ((charge_fc - fresh) / bound(fresh)).max(1.0 + f64::EPSILON)
+        }
+        (Check::NoUpsetAt { .. } | Check::NoUpsetUpTo { .. }, None) => 0.0,
+        (Check::Masked, _) => 0.0,
+    }
+}
+
+struct Environment {
+    header: PathBuf,
+    netlist: PathBuf,
+    folder: PathBuf,
+    vdd: f64,
+}
+
+fn environment() -> Result<Environment> {
+    let need = |name: &str| {
+        std::env::var(name).map_err(|_| Error(format!("{} is not set: run playback as a signoff bench (`signoff sim signoff/feqcrit.toml BENCH`)", name)))
+    };
+    let vdd: f64 = need("SIGNOFF_VDD")?.parse().map_err(|_| Error("SIGNOFF_VDD is not a number".into()))?;
+    Ok(Environment {
+        header: PathBuf::from(need("SIGNOFF_HEADER")?),
+        netlist: PathBuf::from(need("SIGNOFF_NETLIST")?),
+        folder: PathBuf::from(need("SIGNOFF_DIR")?).join("playback"),
+        vdd,
+    })
+}
+
+/// The capacitance of a pin in a Liberty file, in pF.
+pub fn liberty_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64> {
+    let start = text.find(&format!("cell (\"{}\")", cell)).ok_or_else(|| Error(format!("the Liberty has no cell {}", cell)))?;
+    let rest = &text[start..];
+    let at = rest.find(&format!("pin (\"{}\")", pin)).ok_or_else(|| Error(format!("{} has no pin {} in the Liberty", cell, pin)))?;
+    let rest = &rest[at..];
+    let end = rest.find('}').unwrap_or(rest.len());
+    for line in rest[..end].lines() {
+        if let Some(value) = line.trim().strip_prefix("capacitance :") {
+            return value.trim().trim_end_matches(';').trim().parse().map_err(|_| Error(format!("{} {}: capacitance '{}'", cell, pin, value)));
+        }
+    }
+    fail(format!("{} pin {} has no capacitance in the Liberty", cell, pin))
+}
+
+pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Result<()> {
+    let config = Config::load(config_path)?;
+    let corner = config.corner(corner_name)?;
+    let cell_config = config.cell(cell_name)?;
+    let env = environment()?;
+    let stem = config.file_stem(&corner.name);
+    let out = config.out_folder(&corner.name);
+    let table_path = out.join(format!("{}.qcrit.csv", stem));
+    let table_text = std::fs::read_to_string(&table_path).map_err(|error| Error(format!("{}: {}", table_path.display(), error)))?;
+    let table = sidecar::read_qcrit(&table_text).map_err(|error| Error(format!("{}: {}", table_path.display(), error)))?;
+    let table_vdd: f64 = table.header["vdd_v"].parse().map_err(|_| Error("the table's vdd_v is not a number".into()))?;
+    if (table_vdd - env.vdd).abs() > 1e-9 {
+        return fail(format!("{} is for {} V and signoff runs {} V", table_path.display(), table_vdd, env.vdd));
+    }
+    let tau_rise: f64 = table.header["tau_rise_ps"].parse().map_err(|_| Error("tau_rise_ps is not a number".into()))?;
+    let tau_fall: f64 = table.header["tau_fall_ps"].parse().map_err(|_| Error("tau_fall_ps is not a number".into()))?;
+    let liberty_path = out.join(format!("{}.lib", stem));
+    let liberty = std::fs::read_to_string(&liberty_path).map_err(|error| Error(format!("{}: {}", liberty_path.display(), error)))?;
+
+    let netlist_text = std::fs::read_to_string(&env.netlist).map_err(|error| Error(format!("{}: {}", env.netlist.display(), error)))?;
+    let cell = Subckt::parse(&netlist_text, cell_name)?;
+    let next = Subckt::parse(&netlist_text, &config.library.next_stage)?;
+    let next_config = config.cell(&config.library.next_stage)?;
+    let cases = group(&table.rows, cell_name)?;
+    let points = plan(&cases)?;
+
+    let [(output, _)] = cell_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error(format!("{} needs one output", cell_name)))?;
+    let [(next_output, next_function)] = next_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error("the next stage needs one output".into()))?;
+    let mut next_inputs = Vec::new();
+    logic::Expr::parse(next_function)?.pins(&mut next_inputs);
+    let [next_input] = next_inputs.as_slice() else { return fail("the next stage needs one input") };
+    let next_pf = liberty_capacitance(&liberty, &config.library.next_stage, next_input)?;
+
+    let deck = Deck {
+        cell: &cell,
+        next: &next,
+        next_input,
+        next_output,
+        output,
+        supplies: &config.supplies,
+        vdd: env.vdd,
+        tau_rise: tau_rise * 1e-12,
+        tau_fall: tau_fall * 1e-12,
+        strike_time: config.strike.time_ps * 1e-12,
+        next_pf,
+        limit: config.qcrit.max_charge_pc * 1e-12,
+    };
+    let (text, copy, expect) = deck.write(&cases, &points, &env)?;
+    let run = ngspice::Run {
+        label: format!("playback {}", cell_name),
+        folder: env.folder.clone(),
+        deck: text,
+        files: vec![("copy.spice".into(), copy)],
+        expect,
+    };
+    let _ = std::fs::remove_file(env.folder.join(ngspice::RESULT));
+    run.write()?;
+    let values = ngspice::run_folder(&env.folder)?;
+
+    let percent = config.qcrit.bound_pct;
+    let absolute = config.qcrit.bound_fc;
+    let (worst, replayed, misses) = score(&cases, &points, &values, config.qcrit.max_charge_pc * 1e3, percent, absolute)?;
+    let expected = points.len();
+    for line in &misses {
+        eprintln!("miss: {}/{}/{}", cell_name, corner.name, line);
+    }
+    let mut report = String::new();
+    for (index, point) in points.iter().enumerate() {
+        let case = &cases[point.case];
+        let _ = writeln!(report, "{} {} {} {} {:?} {}", case.when, case.node, case.polarity, point.load_pf, point.check, fresh_text(&values, index));
+    }
+    std::fs::write(env.folder.join("points.txt"), report)?;
+    println!("qcrit_worst_ratio = {:.4}", worst);
+    println!("qcrit_points = {}", replayed);
+    println!("qcrit_shortfall = {}", expected - replayed);
+    Ok(())
+}
+
+fn fresh_text(values: &Values, index: usize) -> String {
+    match (values.get(&format!("pu_p{}", index)), values.get(&format!("pq_p{}", index))) {
+        (Some(upset), Some(charge)) => format!("upset={} charge_fc={:.4}", upset, charge * 1e15),
+        _ => "not replayed".into(),
+    }
+}
+
+/// The worst error over the points, the count replayed, and a line for each miss.
+pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f64, percent: f64, absolute: f64) -> Result<(f64, usize, Vec<String>)> {
+    let mut worst: f64 = 0.0;
+    let mut replayed = 0;
+    let mut misses = Vec::new();
+    for (index, point) in points.iter().enumerate() {
+        let case = &cases[point.case];
+        let ratio = if point.check == Check::Masked {
+            // how far the forced node moved the output, as a share of vdd/2
+            ngspice::get(values, &format!("pm_p{}", index))?
+        } else {
+            let upset = ngspice::get(values, &format!("pu_p{}", index))?;
+            let charge = ngspice::get(values, &format!("pq_p{}", index))? * 1e15;
+            let fresh = if upset == 1.0 { Some(charge) } else { None };
+            judge(&point.check, fresh, limit_fc, percent, absolute)
+        };
+        replayed += 1;
+        if ratio > 1.0 {
+            misses.push(format!(
+                "{}/{}/{} at {} pF: {:?}, fresh {}, error {:.2} of the bound",
+                case.when,
+                case.node,
+                case.polarity,
+                point.load_pf,
+                point.check,
+                fresh_text(values, index),
+                ratio
+            ));
+        }
+        worst = worst.max(ratio);
+    }
+    Ok((worst, replayed, misses))
+}
+
+struct Deck<'a> {
+    cell: &'a Subckt,
+    next: &'a Subckt,
+    next_input: &'a str,
+    next_output: &'a str,
+    output: &'a str,
+    supplies: &'a BTreeMap<String, String>,
+    vdd: f64,
+    tau_rise: f64,
+    tau_fall: f64,
+    strike_time: f64,
+    next_pf: f64,
+    limit: f64,
+}
+
+impl Deck<'_> {
+    fn write(&self, cases: &[CaseRows], points: &[Point], env: &Environment) -> Result<(String, String, BTreeSet<String>)> {
+        let nodes: Vec<String> = {
+            let mut found: Vec<String> = cases.iter().map(|case| case.node.clone()).collect();
+            found.sort();
+            found.dedup();
+            found
+        };
+        let inner: Vec<String> = nodes.iter().filter(|node| !self.cell.ports.contains(node)).cloned().collect();
+        let copy_name = format!("{}_playback", self.cell.name);
+        let copy = self.cell.with_ports(&copy_name, &inner)?;
+        let node_net = |node: &str| if self.cell.ports.iter().any(|port| port == node) { format!("p_{}", node.to_lowercase()) } else { format!("i_{}", node.to_lowercase()) };
+        let port_net = |port: &str| format!("p_{}", port.to_lowercase());
+
+        let mut deck = String::new();
+        let _ = writeln!(deck, "* feqcrit playback of {}", self.cell.name);
+        let _ = writeln!(deck, ".include \"{}\"", env.header.display());
+        let _ = writeln!(deck, ".include \"{}\"", env.netlist.display());
+        let _ = writeln!(deck, ".include copy.spice");
+        let mut supply_ports: Vec<&String> = self.cell.ports.iter().chain(&self.next.ports).filter(|port| self.supplies.contains_key(*port)).collect();
+        supply_ports.sort();
+        supply_ports.dedup();
+        for port in &supply_ports {
+            let kind = &self.supplies[*port];
+            let level = if kind.ends_with("_power") || kind == "nwell" { "{vdd}" } else { "0" };
+            let _ = writeln!(deck, "vs_{} {} 0 {}", port.to_lowercase(), port_net(port), level);
+        }
+        let inputs: Vec<&String> = self.cell.ports.iter().filter(|port| !self.supplies.contains_key(*port) && *port != self.output).collect();
+        for input in &inputs {
+            let _ = writeln!(deck, "vi_{} {} 0 dc 0", input.to_lowercase(), port_net(input));
+        }
+        let mut dut = vec!["xcell".to_string()];
+        dut.extend(self.cell.ports.iter().map(|port| port_net(port)));
+        dut.extend(inner.iter().map(|node| node_net(node)));
+        dut.push(copy_name.clone());
+        let _ = writeln!(deck, "{}", dut.join(" "));
+        let out_net = port_net(self.output);
+        for (name, from, to) in [("xstage1", out_net.as_str(), "stage1_out"), ("xstage2", "stage1_out", "stage2_out")] {
+            let mut words = vec![name.to_string()];
+            for port in &self.next.ports {
+                words.push(if port == self.next_input {
+                    from.to_string()
+                } else if port == self.next_output {
+                    to.to_string()
+                } else {
+                    port_net(port)
+                });
+            }
+            words.push(self.next.name.clone());
+            let _ = writeln!(deck, "{}", words.join(" "));
+        }
+        let _ = writeln!(deck, "cl {} 0 1e-15", out_net);
+        for node in &nodes {
+            let net = node_net(node);
+            let _ = writeln!(deck, "is_{} 0 {} exp(0 0 {:e} {:e} {:e} {:e})", node.to_lowercase(), net, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+            let _ = writeln!(deck, "rf_{} {} hold_{} 1e15", node.to_lowercase(), net, node.to_lowercase());
+            let _ = writeln!(deck, "vf_{} hold_{} 0 dc 0", node.to_lowercase(), node.to_lowercase());
+        }
+
+        let mut expect = BTreeSet::new();
+        let _ = writeln!(deck, ".control");
+        let _ = writeln!(deck, "set noaskquit");
+        for name in ["q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp"] {
+            let _ = writeln!(deck, "let {} = 0", name);
+        }
+        let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
+        let span = self.tau_fall - self.tau_rise;
+        for (index, point) in points.iter().enumerate() {
+            let case = &cases[point.case];
+            let state = logic::parse_when(&case.when)?;
+            let sign = match case.polarity.as_str() {
+                "positive" => 1.0,
+                "negative" => -1.0,
+                other => return fail(format!("polarity {}", other)),
+            };
+            let _ = writeln!(deck, "* point {}: {} {} {} at {} pF", index, case.when, case.node, case.polarity, point.load_pf);
+            for (pin, value) in &state {
+                if !inputs.iter().any(|input| *input == pin) {
+                    return fail(format!("{} is not an input of {}", pin, self.cell.name));
+                }
+                let _ = writeln!(deck, "alter vi_{} dc = {}", pin.to_lowercase(), if *value { self.vdd } else { 0.0 });
+            }
+            if inputs.len() != state.len() {
+                return fail(format!("'{}' does not set every input of {}", case.when, self.cell.name));
+            }
+            let extra_pf = point.load_pf - self.next_pf;
+            if extra_pf < 0.0 {
+                return fail(format!("{} pF lies below the next stage's input of {} pF", point.load_pf, self.next_pf));
+            }
+            let _ = writeln!(deck, "alter cl = {:e}", (extra_pf * 1e-12).max(1e-21));
+            let node = case.node.to_lowercase();
+            if point.check == Check::Masked {
+                // the node forced to the other rail in DC must leave the output where it was
+                let rail = if sign < 0.0 { 0.0 } else { self.vdd };
+                let _ = writeln!(deck, "op\nlet vq = v({})\ndestroy $curplot", out_net);
+                let _ = writeln!(deck, "alter vf_{} dc = {}\nalter rf_{} = 1\nop\nlet vx = v({})\ndestroy $curplot", node, rail, node, out_net);
+                let _ = writeln!(deck, "alter rf_{} = 1e15\nalter vf_{} dc = 0\nlet hit = abs(vx - vq) / ({} / 2)", node, node, self.vdd);
+                let _ = writeln!(deck, "echo \"pm_p{} = $&hit\" >> values.txt", index);
+                expect.insert(format!("pm_p{}", index));
+                continue;
+            }
+            let trial = |deck: &mut String| {
+                let _ = writeln!(deck, "  let amp = {} * q_try / {:e}", sign, span);
+                let _ = writeln!(deck, "  alter @is_{}[exp] = [ 0 $&amp {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+                let _ = writeln!(deck, "  tran 0.2p {:e} 0 1p", stop);
+                let _ = writeln!(deck, "  meas tran out_low min v({}) from=0 to={:e}", out_net, stop);
+                let _ = writeln!(deck, "  meas tran out_high max v({}) from=0 to={:e}", out_net, stop);
+                let _ = writeln!(deck, "  let vq = v({})[0]", out_net);
+                let _ = writeln!(deck, "  let hit = 0");
+                let _ = writeln!(deck, "  if vq - out_low > {v} / 2 | out_high - vq > {v} / 2\n    let hit = 1\n  end", v = self.vdd);
+                let _ = writeln!(deck, "  destroy $curplot");
+            };
+            match point.check {
+                Check::NoUpsetAt { charge_fc } => {
+                    let _ = writeln!(deck, "let q_try = {:e}", charge_fc * 1e-15);
+                    trial(&mut deck);
+                    let _ = writeln!(deck, "let found = hit\nlet q_high = q_try");
+                }
+                _ => {
+                    let limit = match point.check {
+                        Check::NoUpsetUpTo { charge_fc } => charge_fc * 1e-15,
+                        _ => self.limit,
+                    };
+                    // own bracket: from the load's charge at vdd, doubled up to the limit, then halved to 0.05%
+                    let _ = writeln!(deck, "let q_low = 0\nlet q_try = {:e}\nlet found = 0\nlet grown = 0", (point.load_pf * 1e-12 * self.vdd).min(limit));
+                    let _ = writeln!(deck, "while found = 0 & grown < 16");
+                    trial(&mut deck);
+                    let _ = writeln!(deck, "  if hit = 1\n    let found = 1\n    let q_high = q_try\n  else\n    let q_low = q_try");
+                    let _ = writeln!(deck, "    if q_try >= {:e}\n      let grown = 16\n    end\n    let q_try = 2 * q_try\n    if q_try > {:e}\n      let q_try = {:e}\n    end\n    let grown = grown + 1\n  end\nend", limit, limit, limit);
+                    let _ = writeln!(deck, "let k = 0\nwhile found = 1 & k < 40 & q_high - q_low > 0.0005 * q_high & q_high - q_low > 2e-18");
+                    let _ = writeln!(deck, "  let q_try = (q_low + q_high) / 2");
+                    trial(&mut deck);
+                    let _ = writeln!(deck, "  if hit = 1\n    let q_high = q_try\n  else\n    let q_low = q_try\n  end\n  let k = k + 1\nend");
+                    let _ = writeln!(deck, "if found = 0\n  let q_high = q_low\nend");
+                }
+            }
+            let _ = writeln!(deck, "echo \"pu_p{} = $&found\" >> values.txt", index);
+            let _ = writeln!(deck, "echo \"pq_p{} = $&q_high\" >> values.txt", index);
+            let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 0 {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+            expect.insert(format!("pu_p{}", index));
+            expect.insert(format!("pq_p{}", index));
+        }
+        let _ = writeln!(deck, "quit\n.endc\n.end");
+        Ok((deck, copy, expect))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn row(load_pf: f64, qcrit: Qcrit, note: &str) -> QcritRow {
+        QcritRow {
+            cell: "c".into(),
+            when: "!A".into(),
+            node: "Y".into(),
+            polarity: "negative".into(),
+            load_pf,
+            qcrit,
+            note: note.into(),
+        }
+    }
+
+    #[test]
+    fn points_lie_one_third_into_every_interval_the_last_included() {
+        let rows = vec![row(0.004, Qcrit::Charge(10.0), ""), row(0.01, Qcrit::Charge(16.0), ""), row(0.1, Qcrit::Charge(106.0), "")];
+        let cases = group(&rows, "c").unwrap();
+        let points = plan(&cases).unwrap();
+        assert_eq!(points.len(), 2);
+        assert!((points[0].load_pf - 0.006).abs() < 1e-12);
+        assert!((points[1].load_pf - 0.04).abs() < 1e-12);
+        let Check::Interpolated { expected_fc } = points[1].check else { panic!("{:?}", points[1].check) };
+        assert!((expected_fc - 46.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn none_rows_give_one_sided_and_grid_checks() {
+        let rows = vec![
+            row(0.004, Qcrit::Charge(8.0), ""),
+            row(0.1, Qcrit::Charge(292.0), ""),
+            row(0.14, Qcrit::NoUpset, "no upset up to 10000 fC"),
+            row(0.2, Qcrit::NoUpset, "no upset up to 10000 fC"),
+        ];
+        let points = plan(&group(&rows, "c").unwrap()).unwrap();
+        let checks: Vec<&Check> = points.iter().map(|point| &point.check).collect();
+        assert!(checks.contains(&&Check::NoUpsetAt { charge_fc: 10000.0 }));
+        assert!(checks.contains(&&Check::AtLeast { floor_fc: 292.0 }));
+        assert!(checks.contains(&&Check::NoUpsetUpTo { charge_fc: 10000.0 }));
+        assert_eq!(points.len(), 5);
+        let upset_above_none = vec![row(0.004, Qcrit::NoUpset, "no upset up to 10000 fC"), row(0.1, Qcrit::Charge(292.0), "")];
+        assert!(plan(&group(&upset_above_none, "c").unwrap()).is_err());
+        let bad_note = vec![row(0.004, Qcrit::Charge(8.0), ""), row(0.1, Qcrit::NoUpset, "nothing")];
+        assert!(plan(&group(&bad_note, "c").unwrap()).is_err());
+    }
+
+    #[test]
+    fn judging_just_past_the_bound() {
+        let check = Check::Interpolated { expected_fc: 105.01 };
+        assert!(judge(&check, Some(100.0), 1e4, 5.0, 0.5) > 1.0);
+        assert!(judge(&Check::Interpolated { expected_fc: 104.99 }, Some(100.0), 1e4, 5.0, 0.5) < 1.0);
+        // below 10 fC the 0.5 fC floor rules
+        assert!(judge(&Check::Interpolated { expected_fc: 8.51 }, Some(8.0), 1e4, 5.0, 0.5) > 1.0);
+        assert!(judge(&Check::Interpolated { expected_fc: 8.49 }, Some(8.0), 1e4, 5.0, 0.5) < 1.0);
+        // one-sided: a fresh charge above the floor passes, one far below fails
+        assert_eq!(judge(&Check::AtLeast { floor_fc: 292.0 }, Some(500.0), 1e4, 5.0, 0.5), 0.0);
+        assert_eq!(judge(&Check::AtLeast { floor_fc: 292.0 }, None, 1e4, 5.0, 0.5), 0.0);
+        assert!(judge(&Check::AtLeast { floor_fc: 292.0 }, Some(250.0), 1e4, 5.0, 0.5) > 1.0);
+        // an upset where the table says none always fails
+        assert!(judge(&Check::NoUpsetAt { charge_fc: 10000.0 }, Some(9999.0), 1e4, 5.0, 0.5) > 1.0);
+        assert_eq!(judge(&Check::NoUpsetAt { charge_fc: 10000.0 }, None, 1e4, 5.0, 0.5), 0.0);
+        // a table charge where the fresh run finds none fails
+        assert!(judge(&Check::Interpolated { expected_fc: 100.0 }, None, 1e4, 5.0, 0.5) > 1.0);
+    }
+
+    #[test]
+    fn worst_is_taken_in_either_order() {
+        let rows = vec![row(0.004, Qcrit::Charge(10.0), ""), row(0.01, Qcrit::Charge(16.0), ""), row(0.1, Qcrit::Charge(106.0), "")];
+        let cases = group(&rows, "c").unwrap();
+        let points = plan(&cases).unwrap();
+        let values = |first: f64, second: f64| -> Values {
+            [("pu_p0", 1.0), ("pq_p0", first * 1e-15), ("pu_p1", 1.0), ("pq_p1", second * 1e-15)]
+                .into_iter()
+                .map(|(name, value)| (name.to_string(), value))
+                .collect()
+        };
+        // point 0 expects 12 fC, point 1 expects 46 fC
+        let (worst_a, _, misses_a) = score(&cases, &points, &values(12.0, 40.0), 1e4, 5.0, 0.5).unwrap();
+        let (worst_b, _, misses_b) = score(&cases, &points, &values(10.0, 46.0), 1e4, 5.0, 0.5).unwrap();
+        assert!((worst_a - 6.0 / 2.0).abs() < 1e-9, "{}", worst_a);
+        assert!((worst_b - 2.0 / 0.5).abs() < 1e-9, "{}", worst_b);
+        assert_eq!(misses_a.len(), 1);
+        assert_eq!(misses_b.len(), 1);
+        let missing: Values = [("pu_p0".to_string(), 1.0)].into_iter().collect();
+        assert!(score(&cases, &points, &missing, 1e4, 5.0, 0.5).is_err());
+    }
+
+    #[test]
+    fn liberty_pin_capacitance() {
+        let text = "cell (\"inv\") {\n pin (\"A\") {\n  direction : input;\n  capacitance : 0.002400;\n }\n}\n";
+        assert_eq!(liberty_capacitance(text, "inv", "A").unwrap(), 0.0024);
+        assert!(liberty_capacitance(text, "inv", "B").is_err());
+        assert!(liberty_capacitance(text, "nand", "A").is_err());
+        assert!(liberty_capacitance(&text.replace("0.002400", "x"), "inv", "A").is_err());
+    }
+}

@@ -1,0 +1,208 @@
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::Path;
+
+use crate::cell::{self, Cell};
+use crate::config::{Config, Corner, Result};
+use crate::deck::{self, fields, number, vector};
+use crate::ngspice::{get, Run, Values};
+use crate::set::probe::{strike_copy, supply_names};
+use crate::set::strike::{self, Case};
+
+/// Loads of one strike case to bisect, with the stop time of each.
+#[derive(Debug, Clone)]
+pub struct Request {
+    pub case: usize,
+    pub loads: Vec<f64>,
+    pub stops: Vec<f64>,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct Found {
+    /// the top of the last bracket, or where no upset was seen, the largest charge tried
+    pub charge: f64,
+    pub upset: bool,
+    pub steps: usize,
+    pub doublings: usize,
+}
+
+pub struct Bench<'a> {
+    pub config: &'a Config,
+    pub corner: &'a Corner,
+    pub cell: &'a Cell,
+    pub next: &'a Cell,
+    pub next_capacitance: f64,
+    pub header: &'a str,
+}
+
+/// The next stage: inv_1 on the struck output, driving a second inv_1.
+pub fn next_stage_lines(next: &Cell, output_net: &str) -> Result<String> {
+    let [input] = next.inputs.as_slice() else {
+        return crate::config::fail(format!("the next stage {} must have one input", next.name));
+    };
+    let [out] = next.outputs.as_slice() else {
+        return crate::config::fail(format!("the next stage {} must have one output", next.name));
+    };
+    let first: BTreeMap<String, String> =
+        [(input.clone(), output_net.to_string()), (out.clone(), "next_y".to_string())].into_iter().collect();
+    let second: BTreeMap<String, String> =
+        [(input.clone(), "next_y".to_string()), (out.clone(), "next2_y".to_string())].into_iter().collect();
+    Ok(format!(
+        "xnext {}\nxnext2 {}",
+        cell::connections(next, &next.name, &[], &first),
+        cell::connections(next, &next.name, &[], &second)
+    ))
+}
+
+impl Bench<'_> {
+    pub fn run(&self, cases: &[Case], requests: &[Request], folder: &Path, pass: usize) -> Result<Run> {
+        let copy = strike_copy(self.cell, &supply_names(self.config))?;
+        let vdd = self.corner.vdd;
+        let limits = &self.config.qcrit;
+        let [output] = self.cell.outputs.as_slice() else {
+            return crate::config::fail(format!("{} must have one output", self.cell.name));
+        };
+        let mut expect = BTreeSet::new();
+        let mut blocks = Vec::new();
+        for request in requests {
+            let case = &cases[request.case];
+            let extras: Vec<f64> = request.loads.iter().map(|load| (load - self.next_capacitance).max(0.0)).collect();
+            let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops)].join("\n");
+            for index in 0..request.loads.len() {
+                for prefix in ["q", "u", "n", "d"] {
+                    expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
+                }
+            }
+            blocks.push(deck::render(
+                "qcrit_case.sp",
+                &fields([
+                    ("case", format!("c{}", request.case)),
+                    ("polarity", case.polarity.name().to_string()),
+                    ("node", case.node.clone()),
+                    ("when", case.when.clone()),
+                    ("set_inputs", cell::set_inputs(&case.inputs, vdd)),
+                    ("vectors", vectors),
+                    ("count", request.loads.len().to_string()),
+                    ("node_cap", number(case.node_capacitance)),
+                    ("sign", case.polarity.sign().to_string()),
+                    ("node_index", case.node_index.to_string()),
+                    ("tmax", "2p".to_string()),
+                    ("out", cell::net(output)),
+                    ("extreme", if case.output_high { "vecmin" } else { "vecmax" }.to_string()),
+                    ("level", if case.output_high { "1" } else { "-1" }.to_string()),
+                    ("doublings", limits.doublings.to_string()),
+                    ("rel_tol", number(limits.rel_tol)),
+                    ("abs_tol", number(limits.abs_tol_fc * 1e-15)),
+                    ("steps", limits.steps.to_string()),
+                ]),
+            )?);
+        }
+        let extra: Vec<String> = copy.inner.iter().map(|node| cell::inner_net(node)).collect();
+        let strikes: Vec<String> =
+            copy.nets.iter().enumerate().map(|(index, (_, net))| strike::source_line(index, net, &self.config.strike)).collect();
+        let strike = &self.config.strike;
+        let text = deck::render(
+            "qcrit.sp",
+            &fields([
+                ("cell", self.cell.name.clone()),
+                ("corner", self.corner.name.clone()),
+                ("pass", pass.to_string()),
+                ("supplies", cell::supply_lines(&[self.cell, self.next], vdd)),
+                ("inputs", cell::input_lines(self.cell)),
+                ("ports", cell::connections(self.cell, &copy.subckt, &extra, &BTreeMap::new())),
+                ("next", next_stage_lines(self.next, &cell::net(output))?),
+                ("out", cell::net(output)),
+                ("strikes", strikes.join("\n")),
+                ("vdd", vdd.to_string()),
+                ("tau_rise", number(strike.tau_rise_ps * 1e-12)),
+                ("tau_fall", number(strike.tau_fall_ps * 1e-12)),
+                ("time", number(strike.time_ps * 1e-12)),
+                ("charge_limit", number(limits.max_charge_pc * 1e-12)),
+                ("cases", blocks.join("\n")),
+            ]),
+        )?;
+        let cells = format!("{}{}", copy.text, self.next.netlist.text());
+        Ok(Run {
+            label: format!("qcrit {} pass {}", crate::set::probe::short(&self.cell.name), pass),
+            folder: folder.to_path_buf(),
+            deck: text,
+            files: vec![("header.spice".into(), self.header.to_string()), ("cells.spice".into(), cells)],
+            expect,
+        })
+    }
+}
+
+/// Where a case shows no upset: never at the smallest load, which would contradict the DC test (a strike
+/// that does nothing), and never where a larger load upset at or below the charge tried there. The limit
+/// is 8 doublings at light loads and 10 pC at heavy ones, so the charges tried differ by load.
+pub fn check_order(seen: &[(f64, Found)]) -> std::result::Result<(), String> {
+    if let Some((load, found)) = seen.first() {
+        if !found.upset {
+            return Err(format!(
+                "no upset up to {:e} C at the smallest load {:e} F, although the DC test finds the case not masked",
+                found.charge, load
+            ));
+        }
+    }
+    for (at, (load, found)) in seen.iter().enumerate() {
+        if found.upset {
+            continue;
+        }
+        for (larger, later) in &seen[at + 1..] {
+            if later.upset && later.charge <= found.charge {
+                return Err(format!(
+                    "no upset up to {:e} C at {:e} F, but an upset at {:e} C at the larger load {:e} F",
+                    found.charge, load, later.charge, larger
+                ));
+            }
+        }
+    }
+    Ok(())
+}
+
+pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Found)>> {
+    let mut found = Vec::new();
+    for request in requests {
+        for (index, load) in request.loads.iter().enumerate() {
+            let name = |prefix: &str| format!("{}_c{}_l{}", prefix, request.case, index);
+            found.push((
+                request.case,
+                *load,
+                Found {
+                    charge: get(values, &name("q"))?,
+                    upset: match get(values, &name("u"))? {
+                        1.0 => true,
+                        0.0 => false,
+                        other => return crate::config::fail(format!("{} = {} is not 0 or 1", name("u"), other)),
+                    },
+                    steps: get(values, &name("n"))? as usize,
+                    doublings: get(values, &name("d"))? as usize,
+                },
+            ));
+        }
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn found(charge: f64, upset: bool) -> Found {
+        Found { charge, upset, steps: 0, doublings: 0 }
+    }
+
+    #[test]
+    fn none_only_above_the_loads_that_upset() {
+        let good = [(1.0, found(8.0, true)), (2.0, found(19.0, true)), (3.0, found(1e4, false))];
+        assert!(check_order(&good).is_ok());
+        let first = [(1.0, found(3e3, false)), (2.0, found(19.0, true))];
+        assert!(check_order(&first).unwrap_err().contains("smallest load"));
+        // no upset up to 3.9 pC at a light load, and 5 pC at a heavier one: the limits differ, no contradiction
+        let limits = [(0.5, found(1.0, true)), (1.0, found(3.9e3, false)), (2.0, found(5e3, true))];
+        assert!(check_order(&limits).is_ok());
+        // but an upset at 3 pC where 3.9 pC did not upset at a lighter load is one
+        let wrong = [(0.5, found(1.0, true)), (1.0, found(3.9e3, false)), (2.0, found(3e3, true))];
+        assert!(check_order(&wrong).unwrap_err().contains("larger load"));
+        assert!(check_order(&[]).is_ok());
+    }
+}

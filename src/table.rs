@@ -1,0 +1,210 @@
+use crate::config::{fail, Result};
+
+/// `count` points from `first` to `last`, each a fixed ratio above the one before.
+pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {
+    let ratio = (last / first).powf(1.0 / (count - 1) as f64);
+    (0..count)
+        .map(|index| if index + 1 == count { last } else { round(first * ratio.powi(index as i32)) })
+        .collect()
+}
+
+/// Six significant digits, so that an axis reads the same in the decks, the Liberty and the sidecar.
+pub fn round(value: f64) -> f64 {
+    if value == 0.0 {
+        return 0.0;
+    }
+    let digits = 6 - value.abs().log10().floor() as i32 - 1;
+    let scale = 10f64.powi(digits);
+    (value * scale).round() / scale
+}
+
+pub fn midpoint(low: f64, high: f64) -> f64 {
+    round((low + high) / 2.0)
+}
+
+/// One third into the interval, where neither characterisation nor refinement simulated.
+pub fn third(low: f64, high: f64) -> f64 {
+    round(low + (high - low) / 3.0)
+}
+
+/// The interval of a sorted axis that holds x: index of its lower end.
+fn interval(axis: &[f64], x: f64) -> Result<usize> {
+    if axis.len() < 2 {
+        return fail("an axis needs two points to interpolate");
+    }
+    if axis.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return fail("an axis must rise");
+    }
+    if x < axis[0] || x > axis[axis.len() - 1] || x.is_nan() {
+        return fail(format!("{} lies outside the axis {} .. {}", x, axis[0], axis[axis.len() - 1]));
+    }
+    Ok(axis.windows(2).position(|pair| x <= pair[1]).unwrap())
+}
+
+pub fn linear(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
+    if axis.len() != values.len() {
+        return fail("axis and values differ in length");
+    }
+    let at = interval(axis, x)?;
+    let share = (x - axis[at]) / (axis[at + 1] - axis[at]);
+    Ok(values[at] + share * (values[at + 1] - values[at]))
+}
+
+/// A rectangular table: values[i][j] at (index_1[i], index_2[j]).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Table2 {
+    pub index_1: Vec<f64>,
+    pub index_2: Vec<f64>,
+    pub values: Vec<Vec<f64>>,
+}
+
+impl Table2 {
+    pub fn check(&self) -> Result<()> {
+        if self.values.len() != self.index_1.len() || self.values.iter().any(|row| row.len() != self.index_2.len()) {
+            return fail("a table is not rectangular");
+        }
+        Ok(())
+    }
+
+    pub fn bilinear(&self, x: f64, y: f64) -> Result<f64> {
+        self.check()?;
+        let i = interval(&self.index_1, x)?;
+        let j = interval(&self.index_2, y)?;
+        let u = (x - self.index_1[i]) / (self.index_1[i + 1] - self.index_1[i]);
+        let v = (y - self.index_2[j]) / (self.index_2[j + 1] - self.index_2[j]);
+        let corner = |a: usize, b: usize| self.values[i + a][j + b];
+        Ok((1.0 - u) * (1.0 - v) * corner(0, 0) + u * (1.0 - v) * corner(1, 0) + (1.0 - u) * v * corner(0, 1) + u * v * corner(1, 1))
+    }
+}
+
+/// How far an interpolated value misses the simulated one, as a share of half the bound
+/// (the larger of `percent` of the simulated value and `absolute`): above 1 means a miss.
+pub fn miss(interpolated: f64, simulated: f64, percent: f64, absolute: f64) -> f64 {
+    let bound = (percent / 100.0 * simulated.abs()).max(absolute);
+    (interpolated - simulated).abs() / (bound / 2.0)
+}
+
+/// Error of a table value against a fresh one, as a share of the whole bound.
+pub fn ratio(table: f64, fresh: f64, percent: f64, absolute: f64) -> f64 {
+    miss(table, fresh, percent, absolute) / 2.0
+}
+
+/// The axis after refinement adds the chosen midpoints, worst first, within the budget of added points.
+/// `misses` holds (midpoint, how far it missed); only misses above 1 are taken.
+pub fn refine(axis: &[f64], misses: &[(f64, f64)], budget: usize) -> (Vec<f64>, Vec<f64>) {
+    // the worst miss of each point
+    let mut chosen: Vec<(f64, f64)> = Vec::new();
+    for (point, miss) in misses.iter().copied().filter(|(_, miss)| *miss > 1.0) {
+        match chosen.iter_mut().find(|(known, _)| *known == point) {
+            Some(entry) => entry.1 = entry.1.max(miss),
+            None => chosen.push((point, miss)),
+        }
+    }
+    chosen.sort_by(|a, b| b.1.total_cmp(&a.1).then(a.0.total_cmp(&b.0)));
+    let added: Vec<f64> = chosen.iter().take(budget).map(|(point, _)| *point).collect();
+    let mut refined = axis.to_vec();
+    refined.extend(added.iter().copied());
+    refined.sort_by(f64::total_cmp);
+    refined.dedup();
+    (refined, added)
+}
+
+/// Midpoints of the intervals that hold a point of `new` as an end: the next pass checks just those.
+pub fn new_midpoints(axis: &[f64], new: &[f64]) -> Vec<f64> {
+    axis.windows(2)
+        .filter(|pair| new.contains(&pair[0]) || new.contains(&pair[1]))
+        .map(|pair| midpoint(pair[0], pair[1]))
+        .collect()
+}
+
+pub fn all_midpoints(axis: &[f64]) -> Vec<f64> {
+    axis.windows(2).map(|pair| midpoint(pair[0], pair[1])).collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sample() -> Table2 {
+        // corners all differ, and the surface is not bilinear
+        Table2 {
+            index_1: vec![0.01, 0.1, 1.5],
+            index_2: vec![0.001, 0.01, 0.2],
+            values: vec![vec![1.0, 2.0, 9.0], vec![3.0, 5.0, 17.0], vec![4.0, 11.0, 40.0]],
+        }
+    }
+
+    #[test]
+    fn bilinear_off_grid_in_both_axes() {
+        let table = sample();
+        // first interval of each axis, off the grid: u = 0.5, v = 0.25
+        let value = table.bilinear(0.055, 0.00325).unwrap();
+        let expected = 0.5 * 0.75 * 1.0 + 0.5 * 0.75 * 3.0 + 0.5 * 0.25 * 2.0 + 0.5 * 0.25 * 5.0;
+        assert!((value - expected).abs() < 1e-12, "{} {}", value, expected);
+        // last interval of both axes: u = (1.0 - 0.1) / 1.4, v = (0.1 - 0.01) / 0.19
+        let u: f64 = 0.9 / 1.4;
+        let v: f64 = 0.09 / 0.19;
+        let expected = (1.0 - u) * (1.0 - v) * 5.0 + u * (1.0 - v) * 11.0 + (1.0 - u) * v * 17.0 + u * v * 40.0;
+        assert!((table.bilinear(1.0, 0.1).unwrap() - expected).abs() < 1e-12);
+        // on the grid and at the far corner
+        assert_eq!(table.bilinear(0.1, 0.01).unwrap(), 5.0);
+        assert_eq!(table.bilinear(1.5, 0.2).unwrap(), 40.0);
+        // swapping the axes must change the answer, so they cannot be read the wrong way round
+        assert!((table.bilinear(0.055, 0.00325).unwrap() - table.bilinear(0.00325, 0.055).unwrap_or(f64::NAN)).abs() > 0.0
+            || table.bilinear(0.00325, 0.055).is_err());
+    }
+
+    #[test]
+    fn linear_in_last_interval_and_outside() {
+        let axis = [1.0, 2.0, 4.0];
+        let values = [10.0, 20.0, 26.0];
+        assert!((linear(&axis, &values, 3.0).unwrap() - 23.0).abs() < 1e-12);
+        assert!((linear(&axis, &values, 1.5).unwrap() - 15.0).abs() < 1e-12);
+        assert!(linear(&axis, &values, 4.5).is_err());
+        assert!(linear(&axis, &values, 0.5).is_err());
+        assert!(linear(&[1.0, 1.0], &[1.0, 2.0], 1.0).is_err());
+        assert!(linear(&axis, &values[..2], 1.5).is_err());
+    }
+
+    #[test]
+    fn garbled_table_fails() {
+        let mut table = sample();
+        table.values[1].pop();
+        assert!(table.bilinear(0.05, 0.005).is_err());
+    }
+
+    #[test]
+    fn geometric_axis_ends_exactly() {
+        let axis = geometric(0.01, 1.5, 7);
+        assert_eq!(axis.len(), 7);
+        assert_eq!(axis[0], 0.01);
+        assert_eq!(axis[6], 1.5);
+        assert!((axis[1] - 0.0230506).abs() < 1e-7);
+    }
+
+    #[test]
+    fn miss_just_past_half_the_bound() {
+        // bound 5% or 2: at 100 the bound is 5, half is 2.5
+        assert!(miss(102.49, 100.0, 5.0, 2.0) < 1.0);
+        assert!(miss(102.51, 100.0, 5.0, 2.0) > 1.0);
+        // at 10 the absolute 2 rules, half is 1
+        assert!(miss(11.01, 10.0, 5.0, 2.0) > 1.0);
+        assert!(miss(10.99, 10.0, 5.0, 2.0) < 1.0);
+        assert!((ratio(105.0, 100.0, 5.0, 2.0) - 1.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn refinement_takes_the_worst_within_budget_in_either_order() {
+        let axis = [1.0, 2.0, 4.0, 8.0, 16.0];
+        let misses = [(1.5, 3.0), (3.0, 1.5), (6.0, 0.5), (12.0, 9.0), (3.0, 1.2), (1.5, 1.1)];
+        let (refined, added) = refine(&axis, &misses, 2);
+        assert_eq!(added, vec![12.0, 1.5]);
+        assert_eq!(refined, vec![1.0, 1.5, 2.0, 4.0, 8.0, 12.0, 16.0]);
+        let reversed: Vec<(f64, f64)> = misses.iter().rev().copied().collect();
+        assert_eq!(refine(&axis, &reversed, 2).1, vec![12.0, 1.5]);
+        assert_eq!(refine(&axis, &misses, 0).1, Vec::<f64>::new());
+        // a point that misses in several tables is added once
+        assert_eq!(refine(&axis, &misses, 3).1, vec![12.0, 1.5, 3.0]);
+        assert_eq!(new_midpoints(&refined, &added), vec![1.25, 1.75, 10.0, 14.0]);
+    }
+}

@@ -1,0 +1,99 @@
+#![allow(dead_code)]
+
+use std::path::PathBuf;
+
+use feqcrit::cell::Cell;
+use feqcrit::config::Config;
+use feqcrit::liberty::{self, Pins};
+use feqcrit::netlist::Subckt;
+use feqcrit::set::probe::{self, StateFacts};
+use feqcrit::set::qcrit::{self, Found, Request};
+use feqcrit::set::strike::{self, Case};
+
+pub const INV: &str = "sky130_fd_sc_hd__inv_1";
+pub const KAPWR_INV: &str = "sky130_fd_sc_hd__lpflow_clkinvkapwr_2";
+pub const ISO: &str = "sky130_fd_sc_hd__lpflow_inputiso1p_1";
+
+/// The default configuration, with more cells and changed settings where a test needs them.
+pub fn config(extra: &str, replace: &[(&str, &str)]) -> Config {
+    let mut text = std::fs::read_to_string("feqcrit.toml").unwrap();
+    for (from, to) in replace {
+        assert!(text.contains(from), "feqcrit.toml has no '{}'", from);
+        text = text.replace(from, to);
+    }
+    text.push_str(extra);
+    let mut config = Config::parse(&text).unwrap();
+    config.root = PathBuf::from(".");
+    config
+}
+
+pub fn header(config: &Config) -> String {
+    feqcrit::deck::model_header(config, config.corner("tt").unwrap()).unwrap()
+}
+
+pub fn fixture(name: &str) -> String {
+    std::fs::read_to_string(format!("tests/fixtures/extracted/{}.spice", name)).unwrap()
+}
+
+pub fn cell(config: &Config, name: &str, netlist: &str, lef: &str) -> Cell {
+    Cell::from_netlist(config, name, Subckt::parse(netlist, name).unwrap(), lef).unwrap()
+}
+
+pub fn kit_cell(config: &Config, name: &str) -> Cell {
+    let lef = std::fs::read_to_string(config.lef()).unwrap();
+    cell(config, name, &fixture(name), &lef)
+}
+
+/// A fresh folder for a test's runs, under target/ so that nothing lands in the source tree.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from("target/feqcrit-tests").join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+pub fn probe(config: &Config, cell: &Cell, header: &str, folder: &std::path::Path) -> Vec<StateFacts> {
+    let corner = config.corner("tt").unwrap();
+    let run = probe::run(config, corner, cell, header, &folder.join("probe")).unwrap();
+    probe::read(cell, config, &run.execute().unwrap()).unwrap()
+}
+
+pub fn pins(config: &Config, cell: &Cell, header: &str, folder: &std::path::Path) -> Pins {
+    let corner = config.corner("tt").unwrap();
+    let run = liberty::pins_run(config, corner, cell, header, &folder.join("pins")).unwrap();
+    liberty::pins_read(config, cell, &run.execute().unwrap()).unwrap()
+}
+
+pub fn cases(config: &Config, cell: &Cell, header: &str, folder: &std::path::Path) -> Vec<Case> {
+    let states = probe(config, cell, header, folder);
+    strike::cases(cell, &states, config.corner("tt").unwrap().vdd).unwrap()
+}
+
+pub fn find(cases: &[Case], when: &str, node: &str, polarity: &str) -> usize {
+    cases
+        .iter()
+        .position(|case| case.when == when && case.node == node && case.polarity.name() == polarity)
+        .unwrap_or_else(|| panic!("no case {}/{}/{}", when, node, polarity))
+}
+
+/// Bisect the given cases at the given loads, with a stop time long enough for any of them.
+pub fn bisect(
+    config: &Config,
+    cell: &Cell,
+    next: &Cell,
+    next_capacitance: f64,
+    header: &str,
+    cases: &[Case],
+    asked: &[(usize, Vec<f64>)],
+    folder: &std::path::Path,
+) -> Result<Vec<(usize, f64, Found)>, String> {
+    let corner = config.corner("tt").unwrap();
+    let bench = qcrit::Bench { config, corner, cell, next, next_capacitance, header };
+    let requests: Vec<Request> = asked
+        .iter()
+        .map(|(case, loads)| Request { case: *case, loads: loads.clone(), stops: loads.iter().map(|_| 1.5e-9).collect() })
+        .collect();
+    let run = bench.run(cases, &requests, &folder.join("qcrit"), 0).map_err(|error| error.to_string())?;
+    let values = run.execute().map_err(|error| error.to_string())?;
+    qcrit::read(&values, &requests).map_err(|error| error.to_string())
+}

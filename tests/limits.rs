@@ -1,0 +1,124 @@
+// Bracket and bisection limits of the critical-charge deck, each with a case just inside and one just past.
+
+mod common;
+use common::*;
+
+use feqcrit::cell::Cell;
+use feqcrit::config::Config;
+use feqcrit::set::qcrit::Found;
+
+const HELD: &str = "
+[[cell]]
+name = \"feq_held_12\"
+function = { Y = \"!A\" }
+[[cell]]
+name = \"feq_held_25\"
+function = { Y = \"!A\" }
+[[cell]]
+name = \"feq_held_6\"
+function = { Y = \"!A\" }
+[[cell]]
+name = \"feq_held_8\"
+function = { Y = \"!A\" }
+";
+
+fn held(config: &Config, name: &str) -> Cell {
+    let netlist = std::fs::read_to_string("tests/cases/limits.spice").unwrap();
+    let lef = std::fs::read_to_string("tests/cases/limits.lef").unwrap();
+    cell(config, name, &netlist, &lef)
+}
+
+fn strike_y(config: &Config, struck: &Cell, load: f64, folder: &str) -> Found {
+    let header = header(config);
+    let next = kit_cell(config, INV);
+    let folder = scratch(folder);
+    let cases = cases(config, struck, &header, &folder);
+    let index = find(&cases, "!A", "Y", "negative");
+    let found = bisect(config, struck, &next, 2.4e-15, &header, &cases, &[(index, vec![load])], &folder).unwrap();
+    found[0].2
+}
+
+#[test]
+fn eight_doublings_reach_an_upset_and_a_ninth_is_not_tried() {
+    let config = config(HELD, &[]);
+    let within = strike_y(&config, &held(&config, "feq_held_25"), 5e-15, "limits-doubling-within");
+    assert!(within.upset && within.doublings == 8, "{:?}", within);
+
+    let past = strike_y(&config, &held(&config, "feq_held_12"), 5e-15, "limits-doubling-past");
+    assert!(!past.upset && past.doublings == 8, "{:?}", past);
+    // the largest charge tried is the eighth doubling of (load + node) * vdd, not a ninth
+    let first = (5e-15 + 1.718e-15) * 1.8;
+    assert!((past.charge / (256.0 * first) - 1.0).abs() < 0.01, "{:?}", past);
+
+    // the same case with a ninth doubling allowed does upset, so it lies just past the limit
+    let nine = config_with_limit("doublings = 8", "doublings = 9");
+    let ninth = strike_y(&nine, &held(&nine, "feq_held_12"), 5e-15, "limits-doubling-ninth");
+    assert!(ninth.upset && ninth.doublings == 9, "{:?}", ninth);
+}
+
+fn config_with_limit(from: &str, to: &str) -> Config {
+    config(HELD, &[(from, to)])
+}
+
+#[test]
+fn the_bracket_never_passes_ten_picocoulomb() {
+    let config = config(HELD, &[]);
+    let within = strike_y(&config, &held(&config, "feq_held_8"), 2e-12, "limits-charge-within");
+    assert!(within.upset && within.charge <= 10e-12 && within.charge > 9e-12, "{:?}", within);
+
+    let past = strike_y(&config, &held(&config, "feq_held_6"), 2e-12, "limits-charge-past");
+    assert!(!past.upset, "{:?}", past);
+    assert_eq!(past.charge, 10e-12, "the last charge tried is clamped to 10 pC: {:?}", past);
+}
+
+#[test]
+fn bisection_stops_after_its_step_count() {
+    // tolerances so fine that only the step count can end the bisection
+    let fine = [("rel_tol = 0.002", "rel_tol = 1e-12"), ("abs_tol_fc = 0.01", "abs_tol_fc = 1e-9")];
+    let at_24 = config("", &fine);
+    let mut at_25_settings = fine.to_vec();
+    at_25_settings.push(("steps = 24", "steps = 25"));
+    let at_25 = config("", &at_25_settings);
+    let inverter = kit_cell(&at_24, INV);
+    let first = strike_y(&at_24, &inverter, 5e-15, "limits-steps-24");
+    let second = strike_y(&at_25, &inverter, 5e-15, "limits-steps-25");
+    assert!(first.upset && first.steps == 24, "{:?}", first);
+    assert!(second.upset && second.steps == 25, "{:?}", second);
+    // one more step halves the bracket again, and both tops were seen to upset
+    assert!(second.charge <= first.charge, "{:?} {:?}", first, second);
+
+    // with the default tolerances the same case stops on 0.2% long before 24 steps
+    let default = config("", &[]);
+    let plain = strike_y(&default, &kit_cell(&default, INV), 5e-15, "limits-steps-default");
+    assert!(plain.upset && plain.steps < 24, "{:?}", plain);
+    assert!((first.charge / plain.charge - 1.0).abs() < 0.002, "{:?} {:?}", first, plain);
+}
+
+#[test]
+fn a_pulse_that_outlasts_the_stop_time_is_run_again_twice_then_fails() {
+    // inv_1 at 140 fF recovers about 1 ns after a strike well above its critical charge
+    let config = config("", &[]);
+    let header = header(&config);
+    let inverter = kit_cell(&config, INV);
+    let corner = config.corner("tt").unwrap();
+    let folder = scratch("limits-stop");
+    let cases = cases(&config, &inverter, &header, &folder);
+    let index = find(&cases, "!A", "Y", "negative");
+    let bench = feqcrit::set::qcrit::Bench {
+        config: &config,
+        corner,
+        cell: &inverter,
+        next: &inverter,
+        next_capacitance: 2.4e-15,
+        header: &header,
+    };
+    let at = |stop: f64, name: &str| {
+        let requests = [feqcrit::set::qcrit::Request { case: index, loads: vec![140e-15], stops: vec![stop] }];
+        bench.run(&cases, &requests, &folder.join(name), 0).unwrap().execute()
+    };
+    // 0.4 ns, doubled to 1.6 ns, sees the second crossing
+    assert!(at(0.4e-9, "long").is_ok());
+    // 0.15 ns doubled twice is 0.6 ns, which is not enough: a single crossing fails the job
+    let error = at(0.15e-9, "short").unwrap_err().to_string();
+    assert!(error.contains("crosses once"), "{}", error);
+}
