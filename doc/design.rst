@@ -61,8 +61,8 @@ job still fails where a case shows no upset at its smallest load (a strike that 
 source on an unconnected node) or where a larger load upset at or below the charge that a smaller load
 tried without upset. Playback judges ``none`` too: a ``none`` load is replayed at its own charge and must
 not upset, an interval between two ``none`` loads must not upset up to the limit, and an interval from a
-charge to ``none`` is a one-sided claim that the critical charge is at least that charge. The change was
-reviewed before it was built; the findings are rows R1 to R5 of the design review.
+charge to ``none`` is a one-sided claim that the critical charge is at least that charge. A fresh reviewer
+read the change before it was built; the findings are rows R1 to R5 of the design review.
 
 Keys of the open items
 ----------------------

@@ -84,9 +84,19 @@ pub struct Corner {
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct Strike {
+    #[serde(default = "default_tau_rise")]
     pub tau_rise_ps: f64,
+    #[serde(default = "default_tau_fall")]
     pub tau_fall_ps: f64,
     pub time_ps: f64,
+}
+
+fn default_tau_rise() -> f64 {
+    5.0
+}
+
+fn default_tau_fall() -> f64 {
+    50.0
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -275,6 +285,13 @@ mod tests {
     fn time_constants_in_wrong_order_fail() {
         let text = SAMPLE.replace("tau_rise_ps = 5.0", "tau_rise_ps = 60.0");
         assert!(Config::parse(&text).unwrap_err().to_string().contains("tau_rise < tau_fall"));
+    }
+
+    #[test]
+    fn time_constants_default_to_5_and_50_ps() {
+        let text = SAMPLE.replace("tau_rise_ps = 5.0\n", "").replace("tau_fall_ps = 50.0\n", "");
+        let config = Config::parse(&text).unwrap();
+        assert_eq!((config.strike.tau_rise_ps, config.strike.tau_fall_ps), (5.0, 50.0));
     }
 
     #[test]

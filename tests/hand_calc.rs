@@ -4,9 +4,6 @@
 mod common;
 use common::*;
 
-use std::collections::BTreeSet;
-
-use feqcrit::ngspice::Run;
 
 /// Share of an EXP strike's charge delivered by time t after it starts.
 fn delivered(t: f64, tau_rise: f64, tau_fall: f64) -> f64 {
@@ -24,14 +21,8 @@ fn critical_charge_of_inv_1_at_its_largest_load() {
     let next_input = pins.mean("A");
 
     // the restoring current never exceeds the p-channel current with Y at 0 V (a second simulation)
-    let run = Run {
-        label: "pmos current".into(),
-        folder: folder.join("current"),
-        deck: std::fs::read_to_string("tests/cases/pmos_current.sp").unwrap(),
-        files: vec![("header.spice".into(), header.clone()), ("cell.spice".into(), fixture(INV))],
-        expect: BTreeSet::from(["current".to_string()]),
-    };
-    let current = run.execute().unwrap()["current"];
+    let deck = std::fs::read_to_string("tests/cases/pmos_current.sp").unwrap();
+    let current = case_deck(&config, &folder.join("current"), deck, INV, &["current"])["current"];
     assert!(current > 50e-6 && current < 1e-3, "{}", current);
 
     // Y must lose at least the load capacitor's charge for half of vdd

@@ -3,9 +3,7 @@
 mod common;
 use common::*;
 
-use std::collections::BTreeSet;
-
-use feqcrit::ngspice::{Run, Values};
+use feqcrit::ngspice::Values;
 
 fn run(vpwr: f64, kapwr: f64, folder: &str) -> Values {
     let config = config("", &[]);
@@ -13,15 +11,7 @@ fn run(vpwr: f64, kapwr: f64, folder: &str) -> Values {
         .unwrap()
         .replace("{{vpwr}}", &vpwr.to_string())
         .replace("{{kapwr}}", &kapwr.to_string());
-    let expect: BTreeSet<String> = ["y_low_input", "y_high_input", "y_top"].iter().map(|s| s.to_string()).collect();
-    let run = Run {
-        label: folder.into(),
-        folder: scratch(folder),
-        deck,
-        files: vec![("header.spice".into(), header(&config)), ("cell.spice".into(), fixture(KAPWR_INV))],
-        expect,
-    };
-    run.execute().unwrap()
+    case_deck(&config, &scratch(folder), deck, KAPWR_INV, &["y_low_input", "y_high_input", "y_top"])
 }
 
 #[test]

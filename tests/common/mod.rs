@@ -97,3 +97,15 @@ pub fn bisect(
     let values = run.execute().map_err(|error| error.to_string())?;
     qcrit::read(&values, &requests).map_err(|error| error.to_string())
 }
+
+/// Run a deck of tests/cases/ on one kit cell's fixture netlist and read the names it promises.
+pub fn case_deck(config: &Config, folder: &std::path::Path, deck: String, cell: &str, names: &[&str]) -> feqcrit::ngspice::Values {
+    let run = feqcrit::ngspice::Run {
+        label: folder.display().to_string(),
+        folder: folder.to_path_buf(),
+        deck,
+        files: vec![("header.spice".into(), header(config)), ("cell.spice".into(), fixture(cell))],
+        expect: names.iter().map(|name| name.to_string()).collect(),
+    };
+    run.execute().unwrap()
+}

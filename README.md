@@ -44,8 +44,8 @@ the next stage's input included.
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
 and model header is reused, so an interrupted run resumes where it stopped and a repeated `make`
-simulates nothing new. Playback misses are printed by cell, node and error on stderr; run one by hand
-with `signoff sim signoff/feqcrit.toml playback_inv_1`.
+simulates nothing new. Playback prints each miss by cell, node and error on stderr; one bench runs alone with
+`signoff sim signoff/feqcrit.toml playback_inv_1`.
 
 ## Layout
 
