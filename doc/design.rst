@@ -93,3 +93,35 @@ transient of that strike ran for more than 9 minutes without finishing, so the f
 within CI. threshold_at_rail compares the output with the far rail instead of vdd/2, and
 polarity_swapped exchanges two rows when the table is assembled. ``tests/runs.rs`` checks that every
 patch still applies and begins with its notice.
+
+Figures of the first slice
+--------------------------
+
+From ``.ci/run`` on a clean clone of commit db6db22, on 2 cores with an empty HOME (2026-12-19), which
+ended in SIGNOFF PASS after 474 s in all:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - inv_1
+     - lpflow_clkinvkapwr_2
+     - lpflow_inputiso1p_1
+   * - qcrit_worst_ratio (playback, at most 1)
+     - 0.140
+     - 0.101
+     - 0.130
+   * - points replayed
+     - 10
+     - 14
+     - 25
+   * - max_capacitance, pF
+     - 0.1403
+     - 0.4225
+     - 0.1412
+
+The median error of delays and slews against the kit's tt tables was 6.55% over 1560 entries (at most
+10%), with inv_1 furthest at 9.41%. All 36 arcs items passed. The faults were caught with ratios of
+19982 (charge_scaled_1000), 17.4 (threshold_at_rail) and 16.4 (polarity_swapped). Four rows of
+lpflow_inputiso1p_1, every strike on a_68_297 that is not masked, miss and are left out; signoff/pending
+gives their errors.
