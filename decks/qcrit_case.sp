@@ -8,6 +8,9 @@ while load_index < {{count}}
   let low = 0
   let high = 0
   let charge = (loads[load_index] + {{node_cap}}) * vdd
+  if charge > charge_limit
+    let charge = charge_limit
+  end
   let doublings = 0
   let steps = 0
   let phase = 0

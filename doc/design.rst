@@ -123,5 +123,5 @@ ended in SIGNOFF PASS after 474 s in all:
 The median error of delays and slews against the kit's tt tables was 6.55% over 1560 entries (at most
 10%), with inv_1 furthest at 9.41%. All 36 arcs items passed. The faults were caught with ratios of
 19982 (charge_scaled_1000), 17.4 (threshold_at_rail) and 16.4 (polarity_swapped). Four rows of
-lpflow_inputiso1p_1, every strike on a_68_297 that is not masked, miss and are left out; signoff/pending
+lpflow_inputiso1p_1, the four strike cases on a_68_297, miss and are left out; signoff/pending
 gives their errors.

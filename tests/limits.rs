@@ -69,6 +69,10 @@ fn the_bracket_never_passes_ten_picocoulomb() {
     let past = strike_y(&config, &held(&config, "feq_held_6"), 2e-12, "limits-charge-past");
     assert!(!past.upset, "{:?}", past);
     assert_eq!(past.charge, 10e-12, "the last charge tried is clamped to 10 pC: {:?}", past);
+
+    // a bracket whose first top, (load + node) * vdd, is already past 10 pC starts at 10 pC
+    let heavy = strike_y(&config, &held(&config, "feq_held_6"), 6e-12, "limits-charge-first");
+    assert!(heavy.charge <= 10e-12 && heavy.doublings == 0, "{:?}", heavy);
 }
 
 #[test]
