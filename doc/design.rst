@@ -97,8 +97,8 @@ patch still applies and begins with its notice.
 Figures of the first slice
 --------------------------
 
-From ``.ci/run`` on a clean clone of commit db6db22, on 2 cores with an empty HOME (2026-12-19), which
-ended in SIGNOFF PASS after 474 s in all:
+From ``.ci/run`` on a clean clone of commit 41f60cc, on 2 cores with an empty HOME (2026-12-19), which
+ended in SIGNOFF PASS after 425 s in all (the run on db6db22 gave the same figures in 474 s):
 
 .. list-table::
    :header-rows: 1

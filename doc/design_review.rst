@@ -56,7 +56,8 @@ Findings of the architecture review
      - CI came to about 3.3 hours on 2 cores
      - high
      - counted runs, 3 by 3 constraint tables, playback run once
-     - .ci/run on a clean clone, timed on 2 cores (see the CI time in the closing note of issue 2)
+     - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores for this slice (tests, a fresh library,
+       signoff run with its three faults)
    * - 7
      - the full Monte Carlo came to about 11 hours on 8 cores
      - high
@@ -178,8 +179,9 @@ Cases of the second review of the plan (issue 6)
    * - S4
      - the CI budget left out ss and ff and undercounted the search
      - medium
-     - recount when those parts are built; the slice built here is timed whole
-     - .ci/run on a clean clone, timed on 2 cores
+     - recount when those parts are built; the slice built here is timed whole. A model load of the
+       tt section takes about 0.5 s here, not the 10 s the budget assumes.
+     - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores
    * - S5
      - a timed-path row could stand on the pending list
      - medium
