@@ -4,7 +4,6 @@
 mod common;
 use common::*;
 
-
 /// Share of an EXP strike's charge delivered by time t after it starts.
 fn delivered(t: f64, tau_rise: f64, tau_fall: f64) -> f64 {
     1.0 - (tau_fall * (-t / tau_fall).exp() - tau_rise * (-t / tau_rise).exp()) / (tau_fall - tau_rise)
@@ -12,11 +11,7 @@ fn delivered(t: f64, tau_rise: f64, tau_fall: f64) -> f64 {
 
 #[test]
 fn critical_charge_of_inv_1_at_its_largest_load() {
-    let config = config("", &[]);
-    let header = header(&config);
-    let inverter = kit_cell(&config, INV);
-    let folder = scratch("hand-calc");
-    let pins = pins(&config, &inverter, &header, &folder);
+    let Inverter { config, header, cell: inverter, folder, pins } = inverter("hand-calc");
     let load = pins.max_capacitance["Y"];
     let next_input = pins.mean("A");
 

@@ -3,14 +3,10 @@
 mod common;
 use common::*;
 
-
 #[test]
 fn the_slowest_transition_at_max_capacitance_is_max_transition() {
-    let config = config("", &[]);
-    let header = header(&config);
-    let inverter = kit_cell(&config, INV);
-    let folder = scratch("max-capacitance");
-    let load = pins(&config, &inverter, &header, &folder).max_capacitance["Y"];
+    let Inverter { config, folder, pins, .. } = inverter("max-capacitance");
+    let load = pins.max_capacitance["Y"];
     let deck = std::fs::read_to_string("tests/cases/maxcap.sp").unwrap().replace("{{load}}", &format!("{:e}", load));
     let values = case_deck(&config, &folder.join("check"), deck, INV, &["fall", "rise"]);
     let slowest = values["fall"].max(values["rise"]);
@@ -23,11 +19,8 @@ fn the_slowest_transition_at_max_capacitance_is_max_transition() {
 fn pin_capacitance_agrees_with_a_second_deck() {
     // signoff compares capacitance only within a factor of 1.35; this deck, with another transition,
     // holds it to 2% on each edge
-    let config = config("", &[]);
-    let header = header(&config);
-    let inverter = kit_cell(&config, INV);
-    let folder = scratch("pin-capacitance");
-    let (rise, fall) = pins(&config, &inverter, &header, &folder).capacitance["A"];
+    let Inverter { config, folder, pins, .. } = inverter("pin-capacitance");
+    let (rise, fall) = pins.capacitance["A"];
     let deck = std::fs::read_to_string("tests/cases/pincap.sp").unwrap();
     let values = case_deck(&config, &folder.join("check"), deck, INV, &["rise", "fall"]);
     println!("rise {:.4} fF against {:.4} fF, fall {:.4} fF against {:.4} fF", rise * 1e15, values["rise"] * 1e15, fall * 1e15, values["fall"] * 1e15);

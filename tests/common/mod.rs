@@ -109,3 +109,21 @@ pub fn case_deck(config: &Config, folder: &std::path::Path, deck: String, cell: 
     };
     run.execute().unwrap()
 }
+
+/// inv_1 with its pins job run in a fresh folder: the start of every test on inv_1's written figures.
+pub struct Inverter {
+    pub config: Config,
+    pub header: String,
+    pub cell: Cell,
+    pub folder: PathBuf,
+    pub pins: Pins,
+}
+
+pub fn inverter(folder: &str) -> Inverter {
+    let config = config("", &[]);
+    let header = header(&config);
+    let cell = kit_cell(&config, INV);
+    let folder = scratch(folder);
+    let pins = pins(&config, &cell, &header, &folder);
+    Inverter { config, header, cell, folder, pins }
+}
