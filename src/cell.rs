@@ -1,6 +1,7 @@
 use std::collections::BTreeMap;
 
-use crate::config::{fail, Config, Result};
+use crate::config::Config;
+use crate::error::{fail, Result};
 use crate::logic::{self, Expr};
 use crate::netlist::{self, Subckt};
 

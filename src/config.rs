@@ -1,31 +1,9 @@
 use std::collections::BTreeMap;
-use std::fmt;
 use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-#[derive(Debug)]
-pub struct Error(pub String);
-
-impl fmt::Display for Error {
-    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
-        f.write_str(&self.0)
-    }
-}
-
-impl std::error::Error for Error {}
-
-impl From<std::io::Error> for Error {
-    fn from(error: std::io::Error) -> Self {
-        Error(error.to_string())
-    }
-}
-
-pub type Result<T> = std::result::Result<T, Error>;
-
-pub fn fail<T>(text: impl Into<String>) -> Result<T> {
-    Err(Error(text.into()))
-}
+use crate::error::{fail, Error, Result};
 
 // kits this machine holds, with the model library and LEF of each
 const KITS: &[(&str, &str, &str)] = &[(

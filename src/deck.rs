@@ -1,7 +1,8 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::config::{fail, Config, Corner, Error, Result};
+use crate::config::{Config, Corner};
+use crate::error::{fail, Error, Result};
 
 /// The deck templates, built into the binary so that a run folder's hash follows the templates it was made from.
 const TEMPLATES: &[(&str, &str)] = &[

@@ -2,7 +2,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use crate::cell::Cell;
-use crate::config::{fail, Config, Corner, Error, Result};
+use crate::config::{Config, Corner};
+use crate::error::{fail, Error, Result};
 use crate::deck;
 use crate::jobs::{self, Mode};
 use crate::liberty::{self, Measured, Pins, Point, Timing};

@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
-use crate::config::{Error, Result};
+use crate::error::{Error, Result};
 use crate::ngspice::{Run, Values};
 
 #[derive(Debug, Clone)]

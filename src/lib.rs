@@ -1,6 +1,7 @@
 pub mod cell;
 pub mod config;
 pub mod deck;
+pub mod error;
 pub mod flow;
 pub mod jobs;
 pub mod liberty;

@@ -3,7 +3,8 @@ use std::fmt::Write;
 use std::path::Path;
 
 use crate::cell::{self, Arc, Cell};
-use crate::config::{fail, Config, Corner, Result};
+use crate::config::{Config, Corner};
+use crate::error::{fail, Result};
 use crate::deck::{self, fields, number, vector};
 use crate::ngspice::{get, Run, Values};
 use crate::table::Table2;
@@ -392,7 +393,7 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
             .iter()
             .find(|(_, kind)| kind == "primary_ground")
             .map(|(pin, _)| pin.clone())
-            .ok_or_else(|| crate::config::Error(format!("{} has no primary ground", cell.name)))?;
+            .ok_or_else(|| crate::error::Error(format!("{} has no primary ground", cell.name)))?;
         let _ = writeln!(out, "  cell (\"{}\") {{", cell.name);
         let _ = writeln!(out, "    area : {:.6};", cell.area);
         for (pin, kind) in &cell.supplies {

@@ -1,6 +1,6 @@
 use std::collections::BTreeMap;
 
-use crate::config::{fail, Result};
+use crate::error::{fail, Result};
 
 #[derive(Debug, Clone, PartialEq)]
 pub enum Expr {

@@ -1,7 +1,7 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use feqcrit::config::{fail, Result};
+use feqcrit::error::{fail, Result};
 use feqcrit::jobs::Mode;
 
 const USAGE: &str = "\
@@ -72,7 +72,7 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             let jobs = match parsed.value("--jobs") {
                 Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).ok_or_else(|| {
-                    feqcrit::config::Error(format!("--jobs takes a positive count, not {}", text))
+                    feqcrit::error::Error(format!("--jobs takes a positive count, not {}", text))
                 })?,
                 None => cores(),
             };

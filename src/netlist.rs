@@ -1,7 +1,7 @@
 use std::collections::BTreeSet;
 use std::path::Path;
 
-use crate::config::{fail, Error, Result};
+use crate::error::{fail, Error, Result};
 
 #[derive(Debug, Clone)]
 pub struct Device {

@@ -4,7 +4,7 @@ use std::process::Command;
 
 use sha2::{Digest, Sha256};
 
-use crate::config::{fail, Error, Result};
+use crate::error::{fail, Error, Result};
 
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "run.log";

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use crate::config::{fail, Error, Result};
+use crate::error::{fail, Error, Result};
 
 /// A row of signoff/pending: NAME:CHECK[:ITEM] and its reason.
 #[derive(Debug, Clone, PartialEq)]

@@ -5,7 +5,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
-use crate::config::{fail, Config, Error, Result};
+use crate::config::Config;
+use crate::error::{fail, Error, Result};
 use crate::logic;
 use crate::netlist::Subckt;
 use crate::ngspice::{self, Values};

@@ -1,7 +1,8 @@
 use std::collections::BTreeMap;
 use std::fmt::Write;
 
-use crate::config::{fail, Config, Corner, Error, Result};
+use crate::config::{Config, Corner};
+use crate::error::{fail, Error, Result};
 
 /// One row of the critical-charge table.
 #[derive(Debug, Clone, PartialEq)]

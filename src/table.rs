@@ -1,4 +1,4 @@
-use crate::config::{fail, Result};
+use crate::error::{fail, Result};
 
 /// `count` points from `first` to `last`, each a fixed ratio above the one before.
 pub fn geometric(first: f64, last: f64, count: usize) -> Vec<f64> {

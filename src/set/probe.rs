@@ -2,7 +2,8 @@ use std::collections::BTreeMap;
 use std::path::Path;
 
 use crate::cell::{self, Cell};
-use crate::config::{fail, Corner, Result};
+use crate::config::Corner;
+use crate::error::{fail, Result};
 use crate::deck::{self, fields};
 use crate::ngspice::{get, Run, Values};
 

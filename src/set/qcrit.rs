@@ -2,7 +2,8 @@ use std::collections::{BTreeMap, BTreeSet};
 use std::path::Path;
 
 use crate::cell::{self, Cell};
-use crate::config::{Config, Corner, Result};
+use crate::config::{Config, Corner};
+use crate::error::Result;
 use crate::deck::{self, fields, number, vector};
 use crate::ngspice::{get, Run, Values};
 use crate::set::probe::{strike_copy, supply_names};
@@ -37,10 +38,10 @@ pub struct Bench<'a> {
 /// The next stage: inv_1 on the struck output, driving a second inv_1.
 pub fn next_stage_lines(next: &Cell, output_net: &str) -> Result<String> {
     let [input] = next.inputs.as_slice() else {
-        return crate::config::fail(format!("the next stage {} must have one input", next.name));
+        return crate::error::fail(format!("the next stage {} must have one input", next.name));
     };
     let [out] = next.outputs.as_slice() else {
-        return crate::config::fail(format!("the next stage {} must have one output", next.name));
+        return crate::error::fail(format!("the next stage {} must have one output", next.name));
     };
     let first: BTreeMap<String, String> =
         [(input.clone(), output_net.to_string()), (out.clone(), "next_y".to_string())].into_iter().collect();
@@ -59,7 +60,7 @@ impl Bench<'_> {
         let vdd = self.corner.vdd;
         let limits = &self.config.qcrit;
         let [output] = self.cell.outputs.as_slice() else {
-            return crate::config::fail(format!("{} must have one output", self.cell.name));
+            return crate::error::fail(format!("{} must have one output", self.cell.name));
         };
         let mut expect = BTreeSet::new();
         let mut blocks = Vec::new();
@@ -172,7 +173,7 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Fo
                     upset: match get(values, &name("u"))? {
                         1.0 => true,
                         0.0 => false,
-                        other => return crate::config::fail(format!("{} = {} is not 0 or 1", name("u"), other)),
+                        other => return crate::error::fail(format!("{} = {} is not 0 or 1", name("u"), other)),
                     },
                     steps: get(values, &name("n"))? as usize,
                     doublings: get(values, &name("d"))? as usize,

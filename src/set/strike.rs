@@ -1,5 +1,6 @@
 use crate::cell::Cell;
-use crate::config::{fail, Result, Strike};
+use crate::config::Strike;
+use crate::error::{fail, Result};
 use crate::deck::number;
 use crate::netlist::Diffusion;
 use crate::set::probe::StateFacts;
