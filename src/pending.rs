@@ -36,12 +36,10 @@ pub fn parse(text: &str) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
+/// The rows of a pending file; a missing file is an error, never an empty list.
 pub fn read(path: &Path) -> Result<Vec<Row>> {
-    match std::fs::read_to_string(path) {
-        Ok(text) => parse(&text).map_err(|error| Error(format!("{}: {}", path.display(), error))),
-        Err(error) if error.kind() == std::io::ErrorKind::NotFound => Ok(Vec::new()),
-        Err(error) => fail(format!("{}: {}", path.display(), error)),
-    }
+    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+    parse(&text).map_err(|error| Error(format!("{}: {}", path.display(), error)))
 }
 
 /// signoff's pattern rule: only * is special.
@@ -110,8 +108,7 @@ pub fn configurations(folder: &Path) -> Result<Vec<String>> {
 
 /// Print the open items and fail when an accuracy gate stands among them.
 pub fn guard(pending: &Path, folder: &Path) -> Result<()> {
-    let text = std::fs::read_to_string(pending).map_err(|error| Error(format!("{}: {}", pending.display(), error)))?;
-    let rows = parse(&text).map_err(|error| Error(format!("{}: {}", pending.display(), error)))?;
+    let rows = read(pending)?;
     println!("{} ({} rows):", pending.display(), rows.len());
     for row in &rows {
         println!("  {:<60} {}", row.key, row.reason);
@@ -164,6 +161,14 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
             let rows = parse(&format!("{}  a reason of words\n", key)).unwrap();
             assert!(accuracy_rows(&rows, &configs()).is_empty(), "{}", key);
         }
+    }
+
+    #[test]
+    fn a_missing_list_fails() {
+        let path = std::env::temp_dir().join(format!("feqcrit-no-pending-{}", std::process::id()));
+        let error = read(&path).unwrap_err().to_string();
+        assert!(error.contains("feqcrit-no-pending"), "{}", error);
+        assert!(guard(&path, Path::new("signoff")).is_err());
     }
 
     #[test]
