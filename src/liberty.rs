@@ -145,6 +145,7 @@ pub fn pins_read(config: &Config, cell: &Cell, values: &Values) -> Result<Pins> 
         pins.capacitance.insert(pin.clone(), (rise, fall));
     }
     let target = config.liberty.max_transition_ns * 1e-9;
+    let mut found = Vec::new();
     for arc in cell.arcs()? {
         let load = get(values, &format!("mc_{}", arc.index))?;
         let slew = get(values, &format!("ms_{}", arc.index))?;
@@ -154,14 +155,26 @@ pub fn pins_read(config: &Config, cell: &Cell, values: &Values) -> Result<Pins> 
                 cell.name, arc.pin, arc.output, load, slew, target
             ));
         }
-        let entry = pins.max_capacitance.entry(arc.output.clone()).or_insert(load);
-        *entry = entry.min(load);
+        found.push((arc.output.clone(), load));
     }
+    let least = least_load(&found);
     for output in &cell.outputs {
-        let load = pins.max_capacitance[output];
-        pins.max_capacitance.insert(output.clone(), crate::table::round(load));
+        let Some(load) = least.get(output) else {
+            return fail(format!("{}: output {} has no arc, so no largest load", cell.name, output));
+        };
+        pins.max_capacitance.insert(output.clone(), crate::table::round(*load));
     }
     Ok(pins)
+}
+
+/// The least of each output's arc loads: any larger load breaks max_transition on the arc that gave the least.
+fn least_load(loads: &[(String, f64)]) -> BTreeMap<String, f64> {
+    let mut least = BTreeMap::new();
+    for (output, load) in loads {
+        let entry = least.entry(output.clone()).or_insert(*load);
+        *entry = entry.min(*load);
+    }
+    least
 }
 
 /// One simulated point of an arc: delays and output transitions, in s.
@@ -434,3 +447,30 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
     Ok(out)
 }
 
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn pairs(list: &[(&str, f64)]) -> Vec<(String, f64)> {
+        list.iter().map(|(output, load)| (output.to_string(), *load)).collect()
+    }
+
+    #[test]
+    fn max_capacitance_is_the_least_over_arcs() {
+        // either order
+        for list in [[("X", 0.21e-12), ("X", 0.2e-12)], [("X", 0.2e-12), ("X", 0.21e-12)]] {
+            let least = least_load(&pairs(&list));
+            assert_eq!(least.len(), 1);
+            assert_eq!(least["X"], 0.2e-12, "{:?}", list);
+        }
+
+        // outputs kept apart
+        let least = least_load(&pairs(&[("X", 0.3e-12), ("Y", 0.1e-12), ("X", 0.2e-12), ("Y", 0.4e-12)]));
+        assert_eq!(least.len(), 2);
+        assert_eq!(least["X"], 0.2e-12);
+        assert_eq!(least["Y"], 0.1e-12);
+
+        // no arc, no value
+        assert!(least_load(&[]).is_empty());
+    }
+}
