@@ -1,4 +1,4 @@
-* feqcrit critical charge: {{cell}} at {{corner}}, pass {{pass}}
+* feqcrit critical charge: {{cell}} at {{corner}}, {{stage}}
 .include header.spice
 .include cells.spice
 
@@ -40,6 +40,7 @@ let last = 0
 let upset = 0
 let back = 0
 let width = 0
+let converged = 0
 let seen = 0
 {{cases}}
 quit

@@ -86,6 +86,14 @@ while load_index < {{count}}
       end
     end
   end
+
+  * a bisection that ran out of steps leaves a bracket wider than its tolerance
+  let converged = 0
+  let width = high - low
+  if width < {{rel_tol}} * high | width < {{abs_tol}}
+    let converged = 1
+  end
+
   let seen = 1
   if phase = 3
     let seen = 0
@@ -94,6 +102,7 @@ while load_index < {{count}}
   echo "u_{{case}}_l$&load_index = $&seen" >> values.txt
   echo "n_{{case}}_l$&load_index = $&steps" >> values.txt
   echo "d_{{case}}_l$&load_index = $&doublings" >> values.txt
+  echo "c_{{case}}_l$&load_index = $&converged" >> values.txt
   let load_index = load_index + 1
 end
 alter @i_strike{{node_index}}[exp] = [ 0 0 $&strike $&tau_rise $&strike $&tau_fall ]

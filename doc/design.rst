@@ -20,6 +20,9 @@ Flow of one corner
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
    midpoints, then the refinement decision.
+4. ``qcrit-mN`` for N = 0 to 5, the bisection on load where a case stops upsetting, and ``qcrit-oN`` for
+   N = 0 to 2, the own points of inner-node cases (see below). A stage with nothing to simulate writes no
+   folder.
 
 A run's deck, netlist and model header are hashed, and a folder whose ``result.txt`` carries that hash
 is read back instead of run. ``--plan`` writes the folders of the first stage that is not done and
@@ -38,13 +41,48 @@ the job fails unless the last transition is within 0.5% of the target. It gives 
 Loads and refinement
 --------------------
 
-The sidecar's load axis is the Liberty's axis of the output pin from the first load that is not below
-the next stage's input capacitance (2.43 fF for inv_1's A). Because the two share one axis, the Liberty
-tables and the critical-charge table refine it together: at each pass the delay, slew and charge misses
-of every midpoint are put on one scale (miss divided by half the bound) and the worst are added, at
-most three points in all on each axis over the two passes. A midpoint whose interval has a charge at one
-end and ``none`` at the other always goes in first, which moves that interval towards the load where
-upsets stop.
+The Liberty's load axis of an output pin starts on a 7-point geometric grid and gains at most three points
+over two passes, where a midpoint misses bilinear interpolation by more than half the bound. The sidecar's
+axis is built on it: its first load is the next stage's input capacitance alone (2.4277 fF, the mean of
+inv_1's rise and fall charge over swing from our own pins run), simulated with no added capacitor, and then
+every Liberty load above that. A load below the next stage's input cannot be built, so the deck fails on
+one instead of clamping it.
+
+Output-node cases (``linear``) share the sidecar axis of their cell, so the rows of the two polarities of X
+sit at the same loads. In the two shared passes their midpoint misses join the Liberty's list where the
+interval is a Liberty interval, and refine the loads below the Liberty's first sidecar load otherwise (at
+most three more points). An interval with a ``none`` end takes no part; the bisection on load below deals
+with it.
+
+Inner nodes
+-----------
+
+The critical charge of an inner node grows roughly exponentially with load, because the struck node holds
+the output stage on for a time that grows only with the logarithm of the charge. On lpflow_inputiso1p_1,
+(!A&!SLEEP, a_68_297, negative) goes from 7.9 fC at 2.43 fF to 19 fC at 55 fF, 292 fC at 98 fF and 8.3 pC
+at 130 fF, and from 132 fF nothing up to 10 pC upsets it. We read such cases as linear in load of ln Q
+(``log``), decided by the node and not by the data: a strike on the output port is ``linear``, one on an
+inner node ``log``.
+
+After the shared passes each case is refined on its own, in stages that are each one ngspice session a
+cell:
+
+1. Where a case goes from a charge at one load to ``none`` at the next, the interval is bisected on load
+   for six stages, each trial load with a full charge search. Every trial load that upset becomes a row,
+   and so does the final bracket's load without an upset. The four a_68_297 rows from 0.1197 to 0.1318 pF
+   came this way.
+2. Then, for at most three stages, each ``log`` case simulates the midpoint of every interval of its rows
+   that it has not judged, reusing a midpoint that a shared pass already simulated. A midpoint that misses
+   ln-Q interpolation by more than half the bound becomes a row of that case, worst first, at most eight
+   over the stages. Intervals made in the last stage are left to playback.
+
+Between the last charge and the first ``none`` the table only says that the critical charge is at least
+that charge, which is the safe side because the charge grows with load. The header says so, and playback
+checks it one third into the gap and checks the ``none`` row at its own load.
+
+A dense sweep of the same case, 92 loads 1 fF apart above 55 fF, was run through these rules offline before
+they were built: 21 rows, a worst error one third into an interval of 0.53 of the bound with ``log``
+against 1.56 with ``linear``. It was a scratch run and is not kept.
 
 No upset at the bracket's limit
 -------------------------------
@@ -78,9 +116,22 @@ Bisection limits
 ----------------
 
 The bracket doubles at most 8 times and never past 10 pC, and the bisection stops below 0.2% of the
-bracket's top or 0.01 fC, or after 24 steps. With the default tolerances the step count never binds:
-even a 10 pC bracket reaches 0.01 fC in 20 steps. ``tests/limits.rs`` shows each limit with a case just
-inside and one just past it, on inverters whose output is held by a resistor (``tests/cases/limits.spice``).
+bracket's top or 0.01 fC, or after 24 steps. The deck prints whether the last bracket met its tolerance, and
+a bisection that stopped on its step count instead fails the job with the case and load named. With the
+default tolerances that never happens, since even a 10 pC bracket reaches 0.01 fC in 20 steps.
+``tests/limits.rs`` shows each limit with a case just inside and one just past it, on inverters whose
+output is held by a resistor (``tests/cases/limits.spice``) and on inv_1 with the step count set to the
+steps a case needs and to one fewer.
+
+Playback counts
+---------------
+
+Playback prints ``qcrit_points``, the points where a fresh critical charge was compared with an
+interpolated table value, and ``qcrit_shortfall``. The shortfall is counted target by target: every
+interval between two rows of a case, every ``none`` row and every masked case that the written table holds
+is a target, and the shortfall is the number of targets with no decided point. A playback bisection that
+runs out of steps decides nothing, and a decided point that the table does not call for fails the bench, so
+an extra point cannot make up for a missing one.
 
 Faults
 ------
@@ -91,8 +142,10 @@ project and built there with ``make lib``. charge_scaled_1000 makes the characte
 was tried first: its bracket then starts near 260 pC on lpflow_inputiso1p_1 at 141 fF, and a single
 transient of that strike ran for more than 9 minutes without finishing, so the fault could not run
 within CI. threshold_at_rail compares the output with the far rail instead of vdd/2, and
-polarity_swapped exchanges two rows when the table is assembled. ``tests/runs.rs`` checks that every
-patch still applies and begins with its notice.
+polarity_swapped exchanges two rows once at each load when the table is assembled. ``tests/runs.rs``
+checks that every patch still applies and begins with its notice, and ``tests/faults.rs`` builds a
+patched copy of polarity_swapped and shows that the exchange holds with two, three and four rows at a load
+(the first version exchanged once a row, and undid itself where a load held an even number of rows).
 
 Figures of the first slice
 --------------------------

@@ -3,8 +3,9 @@ Design review
 
 This is the project's own table of review findings. Rows 1 to 14 are the findings of the review of the
 architecture, rows R1 to R5 those of the review of the change for cases with no upset at the bracket's
-limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), and rows B1
-and B2 faults found while building. Each names the test or run that covers it, or says that its part is
+limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), rows T1 to T5
+those of the review of the critical-charge table's form (issue 8), and rows B1 and B2 faults found while
+building. Each names the test or run that covers it, or says that its part is
 not built yet; such parts stand on ``signoff/pending``.
 
 Findings of the architecture review
@@ -129,8 +130,11 @@ Findings of the review of the no-upset change
    * - R2
      - refinement next to a ``none`` load was undefined
      - medium
-     - the midpoint of such an interval goes in first, within the three-point budget
-     - characterize run: the load 0.0982 pF of lpflow_inputiso1p_1 was added this way
+     - first the midpoint of such an interval went into the shared axis, within the three-point budget.
+       Since issue 8 the interval is bisected on load for its own case instead (design.rst, Inner
+       nodes), and the shared axis no longer takes such midpoints
+     - ``make lib`` on 2026-12-19: (!A&!SLEEP, a_68_297, negative) of lpflow_inputiso1p_1 gained four
+       loads of the bisection on load, its bracket ending between 0.1305 and 0.1318 pF
    * - R3
      - a ``none`` at the last load was never checked by playback
      - medium
@@ -189,6 +193,66 @@ Cases of the second review of the plan (issue 6)
        accuracy gate
      - ``pending::tests::accuracy_rows_are_found`` lists a path row and expects the guard to find it;
        ``make guard`` in CI
+
+Findings of the review of the table's form (issue 8)
+-----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - T1
+     - between the last upset row and the first ``none`` row of a case nothing said what a reader should
+       take, and a ``none`` written one row too low could pass
+     - high
+     - the table's header says that between a charge and ``none`` the critical charge is at least the
+       lower row's charge. Playback checks that one third into the gap and replays each ``none`` row at
+       its own load, in decks written apart from characterisation
+     - ``sidecar::tests::the_header_says_how_to_read_between_rows``,
+       ``playback::tests::none_rows_give_one_sided_and_grid_checks``; playback_inputiso1p_1, where the
+       ``none`` rows at 0.1318 and 0.1412 pF did not upset at 10 pC and the gap passed
+   * - T2
+     - a shortfall taken as a difference of totals lets an extra point stand in for a missing one
+     - medium
+     - every interval, ``none`` row and masked case of the written table is a target; the shortfall counts
+       targets with no decided point, and a decided point that the table does not call for fails the
+       bench. ``qcrit_points`` is held to the base grid's count
+     - ``playback::tests::shortfall_counts_each_target_of_the_table`` (a dropped point, a dropped point
+       with an extra one, an unconverged point)
+   * - T3
+     - parts of the issue were missing from the plan: the second simulation of an inner-node point,
+       interpolation tests off the midpoint, and garbled inputs
+     - medium
+     - all added
+     - ``second_simulation::log_interpolation_of_an_inner_node_agrees_with_a_fresh_bisection``;
+       ``table::tests::linear_in_last_interval_and_outside``,
+       ``table::tests::log_linear_off_grid_and_in_last_interval``,
+       ``table::tests::bilinear_reads_each_axis_the_right_way_round``;
+       ``sidecar::tests::garbled_tables_fail`` (an unknown or missing interpolation);
+       ``pending::tests::garbled_rows_fail``, ``pending::tests::a_missing_list_fails``
+   * - T4
+     - per-case loads reach the other tables: output-node cases with points of their own would sit at
+       different loads, so polarity_swapped would find no partner, and pulses at r = 10 on an 8 pC row
+       would strike with 80 pC
+     - medium
+     - output-node cases keep one sidecar axis a cell; its points below the Liberty's first sidecar load
+       are shared by all of them. The pulse tables are to follow each case's rows and not to run a ratio
+       whose charge passes 10 pC
+     - the written table (both X polarities of lpflow_inputiso1p_1 at the same seven loads);
+       ``tests/faults.rs``; the pulse part is not built yet and stands in feqcrit-unbuilt:table/pulse
+   * - T5
+     - the cost of own points was not counted, and the rows of the bisection on load fell outside the
+       cap of eight
+     - medium
+     - the bisection on load has its own cap of six trial loads (at most six upset rows and one
+       ``none``), counted apart from the eight own points; the cost is measured
+     - ``.ci/run`` on a clean clone (design.rst gives its time); the characterize report prints the loads,
+       own points and bisection loads of every case
 
 Faults found while building
 ---------------------------

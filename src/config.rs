@@ -94,6 +94,11 @@ pub struct LibertyConfig {
 pub struct Refine {
     pub passes: usize,
     pub added_points: usize,
+    /// load bisection steps that bracket where a case stops upsetting
+    pub mask_steps: usize,
+    /// stages and points of a log case's own load axis
+    pub own_passes: usize,
+    pub own_points: usize,
 }
 
 #[derive(Debug, Deserialize, Clone)]

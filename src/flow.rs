@@ -1,4 +1,4 @@
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::cell::Cell;
@@ -13,7 +13,7 @@ use crate::set::probe::{self, short, StateFacts};
 use crate::set::qcrit::{self, Found, Request};
 use crate::set::strike::{self, Case};
 use crate::sidecar::{self, Qcrit, QcritRow};
-use crate::table::{self, Table2};
+use crate::table::{self, Interpolation, Table2};
 
 fn key(value: f64) -> u64 {
     value.to_bits()
@@ -33,6 +33,23 @@ struct CellWork {
     added_loads: usize,
     timing: BTreeMap<(usize, u64, u64), Measured>,
     charges: BTreeMap<(usize, u64), Found>,
+    /// sidecar loads below the Liberty's: the next stage's input alone, and points refinement added there
+    sidecar_low: Vec<f64>,
+    /// sidecar midpoints already judged for the linear cases
+    judged: BTreeSet<u64>,
+    own: Vec<OwnAxis>,
+}
+
+/// Loads of one case beyond the cell's sidecar axis.
+#[derive(Debug, Clone, Default)]
+struct OwnAxis {
+    /// midpoints that missed the case's interpolation
+    points: Vec<f64>,
+    /// trial loads of the bisection on load that upset
+    upsets: Vec<f64>,
+    /// that bisection's lowest load without an upset, where it lies below the axis's first none
+    none: Option<f64>,
+    judged: BTreeSet<u64>,
 }
 
 pub struct Characterized {
@@ -99,12 +116,20 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             added_loads: 0,
             timing: BTreeMap::new(),
             charges: BTreeMap::new(),
+            sidecar_low: Vec::new(),
+            judged: BTreeSet::new(),
+            own: Vec::new(),
         });
     }
     let next_index = cells.iter().position(|cell| cell.name == config.library.next_stage).unwrap();
     let next_input = cells[next_index].inputs[0].clone();
-    let next_capacitance = work[next_index].pins.mean(&next_input);
+    let next_capacitance = table::round(work[next_index].pins.mean(&next_input));
+    for one in work.iter_mut() {
+        one.sidecar_low = vec![next_capacitance];
+        one.own = vec![OwnAxis::default(); one.cases.len()];
+    }
 
+    let context = ChargeStage { config: &config, corner: &corner, next: &cells[next_index], next_capacitance, header: &header };
     for pass in 0..=config.refine.passes {
         // delay and slew
         let mut runs = Vec::new();
@@ -127,43 +152,44 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             }
         }
 
-        // critical charge
-        let mut runs = Vec::new();
-        let mut asked = Vec::new();
-        for one in &work {
-            let requests = charge_requests(&config, one, next_capacitance)?;
-            if !requests.is_empty() {
-                let bench = qcrit::Bench {
-                    config: &config,
-                    corner: &corner,
-                    cell: &one.cell,
-                    next: &cells[next_index],
-                    next_capacitance,
-                    header: &header,
-                };
-                runs.push(bench.run(&one.cases, &requests, &folder(&one.cell, &format!("qcrit-p{}", pass)), pass)?);
-            }
-            asked.push(requests);
-        }
-        let Some(values) = stage(&runs, mode)? else { return Ok(None) };
-        let mut found = values.into_iter();
-        for (one, requests) in work.iter_mut().zip(&asked) {
-            if requests.is_empty() {
-                continue;
-            }
-            for (case, load, charge) in qcrit::read(&found.next().unwrap(), requests)? {
-                one.charges.insert((case, key(load)), charge);
-            }
+        // critical charge on the sidecar axis and its midpoints
+        let asked: Vec<Vec<(usize, Vec<f64>)>> = work.iter().map(shared_loads).collect();
+        let name = format!("qcrit-p{}", pass);
+        if !charge_stage(&context, &mut work, &asked, &|cell| folder(cell, &name), &format!("pass {}", pass), mode)? {
+            return Ok(None);
         }
 
         if pass < config.refine.passes {
             for one in work.iter_mut() {
-                refine(&config, one, next_capacitance)?;
+                refine(&config, one)?;
             }
         } else {
             for one in work.iter_mut() {
                 one.transition_mids.clear();
                 one.load_mids.clear();
+            }
+        }
+    }
+
+    // each case alone: bisection on load where upsets stop, then the own points of log cases
+    let mask_steps = config.refine.mask_steps;
+    for step in 0..mask_steps + config.refine.own_passes {
+        let masking = step < mask_steps;
+        let asked: Vec<Vec<(usize, Vec<f64>)>> =
+            work.iter().map(|one| if masking { mask_loads(one) } else { own_loads(one) }).collect();
+        let (name, label) = if masking {
+            (format!("qcrit-m{}", step), format!("load bisection {}", step))
+        } else {
+            (format!("qcrit-o{}", step - mask_steps), format!("own points {}", step - mask_steps))
+        };
+        if !charge_stage(&context, &mut work, &asked, &|cell| folder(cell, &name), &label, mode)? {
+            return Ok(None);
+        }
+        for (one, asked) in work.iter_mut().zip(&asked) {
+            if masking {
+                mask_read(one, asked);
+            } else {
+                own_refine(&config, one)?;
             }
         }
     }
@@ -175,17 +201,14 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
     let mut liberty_cells = Vec::new();
     let mut rows = Vec::new();
     for one in &work {
-        let mut all_loads: Vec<f64> = one.charges.keys().map(|(_, load)| f64::from_bits(*load)).collect();
-        all_loads.sort_by(f64::total_cmp);
-        all_loads.dedup();
-        check_no_upset(one, &all_loads)?;
+        check_no_upset(one)?;
         let left_out = pending_rows.iter().any(|row| {
             row.check == "liberty" && pending::matches(&row.item, &format!("{}/{}/present", one.cell.name, corner.name))
         });
         if !left_out {
             liberty_cells.push(liberty::LibertyCell { cell: &one.cell, pins: &one.pins, timings: timings(one)? });
         }
-        rows.extend(qcrit_rows(one, &corner, next_capacitance, &pending_rows)?);
+        rows.extend(qcrit_rows(one, &corner, &pending_rows)?);
     }
     let stem = config.file_stem(&corner.name);
     let liberty_path = out.join(format!("{}.lib", stem));
@@ -229,52 +252,206 @@ fn timing_requests(one: &CellWork) -> Result<Vec<(usize, Vec<Point>)>> {
     Ok(requests)
 }
 
-/// Loads of the sidecar: the Liberty's load axis from the first point that is not below the next stage's input.
-fn sidecar_loads(axis: &[f64], next_capacitance: f64) -> Vec<f64> {
-    axis.iter().copied().filter(|load| *load >= next_capacitance).collect()
+/// The cell's sidecar axis: the next stage's input alone, points added below the Liberty's loads, then
+/// every Liberty load above the next stage's input.
+fn sidecar_axis(one: &CellWork) -> Vec<f64> {
+    let first = one.sidecar_low[0];
+    let above: Vec<f64> = one.loads.iter().copied().filter(|load| *load > first).collect();
+    with_mids(&one.sidecar_low, &above)
 }
 
-fn sidecar_mids(one: &CellWork, next_capacitance: f64) -> Vec<f64> {
-    let loads = sidecar_loads(&one.loads, next_capacitance);
-    let first = loads.first().copied().unwrap_or(f64::INFINITY);
-    one.load_mids.iter().copied().filter(|mid| *mid > first).collect()
+/// A case's axis: the sidecar axis with the loads of its own.
+fn case_axis(one: &CellWork, case: usize) -> Vec<f64> {
+    let own = &one.own[case];
+    let extra: Vec<f64> = own.points.iter().chain(&own.upsets).chain(&own.none).copied().collect();
+    with_mids(&sidecar_axis(one), &extra)
 }
 
-/// The slowest delay of the cell at a load, at the first transition of the grid.
-fn slowest_delay(one: &CellWork, load: f64) -> Result<f64> {
-    let transition = one.transitions[0];
+/// An output node's charge grows about linearly with load; an inner node's roughly exponentially.
+fn interpolation(case: &Case) -> Interpolation {
+    if case.node == case.output {
+        Interpolation::Linear
+    } else {
+        Interpolation::Log
+    }
+}
+
+fn pending_mids(axis: &[f64], judged: &BTreeSet<u64>) -> Vec<f64> {
+    axis.windows(2).map(|pair| table::midpoint(pair[0], pair[1])).filter(|mid| !judged.contains(&key(*mid))).collect()
+}
+
+/// Every unmasked case on the sidecar axis and at the midpoints not yet judged.
+fn shared_loads(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+    let axis = sidecar_axis(one);
+    let loads = with_mids(&axis, &pending_mids(&axis, &one.judged));
+    one.cases.iter().enumerate().filter(|(_, case)| case.masked.is_none()).map(|(index, _)| (index, loads.clone())).collect()
+}
+
+fn upset_at(one: &CellWork, case: usize, load: f64) -> Option<bool> {
+    one.charges.get(&(case, key(load))).map(|found| found.upset)
+}
+
+/// The interval where a case stops upsetting: its last upset load below the first load without one.
+fn mask_bracket(one: &CellWork, case: usize) -> Option<(f64, f64)> {
+    let axis = case_axis(one, case);
+    let first_none = axis.iter().position(|load| upset_at(one, case, *load) == Some(false))?;
+    (first_none > 0).then(|| (axis[first_none - 1], axis[first_none]))
+}
+
+fn mask_loads(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+    (0..one.cases.len())
+        .filter(|case| one.cases[*case].masked.is_none())
+        .filter_map(|case| mask_bracket(one, case).map(|(low, high)| (case, vec![table::midpoint(low, high)])))
+        .collect()
+}
+
+fn mask_read(one: &mut CellWork, asked: &[(usize, Vec<f64>)]) {
+    for (case, loads) in asked {
+        for load in loads {
+            match upset_at(one, *case, *load) {
+                Some(true) => one.own[*case].upsets.push(*load),
+                _ => one.own[*case].none = Some(*load),
+            }
+        }
+    }
+}
+
+/// Intervals of a log case whose two ends upset and whose midpoint is not judged yet.
+fn own_intervals(one: &CellWork, case: usize) -> Vec<(f64, f64)> {
+    if one.cases[case].masked.is_some() || interpolation(&one.cases[case]) != Interpolation::Log {
+        return Vec::new();
+    }
+    let axis = case_axis(one, case);
+    axis.windows(2)
+        .filter(|pair| upset_at(one, case, pair[0]) == Some(true) && upset_at(one, case, pair[1]) == Some(true))
+        .filter(|pair| !one.own[case].judged.contains(&key(table::midpoint(pair[0], pair[1]))))
+        .map(|pair| (pair[0], pair[1]))
+        .collect()
+}
+
+fn own_loads(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+    (0..one.cases.len())
+        .map(|case| {
+            let mids: Vec<f64> = own_intervals(one, case)
+                .iter()
+                .map(|(low, high)| table::midpoint(*low, *high))
+                .filter(|mid| upset_at(one, case, *mid).is_none())
+                .collect();
+            (case, mids)
+        })
+        .filter(|(_, mids)| !mids.is_empty())
+        .collect()
+}
+
+/// Judge the new intervals of each log case; the worst misses become its own points, within the budget.
+fn own_refine(config: &Config, one: &mut CellWork) -> Result<()> {
+    let limits = &config.qcrit;
+    for case in 0..one.cases.len() {
+        let mut misses = Vec::new();
+        for (low, high) in own_intervals(one, case) {
+            let mid = table::midpoint(low, high);
+            let charge = |load: f64| one.charges.get(&(case, key(load))).copied();
+            let (Some(a), Some(b), Some(m)) = (charge(low), charge(high), charge(mid)) else {
+                return fail(format!("{} {}: no charge at {} F to judge", one.cell.name, one.cases[case].key(), mid));
+            };
+            one.own[case].judged.insert(key(mid));
+            if !m.upset {
+                // an interval whose midpoint does not upset holds the masking load; only a stricter order check can say more
+                continue;
+            }
+            let interpolated = Interpolation::Log.at(&[low, high], &[a.charge, b.charge], mid)?;
+            misses.push((mid, table::miss(interpolated, m.charge, limits.bound_pct, limits.bound_fc * 1e-15)));
+        }
+        let budget = config.refine.own_points.saturating_sub(one.own[case].points.len());
+        let (_, added) = table::refine(&[], &misses, budget);
+        one.own[case].points.extend(added);
+    }
+    Ok(())
+}
+
+/// What the charge stages share.
+struct ChargeStage<'a> {
+    config: &'a Config,
+    corner: &'a Corner,
+    next: &'a Cell,
+    next_capacitance: f64,
+    header: &'a str,
+}
+
+/// One critical-charge job a cell for the (case, loads) asked and not yet simulated; false in plan mode.
+fn charge_stage(
+    context: &ChargeStage,
+    work: &mut [CellWork],
+    asked: &[Vec<(usize, Vec<f64>)>],
+    folder: &dyn Fn(&Cell) -> PathBuf,
+    stage_label: &str,
+    mode: &Mode,
+) -> Result<bool> {
+    let mut runs = Vec::new();
+    let mut requests_of = Vec::new();
+    for (one, asked) in work.iter().zip(asked) {
+        let mut requests = Vec::new();
+        for (case, loads) in asked {
+            let needed: Vec<f64> = loads.iter().copied().filter(|load| !one.charges.contains_key(&(*case, key(*load)))).collect();
+            if needed.is_empty() {
+                continue;
+            }
+            let stops = needed.iter().map(|load| stop_time(context.config, one, *load)).collect::<Result<Vec<f64>>>()?;
+            requests.push(Request { case: *case, loads: needed, stops });
+        }
+        if !requests.is_empty() {
+            let bench = qcrit::Bench {
+                config: context.config,
+                corner: context.corner,
+                cell: &one.cell,
+                next: context.next,
+                next_capacitance: context.next_capacitance,
+                header: context.header,
+            };
+            runs.push(bench.run(&one.cases, &requests, &folder(&one.cell), stage_label)?);
+        }
+        requests_of.push(requests);
+    }
+    if runs.is_empty() {
+        return Ok(true);
+    }
+    let Some(values) = stage(&runs, mode)? else { return Ok(false) };
+    let mut found = values.into_iter();
+    for (one, requests) in work.iter_mut().zip(&requests_of) {
+        if requests.is_empty() {
+            continue;
+        }
+        let read = qcrit::read(&found.next().unwrap(), requests).map_err(|error| Error(format!("{}: {}", one.cell.name, error)))?;
+        for (case, load, charge) in read {
+            one.charges.insert((case, key(load)), charge);
+        }
+    }
+    Ok(true)
+}
+
+/// The slowest delay of the cell at the first transition of the grid, at the lightest simulated load not below `load`.
+fn delay_above(one: &CellWork, load: f64) -> Result<f64> {
+    let transition = key(one.transitions[0]);
     let mut slowest: f64 = 0.0;
     for arc in one.cell.arcs()? {
-        let Some(measured) = one.timing.get(&(arc.index, key(transition), key(load))) else {
-            return fail(format!("{}: no delay at {} F for the transient stop time", one.cell.name, load));
+        let at = one
+            .timing
+            .iter()
+            .filter(|((index, at_transition, at_load), _)| *index == arc.index && *at_transition == transition && f64::from_bits(*at_load) >= load)
+            .min_by(|a, b| f64::from_bits(a.0 .2).total_cmp(&f64::from_bits(b.0 .2)));
+        let Some((_, measured)) = at else {
+            return fail(format!("{}: no delay at or above {} F for the transient stop time", one.cell.name, load));
         };
         slowest = slowest.max(measured.cell_rise).max(measured.cell_fall);
     }
     Ok(slowest)
 }
 
-fn charge_requests(config: &Config, one: &CellWork, next_capacitance: f64) -> Result<Vec<Request>> {
+/// The strike time plus 5 tau_fall plus three delays at the load; delay grows with load, so the delay at
+/// the next simulated load above is a safe bound.
+fn stop_time(config: &Config, one: &CellWork, load: f64) -> Result<f64> {
     let strike = &config.strike;
-    let loads = with_mids(&sidecar_loads(&one.loads, next_capacitance), &sidecar_mids(one, next_capacitance));
-    if loads.len() < 2 {
-        return fail(format!("{}: the sidecar load axis holds fewer than two loads", one.cell.name));
-    }
-    let mut requests = Vec::new();
-    for (index, case) in one.cases.iter().enumerate() {
-        if case.masked.is_some() {
-            continue;
-        }
-        let needed: Vec<f64> = loads.iter().copied().filter(|load| !one.charges.contains_key(&(index, key(*load)))).collect();
-        if needed.is_empty() {
-            continue;
-        }
-        let stops = needed
-            .iter()
-            .map(|load| Ok(strike.time_ps * 1e-12 + 5.0 * strike.tau_fall_ps * 1e-12 + 3.0 * slowest_delay(one, *load)?))
-            .collect::<Result<Vec<f64>>>()?;
-        requests.push(Request { case: index, loads: needed, stops });
-    }
-    Ok(requests)
+    Ok(strike.time_ps * 1e-12 + 5.0 * strike.tau_fall_ps * 1e-12 + 3.0 * delay_above(one, load)?)
 }
 
 /// The value of one Liberty table of a group of arcs (the slowest side state) at a simulated point.
@@ -319,7 +496,7 @@ fn timings(one: &CellWork) -> Result<Vec<Timing>> {
 }
 
 /// Add the midpoints that interpolation misses by more than half the bound, worst first, within the budget.
-fn refine(config: &Config, one: &mut CellWork, next_capacitance: f64) -> Result<()> {
+fn refine(config: &Config, one: &mut CellWork) -> Result<()> {
     let arcs = one.cell.arcs()?;
     let groups = liberty::slowest(&arcs);
     let bound = &config.liberty;
@@ -358,31 +535,37 @@ fn refine(config: &Config, one: &mut CellWork, next_capacitance: f64) -> Result<
             }
         }
     }
+    // linear cases on the sidecar axis: misses at the Liberty's midpoints join its list, the others refine the loads below it
     let limits = &config.qcrit;
-    let loads = sidecar_loads(&one.loads, next_capacitance);
-    for (index, case) in one.cases.iter().enumerate() {
-        if case.masked.is_some() {
+    let axis = sidecar_axis(one);
+    let mut low_misses: Vec<(f64, f64)> = Vec::new();
+    for pair in axis.windows(2) {
+        let mid = table::midpoint(pair[0], pair[1]);
+        if !one.judged.insert(key(mid)) {
             continue;
         }
-        let charges: Vec<f64> = loads.iter().map(|load| one.charges[&(index, key(*load))].charge).collect();
-        for mid in sidecar_mids(one, next_capacitance) {
-            // an interval with an end that does not upset has nothing to interpolate
-            let at = loads.windows(2).position(|pair| mid > pair[0] && mid < pair[1]).unwrap();
-            let ends = [loads[at], loads[at + 1], mid];
-            let upsets: Vec<bool> = ends.iter().map(|load| one.charges[&(index, key(*load))].upset).collect();
-            if upsets[0] != upsets[1] {
-                // the load where upsets stop lies inside: its midpoint goes in first, a bisection on load
-                load_misses.push((mid, f64::MAX));
+        let on_liberty = one.loads.contains(&pair[0]) && one.loads.contains(&pair[1]);
+        for (index, case) in one.cases.iter().enumerate() {
+            if case.masked.is_some() || interpolation(case) != Interpolation::Linear {
                 continue;
             }
-            if !upsets[0] {
+            let found: Vec<Found> = [pair[0], pair[1], mid].iter().map(|load| one.charges[&(index, key(*load))]).collect();
+            // an interval with an end that does not upset is left to the bisection on load
+            if found.iter().any(|one| !one.upset) {
                 continue;
             }
-            let simulated = one.charges[&(index, key(mid))].charge;
-            let interpolated = table::linear(&loads, &charges, mid)?;
-            load_misses.push((mid, table::miss(interpolated, simulated, limits.bound_pct, limits.bound_fc * 1e-15)));
+            let interpolated = table::linear(&[pair[0], pair[1]], &[found[0].charge, found[1].charge], mid)?;
+            let miss = table::miss(interpolated, found[2].charge, limits.bound_pct, limits.bound_fc * 1e-15);
+            if on_liberty {
+                load_misses.push((mid, miss));
+            } else {
+                low_misses.push((mid, miss));
+            }
         }
     }
+    let added_low = one.sidecar_low.len() - 1;
+    let (low, _) = table::refine(&one.sidecar_low, &low_misses, config.refine.added_points.saturating_sub(added_low));
+    one.sidecar_low = low;
     let budget = config.refine.added_points;
     let (loads, added) = table::refine(&one.loads, &load_misses, budget - one.added_loads);
     one.added_loads += added.len();
@@ -396,28 +579,33 @@ fn refine(config: &Config, one: &mut CellWork, next_capacitance: f64) -> Result<
 }
 
 /// A case that upsets nowhere on the axis contradicts the DC test; one that stops upsetting must stay so at larger loads.
-fn check_no_upset(one: &CellWork, loads: &[f64]) -> Result<()> {
+fn check_no_upset(one: &CellWork) -> Result<()> {
     for (index, case) in one.cases.iter().enumerate() {
         if case.masked.is_some() {
             continue;
         }
-        let seen: Vec<(f64, Found)> = loads.iter().map(|load| (*load, one.charges[&(index, key(*load))])).collect();
+        let seen: Vec<(f64, Found)> =
+            one.charges.iter().filter(|((at, _), _)| *at == index).map(|((_, load), found)| (f64::from_bits(*load), *found)).collect();
+        let mut seen = seen;
+        seen.sort_by(|a, b| a.0.total_cmp(&b.0));
         qcrit::check_order(&seen).map_err(|error| Error(format!("{} {}: {}", one.cell.name, case.key(), error)))?;
     }
     Ok(())
 }
 
-fn qcrit_rows(one: &CellWork, corner: &Corner, next_capacitance: f64, pending_rows: &[pending::Row]) -> Result<Vec<QcritRow>> {
+fn qcrit_rows(one: &CellWork, corner: &Corner, pending_rows: &[pending::Row]) -> Result<Vec<QcritRow>> {
     let mut rows = Vec::new();
     for (index, case) in one.cases.iter().enumerate() {
         if pending::left_out(pending_rows, &one.cell.name, &corner.name, &case.when, &case.node, case.polarity.name()) {
             continue;
         }
-        for load in sidecar_loads(&one.loads, next_capacitance) {
+        for load in case_axis(one, index) {
             let (qcrit, note) = match &case.masked {
                 Some(reason) => (Qcrit::Masked, reason.clone()),
                 None => {
-                    let found = one.charges[&(index, key(load))];
+                    let Some(found) = one.charges.get(&(index, key(load))) else {
+                        return fail(format!("{} {}: no charge at {} F", one.cell.name, case.key(), load));
+                    };
                     if found.upset {
                         (Qcrit::Charge(found.charge * 1e15), String::new())
                     } else {
@@ -431,6 +619,7 @@ fn qcrit_rows(one: &CellWork, corner: &Corner, next_capacitance: f64, pending_ro
                 node: case.node.clone(),
                 polarity: case.polarity.name().to_string(),
                 load_pf: table::round(load * 1e12),
+                interpolation: interpolation(case),
                 qcrit,
                 note,
             });
@@ -454,5 +643,16 @@ fn report(work: &[CellWork], corner: &Corner) {
             one.added_loads,
             one.states.len()
         );
+        for (index, case) in one.cases.iter().enumerate().filter(|(_, case)| case.masked.is_none()) {
+            let own = &one.own[index];
+            eprintln!(
+                "  {} ({}): {} loads, {} own points, {} loads of the bisection on load",
+                case.key(),
+                interpolation(case).name(),
+                case_axis(one, index).len(),
+                own.points.len(),
+                own.upsets.len() + own.none.iter().count()
+            );
+        }
     }
 }

@@ -11,7 +11,7 @@ use crate::logic;
 use crate::netlist::Subckt;
 use crate::ngspice::{self, Values};
 use crate::sidecar::{self, Qcrit, QcritRow};
-use crate::table;
+use crate::table::{self, Interpolation};
 
 /// What one replayed point checks.
 #[derive(Debug, Clone, PartialEq)]
@@ -28,9 +28,18 @@ pub enum Check {
     Masked,
 }
 
+/// What the written table calls for: a point in an interval between two rows, at a none row, or a masked case.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Target {
+    Interval(usize),
+    NoneRow(usize),
+    Masked,
+}
+
 #[derive(Debug, Clone)]
 pub struct Point {
     pub case: usize,
+    pub target: Target,
     pub load_pf: f64,
     pub check: Check,
 }
@@ -41,7 +50,28 @@ pub struct CaseRows {
     pub when: String,
     pub node: String,
     pub polarity: String,
+    pub interpolation: Interpolation,
     pub rows: Vec<QcritRow>,
+}
+
+/// The targets that the written rows call for, counted from the rows alone.
+pub fn expected(cases: &[CaseRows]) -> BTreeSet<(usize, Target)> {
+    let mut found = BTreeSet::new();
+    for (index, case) in cases.iter().enumerate() {
+        if case.rows.iter().all(|row| row.qcrit == Qcrit::Masked) {
+            found.insert((index, Target::Masked));
+            continue;
+        }
+        for interval in 0..case.rows.len() - 1 {
+            found.insert((index, Target::Interval(interval)));
+        }
+        for (at, row) in case.rows.iter().enumerate() {
+            if row.qcrit == Qcrit::NoUpset {
+                found.insert((index, Target::NoneRow(at)));
+            }
+        }
+    }
+    found
 }
 
 pub fn group(rows: &[QcritRow], cell: &str) -> Result<Vec<CaseRows>> {
@@ -53,6 +83,7 @@ pub fn group(rows: &[QcritRow], cell: &str) -> Result<Vec<CaseRows>> {
                 when: row.when.clone(),
                 node: row.node.clone(),
                 polarity: row.polarity.clone(),
+                interpolation: row.interpolation,
                 rows: vec![row.clone()],
             }),
         }
@@ -64,6 +95,9 @@ pub fn group(rows: &[QcritRow], cell: &str) -> Result<Vec<CaseRows>> {
         case.rows.sort_by(|a, b| a.load_pf.total_cmp(&b.load_pf));
         if case.rows.len() < 2 || case.rows.windows(2).any(|pair| pair[0].load_pf == pair[1].load_pf) {
             return fail(format!("{} {}/{}/{}: needs two or more distinct loads", cell, case.when, case.node, case.polarity));
+        }
+        if case.rows.iter().any(|row| row.interpolation != case.interpolation) {
+            return fail(format!("{} {}/{}/{}: its rows name more than one interpolation", cell, case.when, case.node, case.polarity));
         }
     }
     Ok(cases)
@@ -93,25 +127,28 @@ pub fn plan(cases: &[CaseRows]) -> Result<Vec<Point>> {
             return fail(format!("{}/{}/{}: masked at some loads only", case.when, case.node, case.polarity));
         }
         if kinds.contains("masked") {
-            points.push(Point { case: index, load_pf: case.rows[0].load_pf, check: Check::Masked });
+            // a DC test, so any load of the case serves; the last one is clear of the next stage's input
+            let load_pf = case.rows[case.rows.len() - 1].load_pf;
+            points.push(Point { case: index, target: Target::Masked, load_pf, check: Check::Masked });
             continue;
         }
-        for row in &case.rows {
+        for (at, row) in case.rows.iter().enumerate() {
             if row.qcrit == Qcrit::NoUpset {
-                points.push(Point { case: index, load_pf: row.load_pf, check: Check::NoUpsetAt { charge_fc: limit_of(row)? } });
+                let check = Check::NoUpsetAt { charge_fc: limit_of(row)? };
+                points.push(Point { case: index, target: Target::NoneRow(at), load_pf: row.load_pf, check });
             }
         }
-        for pair in case.rows.windows(2) {
+        for (at, pair) in case.rows.windows(2).enumerate() {
             let load_pf = table::third(pair[0].load_pf, pair[1].load_pf);
             let check = match (pair[0].qcrit, pair[1].qcrit) {
-                (Qcrit::Charge(low), Qcrit::Charge(high)) => {
-                    Check::Interpolated { expected_fc: low + (high - low) * (load_pf - pair[0].load_pf) / (pair[1].load_pf - pair[0].load_pf) }
-                }
+                (Qcrit::Charge(low), Qcrit::Charge(high)) => Check::Interpolated {
+                    expected_fc: case.interpolation.at(&[pair[0].load_pf, pair[1].load_pf], &[low, high], load_pf)?,
+                },
                 (Qcrit::Charge(low), Qcrit::NoUpset) => Check::AtLeast { floor_fc: low },
                 (Qcrit::NoUpset, Qcrit::NoUpset) => Check::NoUpsetUpTo { charge_fc: limit_of(&pair[0])?.min(limit_of(&pair[1])?) },
                 _ => return fail(format!("{}/{}/{}: an upset above a none load", case.when, case.node, case.polarity)),
             };
-            points.push(Point { case: index, load_pf, check });
+            points.push(Point { case: index, target: Target::Interval(at), load_pf, check });
         }
     }
     Ok(points)
@@ -230,9 +267,9 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
 
     let percent = config.qcrit.bound_pct;
     let absolute = config.qcrit.bound_fc;
-    let (worst, replayed, misses) = score(&cases, &points, &values, config.qcrit.max_charge_pc * 1e3, percent, absolute)?;
-    let expected = points.len();
-    for line in &misses {
+    let scored = score(&cases, &points, &values, config.qcrit.max_charge_pc * 1e3, percent, absolute)?;
+    let shortfall = shortfall(&expected(&cases), &scored.decided)?;
+    for line in &scored.misses {
         eprintln!("miss: {}/{}/{}", cell_name, corner.name, line);
     }
     let mut report = String::new();
@@ -241,51 +278,73 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
         let _ = writeln!(report, "{} {} {} {} {:?} {}", case.when, case.node, case.polarity, point.load_pf, point.check, fresh_text(&values, index));
     }
     std::fs::write(env.folder.join("points.txt"), report)?;
-    println!("qcrit_worst_ratio = {:.4}", worst);
-    println!("qcrit_points = {}", replayed);
-    println!("qcrit_shortfall = {}", expected - replayed);
+    println!("qcrit_worst_ratio = {:.4}", scored.worst);
+    println!("qcrit_points = {}", scored.charges);
+    println!("qcrit_shortfall = {}", shortfall);
     Ok(())
 }
 
+/// The targets that the table calls for and no decided point met; a decided point that the table does not
+/// call for is an error, so an extra point cannot make up for a missing one.
+pub fn shortfall(expected: &BTreeSet<(usize, Target)>, decided: &BTreeSet<(usize, Target)>) -> Result<usize> {
+    if let Some(extra) = decided.difference(expected).next() {
+        return fail(format!("playback decided {:?}, which the written table does not call for", extra));
+    }
+    Ok(expected.difference(decided).count())
+}
+
 fn fresh_text(values: &Values, index: usize) -> String {
-    match (values.get(&format!("pu_p{}", index)), values.get(&format!("pq_p{}", index))) {
-        (Some(upset), Some(charge)) => format!("upset={} charge_fc={:.4}", upset, charge * 1e15),
+    match (values.get(&format!("pu_p{}", index)), values.get(&format!("pq_p{}", index)), values.get(&format!("pc_p{}", index))) {
+        (Some(upset), Some(charge), Some(converged)) => format!("upset={} charge_fc={:.4} converged={}", upset, charge * 1e15, converged),
         _ => "not replayed".into(),
     }
 }
 
-/// The worst error over the points, the count replayed, and a line for each miss.
-pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f64, percent: f64, absolute: f64) -> Result<(f64, usize, Vec<String>)> {
-    let mut worst: f64 = 0.0;
-    let mut replayed = 0;
-    let mut misses = Vec::new();
+/// What the replayed points show.
+#[derive(Debug, Clone, Default)]
+pub struct Scored {
+    /// the worst error as a share of its bound
+    pub worst: f64,
+    /// points where a fresh critical charge was compared with an interpolated table value
+    pub charges: usize,
+    /// the targets of every point with a decided result
+    pub decided: BTreeSet<(usize, Target)>,
+    pub misses: Vec<String>,
+}
+
+pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f64, percent: f64, absolute: f64) -> Result<Scored> {
+    let mut scored = Scored::default();
     for (index, point) in points.iter().enumerate() {
         let case = &cases[point.case];
+        let place = format!("{}/{}/{} at {} pF", case.when, case.node, case.polarity, point.load_pf);
         let ratio = if point.check == Check::Masked {
             // how far the forced node moved the output, as a share of vdd/2
             ngspice::get(values, &format!("pm_p{}", index))?
         } else {
             let upset = ngspice::get(values, &format!("pu_p{}", index))?;
             let charge = ngspice::get(values, &format!("pq_p{}", index))? * 1e15;
-            let fresh = if upset == 1.0 { Some(charge) } else { None };
+            if ngspice::get(values, &format!("pc_p{}", index))? != 1.0 {
+                // a bisection that ran out of steps decides nothing
+                scored.misses.push(format!("{}: {:?}, fresh {}, not converged", place, point.check, fresh_text(values, index)));
+                continue;
+            }
+            let fresh = match upset {
+                1.0 => Some(charge),
+                0.0 => None,
+                other => return fail(format!("pu_p{} = {} is not 0 or 1", index, other)),
+            };
+            if matches!(point.check, Check::Interpolated { .. }) && fresh.is_some() {
+                scored.charges += 1;
+            }
             judge(&point.check, fresh, limit_fc, percent, absolute)
         };
-        replayed += 1;
+        scored.decided.insert((point.case, point.target));
         if ratio > 1.0 {
-            misses.push(format!(
-                "{}/{}/{} at {} pF: {:?}, fresh {}, error {:.2} of the bound",
-                case.when,
-                case.node,
-                case.polarity,
-                point.load_pf,
-                point.check,
-                fresh_text(values, index),
-                ratio
-            ));
+            scored.misses.push(format!("{}: {:?}, fresh {}, error {:.2} of the bound", place, point.check, fresh_text(values, index), ratio));
         }
-        worst = worst.max(ratio);
+        scored.worst = scored.worst.max(ratio);
     }
-    Ok((worst, replayed, misses))
+    Ok(scored)
 }
 
 struct Deck<'a> {
@@ -365,7 +424,7 @@ impl Deck<'_> {
         let mut expect = BTreeSet::new();
         let _ = writeln!(deck, ".control");
         let _ = writeln!(deck, "set noaskquit");
-        for name in ["q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp"] {
+        for name in ["q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged"] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
         let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
@@ -419,7 +478,7 @@ impl Deck<'_> {
                 Check::NoUpsetAt { charge_fc } => {
                     let _ = writeln!(deck, "let q_try = {:e}", charge_fc * 1e-15);
                     trial(&mut deck);
-                    let _ = writeln!(deck, "let found = hit\nlet q_high = q_try");
+                    let _ = writeln!(deck, "let found = hit\nlet q_high = q_try\nlet converged = 1");
                 }
                 _ => {
                     let limit = match point.check {
@@ -437,13 +496,16 @@ impl Deck<'_> {
                     trial(&mut deck);
                     let _ = writeln!(deck, "  if hit = 1\n    let q_high = q_try\n  else\n    let q_low = q_try\n  end\n  let k = k + 1\nend");
                     let _ = writeln!(deck, "if found = 0\n  let q_high = q_low\nend");
+                    let _ = writeln!(deck, "let converged = 0\nif found = 0 | q_high - q_low <= 0.0005 * q_high | q_high - q_low <= 2e-18\n  let converged = 1\nend");
                 }
             }
             let _ = writeln!(deck, "echo \"pu_p{} = $&found\" >> values.txt", index);
             let _ = writeln!(deck, "echo \"pq_p{} = $&q_high\" >> values.txt", index);
+            let _ = writeln!(deck, "echo \"pc_p{} = $&converged\" >> values.txt", index);
             let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 0 {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
             expect.insert(format!("pu_p{}", index));
             expect.insert(format!("pq_p{}", index));
+            expect.insert(format!("pc_p{}", index));
         }
         let _ = writeln!(deck, "quit\n.endc\n.end");
         Ok((deck, copy, expect))
@@ -461,9 +523,33 @@ mod tests {
             node: "Y".into(),
             polarity: "negative".into(),
             load_pf,
+            interpolation: Interpolation::Linear,
             qcrit,
             note: note.into(),
         }
+    }
+
+    fn log_row(load_pf: f64, qcrit: Qcrit) -> QcritRow {
+        QcritRow { node: "a_1".into(), interpolation: Interpolation::Log, ..row(load_pf, qcrit, "") }
+    }
+
+    fn values(list: &[(String, f64)]) -> Values {
+        list.iter().cloned().collect()
+    }
+
+    /// A fresh upset at `charge` fC for every point, converged.
+    fn fresh(points: &[Point], charge: f64) -> Values {
+        let mut list = Vec::new();
+        for (index, point) in points.iter().enumerate() {
+            if point.check == Check::Masked {
+                list.push((format!("pm_p{}", index), 0.0));
+                continue;
+            }
+            list.push((format!("pu_p{}", index), 1.0));
+            list.push((format!("pq_p{}", index), charge * 1e-15));
+            list.push((format!("pc_p{}", index), 1.0));
+        }
+        values(&list)
     }
 
     #[test]
@@ -499,6 +585,20 @@ mod tests {
     }
 
     #[test]
+    fn between_two_nones_the_smaller_limit_is_replayed_in_either_order() {
+        for (first, second) in [(3000.0, 10000.0), (10000.0, 3000.0)] {
+            let rows = vec![
+                row(0.004, Qcrit::Charge(8.0), ""),
+                row(0.1, Qcrit::NoUpset, &format!("no upset up to {} fC", first)),
+                row(0.2, Qcrit::NoUpset, &format!("no upset up to {} fC", second)),
+            ];
+            let points = plan(&group(&rows, "c").unwrap()).unwrap();
+            let between: Vec<&Check> = points.iter().filter(|point| point.load_pf > 0.1 && point.load_pf < 0.2).map(|point| &point.check).collect();
+            assert_eq!(between, vec![&Check::NoUpsetUpTo { charge_fc: 3000.0 }], "{} then {}", first, second);
+        }
+    }
+
+    #[test]
     fn judging_just_past_the_bound() {
         let check = Check::Interpolated { expected_fc: 105.01 };
         assert!(judge(&check, Some(100.0), 1e4, 5.0, 0.5) > 1.0);
@@ -522,21 +622,84 @@ mod tests {
         let rows = vec![row(0.004, Qcrit::Charge(10.0), ""), row(0.01, Qcrit::Charge(16.0), ""), row(0.1, Qcrit::Charge(106.0), "")];
         let cases = group(&rows, "c").unwrap();
         let points = plan(&cases).unwrap();
-        let values = |first: f64, second: f64| -> Values {
-            [("pu_p0", 1.0), ("pq_p0", first * 1e-15), ("pu_p1", 1.0), ("pq_p1", second * 1e-15)]
-                .into_iter()
-                .map(|(name, value)| (name.to_string(), value))
-                .collect()
+        let two = |first: f64, second: f64| -> Values {
+            let mut found = fresh(&points, 0.0);
+            found.insert("pq_p0".into(), first * 1e-15);
+            found.insert("pq_p1".into(), second * 1e-15);
+            found
         };
         // point 0 expects 12 fC, point 1 expects 46 fC
-        let (worst_a, _, misses_a) = score(&cases, &points, &values(12.0, 40.0), 1e4, 5.0, 0.5).unwrap();
-        let (worst_b, _, misses_b) = score(&cases, &points, &values(10.0, 46.0), 1e4, 5.0, 0.5).unwrap();
-        assert!((worst_a - 6.0 / 2.0).abs() < 1e-9, "{}", worst_a);
-        assert!((worst_b - 2.0 / 0.5).abs() < 1e-9, "{}", worst_b);
-        assert_eq!(misses_a.len(), 1);
-        assert_eq!(misses_b.len(), 1);
-        let missing: Values = [("pu_p0".to_string(), 1.0)].into_iter().collect();
+        let a = score(&cases, &points, &two(12.0, 40.0), 1e4, 5.0, 0.5).unwrap();
+        let b = score(&cases, &points, &two(10.0, 46.0), 1e4, 5.0, 0.5).unwrap();
+        assert!((a.worst - 6.0 / 2.0).abs() < 1e-9, "{}", a.worst);
+        assert!((b.worst - 2.0 / 0.5).abs() < 1e-9, "{}", b.worst);
+        assert_eq!((a.misses.len(), b.misses.len()), (1, 1));
+        assert_eq!((a.charges, b.charges), (2, 2));
+        let missing = values(&[("pu_p0".to_string(), 1.0)]);
         assert!(score(&cases, &points, &missing, 1e4, 5.0, 0.5).is_err());
+        let mut garbled = two(12.0, 46.0);
+        garbled.insert("pu_p1".into(), 0.5);
+        assert!(score(&cases, &points, &garbled, 1e4, 5.0, 0.5).is_err());
+    }
+
+    #[test]
+    fn log_cases_are_replayed_in_log() {
+        let rows = vec![log_row(0.003, Qcrit::Charge(8.0)), log_row(0.055, Qcrit::Charge(19.0)), log_row(0.1, Qcrit::Charge(290.0))];
+        let cases = group(&rows, "c").unwrap();
+        let points = plan(&cases).unwrap();
+        let Check::Interpolated { expected_fc } = points[1].check else { panic!("{:?}", points[1].check) };
+        // one third into [55, 100] fF in ln Q: 19 * (290 / 19)^(1/3), where linear would give 109
+        assert!((expected_fc - 19.0 * (290.0f64 / 19.0).powf(1.0 / 3.0)).abs() < 1e-6, "{}", expected_fc);
+        let mut mixed = rows.clone();
+        mixed[1].interpolation = Interpolation::Linear;
+        assert!(group(&mixed, "c").unwrap_err().to_string().contains("more than one interpolation"));
+    }
+
+    #[test]
+    fn shortfall_counts_each_target_of_the_table() {
+        let rows = vec![
+            row(0.003, Qcrit::Charge(8.0), ""),
+            row(0.05, Qcrit::Charge(60.0), ""),
+            row(0.1, Qcrit::Charge(120.0), ""),
+            row(0.14, Qcrit::NoUpset, "no upset up to 10000 fC"),
+        ];
+        let mut masked = vec![row(0.003, Qcrit::Masked, "forced"), row(0.1, Qcrit::Masked, "forced")];
+        for one in &mut masked {
+            one.node = "a_2".into();
+        }
+        let all: Vec<QcritRow> = rows.iter().chain(&masked).cloned().collect();
+        let cases = group(&all, "c").unwrap();
+        let wanted = expected(&cases);
+        // three intervals and one none row, and the masked case
+        assert_eq!(wanted.len(), 5);
+        let points = plan(&cases).unwrap();
+        let mut found = fresh(&points, 60.0);
+        let none_at = points.iter().position(|point| point.target == Target::NoneRow(3)).unwrap();
+        found.insert(format!("pu_p{}", none_at), 0.0);
+        let scored = score(&cases, &points, &found, 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(shortfall(&wanted, &scored.decided).unwrap(), 0);
+
+        // one interval's point dropped from the plan
+        let mut dropped = points.clone();
+        let at = dropped.iter().position(|point| point.target == Target::Interval(1)).unwrap();
+        dropped.remove(at);
+        let scored = score(&cases, &dropped, &fresh(&dropped, 60.0), 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(shortfall(&wanted, &scored.decided).unwrap(), 1);
+
+        // an extra point cannot stand in for a missing one
+        let mut swapped = dropped.clone();
+        let mut extra = swapped[0].clone();
+        extra.target = Target::Interval(7);
+        swapped.push(extra);
+        let scored = score(&cases, &swapped, &fresh(&swapped, 60.0), 1e4, 5.0, 0.5).unwrap();
+        assert!(shortfall(&wanted, &scored.decided).unwrap_err().to_string().contains("does not call for"));
+
+        // a bisection that ran out of steps decides nothing
+        let mut unconverged = found.clone();
+        unconverged.insert("pc_p0".into(), 0.0);
+        let scored = score(&cases, &points, &unconverged, 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(shortfall(&wanted, &scored.decided).unwrap(), 1);
+        assert!(scored.misses.iter().any(|line| line.contains("not converged")));
     }
 
     #[test]

@@ -3,6 +3,7 @@ use std::fmt::Write;
 
 use crate::config::{Config, Corner};
 use crate::error::{fail, Error, Result};
+use crate::table::Interpolation;
 
 /// One row of the critical-charge table.
 #[derive(Debug, Clone, PartialEq)]
@@ -12,6 +13,7 @@ pub struct QcritRow {
     pub node: String,
     pub polarity: String,
     pub load_pf: f64,
+    pub interpolation: Interpolation,
     pub qcrit: Qcrit,
     pub note: String,
 }
@@ -35,7 +37,7 @@ impl Qcrit {
     }
 }
 
-pub const QCRIT_COLUMNS: &str = "cell,when,node,polarity,load_pf,qcrit_fc,note";
+pub const QCRIT_COLUMNS: &str = "cell,when,node,polarity,load_pf,interpolation,qcrit_fc,note";
 
 pub fn header(config: &Config, corner: &Corner, what: &str, command: &str) -> Vec<(String, String)> {
     let strike = &config.strike;
@@ -51,6 +53,9 @@ pub fn header(config: &Config, corner: &Corner, what: &str, command: &str) -> Ve
         ("strike".into(), "EXP current source from ground into the node with ipeak = Q / (tau_fall - tau_rise)".into()),
         ("upset".into(), "the output moves by more than vdd/2 from its quiescent level".into()),
         ("load".into(), "total capacitance on the struck output net with the next stage's input".into()),
+        ("interpolation_linear".into(), "qcrit is linear in load between two neighbouring rows of a case".into()),
+        ("interpolation_log".into(), "ln(qcrit) is linear in load between two neighbouring rows of a case".into()),
+        ("none".into(), "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge".into()),
         ("charge_unit".into(), "fC".into()),
         ("load_unit".into(), "pF".into()),
         ("seed".into(), config.seeds.spice.to_string()),
@@ -70,7 +75,18 @@ pub fn write_qcrit(header: &[(String, String)], rows: &[QcritRow]) -> String {
             Qcrit::Masked => "masked".into(),
             Qcrit::NoUpset => "none".into(),
         };
-        let _ = writeln!(out, "{},{},{},{},{:.7},{},{}", row.cell, row.when, row.node, row.polarity, row.load_pf, value, row.note);
+        let _ = writeln!(
+            out,
+            "{},{},{},{},{:.7},{},{},{}",
+            row.cell,
+            row.when,
+            row.node,
+            row.polarity,
+            row.load_pf,
+            row.interpolation.name(),
+            value,
+            row.note
+        );
     }
     out
 }
@@ -106,9 +122,10 @@ pub fn read_qcrit(text: &str) -> Result<Sidecar<QcritRow>> {
     let mut rows = Vec::new();
     for (number, line) in lines {
         let fields: Vec<&str> = line.split(',').collect();
-        let [cell, when, node, polarity, load, value, note] = fields.as_slice() else {
-            return fail(format!("line {}: {} fields, not 7", number + 1, fields.len()));
+        let [cell, when, node, polarity, load, interpolation, value, note] = fields.as_slice() else {
+            return fail(format!("line {}: {} fields, not 8", number + 1, fields.len()));
         };
+        let interpolation = Interpolation::parse(interpolation).map_err(|error| Error(format!("line {}: {}", number + 1, error)))?;
         let bad = |what: &str| Error(format!("line {}: {} is not a number", number + 1, what));
         let load_pf: f64 = load.parse().map_err(|_| bad(load))?;
         let qcrit = match *value {
@@ -125,6 +142,7 @@ pub fn read_qcrit(text: &str) -> Result<Sidecar<QcritRow>> {
             node: node.to_string(),
             polarity: polarity.to_string(),
             load_pf,
+            interpolation,
             qcrit,
             note: note.to_string(),
         });
@@ -145,7 +163,10 @@ mod tests {
             ("vdd_v".into(), "1.8".into()),
             ("tau_rise_ps".into(), "5".into()),
             ("tau_fall_ps".into(), "50".into()),
-            ("charge_unit".into(), "fC".into()),
+            ("interpolation_linear".into(), "qcrit is linear in load between two neighbouring rows of a case".into()),
+        ("interpolation_log".into(), "ln(qcrit) is linear in load between two neighbouring rows of a case".into()),
+        ("none".into(), "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge".into()),
+        ("charge_unit".into(), "fC".into()),
             ("load_unit".into(), "pF".into()),
         ];
         let rows = vec![
@@ -155,6 +176,7 @@ mod tests {
                 node: "X".into(),
                 polarity: "negative".into(),
                 load_pf: 0.0036,
+                interpolation: Interpolation::Linear,
                 qcrit: Qcrit::Charge(10.5),
                 note: String::new(),
             },
@@ -164,6 +186,7 @@ mod tests {
                 node: "a_150_297".into(),
                 polarity: "positive".into(),
                 load_pf: 0.0036,
+                interpolation: Interpolation::Log,
                 qcrit: Qcrit::Masked,
                 note: "forced".into(),
             },
@@ -177,7 +200,21 @@ mod tests {
         assert_eq!(table.rows.len(), 2);
         assert_eq!(table.rows[0].qcrit, Qcrit::Charge(10.5));
         assert_eq!(table.rows[1].qcrit, Qcrit::Masked);
+        assert_eq!(table.rows[0].interpolation, Interpolation::Linear);
+        assert_eq!(table.rows[1].interpolation, Interpolation::Log);
         assert_eq!(table.header["tau_fall_ps"], "50");
+    }
+
+    #[test]
+    fn the_header_says_how_to_read_between_rows() {
+        let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
+        let lines = header(&config, config.corner("tt").unwrap(), "critical charge", "feqcrit characterize");
+        let keys: Vec<&str> = lines.iter().map(|(key, _)| key.as_str()).collect();
+        for key in ["interpolation_linear", "interpolation_log", "none", "tau_rise_ps", "tau_fall_ps", "upset", "load"] {
+            assert!(keys.contains(&key), "{}", key);
+        }
+        let none = &lines.iter().find(|(key, _)| key == "none").unwrap().1;
+        assert!(none.contains("at least the lower row's charge"), "{}", none);
     }
 
     #[test]
@@ -188,6 +225,8 @@ mod tests {
         assert!(read_qcrit(&text.replace("# tau_fall_ps = 50\n", "")).is_err());
         assert!(read_qcrit(&text.replace("qcrit_fc", "charge")).is_err());
         assert!(read_qcrit(&text.replace("10.500000", "nan")).is_err());
+        assert!(read_qcrit(&text.replace(",linear,", ",cubic,")).is_err());
+        assert!(read_qcrit(&text.replace(",linear,", ",")).is_err());
         let header_only: String = text.lines().take_while(|line| !line.starts_with("c,")).map(|l| format!("{}\n", l)).collect();
         assert!(read_qcrit(&header_only).is_err());
         assert!(read_qcrit("").is_err());

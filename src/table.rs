@@ -50,6 +50,46 @@ pub fn linear(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
     Ok(values[at] + share * (values[at + 1] - values[at]))
 }
 
+/// Linear in x of ln(value), for a quantity that grows roughly exponentially along the axis.
+pub fn log_linear(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
+    if let Some(bad) = values.iter().find(|value| !(**value > 0.0 && value.is_finite())) {
+        return fail(format!("{} has no logarithm", bad));
+    }
+    let logs: Vec<f64> = values.iter().map(|value| value.ln()).collect();
+    Ok(linear(axis, &logs, x)?.exp())
+}
+
+/// How a sidecar column is interpolated along load between two rows of one case.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Interpolation {
+    Linear,
+    Log,
+}
+
+impl Interpolation {
+    pub fn name(self) -> &'static str {
+        match self {
+            Interpolation::Linear => "linear",
+            Interpolation::Log => "log",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<Interpolation> {
+        match text {
+            "linear" => Ok(Interpolation::Linear),
+            "log" => Ok(Interpolation::Log),
+            _ => fail(format!("interpolation '{}' is neither linear nor log", text)),
+        }
+    }
+
+    pub fn at(self, axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
+        match self {
+            Interpolation::Linear => linear(axis, values, x),
+            Interpolation::Log => log_linear(axis, values, x),
+        }
+    }
+}
+
 /// A rectangular table: values[i][j] at (index_1[i], index_2[j]).
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table2 {
@@ -149,21 +189,63 @@ mod tests {
         // on the grid and at the far corner
         assert_eq!(table.bilinear(0.1, 0.01).unwrap(), 5.0);
         assert_eq!(table.bilinear(1.5, 0.2).unwrap(), 40.0);
-        // swapping the axes must change the answer, so they cannot be read the wrong way round
-        assert!((table.bilinear(0.055, 0.00325).unwrap() - table.bilinear(0.00325, 0.055).unwrap_or(f64::NAN)).abs() > 0.0
-            || table.bilinear(0.00325, 0.055).is_err());
+    }
+
+    #[test]
+    fn bilinear_reads_each_axis_the_right_way_round() {
+        // both axes span 1 to 4, so a lookup with x and y exchanged is valid and must give another value
+        let table = Table2 {
+            index_1: vec![1.0, 2.0, 4.0],
+            index_2: vec![1.0, 3.0, 4.0],
+            values: vec![vec![1.0, 2.0, 7.0], vec![3.0, 5.0, 11.0], vec![4.0, 13.0, 17.0]],
+        };
+        // x = 3 in [2, 4] at u = 0.5, y = 2 in [1, 3] at v = 0.5
+        let expected = 0.25 * (3.0 + 4.0 + 5.0 + 13.0);
+        assert!((table.bilinear(3.0, 2.0).unwrap() - expected).abs() < 1e-12);
+        // x = 2 on the grid, y = 3 on the grid
+        assert_eq!(table.bilinear(2.0, 3.0).unwrap(), 5.0);
+        // x = 1.5 in [1, 2] at u = 0.5, y = 3.5 in [3, 4] at v = 0.5
+        let expected = 0.25 * (2.0 + 5.0 + 7.0 + 11.0);
+        assert!((table.bilinear(1.5, 3.5).unwrap() - expected).abs() < 1e-12);
+        // the same two numbers the other way round: x = 3.5 in [2, 4] at u = 0.75, y = 1.5 in [1, 3] at v = 0.25
+        let (u, v) = (0.75, 0.25);
+        let expected = (1.0 - u) * (1.0 - v) * 3.0 + u * (1.0 - v) * 4.0 + (1.0 - u) * v * 5.0 + u * v * 13.0;
+        assert!((table.bilinear(3.5, 1.5).unwrap() - expected).abs() < 1e-12);
+        assert!((expected - 6.25).abs() > 0.5);
     }
 
     #[test]
     fn linear_in_last_interval_and_outside() {
         let axis = [1.0, 2.0, 4.0];
         let values = [10.0, 20.0, 26.0];
-        assert!((linear(&axis, &values, 3.0).unwrap() - 23.0).abs() < 1e-12);
-        assert!((linear(&axis, &values, 1.5).unwrap() - 15.0).abs() < 1e-12);
+        // one third into each interval: a share taken from the wrong end gives 16.67 and 24
+        assert!((linear(&axis, &values, 4.0 / 3.0).unwrap() - 40.0 / 3.0).abs() < 1e-12);
+        assert!((linear(&axis, &values, 8.0 / 3.0).unwrap() - 22.0).abs() < 1e-12);
+        // falling values
+        assert!((linear(&axis, &[26.0, 20.0, 10.0], 8.0 / 3.0).unwrap() - 50.0 / 3.0).abs() < 1e-12);
+        assert_eq!(linear(&axis, &values, 4.0).unwrap(), 26.0);
         assert!(linear(&axis, &values, 4.5).is_err());
         assert!(linear(&axis, &values, 0.5).is_err());
         assert!(linear(&[1.0, 1.0], &[1.0, 2.0], 1.0).is_err());
         assert!(linear(&axis, &values[..2], 1.5).is_err());
+    }
+
+    #[test]
+    fn log_linear_off_grid_and_in_last_interval() {
+        let axis = [1.0, 2.0, 4.0];
+        let values = [10.0, 20.0, 80.0];
+        // one third into the last interval: 20 * 4^(1/3), where linear gives 40 and the wrong end 20 * 4^(2/3)
+        let value = log_linear(&axis, &values, 8.0 / 3.0).unwrap();
+        assert!((value - 20.0 * 4f64.powf(1.0 / 3.0)).abs() < 1e-9, "{}", value);
+        assert!((log_linear(&axis, &values, 4.0 / 3.0).unwrap() - 10.0 * 2f64.powf(1.0 / 3.0)).abs() < 1e-9);
+        assert!((log_linear(&axis, &values, 4.0).unwrap() - 80.0).abs() < 1e-9);
+        assert!(log_linear(&axis, &[10.0, 0.0, 80.0], 1.5).is_err());
+        assert!(log_linear(&axis, &[10.0, -1.0, 80.0], 3.0).is_err());
+        assert!(log_linear(&axis, &values, 4.5).is_err());
+        assert!((Interpolation::parse("log").unwrap().at(&axis, &values, 2.0).unwrap() - 20.0).abs() < 1e-9);
+        assert_eq!(Interpolation::parse("linear").unwrap().at(&axis, &values, 3.0).unwrap(), 50.0);
+        assert!(Interpolation::parse("cubic").is_err());
+        assert!(Interpolation::parse("").is_err());
     }
 
     #[test]

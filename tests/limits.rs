@@ -28,14 +28,18 @@ fn held(config: &Config, name: &str) -> Cell {
     cell(config, name, &netlist, &lef)
 }
 
-fn strike_y(config: &Config, struck: &Cell, load: f64, folder: &str) -> Found {
+fn try_strike_y(config: &Config, struck: &Cell, load: f64, folder: &str) -> Result<Found, String> {
     let header = header(config);
     let next = kit_cell(config, INV);
     let folder = scratch(folder);
     let cases = cases(config, struck, &header, &folder);
     let index = find(&cases, "!A", "Y", "negative");
-    let found = bisect(config, struck, &next, 2.4e-15, &header, &cases, &[(index, vec![load])], &folder).unwrap();
-    found[0].2
+    let found = bisect(config, struck, &next, 2.4e-15, &header, &cases, &[(index, vec![load])], &folder)?;
+    Ok(found[0].2)
+}
+
+fn strike_y(config: &Config, struck: &Cell, load: f64, folder: &str) -> Found {
+    try_strike_y(config, struck, load, folder).unwrap()
 }
 
 #[test]
@@ -76,26 +80,28 @@ fn the_bracket_never_passes_ten_picocoulomb() {
 }
 
 #[test]
-fn bisection_stops_after_its_step_count() {
-    // tolerances so fine that only the step count can end the bisection
-    let fine = [("rel_tol = 0.002", "rel_tol = 1e-12"), ("abs_tol_fc = 0.01", "abs_tol_fc = 1e-9")];
-    let at_24 = config("", &fine);
-    let mut at_25_settings = fine.to_vec();
-    at_25_settings.push(("steps = 24", "steps = 25"));
-    let at_25 = config("", &at_25_settings);
-    let inverter = kit_cell(&at_24, INV);
-    let first = strike_y(&at_24, &inverter, 5e-15, "limits-steps-24");
-    let second = strike_y(&at_25, &inverter, 5e-15, "limits-steps-25");
-    assert!(first.upset && first.steps == 24, "{:?}", first);
-    assert!(second.upset && second.steps == 25, "{:?}", second);
-    // one more step halves the bracket again, and both tops were seen to upset
-    assert!(second.charge <= first.charge, "{:?} {:?}", first, second);
-
-    // with the default tolerances the same case stops on 0.2% long before 24 steps
+fn a_bisection_that_runs_out_of_steps_fails_the_job() {
+    // with the default tolerances the case meets 0.2% after some steps well under 24
     let default = config("", &[]);
     let plain = strike_y(&default, &kit_cell(&default, INV), 5e-15, "limits-steps-default");
-    assert!(plain.upset && plain.steps < 24, "{:?}", plain);
-    assert!((first.charge / plain.charge - 1.0).abs() < 0.002, "{:?} {:?}", first, plain);
+    assert!(plain.upset && plain.converged && plain.steps < 24, "{:?}", plain);
+
+    // a limit of exactly that count still meets the tolerance on its last step
+    let count = format!("steps = {}", plain.steps);
+    let exact = config("", &[("steps = 24", count.as_str())]);
+    let within = strike_y(&exact, &kit_cell(&exact, INV), 5e-15, "limits-steps-exact");
+    assert!(within.converged && within.steps == plain.steps && within.charge == plain.charge, "{:?} {:?}", within, plain);
+
+    // one step fewer leaves the bracket wider than the tolerance, and the job fails
+    let fewer = format!("steps = {}", plain.steps - 1);
+    let short = config("", &[("steps = 24", fewer.as_str())]);
+    let error = try_strike_y(&short, &kit_cell(&short, INV), 5e-15, "limits-steps-short").unwrap_err();
+    assert!(error.contains(&format!("stopped after {} steps", plain.steps - 1)), "{}", error);
+
+    // tolerances so fine that only the step count can end the bisection fail at 24 steps
+    let fine = config("", &[("rel_tol = 0.002", "rel_tol = 1e-12"), ("abs_tol_fc = 0.01", "abs_tol_fc = 1e-9")]);
+    let error = try_strike_y(&fine, &kit_cell(&fine, INV), 5e-15, "limits-steps-fine").unwrap_err();
+    assert!(error.contains("stopped after 24 steps"), "{}", error);
 }
 
 #[test]
@@ -118,7 +124,7 @@ fn a_pulse_that_outlasts_the_stop_time_is_run_again_twice_then_fails() {
     };
     let at = |stop: f64, name: &str| {
         let requests = [feqcrit::set::qcrit::Request { case: index, loads: vec![140e-15], stops: vec![stop] }];
-        bench.run(&cases, &requests, &folder.join(name), 0).unwrap().execute()
+        bench.run(&cases, &requests, &folder.join(name), "test").unwrap().execute()
     };
     // 0.4 ns, doubled to 1.6 ns, sees the second crossing
     assert!(at(0.4e-9, "long").is_ok());

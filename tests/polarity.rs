@@ -1,5 +1,5 @@
 // The two rows that the polarity_swapped fault exchanges differ beyond the playback bound at every load
-// of the base grid, so the fault can fail on a value.
+// of the base sidecar axis, so the fault can fail on a value.
 
 mod common;
 use common::*;
@@ -15,10 +15,10 @@ fn swapped_rows_differ_beyond_the_bound() {
     let inverter = kit_cell(&config, INV);
     let next_input = pins(&config, &inverter, &header, &folder.join("inv")).mean("A");
     let max_load = pins(&config, &iso, &header, &folder).max_capacitance["X"];
-    let loads: Vec<f64> = feqcrit::table::geometric(config.liberty.first_load_pf * 1e-12, max_load, config.liberty.points)
-        .into_iter()
-        .filter(|load| *load >= next_input)
-        .collect();
+    // the next stage's input alone, then the base grid above it
+    let next_input = feqcrit::table::round(next_input);
+    let mut loads = vec![next_input];
+    loads.extend(feqcrit::table::geometric(config.liberty.first_load_pf * 1e-12, max_load, config.liberty.points).into_iter().filter(|load| *load > next_input));
     assert!(loads.len() >= 4, "{:?}", loads);
 
     let cases = cases(&config, &iso, &header, &folder);

@@ -291,59 +291,59 @@ library ("feqcrit_tt") {
         timing_type : combinational;
         cell_rise ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0588254, 0.0621781, 0.0654389, 0.0813862, 0.1202780, 0.2175380, 0.3414370, 0.4655340, 0.7828800, 1.0996900", \
-            "0.0637374, 0.0670820, 0.0703341, 0.0862545, 0.1251850, 0.2225100, 0.3464320, 0.4702860, 0.7877610, 1.1045500", \
-            "0.0749560, 0.0782611, 0.0814777, 0.0972831, 0.1362120, 0.2337850, 0.3577300, 0.4814660, 0.7974720, 1.1146600", \
-            "0.0965117, 0.0998593, 0.1031110, 0.1189210, 0.1577450, 0.2554860, 0.3797310, 0.5037870, 0.8204000, 1.1387100", \
-            "0.1251430, 0.1286880, 0.1320680, 0.1481550, 0.1870680, 0.2849690, 0.4092750, 0.5333440, 0.8508890, 1.1671100", \
-            "0.1357200, 0.1394160, 0.1429070, 0.1592350, 0.1981200, 0.2960230, 0.4203990, 0.5444480, 0.8617540, 1.1793500", \
-            "0.1438210, 0.1476910, 0.1513100, 0.1679400, 0.2068560, 0.3046050, 0.4291540, 0.5531750, 0.8704600, 1.1878900", \
-            "0.1549380, 0.1591980, 0.1631160, 0.1805010, 0.2196280, 0.3171270, 0.4416160, 0.5658600, 0.8832600, 1.2002300", \
-            "0.1650090, 0.1701200, 0.1747700, 0.1944260, 0.2346910, 0.3318060, 0.4560040, 0.5801310, 0.8977870, 1.2148400", \
-            "0.1626270, 0.1684590, 0.1737530, 0.1958180, 0.2380140, 0.3350140, 0.4589630, 0.5829500, 0.9004610, 1.2178300");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0588254, 0.0621781, 0.0654389, 0.0735272, 0.0813862, 0.1010100, 0.1202780, 0.2175380, 0.4655340, 1.0996900", \
+            "0.0637374, 0.0670820, 0.0703341, 0.0784030, 0.0862545, 0.1058870, 0.1251850, 0.2225100, 0.4702860, 1.1045500", \
+            "0.0749560, 0.0782611, 0.0814777, 0.0894779, 0.0972831, 0.1168840, 0.1362120, 0.2337850, 0.4814660, 1.1146600", \
+            "0.0965117, 0.0998593, 0.1031110, 0.1111430, 0.1189210, 0.1384460, 0.1577450, 0.2554860, 0.5037870, 1.1387100", \
+            "0.1251430, 0.1286880, 0.1320680, 0.1402830, 0.1481550, 0.1677440, 0.1870680, 0.2849690, 0.5333440, 1.1671100", \
+            "0.1357200, 0.1394160, 0.1429070, 0.1512900, 0.1592350, 0.1788440, 0.1981200, 0.2960230, 0.5444480, 1.1793500", \
+            "0.1438210, 0.1476910, 0.1513100, 0.1598950, 0.1679400, 0.1876090, 0.2068560, 0.3046050, 0.5531750, 1.1878900", \
+            "0.1549380, 0.1591980, 0.1631160, 0.1721930, 0.1805010, 0.2003900, 0.2196280, 0.3171270, 0.5658600, 1.2002300", \
+            "0.1650090, 0.1701200, 0.1747700, 0.1852500, 0.1944260, 0.2152610, 0.2346910, 0.3318060, 0.5801310, 1.2148400", \
+            "0.1626270, 0.1684590, 0.1737530, 0.1856020, 0.1958180, 0.2181000, 0.2380140, 0.3350140, 0.5829500, 1.2178300");
         }
         cell_fall ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.1961150, 0.2004070, 0.2043470, 0.2211270, 0.2526870, 0.3111700, 0.3721890, 0.4315420, 0.5724810, 0.7112960", \
-            "0.1980840, 0.2023660, 0.2062990, 0.2230650, 0.2546490, 0.3134540, 0.3753410, 0.4326530, 0.5710040, 0.7127650", \
-            "0.2073900, 0.2116590, 0.2155800, 0.2323060, 0.2638590, 0.3227350, 0.3848420, 0.4421530, 0.5814340, 0.7212260", \
-            "0.2348910, 0.2391570, 0.2430750, 0.2597810, 0.2912960, 0.3501940, 0.4124170, 0.4698490, 0.6105090, 0.7486230", \
-            "0.3035530, 0.3078070, 0.3117120, 0.3283660, 0.3598270, 0.4187570, 0.4810650, 0.5386070, 0.6796750, 0.8184820", \
-            "0.3435160, 0.3477740, 0.3516830, 0.3683490, 0.3998340, 0.4588180, 0.5211620, 0.5787030, 0.7196680, 0.8583050", \
-            "0.3814190, 0.3858550, 0.3899130, 0.4069990, 0.4388230, 0.4980470, 0.5604820, 0.6180630, 0.7590450, 0.8977210", \
-            "0.4484910, 0.4533150, 0.4577150, 0.4761210, 0.5096740, 0.5707670, 0.6338770, 0.6916810, 0.8328630, 0.9716500", \
-            "0.5769770, 0.5825460, 0.5876270, 0.6088190, 0.6463670, 0.7110950, 0.7764600, 0.8356250, 0.9785670, 1.1175400", \
-            "0.6851920, 0.6913240, 0.6969250, 0.7203220, 0.7616380, 0.8304120, 0.8975340, 0.9574040, 1.1009800, 1.2411000");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.1961150, 0.2004070, 0.2043470, 0.2132990, 0.2211270, 0.2381760, 0.2526870, 0.3111700, 0.4315420, 0.7112960", \
+            "0.1980840, 0.2023660, 0.2062990, 0.2152410, 0.2230650, 0.2401190, 0.2546490, 0.3134540, 0.4326530, 0.7127650", \
+            "0.2073900, 0.2116590, 0.2155800, 0.2244990, 0.2323060, 0.2493350, 0.2638590, 0.3227350, 0.4421530, 0.7212260", \
+            "0.2348910, 0.2391570, 0.2430750, 0.2519840, 0.2597810, 0.2767880, 0.2912960, 0.3501940, 0.4698490, 0.7486230", \
+            "0.3035530, 0.3078070, 0.3117120, 0.3205930, 0.3283660, 0.3453340, 0.3598270, 0.4187570, 0.5386070, 0.8184820", \
+            "0.3435160, 0.3477740, 0.3516830, 0.3605700, 0.3683490, 0.3853300, 0.3998340, 0.4588180, 0.5787030, 0.8583050", \
+            "0.3814190, 0.3858550, 0.3899130, 0.3990640, 0.4069990, 0.4241990, 0.4388230, 0.4980470, 0.6180630, 0.8977210", \
+            "0.4484910, 0.4533150, 0.4577150, 0.4676020, 0.4761210, 0.4943560, 0.5096740, 0.5707670, 0.6916810, 0.9716500", \
+            "0.5769770, 0.5825460, 0.5876270, 0.5990340, 0.6088190, 0.6294630, 0.6463670, 0.7110950, 0.8356250, 1.1175400", \
+            "0.6851920, 0.6913240, 0.6969250, 0.7095130, 0.7203220, 0.7431010, 0.7616380, 0.8304120, 0.9574040, 1.2411000");
         }
         rise_transition ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0242995, 0.0281836, 0.0321030, 0.0525382, 0.1059190, 0.2434950, 0.4197430, 0.5960410, 1.0474800, 1.4990100", \
-            "0.0243012, 0.0281891, 0.0321089, 0.0525358, 0.1059150, 0.2434970, 0.4197730, 0.5960430, 1.0474400, 1.4990300", \
-            "0.0243497, 0.0282331, 0.0321502, 0.0525647, 0.1059140, 0.2434830, 0.4197240, 0.5960400, 1.0474400, 1.4989500", \
-            "0.0255667, 0.0293205, 0.0331109, 0.0530788, 0.1059990, 0.2434970, 0.4197640, 0.5960210, 1.0475100, 1.4988600", \
-            "0.0289216, 0.0323848, 0.0359177, 0.0549436, 0.1070900, 0.2439380, 0.4198470, 0.5960440, 1.0474600, 1.4989900", \
-            "0.0310563, 0.0343588, 0.0377324, 0.0561078, 0.1074600, 0.2442090, 0.4201550, 0.5961540, 1.0475500, 1.4990500", \
-            "0.0332217, 0.0364072, 0.0396476, 0.0573846, 0.1079320, 0.2444690, 0.4203950, 0.5964320, 1.0474900, 1.4989900", \
-            "0.0374771, 0.0405365, 0.0436037, 0.0602601, 0.1090940, 0.2447020, 0.4207400, 0.5967600, 1.0478700, 1.4989300", \
-            "0.0463488, 0.0495087, 0.0525175, 0.0677295, 0.1127030, 0.2454140, 0.4211180, 0.5973180, 1.0483800, 1.4995100", \
-            "0.0540107, 0.0574384, 0.0606352, 0.0755617, 0.1174030, 0.2465010, 0.4214390, 0.5974640, 1.0488200, 1.4998900");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0242995, 0.0281836, 0.0321030, 0.0422558, 0.0525382, 0.0791453, 0.1059190, 0.2434950, 0.5960410, 1.4990100", \
+            "0.0243012, 0.0281891, 0.0321089, 0.0422655, 0.0525358, 0.0791466, 0.1059150, 0.2434970, 0.5960430, 1.4990300", \
+            "0.0243497, 0.0282331, 0.0321502, 0.0422956, 0.0525647, 0.0791540, 0.1059140, 0.2434830, 0.5960400, 1.4989500", \
+            "0.0255667, 0.0293205, 0.0331109, 0.0429951, 0.0530788, 0.0793719, 0.1059990, 0.2434970, 0.5960210, 1.4988600", \
+            "0.0289216, 0.0323848, 0.0359177, 0.0452633, 0.0549436, 0.0806788, 0.1070900, 0.2439380, 0.5960440, 1.4989900", \
+            "0.0310563, 0.0343588, 0.0377324, 0.0467114, 0.0561078, 0.0813392, 0.1074600, 0.2442090, 0.5961540, 1.4990500", \
+            "0.0332217, 0.0364072, 0.0396476, 0.0482921, 0.0573846, 0.0821118, 0.1079320, 0.2444690, 0.5964320, 1.4989900", \
+            "0.0374771, 0.0405365, 0.0436037, 0.0517043, 0.0602601, 0.0839081, 0.1090940, 0.2447020, 0.5967600, 1.4989300", \
+            "0.0463488, 0.0495087, 0.0525175, 0.0600351, 0.0677295, 0.0891641, 0.1127030, 0.2454140, 0.5973180, 1.4995100", \
+            "0.0540107, 0.0574384, 0.0606352, 0.0682278, 0.0755617, 0.0954242, 0.1174030, 0.2465010, 0.5974640, 1.4998900");
         }
         fall_transition ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0396566, 0.0422423, 0.0446544, 0.0554990, 0.0787927, 0.1313800, 0.1965700, 0.2627060, 0.4370120, 0.6151850", \
-            "0.0396564, 0.0422420, 0.0446567, 0.0554996, 0.0787863, 0.1313210, 0.1965370, 0.2626060, 0.4369800, 0.6155780", \
-            "0.0396567, 0.0422420, 0.0446568, 0.0555019, 0.0787998, 0.1313860, 0.1965920, 0.2627050, 0.4370140, 0.6153200", \
-            "0.0396577, 0.0422436, 0.0446598, 0.0555148, 0.0788261, 0.1314000, 0.1965830, 0.2627080, 0.4370070, 0.6153320", \
-            "0.0397128, 0.0423111, 0.0447382, 0.0556345, 0.0789688, 0.1314650, 0.1966280, 0.2627040, 0.4368920, 0.6155870", \
-            "0.0403223, 0.0428807, 0.0452757, 0.0560723, 0.0792675, 0.1316540, 0.1967240, 0.2626580, 0.4370480, 0.6156180", \
-            "0.0431549, 0.0455968, 0.0478741, 0.0581527, 0.0805799, 0.1323240, 0.1971240, 0.2630630, 0.4370260, 0.6156800", \
-            "0.0489183, 0.0514579, 0.0537949, 0.0640349, 0.0859876, 0.1363260, 0.1997970, 0.2647580, 0.4377340, 0.6159680", \
-            "0.0602565, 0.0630867, 0.0656723, 0.0765627, 0.0977203, 0.1458480, 0.2081390, 0.2722790, 0.4426070, 0.6186460", \
-            "0.0694717, 0.0725501, 0.0753677, 0.0871842, 0.1089990, 0.1551590, 0.2150020, 0.2776840, 0.4472920, 0.6224230");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0396566, 0.0422423, 0.0446544, 0.0503173, 0.0554990, 0.0675969, 0.0787927, 0.1313800, 0.2627060, 0.6151850", \
+            "0.0396564, 0.0422420, 0.0446567, 0.0503172, 0.0554996, 0.0676043, 0.0787863, 0.1313210, 0.2626060, 0.6155780", \
+            "0.0396567, 0.0422420, 0.0446568, 0.0503190, 0.0555019, 0.0676061, 0.0787998, 0.1313860, 0.2627050, 0.6153200", \
+            "0.0396577, 0.0422436, 0.0446598, 0.0503262, 0.0555148, 0.0676247, 0.0788261, 0.1314000, 0.2627080, 0.6153320", \
+            "0.0397128, 0.0423111, 0.0447382, 0.0504295, 0.0556345, 0.0677747, 0.0789688, 0.1314650, 0.2627040, 0.6155870", \
+            "0.0403223, 0.0428807, 0.0452757, 0.0509089, 0.0560723, 0.0681347, 0.0792675, 0.1316540, 0.2626580, 0.6156180", \
+            "0.0431549, 0.0455968, 0.0478741, 0.0532285, 0.0581527, 0.0697556, 0.0805799, 0.1323240, 0.2630630, 0.6156800", \
+            "0.0489183, 0.0514579, 0.0537949, 0.0591759, 0.0640349, 0.0753861, 0.0859876, 0.1363260, 0.2647580, 0.6159680", \
+            "0.0602565, 0.0630867, 0.0656723, 0.0715004, 0.0765627, 0.0877151, 0.0977203, 0.1458480, 0.2722790, 0.6186460", \
+            "0.0694717, 0.0725501, 0.0753677, 0.0817132, 0.0871842, 0.0989316, 0.1089990, 0.1551590, 0.2776840, 0.6224230");
         }
       }
       timing () {
@@ -352,59 +352,59 @@ library ("feqcrit_tt") {
         timing_type : combinational;
         cell_rise ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0626496, 0.0660051, 0.0692671, 0.0852262, 0.1241760, 0.2215200, 0.3453960, 0.4692080, 0.7867890, 1.1039600", \
-            "0.0674592, 0.0708116, 0.0740695, 0.0900102, 0.1289910, 0.2263990, 0.3503930, 0.4740460, 0.7917720, 1.1086200", \
-            "0.0787511, 0.0820709, 0.0852991, 0.1011300, 0.1400800, 0.2377520, 0.3618740, 0.4856410, 0.8021320, 1.1188600", \
-            "0.1018070, 0.1051680, 0.1084110, 0.1241860, 0.1630350, 0.2608080, 0.3851340, 0.5091960, 0.8267500, 1.1420800", \
-            "0.1336950, 0.1372100, 0.1405700, 0.1566260, 0.1955690, 0.2934860, 0.4178570, 0.5419090, 0.8594260, 1.1763600", \
-            "0.1458250, 0.1494680, 0.1529220, 0.1691780, 0.2080850, 0.3060510, 0.4304560, 0.5545340, 0.8719190, 1.1897200", \
-            "0.1553500, 0.1591400, 0.1627020, 0.1792090, 0.2181330, 0.3159590, 0.4405410, 0.5646020, 0.8821910, 1.1989700", \
-            "0.1690640, 0.1731900, 0.1770050, 0.1941370, 0.2332150, 0.3308190, 0.4553680, 0.5796360, 0.8969970, 1.2146800", \
-            "0.1843140, 0.1892130, 0.1936780, 0.2127280, 0.2526830, 0.3499250, 0.4742260, 0.5984220, 0.9162020, 1.2335700", \
-            "0.1864430, 0.1920080, 0.1970650, 0.2182490, 0.2597280, 0.3568090, 0.4808940, 0.6049600, 0.9225830, 1.2400500");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0626496, 0.0660051, 0.0692671, 0.0773591, 0.0852262, 0.1048780, 0.1241760, 0.2215200, 0.4692080, 1.1039600", \
+            "0.0674592, 0.0708116, 0.0740695, 0.0821514, 0.0900102, 0.1096680, 0.1289910, 0.2263990, 0.4740460, 1.1086200", \
+            "0.0787511, 0.0820709, 0.0852991, 0.0933160, 0.1011300, 0.1207430, 0.1400800, 0.2377520, 0.4856410, 1.1188600", \
+            "0.1018070, 0.1051680, 0.1084110, 0.1164100, 0.1241860, 0.1437220, 0.1630350, 0.2608080, 0.5091960, 1.1420800", \
+            "0.1336950, 0.1372100, 0.1405700, 0.1487590, 0.1566260, 0.1762280, 0.1955690, 0.2934860, 0.5419090, 1.1763600", \
+            "0.1458250, 0.1494680, 0.1529220, 0.1612520, 0.1691780, 0.1887910, 0.2080850, 0.3060510, 0.5545340, 1.1897200", \
+            "0.1553500, 0.1591400, 0.1627020, 0.1712010, 0.1792090, 0.1988640, 0.2181330, 0.3159590, 0.5646020, 1.1989700", \
+            "0.1690640, 0.1731900, 0.1770050, 0.1859150, 0.1941370, 0.2139640, 0.2332150, 0.3308190, 0.5796360, 1.2146800", \
+            "0.1843140, 0.1892130, 0.1936780, 0.2037920, 0.2127280, 0.2333040, 0.2526830, 0.3499250, 0.5984220, 1.2335700", \
+            "0.1864430, 0.1920080, 0.1970650, 0.2084160, 0.2182490, 0.2399900, 0.2597280, 0.3568090, 0.6049600, 1.2400500");
         }
         cell_fall ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.2105510, 0.2148900, 0.2188710, 0.2358190, 0.2676470, 0.3264540, 0.3876070, 0.4471650, 0.5882180, 0.7271140", \
-            "0.2134990, 0.2178220, 0.2217930, 0.2387190, 0.2705700, 0.3297150, 0.3918370, 0.4493640, 0.5879740, 0.7296550", \
-            "0.2232310, 0.2275370, 0.2314930, 0.2483740, 0.2802010, 0.3394660, 0.4018490, 0.4593810, 0.5995330, 0.7390740", \
-            "0.2479710, 0.2522670, 0.2562140, 0.2730530, 0.3048210, 0.3640880, 0.4265880, 0.4842410, 0.6254090, 0.7638210", \
-            "0.3064030, 0.3106770, 0.3146040, 0.3313570, 0.3630210, 0.4222540, 0.4847960, 0.5424970, 0.6838840, 0.8229310", \
-            "0.3394990, 0.3438020, 0.3477500, 0.3645630, 0.3962750, 0.4555590, 0.5181200, 0.5758140, 0.7170680, 0.8559210", \
-            "0.3699490, 0.3744320, 0.3785400, 0.3959570, 0.4282410, 0.4878670, 0.5505440, 0.6082730, 0.7495170, 0.8884320", \
-            "0.4258640, 0.4305550, 0.4348510, 0.4530210, 0.4867390, 0.5483600, 0.6119440, 0.6699650, 0.8114570, 0.9504620", \
-            "0.5391990, 0.5443390, 0.5490440, 0.5688700, 0.6052110, 0.6701730, 0.7360440, 0.7954650, 0.9387150, 1.0779800", \
-            "0.6387120, 0.6442700, 0.6493560, 0.6707320, 0.7095640, 0.7776840, 0.8454590, 0.9058400, 1.0499100, 1.1899300");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.2105510, 0.2148900, 0.2188710, 0.2279140, 0.2358190, 0.2530240, 0.2676470, 0.3264540, 0.4471650, 0.7271140", \
+            "0.2134990, 0.2178220, 0.2217930, 0.2308220, 0.2387190, 0.2559260, 0.2705700, 0.3297150, 0.4493640, 0.7296550", \
+            "0.2232310, 0.2275370, 0.2314930, 0.2404950, 0.2483740, 0.2655570, 0.2802010, 0.3394660, 0.4593810, 0.7390740", \
+            "0.2479710, 0.2522670, 0.2562140, 0.2651930, 0.2730530, 0.2901980, 0.3048210, 0.3640880, 0.4842410, 0.7638210", \
+            "0.3064030, 0.3106770, 0.3146040, 0.3235360, 0.3313570, 0.3484360, 0.3630210, 0.4222540, 0.5424970, 0.8229310", \
+            "0.3394990, 0.3438020, 0.3477500, 0.3567190, 0.3645630, 0.3816720, 0.3962750, 0.4555590, 0.5758140, 0.8559210", \
+            "0.3699490, 0.3744320, 0.3785400, 0.3878480, 0.3959570, 0.4134440, 0.4282410, 0.4878670, 0.6082730, 0.8884320", \
+            "0.4258640, 0.4305550, 0.4348510, 0.4445700, 0.4530210, 0.4712960, 0.4867390, 0.5483600, 0.6699650, 0.9504620", \
+            "0.5391990, 0.5443390, 0.5490440, 0.5596660, 0.5688700, 0.5886410, 0.6052110, 0.6701730, 0.7954650, 1.0779800", \
+            "0.6387120, 0.6442700, 0.6493560, 0.6608220, 0.6707320, 0.6919280, 0.7095640, 0.7776840, 0.9058400, 1.1899300");
         }
         rise_transition ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0245843, 0.0284698, 0.0323832, 0.0527833, 0.1061070, 0.2436330, 0.4198990, 0.5961630, 1.0476300, 1.4991500", \
-            "0.0245821, 0.0284646, 0.0323815, 0.0527827, 0.1061120, 0.2436290, 0.4198990, 0.5961500, 1.0475800, 1.4991700", \
-            "0.0245863, 0.0284736, 0.0323882, 0.0527896, 0.1061100, 0.2436430, 0.4199090, 0.5961320, 1.0476300, 1.4991200", \
-            "0.0255026, 0.0292775, 0.0330899, 0.0531378, 0.1061450, 0.2436360, 0.4198860, 0.5961660, 1.0475400, 1.4990200", \
-            "0.0284684, 0.0319906, 0.0355796, 0.0548131, 0.1071280, 0.2440170, 0.4199880, 0.5961210, 1.0476200, 1.4991700", \
-            "0.0303441, 0.0337185, 0.0371607, 0.0558134, 0.1074520, 0.2443330, 0.4202700, 0.5963060, 1.0476300, 1.4990800", \
-            "0.0322631, 0.0355176, 0.0388353, 0.0569123, 0.1078620, 0.2445540, 0.4205110, 0.5965340, 1.0476600, 1.4990100", \
-            "0.0360635, 0.0391760, 0.0423129, 0.0593745, 0.1088470, 0.2448050, 0.4208640, 0.5968650, 1.0478900, 1.4992000", \
-            "0.0441280, 0.0472594, 0.0502747, 0.0658444, 0.1118680, 0.2454030, 0.4211950, 0.5974160, 1.0485400, 1.4997400", \
-            "0.0511070, 0.0544666, 0.0576197, 0.0727111, 0.1157790, 0.2463100, 0.4215260, 0.5976740, 1.0489700, 1.5001400");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0245843, 0.0284698, 0.0323832, 0.0425229, 0.0527833, 0.0793590, 0.1061070, 0.2436330, 0.5961630, 1.4991500", \
+            "0.0245821, 0.0284646, 0.0323815, 0.0425177, 0.0527827, 0.0793589, 0.1061120, 0.2436290, 0.5961500, 1.4991700", \
+            "0.0245863, 0.0284736, 0.0323882, 0.0425301, 0.0527896, 0.0793580, 0.1061100, 0.2436430, 0.5961320, 1.4991200", \
+            "0.0255026, 0.0292775, 0.0330899, 0.0430199, 0.0531378, 0.0794719, 0.1061450, 0.2436360, 0.5961660, 1.4990200", \
+            "0.0284684, 0.0319906, 0.0355796, 0.0450389, 0.0548131, 0.0806727, 0.1071280, 0.2440170, 0.5961210, 1.4991700", \
+            "0.0303441, 0.0337185, 0.0371607, 0.0462952, 0.0558134, 0.0812421, 0.1074520, 0.2443330, 0.5963060, 1.4990800", \
+            "0.0322631, 0.0355176, 0.0388353, 0.0476637, 0.0569123, 0.0818911, 0.1078620, 0.2445540, 0.5965340, 1.4990100", \
+            "0.0360635, 0.0391760, 0.0423129, 0.0506205, 0.0593745, 0.0834313, 0.1088470, 0.2448050, 0.5968650, 1.4992000", \
+            "0.0441280, 0.0472594, 0.0502747, 0.0579341, 0.0658444, 0.0878714, 0.1118680, 0.2454030, 0.5974160, 1.4997400", \
+            "0.0511070, 0.0544666, 0.0576197, 0.0652193, 0.0727111, 0.0931896, 0.1157790, 0.2463100, 0.5976740, 1.5001400");
         }
         fall_transition ("feqcrit_10x10") {
           index_1 ("0.0100000, 0.0230506, 0.0531329, 0.1224740, 0.2823110, 0.3744190, 0.4665270, 0.6507430, 1.0753700, 1.5000000");
-          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0032805, 0.0084028, 0.0215234, 0.0383272, 0.0551310, 0.0981730, 0.1412150");
-          values ("0.0396564, 0.0422416, 0.0446563, 0.0554956, 0.0787667, 0.1313280, 0.1965730, 0.2627080, 0.4368700, 0.6156010", \
-            "0.0396570, 0.0422419, 0.0446549, 0.0554975, 0.0787681, 0.1313710, 0.1965950, 0.2626480, 0.4369240, 0.6153120", \
-            "0.0396568, 0.0422425, 0.0446567, 0.0554989, 0.0787922, 0.1313550, 0.1965710, 0.2626750, 0.4368480, 0.6155830", \
-            "0.0396569, 0.0422436, 0.0446579, 0.0555096, 0.0788097, 0.1313540, 0.1965610, 0.2627180, 0.4369320, 0.6156160", \
-            "0.0397284, 0.0423247, 0.0447472, 0.0556298, 0.0789330, 0.1314390, 0.1965840, 0.2627200, 0.4368200, 0.6155930", \
-            "0.0407652, 0.0432681, 0.0456176, 0.0562757, 0.0793511, 0.1316650, 0.1966970, 0.2627730, 0.4370490, 0.6156050", \
-            "0.0429623, 0.0455500, 0.0479418, 0.0584927, 0.0810138, 0.1325360, 0.1972210, 0.2630690, 0.4371720, 0.6155560", \
-            "0.0460227, 0.0486801, 0.0511471, 0.0620952, 0.0851601, 0.1364350, 0.2001010, 0.2649830, 0.4379850, 0.6157630", \
-            "0.0529498, 0.0557504, 0.0583424, 0.0697129, 0.0931382, 0.1443610, 0.2075950, 0.2719870, 0.4426330, 0.6187350", \
-            "0.0596461, 0.0625796, 0.0652885, 0.0770621, 0.1008110, 0.1517230, 0.2140480, 0.2773040, 0.4468320, 0.6223090");
+          index_2 ("0.0005000, 0.0008904, 0.0012807, 0.0022806, 0.0032805, 0.0058417, 0.0084028, 0.0215234, 0.0551310, 0.1412150");
+          values ("0.0396564, 0.0422416, 0.0446563, 0.0503163, 0.0554956, 0.0675840, 0.0787667, 0.1313280, 0.2627080, 0.6156010", \
+            "0.0396570, 0.0422419, 0.0446549, 0.0503169, 0.0554975, 0.0675920, 0.0787681, 0.1313710, 0.2626480, 0.6153120", \
+            "0.0396568, 0.0422425, 0.0446567, 0.0503178, 0.0554989, 0.0676025, 0.0787922, 0.1313550, 0.2626750, 0.6155830", \
+            "0.0396569, 0.0422436, 0.0446579, 0.0503232, 0.0555096, 0.0676213, 0.0788097, 0.1313540, 0.2627180, 0.6156160", \
+            "0.0397284, 0.0423247, 0.0447472, 0.0504319, 0.0556298, 0.0677427, 0.0789330, 0.1314390, 0.2627200, 0.6155930", \
+            "0.0407652, 0.0432681, 0.0456176, 0.0511646, 0.0562757, 0.0682552, 0.0793511, 0.1316650, 0.2627730, 0.6156050", \
+            "0.0429623, 0.0455500, 0.0479418, 0.0534750, 0.0584927, 0.0701762, 0.0810138, 0.1325360, 0.2630690, 0.6155560", \
+            "0.0460227, 0.0486801, 0.0511471, 0.0568892, 0.0620952, 0.0741168, 0.0851601, 0.1364350, 0.2649830, 0.6157630", \
+            "0.0529498, 0.0557504, 0.0583424, 0.0643299, 0.0697129, 0.0820012, 0.0931382, 0.1443610, 0.2719870, 0.6187350", \
+            "0.0596461, 0.0625796, 0.0652885, 0.0715154, 0.0770621, 0.0895867, 0.1008110, 0.1517230, 0.2773040, 0.6223090");
         }
       }
     }

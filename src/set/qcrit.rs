@@ -24,6 +24,8 @@ pub struct Found {
     pub upset: bool,
     pub steps: usize,
     pub doublings: usize,
+    /// the last bracket is narrower than its tolerance; false where the bisection ran out of steps
+    pub converged: bool,
 }
 
 pub struct Bench<'a> {
@@ -55,7 +57,7 @@ pub fn next_stage_lines(next: &Cell, output_net: &str) -> Result<String> {
 }
 
 impl Bench<'_> {
-    pub fn run(&self, cases: &[Case], requests: &[Request], folder: &Path, pass: usize) -> Result<Run> {
+    pub fn run(&self, cases: &[Case], requests: &[Request], folder: &Path, stage: &str) -> Result<Run> {
         let copy = strike_copy(self.cell, &supply_names(self.config))?;
         let vdd = self.corner.vdd;
         let limits = &self.config.qcrit;
@@ -66,10 +68,10 @@ impl Bench<'_> {
         let mut blocks = Vec::new();
         for request in requests {
             let case = &cases[request.case];
-            let extras: Vec<f64> = request.loads.iter().map(|load| (load - self.next_capacitance).max(0.0)).collect();
+            let extras = request.loads.iter().map(|load| extra_capacitance(*load, self.next_capacitance)).collect::<Result<Vec<f64>>>()?;
             let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops)].join("\n");
             for index in 0..request.loads.len() {
-                for prefix in ["q", "u", "n", "d"] {
+                for prefix in ["q", "u", "n", "d", "c"] {
                     expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
                 }
             }
@@ -106,7 +108,7 @@ impl Bench<'_> {
             &fields([
                 ("cell", self.cell.name.clone()),
                 ("corner", self.corner.name.clone()),
-                ("pass", pass.to_string()),
+                ("stage", stage.to_string()),
                 ("supplies", cell::supply_lines(&[self.cell, self.next], vdd)),
                 ("inputs", cell::input_lines(self.cell)),
                 ("ports", cell::connections(self.cell, &copy.subckt, &extra, &BTreeMap::new())),
@@ -123,13 +125,21 @@ impl Bench<'_> {
         )?;
         let cells = format!("{}{}", copy.text, self.next.netlist.text());
         Ok(Run {
-            label: format!("qcrit {} pass {}", crate::set::probe::short(&self.cell.name), pass),
+            label: format!("qcrit {} {}", crate::set::probe::short(&self.cell.name), stage),
             folder: folder.to_path_buf(),
             deck: text,
             files: vec![("header.spice".into(), self.header.to_string()), ("cells.spice".into(), cells)],
             expect,
         })
     }
+}
+
+/// The capacitor beside the next stage's input that makes up a total load; a load below that input cannot be built.
+pub fn extra_capacitance(load: f64, next_capacitance: f64) -> Result<f64> {
+    if load < next_capacitance {
+        return crate::error::fail(format!("a load of {:e} F lies below the next stage's input of {:e} F", load, next_capacitance));
+    }
+    Ok(load - next_capacitance)
 }
 
 /// Where a case shows no upset: never at the smallest load, which would contradict the DC test (a strike
@@ -160,25 +170,34 @@ pub fn check_order(seen: &[(f64, Found)]) -> std::result::Result<(), String> {
     Ok(())
 }
 
+fn flag(values: &Values, name: &str) -> Result<bool> {
+    match get(values, name)? {
+        1.0 => Ok(true),
+        0.0 => Ok(false),
+        other => crate::error::fail(format!("{} = {} is not 0 or 1", name, other)),
+    }
+}
+
+/// Each request's charges; an upset whose bisection ran out of steps before its tolerance fails.
 pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Found)>> {
     let mut found = Vec::new();
     for request in requests {
         for (index, load) in request.loads.iter().enumerate() {
             let name = |prefix: &str| format!("{}_c{}_l{}", prefix, request.case, index);
-            found.push((
-                request.case,
-                *load,
-                Found {
-                    charge: get(values, &name("q"))?,
-                    upset: match get(values, &name("u"))? {
-                        1.0 => true,
-                        0.0 => false,
-                        other => return crate::error::fail(format!("{} = {} is not 0 or 1", name("u"), other)),
-                    },
-                    steps: get(values, &name("n"))? as usize,
-                    doublings: get(values, &name("d"))? as usize,
-                },
-            ));
+            let one = Found {
+                charge: get(values, &name("q"))?,
+                upset: flag(values, &name("u"))?,
+                steps: get(values, &name("n"))? as usize,
+                doublings: get(values, &name("d"))? as usize,
+                converged: flag(values, &name("c"))?,
+            };
+            if one.upset && !one.converged {
+                return crate::error::fail(format!(
+                    "case c{} at {:e} F: the bisection stopped after {} steps with its bracket wider than the tolerance, at {:e} C",
+                    request.case, load, one.steps, one.charge
+                ));
+            }
+            found.push((request.case, *load, one));
         }
     }
     Ok(found)
@@ -189,7 +208,7 @@ mod tests {
     use super::*;
 
     fn found(charge: f64, upset: bool) -> Found {
-        Found { charge, upset, steps: 0, doublings: 0 }
+        Found { charge, upset, steps: 0, doublings: 0, converged: true }
     }
 
     #[test]
@@ -205,5 +224,34 @@ mod tests {
         let wrong = [(0.5, found(1.0, true)), (1.0, found(3.9e3, false)), (2.0, found(3e3, true))];
         assert!(check_order(&wrong).unwrap_err().contains("larger load"));
         assert!(check_order(&[]).is_ok());
+    }
+
+    #[test]
+    fn a_load_below_the_next_stage_fails() {
+        assert_eq!(extra_capacitance(2.43e-15, 2.43e-15).unwrap(), 0.0);
+        assert!((extra_capacitance(3.0e-15, 2.43e-15).unwrap() - 0.57e-15).abs() < 1e-24);
+        let error = extra_capacitance(2.4299e-15, 2.43e-15).unwrap_err().to_string();
+        assert!(error.contains("below the next stage's input"), "{}", error);
+    }
+
+    #[test]
+    fn an_unconverged_upset_fails_and_garbled_flags_fail() {
+        let requests = [Request { case: 3, loads: vec![5e-15], stops: vec![1e-9] }];
+        let values = |upset: f64, converged: f64| -> Values {
+            [("q_c3_l0", 2e-14), ("u_c3_l0", upset), ("n_c3_l0", 24.0), ("d_c3_l0", 1.0), ("c_c3_l0", converged)]
+                .into_iter()
+                .map(|(name, value)| (name.to_string(), value))
+                .collect()
+        };
+        assert!(read(&values(1.0, 1.0), &requests).unwrap()[0].2.converged);
+        let error = read(&values(1.0, 0.0), &requests).unwrap_err().to_string();
+        assert!(error.contains("case c3") && error.contains("24 steps"), "{}", error);
+        // a none has no bracket to converge
+        assert!(!read(&values(0.0, 0.0), &requests).unwrap()[0].2.upset);
+        assert!(read(&values(1.0, 0.5), &requests).is_err());
+        assert!(read(&values(2.0, 1.0), &requests).is_err());
+        let mut missing = values(1.0, 1.0);
+        missing.remove("c_c3_l0");
+        assert!(read(&missing, &requests).is_err());
     }
 }

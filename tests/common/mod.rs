@@ -93,7 +93,7 @@ pub fn bisect(
         .iter()
         .map(|(case, loads)| Request { case: *case, loads: loads.clone(), stops: loads.iter().map(|_| 1.5e-9).collect() })
         .collect();
-    let run = bench.run(cases, &requests, &folder.join("qcrit"), 0).map_err(|error| error.to_string())?;
+    let run = bench.run(cases, &requests, &folder.join("qcrit"), "test").map_err(|error| error.to_string())?;
     let values = run.execute().map_err(|error| error.to_string())?;
     qcrit::read(&values, &requests).map_err(|error| error.to_string())
 }

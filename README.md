@@ -30,7 +30,17 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 A row of the critical-charge table holds a charge in fC, `masked` where forcing the node to the other rail
 in DC leaves the output where it was, or `none` where the case did not upset up to the bracket's limit at
 that load (the load masks it electrically). The load is the total capacitance on the struck output net,
-the next stage's input included.
+the next stage's input included, and the first row of every case is that input alone (a single inv_1 on a
+short net). Each row names how to read between it and the next row of its case:
+
+| interpolation | between two rows of a case | used for |
+|---|---|---|
+| `linear` | qcrit is linear in load | a strike on the output node |
+| `log` | ln(qcrit) is linear in load | a strike on an inner node, whose charge grows roughly exponentially with load |
+
+Between a charge and `none` the critical charge is at least the lower row's charge. Inner-node cases carry
+load points of their own, and the load where a case stops upsetting is bracketed by bisection on load, so
+their rows are denser than those of the output node.
 
 ## Commands
 
@@ -51,10 +61,10 @@ simulates nothing new. Playback prints each miss by cell, node and error on stde
 
 | path | contents |
 |---|---|
-| src/ | the crate: config, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit), table, liberty, sidecar, playback, pending, flow |
+| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit), table, liberty, sidecar, playback, pending, flow |
 | decks/ | SPICE deck templates with their .control loops |
 | signoff/ | feqcrit.toml for signoff, and pending |
 | tests/cases/ | inputs written for the tests |
-| tests/fixtures/ | netlists taken from `signoff extract` |
+| tests/fixtures/ | netlists taken from `signoff extract`, and one plain kit netlist |
 | tests/faults/ | the fault patches |
 | doc/ | design notes and the design review |
