@@ -38,6 +38,12 @@ the job fails unless the last transition is within 0.5% of the target. It gives 
 0.4225 pF for lpflow_clkinvkapwr_2 and 0.1412 pF for lpflow_inputiso1p_1 (characterize run of
 2026-12-19).
 
+A cell with several arcs takes the least of their loads, so that no arc passes max_transition. The two arcs
+of lpflow_inputiso1p_1 search to loads only 0.009% apart, so its second simulation cannot tell the least
+from the greatest. ``tests/second_simulation.rs`` therefore also runs the search on o21ai_0 from the kit's
+plain netlist, whose A1 and A2 arcs rise through two p-channel devices in series and reach 1.5 ns at about
+44 fF, against about 90 fF for B1. Keeping the greatest there would make the A arcs rise in about 3 ns.
+
 Loads and refinement
 --------------------
 
@@ -60,17 +66,17 @@ Inner nodes
 The critical charge of an inner node grows roughly exponentially with load, because the struck node holds
 the output stage on for a time that grows only with the logarithm of the charge. On lpflow_inputiso1p_1,
 (!A&!SLEEP, a_68_297, negative) goes from 7.9 fC at 2.43 fF to 19 fC at 55 fF, 292 fC at 98 fF and 8.3 pC
-at 130 fF, and from 132 fF nothing up to 10 pC upsets it. We read such cases as linear in load of ln Q
-(``log``), decided by the node and not by the data: a strike on the output port is ``linear``, one on an
-inner node ``log``.
+at 130 fF, and from 132 fF nothing up to 10 pC upsets it (the table written in ``.ci/run`` on 9281929).
+We read such cases as linear in load of ln Q (``log``), decided by the node and not by the data: a strike
+on the output port is ``linear``, one on an inner node ``log``.
 
 After the shared passes each case is refined on its own, in stages that are each one ngspice session a
 cell:
 
 1. Where a case goes from a charge at one load to ``none`` at the next, the interval is bisected on load
    for six stages, each trial load with a full charge search. Every trial load that upset becomes a row,
-   and so does the final bracket's load without an upset. The four a_68_297 rows from 0.1197 to 0.1318 pF
-   came this way.
+   and so does the final bracket's load without an upset. The rows of that case at 0.0982, 0.1197,
+   0.1305 and 0.1318 pF came this way, the first a midpoint that a shared pass had already simulated.
 2. Then, for at most three stages, each ``log`` case simulates the midpoint of every interval of its rows
    that it has not judged, reusing a midpoint that a shared pass already simulated. A midpoint that misses
    ln-Q interpolation by more than half the bound becomes a row of that case, worst first, at most eight
@@ -147,11 +153,11 @@ checks that every patch still applies and begins with its notice, and ``tests/fa
 patched copy of polarity_swapped and shows that the exchange holds with two, three and four rows at a load
 (the first version exchanged once a row, and undid itself where a load held an even number of rows).
 
-Figures of the first slice
---------------------------
+Figures
+-------
 
-From ``.ci/run`` on a clean clone of commit 41f60cc, on 2 cores with an empty HOME (2026-12-19), which
-ended in SIGNOFF PASS after 425 s in all (the run on db6db22 gave the same figures in 474 s):
+From ``.ci/run`` on a clean clone of commit 9281929, on 2 cores (``taskset -c 0,1``) with an empty HOME
+(2026-12-19), which ended in SIGNOFF PASS after 829 s in all:
 
 .. list-table::
    :header-rows: 1
@@ -163,18 +169,32 @@ ended in SIGNOFF PASS after 425 s in all (the run on db6db22 gave the same figur
    * - qcrit_worst_ratio (playback, at most 1)
      - 0.140
      - 0.101
-     - 0.130
-   * - points replayed
-     - 10
-     - 14
-     - 25
+     - 0.549
+   * - qcrit_points (at least 10, 10, 39)
+     - 12
+     - 16
+     - 66
+   * - qcrit_shortfall
+     - 0
+     - 0
+     - 0
+   * - rows a case
+     - 7
+     - 9
+     - 7 on X; 19, 10, 9 and 10 on a_68_297
    * - max_capacitance, pF
      - 0.1403
      - 0.4225
      - 0.1412
 
-The median error of delays and slews against the kit's tt tables was 6.55% over 1560 entries (at most
-10%), with inv_1 furthest at 9.41%. All 36 arcs items passed. The faults were caught with ratios of
-19982 (charge_scaled_1000), 17.4 (threshold_at_rail) and 16.4 (polarity_swapped). Four rows of
-lpflow_inputiso1p_1, the four strike cases on a_68_297, miss and are left out; signoff/pending
-gives their errors.
+The worst point of lpflow_inputiso1p_1 is (!A&!SLEEP, a_68_297, negative) at 0.1287 pF, just below the load
+where it stops upsetting, with 5384 fC fresh against 5532 fC from the table. The other a_68_297 cases stay
+at or under 0.47 of the bound and the X cases under 0.14. The median error of delays and slews against the
+kit's tt tables was 6.39% over 1560 entries (at most 10%), with inv_1 furthest at 9.41%. All 36 arcs items
+passed, and both committed samples equal the built files. The faults were caught with ratios of 19982
+(charge_scaled_1000), 17.4 (threshold_at_rail) and 19.2 (polarity_swapped).
+
+The first slice, without the a_68_297 rows and with the table starting at the first Liberty load above
+the next stage's input, took 425 to 514 s in the same conditions. In this run the stages of the bisection
+on load took 7 s and those of the own points 44 s of the characterisation, which CI runs four times
+counting the faults, and the three playback benches took 162 s together.

@@ -57,8 +57,8 @@ Findings of the architecture review
      - CI came to about 3.3 hours on 2 cores
      - high
      - counted runs, 3 by 3 constraint tables, playback run once
-     - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores for this slice (tests, a fresh library,
-       signoff run with its three faults)
+     - .ci/run on a clean clone of 9281929: 829 s on 2 cores (tests, a fresh library, signoff run with
+       its three faults); 425 s on 41f60cc before the inner-node rows
    * - 7
      - the full Monte Carlo came to about 11 hours on 8 cores
      - high
@@ -185,7 +185,8 @@ Cases of the second review of the plan (issue 6)
      - medium
      - recount when those parts are built; the slice built here is timed whole. A model load of the
        tt section takes about 0.5 s here, not the 10 s the budget assumes.
-     - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores
+     - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores, and on 9281929 with the inner-node rows
+       829 s
    * - S5
      - a timed-path row could stand on the pending list
      - medium
@@ -214,8 +215,9 @@ Findings of the review of the table's form (issue 8)
        lower row's charge. Playback checks that one third into the gap and replays each ``none`` row at
        its own load, in decks written apart from characterisation
      - ``sidecar::tests::the_header_says_how_to_read_between_rows``,
-       ``playback::tests::none_rows_give_one_sided_and_grid_checks``; playback_inputiso1p_1, where the
-       ``none`` rows at 0.1318 and 0.1412 pF did not upset at 10 pC and the gap passed
+       ``playback::tests::none_rows_give_one_sided_and_grid_checks``; playback_inputiso1p_1 in
+       ``.ci/run`` on 9281929, where the ``none`` rows at 0.1318 and 0.1412 pF did not upset at 10 pC and
+       the gap passed
    * - T2
      - a shortfall taken as a difference of totals lets an extra point stand in for a missing one
      - medium
@@ -251,8 +253,9 @@ Findings of the review of the table's form (issue 8)
      - medium
      - the bisection on load has its own cap of six trial loads (at most six upset rows and one
        ``none``), counted apart from the eight own points; the cost is measured
-     - ``.ci/run`` on a clean clone (design.rst gives its time); the characterize report prints the loads,
-       own points and bisection loads of every case
+     - ``.ci/run`` on a clean clone of 9281929: 829 s on 2 cores in all, 51 s of it for the stages of
+       the bisection on load and the own points; the characterize report prints the loads, own points and
+       bisection loads of every case
 
 Faults found while building
 ---------------------------

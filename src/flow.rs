@@ -356,7 +356,7 @@ fn own_refine(config: &Config, one: &mut CellWork) -> Result<()> {
             };
             one.own[case].judged.insert(key(mid));
             if !m.upset {
-                // an interval whose midpoint does not upset holds the masking load; only a stricter order check can say more
+                // no upset between two loads that upset is left to check_no_upset
                 continue;
             }
             let interpolated = Interpolation::Log.at(&[low, high], &[a.charge, b.charge], mid)?;
