@@ -4,7 +4,7 @@ CORNER ?= tt
 SIGNOFF_CONFIG ?= signoff/feqcrit.toml
 FEQCRIT = target/release/feqcrit
 
-.PHONY: all lib binary extract test unit signoff guard clean
+.PHONY: all lib binary extract map test unit signoff guard clean
 
 all: extract lib
 
@@ -17,16 +17,19 @@ extract:
 lib: binary
 	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER)
 
+map: binary
+	$(FEQCRIT) map $(CONFIG) --corner $(CORNER)
+
 unit: binary
 	cargo test --release --locked
 
 guard: binary
-	$(FEQCRIT) pending-guard signoff/pending signoff
+	$(FEQCRIT) pending-guard signoff/pending signoff build/lib
 
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
-test: unit extract lib guard signoff
+test: unit extract lib map guard signoff
 
 clean:
-	rm -rf build/runs build/lib build/signoff
+	rm -rf build/runs build/lib build/signoff build/synth

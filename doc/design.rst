@@ -21,8 +21,13 @@ Flow of one corner
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
    midpoints, then the refinement decision.
 4. ``qcrit-mN`` for N = 0 to 5, the bisection on load where a case stops upsetting, and ``qcrit-oN`` for
-   N = 0 to 2, the own points of inner-node cases (see below). A stage with nothing to simulate writes no
-   folder.
+   N = 0 to 2, the own points of inner-node cases (see below).
+5. ``pulse-pN/cK`` for N = 0 and 1, the pulses of case K on its rows and the ratio axis's midpoints, then
+   ``qcrit-wN`` and ``pulse-wN/cK``, the load midpoints of inner-node cases with their critical charge and
+   pulses (see Pulses and broadening). Each case's pulses are a job of their own, so the cases of a cell run
+   side by side.
+
+A stage with nothing to simulate writes no folder.
 
 A run's deck, netlist and model header are hashed, and a folder whose ``result.txt`` carries that hash
 is read back instead of run. ``--plan`` writes the folders of the first stage that is not done and
@@ -107,6 +112,79 @@ tried without upset. Playback judges ``none`` too: a ``none`` load is replayed a
 not upset, an interval between two ``none`` loads must not upset up to the limit, and an interval from a
 charge to ``none`` is a one-sided claim that the critical charge is at least that charge. A fresh reviewer
 read the change before it was built; the findings are rows R1 to R5 of the design review.
+
+Pulses and broadening
+---------------------
+
+The pulse stages run after the critical-charge stages, in one ngspice session a cell (``decks/pulse.sp``
+and ``decks/pulse_case.sp``). Every row of a case that upset is struck at each ratio of the case's ratio
+axis, Q = r times the row's critical charge, with inv_1 on the struck output driving a second inv_1. For
+each strike the deck first reads the extreme and the last value of the struck output and of the next
+stage's output, and only then measures the crossings of vdd/2 whose existence the extremes show. The
+struck output must cross (r is above 1), or the job fails. A next stage that does not reach vdd/2 has
+filtered the pulse: the row is ``filtered`` with pw_next_ps = 0 and the level it reached in
+``next_extreme_v``. The stop time is the critical-charge deck's, and a strike whose output or next stage
+has not come back by then is run again with the stop doubled, at most twice, before it fails the job as a
+pulse that crosses once. The pulse deck steps at most 1 ps, where the critical-charge deck steps at most
+2 ps, because the next stage's width near its filtering edge moves by several picoseconds with the step.
+
+A row whose charge would pass 10 pC, the strike model's limit, is written as ``ceiling`` and not struck, so
+the upper ratios of the steepest inner-node case stop at its heaviest loads. Rows at a ``none`` load are
+``none``, and a masked case has ``masked`` rows, so every row of the critical-charge table has its pulse
+rows. The broadening factor of a load is the widest next-stage pulse over the widest output pulse of its
+strikes, and ``largest_ratio`` says up to which ratio they reached.
+
+Refinement follows the architecture's rule on both axes of a case's table. The ratio axis is refined first:
+each interval's midpoint in ln r is struck at every load, and the midpoints that miss linear interpolation
+in ln r by more than half the bound join the case's axis, worst first, at most three a case over two passes.
+The next stage's width is judged there only where both ends and the midpoint pass the next stage. Then each
+inner-node case, whose load axis may gain points of its own, gets the midpoint of every load interval with
+its critical charge and pulses, and up to three loads a case over two passes where a width misses linear
+interpolation in load. Such a load is a row of the critical-charge table too. Output-node cases keep the
+cell's one sidecar axis.
+
+Playback rides on the critical-charge playback. At each point one third into a load interval whose two rows
+are charges, the fresh critical charge is known, and the pulses are struck at ratios of it. Using the fresh
+charge and not the table's interpolated one judges the pulse table on its own claim. Near r = 1.1 the
+output's width rises by 150 to 1600 ps per unit of ln r, so a 2% error of the interpolated critical charge,
+well within its own bound, would alone move a pulse by more than the pulse bound. The targets are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - target
+     - where
+     - compared with
+   * - cell
+     - one third into a (load, ln r) cell whose four rows were struck
+     - pw_out_ps bilinear in load and ln r; pw_next_ps the same where all four corners pass the next stage
+       or all four are filtered, and at most the widest corner where they differ (the header says so)
+   * - edge
+     - a struck row next to one of the other kind (filtered against pulse), at its own load and charge
+     - both widths of the row, so a row written ``filtered`` that is not fails
+   * - interval
+     - one third into a load interval whose broadening rows share their largest ratio
+     - bf linear in load, against the fresh widest pulses over the case's ratios up to that ratio
+   * - row
+     - a broadening row that no interval judges, at its own load with the pulse table's charges
+     - its bf
+
+The bound of a width is the larger of 5% of the fresh width and 2 ps, that of the broadening factor 5% of
+the fresh factor. ``pulse_points`` and ``bf_points`` count the decided targets, and their shortfalls the
+targets of the written tables with no decided point. A point whose fresh bisection did not converge
+decides nothing. The minimum counts in ``signoff/feqcrit.toml`` are the counts of the tables written in the
+run named below, so a change that turns rows into ``ceiling``, ``none`` or ``listed`` fails them.
+
+What misses, and why
+~~~~~~~~~~~~~~~~~~~~
+
+Most misses are the next stage's width just above its filtering edge. There the next stage's output only
+just passes vdd/2, and its width rises from zero much faster than linearly in ln r: on inv_1 at 8.4 fF
+(!A, Y, negative) it is 0 at r = 1.25, 28 ps at 1.37 and 119 ps at 1.5. Three ratio points a case cannot
+follow an edge that moves across the whole load axis. The others are output widths of the inner node
+a_68_297 of lpflow_inputiso1p_1 at light loads. Each row that such a claim rests on is listed in
+``signoff/pending`` with the worst error of its claims and written as ``listed``, with no values, so no
+interpolation reaches it. The other rows keep their claims.
 
 Keys of the open items
 ----------------------
@@ -198,3 +276,71 @@ The first slice, without the a_68_297 rows and with the table starting at the fi
 the next stage's input, took 425 to 514 s in the same conditions. In this run the stages of the bisection
 on load took 7 s and those of the own points 44 s of the characterisation, which CI runs four times
 counting the faults, and the three playback benches took 162 s together.
+
+Mapping and timed paths
+-----------------------
+
+We check the library on a small design as well as cell by cell. ``synth/iso_parity.v`` holds six data
+bits at 1 through OR isolation while SLEEP is asserted (``held = data | {6{sleep}}``) and computes the
+parity of the held bits. ``feqcrit map`` runs ``synth/map.tcl`` in Yosys 0.69 and fails on any warning or
+error in the log, on a cell that is not in the Liberty, on an unmapped internal cell and on a missing log or
+netlist. The script also proves the mapped netlist equal to the RTL, with the cells read from their
+Liberty functions.
+
+ABC's ``read_lib`` refuses a Liberty of fewer than three cell classes ("Library with only 2 cell classes
+cannot be used"), and ours holds two functions, NOT (inv_1 and lpflow_clkinvkapwr_2) and OR
+(lpflow_inputiso1p_1). ``abc -liberty`` therefore cannot map onto it. ABC maps onto Yosys's own NOT and OR
+gates instead (``abc -g OR``), so it still builds each XOR from OR and NOT, and ``synth/cells.v`` puts
+inv_1 and lpflow_inputiso1p_1 in their place. ``scorr`` is left out of the ABC script because it warns on
+a network without flip-flops. The mapping has 42 cells, 21 of each. lpflow_clkinvkapwr_2 is not used, because cells.v places inv_1
+for every NOT.
+
+``sta/paths.tcl`` gives every input a 50 ps transition and every output a 5 fF load, sets no clock, and
+reports the three longest unconstrained paths with distinct pins. The ``timed_paths`` bench
+(``feqcrit paths``) maps the design again in its own folder, reads the report strictly, and simulates each
+path on signoff's header and netlist. The deck holds the whole mapped design, so every fanout of a path net
+is a real load with its own load behind it. The start is a straight ramp with 50 ps from 20% to 80%, every
+other input is held, and each output carries 5 fF. The delay is taken from 50% to 50%, and every net of the
+path must start and end within 10% of vdd of the level that the logic gives.
+
+A path is sensitised by a search over the other inputs in binary order. With the start input unknown, a
+vector must leave every net of the path unknown and every side input of a path cell known, and the path's
+nets must then move with the edges that STA reports. A known side input of an OR cell is 0, its
+non-controlling level, and because a cell's output is known only when every value of its unknown inputs
+gives the same level, the side input cannot glitch while the start moves. A path that no vector sensitises
+fails the bench.
+
+From ``signoff sim signoff/feqcrit.toml timed_paths`` on the working tree over commit 8b3a3d3, with that
+commit's library (equal to ``doc/samples/feqcrit_tt.lib``), 2026-12-19:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path (12 cells each)
+     - side inputs held
+     - STA, ns
+     - ngspice, ns
+     - error
+   * - sleep falling to parity rising, through the OR of data[0]
+     - data[1] = 1, others 0
+     - 1.4976
+     - 1.4941
+     - 0.23%
+   * - sleep falling to parity rising, through the OR of data[1]
+     - data[0] = 1, others 0
+     - 1.4937
+     - 1.4901
+     - 0.24%
+   * - data[0] falling to parity rising
+     - data[1] = 1, others 0
+     - 1.4814
+     - 1.4753
+     - 0.41%
+
+``path_worst_pct`` is 0.413 (at most 10) and ``path_count`` 3 (at least 3). Each path crosses seven OR
+cells and five inverters. Its four falling OR stages take 0.23 to 0.27 ns each, because the inner node of
+lpflow_inputiso1p_1 rises through two p-channel devices in series, and make up 0.96 ns of the 1.50 ns. In a
+scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
+``path_worst_pct`` of 15.5, so the check does see a delay error of that size. ``tests/paths.rs`` also runs
+one inv_1 as a path of one stage against a plain deck. Both give 43.560 ps with A rising, and the test's
+bound is 0.5%, while A falling takes 76.741 ps, so a swapped edge or a factor of 2 would fail.

@@ -4,9 +4,10 @@ Design review
 This is the project's own table of review findings. Rows 1 to 14 are the findings of the review of the
 architecture, rows R1 to R5 those of the review of the change for cases with no upset at the bracket's
 limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), rows T1 to T5
-those of the review of the critical-charge table's form (issue 8), and rows B1 and B2 faults found while
-building. Each names the test or run that covers it, or says that its part is
-not built yet; such parts stand on ``signoff/pending``.
+those of the review of the critical-charge table's form (issue 8), rows P1 to P5 those of the review of
+the pulse and broadening tables (issue 3), and rows B1 to B3 faults found while building. Each names the
+test or run that covers it, or says that its part is not built yet; such parts stand on
+``signoff/pending``.
 
 Findings of the architecture review
 -----------------------------------
@@ -42,8 +43,10 @@ Findings of the architecture review
      - a pulse filtered by the next stage failed the whole cell
      - high
      - extreme values first; a filtered pulse is recorded with pw_next_ps = 0
-     - not built yet (pulse tables, issue 3). The qcrit deck already reads extremes with vecmin and
-       vecmax and needs no crossing to decide an upset.
+     - ``tests/pulses.rs`` (a_filtered_pulse_is_recorded_with_its_extreme: inv_1 at 2.43 fF and r = 1.1,
+       whose next stage reaches only 0.06 V); ``set::pulse::tests::a_filtered_pulse_reads_as_zero_width_with_its_extreme``;
+       ``sidecar::tests::pulse_rows_round_trip_with_their_states``; the characterize report counts the
+       filtered strikes of every case (28 of 133 on inv_1 (!A, Y, negative))
    * - 5
      - a_419_21 of lpflow_isobufsrc_4 with SLEEP = 1 drove the bracket to 1.9 nC
      - high
@@ -70,7 +73,9 @@ Findings of the architecture review
      - stop at the strike time plus 5 tau_fall plus three delays at that load, doubled at most twice;
        a single crossing fails the job
      - ``tests/limits.rs`` (a_pulse_that_outlasts_the_stop_time_is_run_again_twice_then_fails) for the
-       critical-charge deck; the pulse tables are not built yet (issue 3)
+       critical-charge deck; ``tests/pulses.rs`` for the pulse deck (a_pulse_at_the_largest_load_needs_the_doubled_stop_time:
+       inv_1 at 0.1403 pF and r = 10, 2172.45 ps after one or two doublings and with no doubling from a
+       6 ns stop; a_single_crossing_fails_the_job, which also fails where only the next stage is still out)
    * - 9
      - the latch has no delay at its closing edge
      - medium
@@ -150,8 +155,10 @@ Findings of the review of the no-upset change
    * - R5
      - pulse and broadening rows at a ``none`` load are undefined
      - medium
-     - those rows are to be written as ``none`` too
-     - not built yet (pulse tables); the rule stands in the pending row feqcrit-unbuilt:table/pulse
+     - those rows are written as ``none`` too
+     - the written pulse and broadening tables (the two ``none`` loads of (!A&!SLEEP, a_68_297, negative));
+       ``playback::replay::tests::targets_are_counted_from_the_rows`` (a row that was not struck takes the
+       claims around it away)
 
 Cases of the second review of the plan (issue 6)
 ------------------------------------------------
@@ -246,7 +253,8 @@ Findings of the review of the table's form (issue 8)
        are shared by all of them. The pulse tables are to follow each case's rows and not to run a ratio
        whose charge passes 10 pC
      - the written table (both X polarities of lpflow_inputiso1p_1 at the same seven loads);
-       ``tests/faults.rs``; the pulse part is not built yet and stands in feqcrit-unbuilt:table/pulse
+       ``tests/faults.rs``; the pulse table has a row for each critical-charge row and writes a strike past
+       10 pC as ``ceiling`` (the heaviest loads of (!A&!SLEEP, a_68_297, negative))
    * - T5
      - the cost of own points was not counted, and the rows of the bisection on load fell outside the
        cap of eight
@@ -256,6 +264,62 @@ Findings of the review of the table's form (issue 8)
      - ``.ci/run`` on a clean clone of 9281929: 829 s on 2 cores in all, 51 s of it for the stages of
        the bisection on load and the own points; the characterize report prints the loads, own points and
        bisection loads of every case
+
+Findings of the review of the pulse and broadening tables (issue 3)
+--------------------------------------------------------------------
+
+A fresh reviewer read the issue, the architecture and the proposed form of the two tables before the
+playback was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - P1
+     - at the next stage's filtering edge a (load, ratio) cell has both filtered and pulse corners, so it
+       has no value, and a row written ``filtered`` by mistake would only make its cells one-sided and pass
+     - high
+     - such a cell keeps a one-sided claim, which the header states, with the error (fresh less the widest
+       corner) over the larger of 5% of the fresh width and 2 ps. Every struck row next to one of the other
+       kind is replayed at its own load and charge, so a wrong ``filtered`` fails on its own row. The
+       reviewer's bound of 5% of vdd on an interpolated next-stage extreme was not taken, because that bound
+       is not the specification's
+     - ``playback::replay::tests::targets_are_counted_from_the_rows`` (the filtered row and its two
+       neighbours are edge targets), ``playback::replay::tests::judging_just_past_the_bound`` (a filtered
+       row whose fresh strike passes 2.01 ps fails; the one-sided claim just past its bound fails);
+       playback benches of the runs named in design.rst
+   * - P2
+     - the 10 pC ceiling leaves cells and broadening intervals without a claim, and a broadening row whose
+       neighbours reach other ratios would never be judged
+     - high
+     - the ceiling stays, since 10 pC is the strike model's limit (row T4), and the header says that a
+       ``ceiling`` row has no value. Broadening intervals are judged only between rows that reach the same
+       ratio, and every broadening row that no interval judges is replayed at its own load
+     - ``playback::replay::tests::targets_are_counted_from_the_rows`` (a listed row leaves its neighbour a
+       row target; two rows up to different ratios are both row targets)
+   * - P3
+     - the stop rule names only the output, so a next stage whose second crossing comes later would fail a
+       correct job
+     - medium
+     - none needed: the pulse deck runs again while either waveform has not come back
+     - ``tests/pulses.rs`` (a_single_crossing_fails_the_job: a first stop of 0.585 ns passes and one of
+       0.575 ns, where only the next stage is still out after two doublings, fails)
+   * - P4
+     - a minimum count taken from the written tables shrinks with them
+     - medium
+     - the minimum counts in ``signoff/feqcrit.toml`` are literal, the counts of the run named in
+       design.rst, so more ``ceiling``, ``none`` or ``listed`` rows fail them
+     - signoff run, rows pulse_points_* and bf_points_*
+   * - P5
+     - a strike that flips the latch crosses once, which fails the job, and has no state of its own
+     - low
+     - a ``flip`` state comes with the latch
+     - not built yet (latch, issue 4); named in the pending row of lpflow_inputisolatch_1
 
 Faults found while building
 ---------------------------
@@ -281,3 +345,10 @@ Faults found while building
      - medium
      - a one-value vector gets a spare copy
      - ``tests/limits.rs``, whose bisections ask one load
+   * - B3
+     - the rerun count and the bisection's step and doubling counts were read with a cast, so 2.9 read as 2
+       and passed the limit of two doublings, and -1 read as 0
+     - low
+     - counts are read as whole numbers that are not negative
+     - ``ngspice::tests::counts_are_whole_and_not_negative``,
+       ``set::pulse::tests::inconsistent_or_garbled_results_fail``

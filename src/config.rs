@@ -25,6 +25,7 @@ pub struct Config {
     pub liberty: LibertyConfig,
     pub refine: Refine,
     pub qcrit: QcritConfig,
+    pub pulse: PulseConfig,
     pub seeds: Seeds,
     #[serde(skip)]
     pub root: PathBuf,
@@ -115,6 +116,16 @@ pub struct QcritConfig {
 
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
+pub struct PulseConfig {
+    /// Q / Qcrit of the base grid
+    pub ratios: Vec<f64>,
+    pub bound_pct: f64,
+    pub bound_ps: f64,
+    pub bf_bound_pct: f64,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
 pub struct Seeds {
     pub spice: u64,
 }
@@ -188,6 +199,10 @@ impl Config {
         let qcrit = &self.qcrit;
         if qcrit.steps == 0 || qcrit.rel_tol <= 0.0 || qcrit.abs_tol_fc <= 0.0 || qcrit.max_charge_pc <= 0.0 {
             return fail("qcrit limits must be positive");
+        }
+        let ratios = &self.pulse.ratios;
+        if ratios.len() < 2 || ratios[0] <= 1.0 || ratios.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return fail("pulse ratios must be two or more, rising, and above 1 (an upset)");
         }
         Ok(())
     }
@@ -275,6 +290,16 @@ mod tests {
         let text = SAMPLE.replace("tau_rise_ps = 5.0\n", "").replace("tau_fall_ps = 50.0\n", "");
         let config = Config::parse(&text).unwrap();
         assert_eq!((config.strike.tau_rise_ps, config.strike.tau_fall_ps), (5.0, 50.0));
+    }
+
+    #[test]
+    fn pulse_ratios_must_rise_above_one() {
+        for bad in ["ratios = [1.0, 1.25]", "ratios = [1.25, 1.1]", "ratios = [1.1]", "ratios = [1.1, 1.1]"] {
+            let text = SAMPLE.replace("ratios = [1.1, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]", bad);
+            assert!(Config::parse(&text).unwrap_err().to_string().contains("pulse ratios"), "{}", bad);
+        }
+        let just = SAMPLE.replace("ratios = [1.1, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]", "ratios = [1.0001, 1.0002]");
+        assert!(Config::parse(&just).is_ok());
     }
 
     #[test]

@@ -17,6 +17,8 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("liberty_arc.sp", include_str!("../decks/liberty_arc.sp")),
     ("qcrit.sp", include_str!("../decks/qcrit.sp")),
     ("qcrit_case.sp", include_str!("../decks/qcrit_case.sp")),
+    ("pulse.sp", include_str!("../decks/pulse.sp")),
+    ("pulse_case.sp", include_str!("../decks/pulse_case.sp")),
 ];
 
 pub fn template(name: &str) -> Result<&'static str> {

@@ -10,9 +10,10 @@ use crate::liberty::{self, Measured, Pins, Point, Timing};
 use crate::ngspice::{Run, Values};
 use crate::pending;
 use crate::set::probe::{self, short, StateFacts};
+use crate::set::pulse::{self, Pulse, Strike};
 use crate::set::qcrit::{self, Found, Request};
 use crate::set::strike::{self, Case};
-use crate::sidecar::{self, Qcrit, QcritRow};
+use crate::sidecar::{self, BroadeningRow, PulseRow, PulseState, Qcrit, QcritRow};
 use crate::table::{self, Interpolation, Table2};
 
 fn key(value: f64) -> u64 {
@@ -38,6 +39,12 @@ struct CellWork {
     /// sidecar midpoints already judged for the linear cases
     judged: BTreeSet<u64>,
     own: Vec<OwnAxis>,
+    /// each case's ratio axis, the midpoints that the next pulse stage simulates, and the points added
+    ratios: Vec<Vec<f64>>,
+    ratio_mids: Vec<Vec<f64>>,
+    added_ratios: Vec<usize>,
+    /// (case, load, ratio)
+    pulses: BTreeMap<(usize, u64, u64), Pulse>,
 }
 
 /// Loads of one case beyond the cell's sidecar axis.
@@ -50,11 +57,16 @@ struct OwnAxis {
     /// that bisection's lowest load without an upset, where it lies below the axis's first none
     none: Option<f64>,
     judged: BTreeSet<u64>,
+    /// loads added where the pulse widths miss linear interpolation in load, and the midpoints judged for it
+    pulse_points: Vec<f64>,
+    pulse_judged: BTreeSet<u64>,
 }
 
 pub struct Characterized {
     pub liberty: PathBuf,
     pub qcrit: PathBuf,
+    pub pulse: PathBuf,
+    pub broadening: PathBuf,
 }
 
 /// Run a stage's jobs; None when plan mode wrote them out instead.
@@ -119,6 +131,10 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             sidecar_low: Vec::new(),
             judged: BTreeSet::new(),
             own: Vec::new(),
+            ratios: Vec::new(),
+            ratio_mids: Vec::new(),
+            added_ratios: Vec::new(),
+            pulses: BTreeMap::new(),
         });
     }
     let next_index = cells.iter().position(|cell| cell.name == config.library.next_stage).unwrap();
@@ -127,6 +143,9 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
     for one in work.iter_mut() {
         one.sidecar_low = vec![next_capacitance];
         one.own = vec![OwnAxis::default(); one.cases.len()];
+        one.ratios = vec![config.pulse.ratios.clone(); one.cases.len()];
+        one.ratio_mids = vec![ratio_midpoints(&config.pulse.ratios); one.cases.len()];
+        one.added_ratios = vec![0; one.cases.len()];
     }
 
     let context = ChargeStage { config: &config, corner: &corner, next: &cells[next_index], next_capacitance, header: &header };
@@ -194,12 +213,46 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
         }
     }
 
+    // pulses on each case's rows, then the ratio axis refined where ln-r interpolation misses
+    for pass in 0..config.refine.passes {
+        let name = format!("pulse-p{}", pass);
+        let none: Vec<Vec<(usize, Vec<f64>)>> = work.iter().map(|_| Vec::new()).collect();
+        if !pulse_stage(&context, &mut work, &none, &|cell| folder(cell, &name), &format!("pass {}", pass), mode)? {
+            return Ok(None);
+        }
+        for one in work.iter_mut() {
+            refine_ratios(&config, one)?;
+        }
+    }
+
+    for one in work.iter_mut() {
+        one.ratio_mids = vec![Vec::new(); one.cases.len()];
+    }
+
+    // inner-node cases: load midpoints, each with its critical charge and pulses, where widths bend in load
+    for pass in 0..config.refine.passes {
+        let asked: Vec<Vec<(usize, Vec<f64>)>> = work.iter().map(pulse_load_mids).collect();
+        let name = format!("qcrit-w{}", pass);
+        if !charge_stage(&context, &mut work, &asked, &|cell| folder(cell, &name), &format!("pulse loads {}", pass), mode)? {
+            return Ok(None);
+        }
+        let name = format!("pulse-w{}", pass);
+        if !pulse_stage(&context, &mut work, &asked, &|cell| folder(cell, &name), &format!("pulse loads {}", pass), mode)? {
+            return Ok(None);
+        }
+        for (one, asked) in work.iter_mut().zip(&asked) {
+            refine_pulse_loads(&config, one, asked)?;
+        }
+    }
+
     // tables
     let pending_rows = pending::read(&config.path(&config.library.pending))?;
     let out = config.out_folder(&corner.name);
     std::fs::create_dir_all(&out)?;
     let mut liberty_cells = Vec::new();
     let mut rows = Vec::new();
+    let mut pulse_rows = Vec::new();
+    let mut broadening_rows = Vec::new();
     for one in &work {
         check_no_upset(one)?;
         let left_out = pending_rows.iter().any(|row| {
@@ -209,15 +262,34 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             liberty_cells.push(liberty::LibertyCell { cell: &one.cell, pins: &one.pins, timings: timings(one)? });
         }
         rows.extend(qcrit_rows(one, &corner, &pending_rows)?);
+        let (pulses, broadening) = pulse_tables(&config, one, &corner, &pending_rows)?;
+        pulse_rows.extend(pulses);
+        broadening_rows.extend(broadening);
     }
     let stem = config.file_stem(&corner.name);
     let liberty_path = out.join(format!("{}.lib", stem));
     write_atomic(&liberty_path, &liberty::write(&config, &corner, &liberty_cells, &command)?)?;
     let qcrit_path = out.join(format!("{}.qcrit.csv", stem));
-    let header = sidecar::header(&config, &corner, "critical charge", &command);
+    let mut left: Vec<String> = Vec::new();
+    for one in &work {
+        for case in &one.cases {
+            if pending::left_out(&pending_rows, &one.cell.name, &corner.name, &case.when, &case.node, case.polarity.name()) {
+                left.push(format!("{}/{}/{}/{}/{}", one.cell.name, corner.name, case.when, case.node, case.polarity.name()));
+            }
+        }
+    }
+    let mut header = sidecar::header(&config, &corner, "critical charge", sidecar::QCRIT_LINES, &command);
+    let at = header.len() - 1;
+    header.insert(at, ("left_out".into(), if left.is_empty() { "none".into() } else { left.join(" ") }));
     write_atomic(&qcrit_path, &sidecar::write_qcrit(&header, &rows))?;
+    let pulse_path = out.join(format!("{}.pulse.csv", stem));
+    let header = sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command);
+    write_atomic(&pulse_path, &sidecar::write_pulse(&header, &pulse_rows))?;
+    let broadening_path = out.join(format!("{}.broadening.csv", stem));
+    let header = sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command);
+    write_atomic(&broadening_path, &sidecar::write_broadening(&header, &broadening_rows))?;
     report(&work, &corner);
-    Ok(Some(Characterized { liberty: liberty_path, qcrit: qcrit_path }))
+    Ok(Some(Characterized { liberty: liberty_path, qcrit: qcrit_path, pulse: pulse_path, broadening: broadening_path }))
 }
 
 fn write_atomic(path: &Path, text: &str) -> Result<()> {
@@ -263,7 +335,7 @@ fn sidecar_axis(one: &CellWork) -> Vec<f64> {
 /// A case's axis: the sidecar axis with the loads of its own.
 fn case_axis(one: &CellWork, case: usize) -> Vec<f64> {
     let own = &one.own[case];
-    let extra: Vec<f64> = own.points.iter().chain(&own.upsets).chain(&own.none).copied().collect();
+    let extra: Vec<f64> = own.points.iter().chain(&own.upsets).chain(&own.none).chain(&own.pulse_points).copied().collect();
     with_mids(&sidecar_axis(one), &extra)
 }
 
@@ -427,6 +499,248 @@ fn charge_stage(
         }
     }
     Ok(true)
+}
+
+fn ratio_midpoints(axis: &[f64]) -> Vec<f64> {
+    axis.windows(2).map(|pair| table::geometric_midpoint(pair[0], pair[1])).collect()
+}
+
+/// The critical charge of a case at a load, where it upset there.
+fn upset_charge(one: &CellWork, case: usize, load: f64) -> Option<f64> {
+    one.charges.get(&(case, key(load))).filter(|found| found.upset).map(|found| found.charge)
+}
+
+/// One pulse job a cell: every upset row of every case at each ratio of its axis and its pending
+/// midpoints, below the charge limit, not yet simulated; false in plan mode.
+fn pulse_stage(
+    context: &ChargeStage,
+    work: &mut [CellWork],
+    extra: &[Vec<(usize, Vec<f64>)>],
+    folder: &dyn Fn(&Cell) -> PathBuf,
+    stage_label: &str,
+    mode: &Mode,
+) -> Result<bool> {
+    let limit = context.config.qcrit.max_charge_pc * 1e-12;
+    // one job a case, so the cases of a cell run side by side
+    let mut runs = Vec::new();
+    let mut asked = Vec::new();
+    for (index, (one, extra)) in work.iter().zip(extra).enumerate() {
+        let bench = qcrit::Bench {
+            config: context.config,
+            corner: context.corner,
+            cell: &one.cell,
+            next: context.next,
+            next_capacitance: context.next_capacitance,
+            header: context.header,
+        };
+        for (case, _) in one.cases.iter().enumerate().filter(|(_, case)| case.masked.is_none()) {
+            let mut strikes = Vec::new();
+            let mut ratios = Vec::new();
+            let more: Vec<f64> = extra.iter().filter(|(at, _)| *at == case).flat_map(|(_, loads)| loads.clone()).collect();
+            for load in with_mids(&case_axis(one, case), &more) {
+                let Some(charge) = upset_charge(one, case, load) else { continue };
+                for ratio in with_mids(&one.ratios[case], &one.ratio_mids[case]) {
+                    if ratio * charge > limit || one.pulses.contains_key(&(case, key(load), key(ratio))) {
+                        continue;
+                    }
+                    strikes.push(Strike { load, charge: ratio * charge, stop: stop_time(context.config, one, load)? });
+                    ratios.push(ratio);
+                }
+            }
+            if strikes.is_empty() {
+                continue;
+            }
+            let request = pulse::Request { case, strikes };
+            let label = format!("{} c{}", stage_label, case);
+            runs.push(bench.pulses(&one.cases, std::slice::from_ref(&request), &folder(&one.cell).join(format!("c{}", case)), &label)?);
+            asked.push((index, request, ratios));
+        }
+    }
+    if runs.is_empty() {
+        return Ok(true);
+    }
+    let Some(values) = stage(&runs, mode)? else { return Ok(false) };
+    for (found, (index, request, ratios)) in values.into_iter().zip(&asked) {
+        let one = &mut work[*index];
+        let read = pulse::read(&found, std::slice::from_ref(request)).map_err(|error| Error(format!("{}: {}", one.cell.name, error)))?;
+        // read gives the strikes in the order asked
+        for ((case, strike, measured), ratio) in read.into_iter().zip(ratios) {
+            one.pulses.insert((case, key(strike.load), key(*ratio)), measured);
+        }
+    }
+    Ok(true)
+}
+
+/// Midpoints of each log case's load intervals whose ends both upset, not judged for the pulse widths yet.
+fn pulse_load_mids(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+    let mut asked = Vec::new();
+    for (case, facts) in one.cases.iter().enumerate() {
+        if facts.masked.is_some() || interpolation(facts) != Interpolation::Log {
+            continue;
+        }
+        let axis = case_axis(one, case);
+        let mids: Vec<f64> = axis
+            .windows(2)
+            .filter(|pair| upset_at(one, case, pair[0]) == Some(true) && upset_at(one, case, pair[1]) == Some(true))
+            .map(|pair| table::midpoint(pair[0], pair[1]))
+            .filter(|mid| !one.own[case].pulse_judged.contains(&key(*mid)))
+            .collect();
+        if !mids.is_empty() {
+            asked.push((case, mids));
+        }
+    }
+    asked
+}
+
+/// The midpoints where a width misses linear interpolation in load by more than half the bound join the
+/// case's loads, worst first, at most `added_points` a case.
+fn refine_pulse_loads(config: &Config, one: &mut CellWork, asked: &[(usize, Vec<f64>)]) -> Result<()> {
+    let bound = &config.pulse;
+    for (case, mids) in asked {
+        let axis = case_axis(one, *case);
+        let mut misses = Vec::new();
+        for mid in mids {
+            one.own[*case].pulse_judged.insert(key(*mid));
+            let Some(at) = axis.windows(2).position(|pair| pair[0] < *mid && *mid < pair[1]) else {
+                return fail(format!("{} {}: load {} lies in no interval", one.cell.name, one.cases[*case].key(), mid));
+            };
+            let ends = [axis[at], axis[at + 1]];
+            for ratio in &one.ratios[*case] {
+                let get = |load: f64| one.pulses.get(&(*case, key(load), key(*ratio)));
+                // past the charge limit at an end, or no upset at the midpoint: nothing to judge
+                let (Some(low), Some(high), Some(middle)) = (get(ends[0]), get(ends[1]), get(*mid)) else { continue };
+                let interpolated = table::linear(&ends, &[low.width, high.width], *mid)?;
+                misses.push((*mid, table::miss(interpolated, middle.width, bound.bound_pct, bound.bound_ps * 1e-12)));
+                if !low.filtered && !high.filtered && !middle.filtered {
+                    let interpolated = table::linear(&ends, &[low.next_width, high.next_width], *mid)?;
+                    misses.push((*mid, table::miss(interpolated, middle.next_width, bound.bound_pct, bound.bound_ps * 1e-12)));
+                }
+            }
+        }
+        let own = &mut one.own[*case];
+        let budget = config.refine.added_points.saturating_sub(own.pulse_points.len());
+        let (_, added) = table::refine(&[], &misses, budget);
+        own.pulse_points.extend(added);
+    }
+    Ok(())
+}
+
+/// Judge this pass's ratio midpoints of every case; the worst misses join its ratio axis, within the budget.
+fn refine_ratios(config: &Config, one: &mut CellWork) -> Result<()> {
+    let bound = &config.pulse;
+    for case in 0..one.cases.len() {
+        if one.cases[case].masked.is_some() {
+            continue;
+        }
+        let mut misses = Vec::new();
+        for load in case_axis(one, case) {
+            for mid in &one.ratio_mids[case] {
+                let axis = &one.ratios[case];
+                let Some(at) = axis.windows(2).position(|pair| pair[0] < *mid && *mid < pair[1]) else {
+                    return fail(format!("{} {}: ratio {} lies in no interval", one.cell.name, one.cases[case].key(), mid));
+                };
+                let ends = [axis[at], axis[at + 1]];
+                let get = |ratio: f64| one.pulses.get(&(case, key(load), key(ratio)));
+                // an interval with an end past the charge limit, or at a none load, is not judged
+                let (Some(low), Some(high), Some(middle)) = (get(ends[0]), get(ends[1]), get(*mid)) else { continue };
+                let interpolated = table::linear_in_log(&ends, &[low.width, high.width], *mid)?;
+                misses.push((*mid, table::miss(interpolated, middle.width, bound.bound_pct, bound.bound_ps * 1e-12)));
+                if !low.filtered && !high.filtered && !middle.filtered {
+                    let interpolated = table::linear_in_log(&ends, &[low.next_width, high.next_width], *mid)?;
+                    misses.push((*mid, table::miss(interpolated, middle.next_width, bound.bound_pct, bound.bound_ps * 1e-12)));
+                }
+            }
+        }
+        let budget = config.refine.added_points.saturating_sub(one.added_ratios[case]);
+        let (axis, added) = table::refine(&one.ratios[case], &misses, budget);
+        one.added_ratios[case] += added.len();
+        one.ratio_mids[case] = axis
+            .windows(2)
+            .filter(|pair| added.contains(&pair[0]) || added.contains(&pair[1]))
+            .map(|pair| table::geometric_midpoint(pair[0], pair[1]))
+            .collect();
+        one.ratios[case] = axis;
+    }
+    Ok(())
+}
+
+/// The pulse rows of every case at every row of its critical-charge table, and the broadening row of each load.
+fn pulse_tables(config: &Config, one: &CellWork, corner: &Corner, pending_rows: &[pending::Row]) -> Result<(Vec<PulseRow>, Vec<BroadeningRow>)> {
+    let limit = config.qcrit.max_charge_pc * 1e-12;
+    let mut pulses = Vec::new();
+    let mut broadening = Vec::new();
+    for (index, case) in one.cases.iter().enumerate() {
+        if pending::left_out(pending_rows, &one.cell.name, &corner.name, &case.when, &case.node, case.polarity.name()) {
+            continue;
+        }
+        let name = format!("{}/{}/{}/{}/{}", one.cell.name, corner.name, case.when, case.node, case.polarity.name());
+        let listed = |table: &str, load: f64, ratio: Option<f64>| pending::lists(pending_rows, &pending::row_key(&name, table, table::round(load * 1e12), ratio));
+        for load in case_axis(one, index) {
+            let charge = match &case.masked {
+                Some(_) => None,
+                None => match one.charges.get(&(index, key(load))) {
+                    Some(found) => found.upset.then_some(found.charge),
+                    None => return fail(format!("{} {}: no charge at {} F", one.cell.name, case.key(), load)),
+                },
+            };
+            let unmeasured = if case.masked.is_some() { PulseState::Masked } else { PulseState::NoUpset };
+            let row = |ratio: f64, charge_fc: Option<f64>, state: PulseState, pulse: Option<&Pulse>| PulseRow {
+                cell: one.cell.name.clone(),
+                when: case.when.clone(),
+                node: case.node.clone(),
+                polarity: case.polarity.name().to_string(),
+                load_pf: table::round(load * 1e12),
+                ratio,
+                charge_fc,
+                state,
+                pw_out_ps: pulse.map_or(0.0, |pulse| pulse.width * 1e12),
+                pw_next_ps: pulse.map_or(0.0, |pulse| pulse.next_width * 1e12),
+                height_v: pulse.map_or(0.0, |pulse| pulse.height),
+                next_extreme_v: pulse.map_or(0.0, |pulse| pulse.next_extreme),
+            };
+            let mut widest: Option<(f64, f64, f64)> = None;
+            for ratio in &one.ratios[index] {
+                let Some(charge) = charge else {
+                    pulses.push(row(*ratio, None, unmeasured, None));
+                    continue;
+                };
+                if ratio * charge > limit {
+                    pulses.push(row(*ratio, Some(ratio * charge * 1e15), PulseState::Ceiling, None));
+                    continue;
+                }
+                let Some(pulse) = one.pulses.get(&(index, key(load), key(*ratio))) else {
+                    return fail(format!("{} {}: no pulse at {} F and ratio {}", one.cell.name, case.key(), load, ratio));
+                };
+                let state = if pulse.filtered { PulseState::Filtered } else { PulseState::Pulse };
+                if listed("pulse", load, Some(*ratio)) {
+                    pulses.push(row(*ratio, Some(ratio * charge * 1e15), PulseState::Listed, None));
+                } else {
+                    pulses.push(row(*ratio, Some(ratio * charge * 1e15), state, Some(pulse)));
+                }
+                let (out, next, _) = widest.unwrap_or((0.0, 0.0, 0.0));
+                widest = Some((out.max(pulse.width), next.max(pulse.next_width), *ratio));
+            }
+            let (state, (out, next, largest)) = match widest {
+                Some(_) if listed("broadening", load, None) => (PulseState::Listed, (1.0, 0.0, 0.0)),
+                Some(found) => (PulseState::Pulse, found),
+                None if charge.is_some() => (PulseState::Ceiling, (1.0, 0.0, 0.0)),
+                None => (unmeasured, (1.0, 0.0, 0.0)),
+            };
+            broadening.push(BroadeningRow {
+                cell: one.cell.name.clone(),
+                when: case.when.clone(),
+                node: case.node.clone(),
+                polarity: case.polarity.name().to_string(),
+                load_pf: table::round(load * 1e12),
+                state,
+                bf: next / out,
+                pw_out_max_ps: out * 1e12,
+                pw_next_max_ps: next * 1e12,
+                largest_ratio: largest,
+            });
+        }
+    }
+    Ok((pulses, broadening))
 }
 
 /// The slowest delay of the cell at the first transition of the grid, at the lightest simulated load not below `load`.
@@ -652,6 +966,16 @@ fn report(work: &[CellWork], corner: &Corner) {
                 case_axis(one, index).len(),
                 own.points.len(),
                 own.upsets.len() + own.none.iter().count()
+            );
+            let pulses: Vec<&Pulse> = one.pulses.iter().filter(|((case, _, _), _)| *case == index).map(|(_, pulse)| pulse).collect();
+            eprintln!(
+                "    pulses: ratios {:?} ({} added), {} loads added for the widths, {} strikes, {} filtered by the next stage, {} run again with a longer stop",
+                one.ratios[index],
+                one.added_ratios[index],
+                own.pulse_points.len(),
+                pulses.len(),
+                pulses.iter().filter(|pulse| pulse.filtered).count(),
+                pulses.iter().filter(|pulse| pulse.reruns > 0).count()
             );
         }
     }

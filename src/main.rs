@@ -9,7 +9,9 @@ usage:
   feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan]
   feqcrit run-job FOLDER
   feqcrit playback CONFIG --cell NAME [--corner NAME]
-  feqcrit pending-guard [PENDING] [SIGNOFF_FOLDER]";
+  feqcrit map CONFIG --corner NAME
+  feqcrit paths CONFIG [--corner NAME]
+  feqcrit pending-guard [PENDING] [SIGNOFF_FOLDER] [TABLES_FOLDER]";
 
 struct Arguments {
     words: Vec<String>,
@@ -85,6 +87,8 @@ fn run(arguments: &[String]) -> Result<()> {
             if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode)? {
                 println!("wrote {}", done.liberty.display());
                 println!("wrote {}", done.qcrit.display());
+                println!("wrote {}", done.pulse.display());
+                println!("wrote {}", done.broadening.display());
             }
             Ok(())
         }
@@ -107,11 +111,34 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             feqcrit::playback::playback(&config, &cell, &corner)
         }
+        "map" => {
+            let parsed = parse(rest, &["--corner"], &[])?;
+            let config_path = parsed.one_word("configuration")?;
+            let Some(corner) = parsed.value("--corner") else {
+                return fail(format!("map needs --corner\n{}", USAGE));
+            };
+            let config = feqcrit::config::Config::load(&config_path)?;
+            let liberty = config.out_folder(&corner).join(format!("{}.lib", config.file_stem(&corner)));
+            let folder = config.path("build/synth");
+            let netlist = feqcrit::mapping::map(&config.root, &liberty, &folder)?;
+            println!("mapped {} onto {}: {} cells in {}", netlist.module, liberty.display(), netlist.instances.len(), feqcrit::mapping::netlist_path(&folder).display());
+            Ok(())
+        }
+        "paths" => {
+            let parsed = parse(rest, &["--corner"], &[])?;
+            let config = parsed.one_word("configuration")?;
+            let corner = match parsed.value("--corner").or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
+                Some(corner) => corner,
+                None => return fail("paths needs --corner or SIGNOFF_CORNER"),
+            };
+            feqcrit::paths::paths(&config, &corner)
+        }
         "pending-guard" => {
             let parsed = parse(rest, &[], &[])?;
             let pending = parsed.words.first().cloned().unwrap_or_else(|| "signoff/pending".into());
             let folder = parsed.words.get(1).cloned().unwrap_or_else(|| "signoff".into());
-            feqcrit::pending::guard(&PathBuf::from(pending), &PathBuf::from(folder))
+            let tables = parsed.words.get(2).map(PathBuf::from);
+            feqcrit::pending::guard(&PathBuf::from(pending), &PathBuf::from(folder), tables.as_deref())
         }
         "help" | "--help" | "-h" => {
             println!("{}", USAGE);

@@ -147,6 +147,9 @@ pub fn read_values(text: &str, expect: &BTreeSet<String>) -> Result<Values> {
         if line.trim().is_empty() {
             continue;
         }
+        if let Some(reason) = line.strip_prefix("error ") {
+            return fail(format!("the deck stopped: {}", reason));
+        }
         let words: Vec<&str> = line.split_whitespace().collect();
         let [name, "=", value] = words.as_slice() else {
             return fail(format!("unparsed result line '{}'", line));
@@ -175,6 +178,15 @@ pub fn get(values: &Values, name: &str) -> Result<f64> {
     values.get(name).copied().ok_or_else(|| Error(format!("no value {}", name)))
 }
 
+/// A value that counts something: a whole number, never negative.
+pub fn count(values: &Values, name: &str) -> Result<usize> {
+    let value = get(values, name)?;
+    if value < 0.0 || value.fract() != 0.0 {
+        return fail(format!("{} = {} is not a count", name, value));
+    }
+    Ok(value as usize)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -194,8 +206,20 @@ mod tests {
         assert!(read_values("q_c0_l0 = \nq_c0_l1 = 1\n", &expect).is_err());
         assert!(read_values("q_c0_l0 = 1\nq_c0_l1 = 1\nq_c0_l2 = 1\n", &expect).is_err());
         assert!(read_values("q_c0_l0 = 1\nq_c0_l0 = 1\nq_c0_l1 = 1\n", &expect).is_err());
-        let garbled = read_values("q_c0_l0 = 1\nerror no upset at 10 pC\nq_c0_l1 = 1\n", &expect).unwrap_err().to_string();
-        assert!(garbled.contains("unparsed result line 'error no upset at 10 pC'"), "{}", garbled);
+        let stopped = read_values("q_c0_l0 = 1\nerror no upset at 10 pC\nq_c0_l1 = 1\n", &expect).unwrap_err().to_string();
+        assert!(stopped.contains("the deck stopped: no upset at 10 pC"), "{}", stopped);
+        let garbled = read_values("q_c0_l0 = 1\nq_c0_l1 is 1\n", &expect).unwrap_err().to_string();
+        assert!(garbled.contains("unparsed result line 'q_c0_l1 is 1'"), "{}", garbled);
+    }
+
+    #[test]
+    fn counts_are_whole_and_not_negative() {
+        let values: Values = [("a", 2.0), ("b", 2.9), ("c", -1.0), ("d", 0.0)].iter().map(|(name, value)| (name.to_string(), *value)).collect();
+        assert_eq!(count(&values, "a").unwrap(), 2);
+        assert_eq!(count(&values, "d").unwrap(), 0);
+        assert!(count(&values, "b").is_err());
+        assert!(count(&values, "c").is_err());
+        assert!(count(&values, "e").is_err());
     }
 
     #[test]

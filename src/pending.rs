@@ -65,12 +65,38 @@ pub fn matches(pattern: &str, name: &str) -> bool {
 
 /// Sidecar rows left out of the written tables: `feqcrit-set:CELL/CORNER/WHEN/NODE/POLARITY`.
 pub fn left_out(rows: &[Row], cell: &str, corner: &str, when: &str, node: &str, polarity: &str) -> bool {
-    let item = format!("{}/{}/{}/{}/{}", cell, corner, when, node, polarity);
-    rows.iter().any(|row| row.name == "feqcrit-set" && matches(&format!("{}{}", row.check, suffix(&row.item)), &item))
+    lists(rows, &format!("{}/{}/{}/{}/{}", cell, corner, when, node, polarity))
+}
+
+/// A row of the pulse or broadening table that is listed: `feqcrit-set:CASE/pulse/LOAD/RATIO` or
+/// `feqcrit-set:CASE/broadening/LOAD`, with the load in pF as the table writes it.
+pub fn row_key(case: &str, table: &str, load_pf: f64, ratio: Option<f64>) -> String {
+    match ratio {
+        Some(ratio) => format!("{}/{}/{:.7}/{}", case, table, load_pf, ratio),
+        None => format!("{}/{}/{:.7}", case, table, load_pf),
+    }
+}
+
+/// Whether a `feqcrit-set` row names this item.
+pub fn lists(rows: &[Row], item: &str) -> bool {
+    rows.iter().any(|row| row.name == "feqcrit-set" && matches(&format!("{}{}", row.check, suffix(&row.item)), item))
 }
 
 fn suffix(item: &str) -> String {
     if item.is_empty() { String::new() } else { format!(":{}", item) }
+}
+
+/// `feqcrit-set` rows of a corner that name none of the items written for it: a key that lists nothing
+/// would hide nothing, and most likely names a row that moved.
+pub fn stale<'a>(rows: &'a [Row], corner: &str, items: &[String]) -> Vec<&'a Row> {
+    rows.iter()
+        .filter(|row| row.name == "feqcrit-set")
+        .filter(|row| row.check.split('/').nth(1) == Some(corner))
+        .filter(|row| {
+            let pattern = format!("{}{}", row.check, suffix(&row.item));
+            !items.iter().any(|item| matches(&pattern, item))
+        })
+        .collect()
 }
 
 /// Checks whose misses are accuracy gates: they never stand on the list.
@@ -106,8 +132,42 @@ pub fn configurations(folder: &Path) -> Result<Vec<String>> {
     Ok(names)
 }
 
-/// Print the open items and fail when an accuracy gate stands among them.
-pub fn guard(pending: &Path, folder: &Path) -> Result<()> {
+/// What the tables written for one corner hold, as `feqcrit-set` keys name it: every case, those left out
+/// included (the critical-charge table's `left_out` header line), and every pulse and broadening row.
+pub fn written_items(folder: &Path, corner: &str) -> Result<Vec<String>> {
+    let read = |suffix: &str| -> Result<String> {
+        let mut found = Vec::new();
+        for entry in std::fs::read_dir(folder).map_err(|error| Error(format!("{}: {}", folder.display(), error)))? {
+            let path = entry?.path();
+            if path.to_string_lossy().ends_with(suffix) {
+                found.push(path);
+            }
+        }
+        let [path] = found.as_slice() else {
+            return fail(format!("{} holds {} files ending {}, not one", folder.display(), found.len(), suffix));
+        };
+        std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {}", path.display(), error)))
+    };
+    let place = |path: &str, error: Error| Error(format!("{}/*{}: {}", folder.display(), path, error));
+    let qcrit = crate::sidecar::read_qcrit(&read(".qcrit.csv")?).map_err(|error| place(".qcrit.csv", error))?;
+    let pulse = crate::sidecar::read_pulse(&read(".pulse.csv")?).map_err(|error| place(".pulse.csv", error))?;
+    let broadening = crate::sidecar::read_broadening(&read(".broadening.csv")?).map_err(|error| place(".broadening.csv", error))?;
+    let case = |cell: &str, when: &str, node: &str, polarity: &str| format!("{}/{}/{}/{}/{}", cell, corner, when, node, polarity);
+    let Some(left) = qcrit.header.get("left_out") else {
+        return fail(format!("{}: the critical-charge table has no left_out line", folder.display()));
+    };
+    let mut items: Vec<String> = left.split_whitespace().filter(|word| *word != "none").map(str::to_string).collect();
+    items.extend(qcrit.rows.iter().map(|row| case(&row.cell, &row.when, &row.node, &row.polarity)));
+    items.extend(pulse.rows.iter().map(|row| row_key(&case(&row.cell, &row.when, &row.node, &row.polarity), "pulse", row.load_pf, Some(row.ratio))));
+    items.extend(broadening.rows.iter().map(|row| row_key(&case(&row.cell, &row.when, &row.node, &row.polarity), "broadening", row.load_pf, None)));
+    items.sort();
+    items.dedup();
+    Ok(items)
+}
+
+/// Print the open items; fail when an accuracy gate stands among them, or when a `feqcrit-set` row names
+/// nothing in the tables written under `tables` (one folder a corner).
+pub fn guard(pending: &Path, folder: &Path, tables: Option<&Path>) -> Result<()> {
     let rows = read(pending)?;
     println!("{} ({} rows):", pending.display(), rows.len());
     for row in &rows {
@@ -117,6 +177,28 @@ pub fn guard(pending: &Path, folder: &Path) -> Result<()> {
     if !found.is_empty() {
         let keys: Vec<&str> = found.iter().map(|row| row.key.as_str()).collect();
         return fail(format!("accuracy gates may not stand on {}: {}", pending.display(), keys.join(", ")));
+    }
+    let Some(tables) = tables else { return Ok(()) };
+    let mut corners = Vec::new();
+    for entry in std::fs::read_dir(tables).map_err(|error| Error(format!("{}: {}", tables.display(), error)))? {
+        let path = entry?.path();
+        if path.is_dir() {
+            corners.push(path);
+        }
+    }
+    if corners.is_empty() {
+        return fail(format!("{} holds no corner's tables", tables.display()));
+    }
+    corners.sort();
+    for corner in corners {
+        let name = corner.file_name().and_then(|name| name.to_str()).unwrap_or("").to_string();
+        let items = written_items(&corner, &name)?;
+        let stale = stale(&rows, &name, &items);
+        if !stale.is_empty() {
+            let keys: Vec<&str> = stale.iter().map(|row| row.key.as_str()).collect();
+            return fail(format!("{} rows of {} name nothing in {}: {}", keys.len(), pending.display(), corner.display(), keys.join(", ")));
+        }
+        println!("every feqcrit-set row of {} names a case or row of {}", name, corner.display());
     }
     Ok(())
 }
@@ -168,7 +250,90 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
         let path = std::env::temp_dir().join(format!("feqcrit-no-pending-{}", std::process::id()));
         let error = read(&path).unwrap_err().to_string();
         assert!(error.contains("feqcrit-no-pending"), "{}", error);
-        assert!(guard(&path, Path::new("signoff")).is_err());
+        assert!(guard(&path, Path::new("signoff"), None).is_err());
+    }
+
+    /// A corner folder with one case of each table: rows at 0.0024277 pF, ratios 1.1 and 2.
+    fn tables(name: &str, left_out: &str) -> std::path::PathBuf {
+        use crate::sidecar::*;
+        let root = std::env::temp_dir().join(format!("feqcrit-guard-{}-{}", name, std::process::id()));
+        let folder = root.join("tt");
+        let _ = std::fs::remove_dir_all(&root);
+        std::fs::create_dir_all(&folder).unwrap();
+        let header = |extra: &[(&str, &str)]| -> Vec<(String, String)> {
+            let mut lines: Vec<(String, String)> = ["corner", "vdd_v", "tau_rise_ps", "tau_fall_ps", "charge_unit", "load_unit", "time_unit"]
+                .iter()
+                .map(|key| (key.to_string(), "1".to_string()))
+                .collect();
+            lines.extend(extra.iter().map(|(key, value)| (key.to_string(), value.to_string())));
+            lines
+        };
+        let qcrit = QcritRow {
+            cell: "inv".into(),
+            when: "!A".into(),
+            node: "Y".into(),
+            polarity: "negative".into(),
+            load_pf: 0.0024277,
+            interpolation: crate::table::Interpolation::Linear,
+            qcrit: Qcrit::Charge(12.6),
+            note: String::new(),
+        };
+        std::fs::write(folder.join("x.qcrit.csv"), write_qcrit(&header(&[("left_out", left_out)]), &[qcrit])).unwrap();
+        let pulse = |ratio: f64, state: PulseState| PulseRow {
+            cell: "inv".into(),
+            when: "!A".into(),
+            node: "Y".into(),
+            polarity: "negative".into(),
+            load_pf: 0.0024277,
+            ratio,
+            charge_fc: Some(12.6 * ratio),
+            state,
+            pw_out_ps: 40.0,
+            pw_next_ps: 40.0,
+            height_v: 1.0,
+            next_extreme_v: 1.5,
+        };
+        std::fs::write(folder.join("x.pulse.csv"), write_pulse(&header(&[]), &[pulse(1.1, PulseState::Listed), pulse(2.0, PulseState::Pulse)])).unwrap();
+        let bf = BroadeningRow {
+            cell: "inv".into(),
+            when: "!A".into(),
+            node: "Y".into(),
+            polarity: "negative".into(),
+            load_pf: 0.0024277,
+            state: PulseState::Pulse,
+            bf: 1.0,
+            pw_out_max_ps: 40.0,
+            pw_next_max_ps: 40.0,
+            largest_ratio: 2.0,
+        };
+        std::fs::write(folder.join("x.broadening.csv"), write_broadening(&header(&[]), &[bf])).unwrap();
+        root
+    }
+
+    #[test]
+    fn the_guard_fails_on_a_row_that_names_nothing_written() {
+        let root = tables("stale", "inv/tt/A/Y/positive");
+        let pending = root.join("pending");
+        let good = "feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.1  missed by 1.2 bounds\n\
+                    feqcrit-set:inv/tt/A/Y/positive  left out for its misses\n\
+                    feqcrit-set:inv/ss/!A/Y/negative/pulse/0.0024277/1.3  a corner with no tables\n";
+        std::fs::write(&pending, good).unwrap();
+        assert!(guard(&pending, Path::new("signoff"), Some(&root)).is_ok());
+        // a ratio that is not written, and a case neither written nor left out
+        for stale in ["feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.25  missed by 1.2 bounds\n", "feqcrit-set:inv/tt/B/Y/positive  left out for misses\n"] {
+            std::fs::write(&pending, format!("{}{}", good, stale)).unwrap();
+            let error = guard(&pending, Path::new("signoff"), Some(&root)).unwrap_err().to_string();
+            assert!(error.contains("name nothing"), "{}", error);
+        }
+        // a table missing, or no left_out line
+        std::fs::write(&pending, good).unwrap();
+        std::fs::remove_file(root.join("tt/x.broadening.csv")).unwrap();
+        assert!(guard(&pending, Path::new("signoff"), Some(&root)).is_err());
+        let root = tables("no-line", "none");
+        let text = std::fs::read_to_string(root.join("tt/x.qcrit.csv")).unwrap().replace("# left_out = none\n", "");
+        std::fs::write(root.join("tt/x.qcrit.csv"), text).unwrap();
+        std::fs::write(root.join("pending"), "feqcrit-unbuilt:x  a row of words\n").unwrap();
+        assert!(guard(&root.join("pending"), Path::new("signoff"), Some(&root)).unwrap_err().to_string().contains("left_out"));
     }
 
     #[test]
@@ -192,4 +357,20 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
         assert!(!matches("a*c*e", "abcdf"));
         assert!(!matches("feqcrit", "feqcrit_corners"));
     }
+
+    #[test]
+    fn a_row_that_lists_nothing_is_stale() {
+        let rows = parse(
+            "feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.5  missed by 1.05 bounds\n\
+             feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.6  missed by 1.05 bounds\n\
+             feqcrit-set:inv/ss/!A/Y/negative/pulse/0.0024277/1.6  missed at another corner\n\
+             feqcrit-set:inv/tt/A/*  every row of a case\n",
+        )
+        .unwrap();
+        let items = vec!["inv/tt/!A/Y/negative/pulse/0.0024277/1.5".to_string(), "inv/tt/A/Y/positive".to_string()];
+        let found: Vec<&str> = stale(&rows, "tt", &items).iter().map(|row| row.key.as_str()).collect();
+        assert_eq!(found, vec!["feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.6"]);
+        assert!(stale(&rows, "tt", &[]).len() == 3);
+    }
+
 }

@@ -7,11 +7,15 @@ use std::path::{Path, PathBuf};
 
 use crate::config::Config;
 use crate::error::{fail, Error, Result};
+use crate::jobs;
 use crate::logic;
 use crate::netlist::Subckt;
 use crate::ngspice::{self, Values};
+use crate::pending;
 use crate::sidecar::{self, Qcrit, QcritRow};
 use crate::table::{self, Interpolation};
+
+pub mod replay;
 
 /// What one replayed point checks.
 #[derive(Debug, Clone, PartialEq)]
@@ -231,6 +235,19 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     let next_config = config.cell(&config.library.next_stage)?;
     let cases = group(&table.rows, cell_name)?;
     let points = plan(&cases)?;
+    let read = |suffix: &str| -> Result<String> {
+        let path = out.join(format!("{}.{}.csv", stem, suffix));
+        std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {}", path.display(), error)))
+    };
+    let pulse_table = sidecar::read_pulse(&read("pulse")?).map_err(|error| Error(format!("{}.pulse.csv: {}", stem, error)))?;
+    let broadening_table = sidecar::read_broadening(&read("broadening")?).map_err(|error| Error(format!("{}.broadening.csv: {}", stem, error)))?;
+    for (name, header) in [("pulse", &pulse_table.header), ("broadening", &broadening_table.header)] {
+        if header.get("vdd_v") != table.header.get("vdd_v") || header.get("tau_fall_ps") != table.header.get("tau_fall_ps") {
+            return fail(format!("the {} table was written for another vdd or strike than the critical-charge table", name));
+        }
+    }
+    let grids = replay::grids(&cases, &pulse_table.rows, &broadening_table.rows, cell_name)?;
+    let strikes = replay::plan(&cases, &points, &grids)?;
 
     let [(output, _)] = cell_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error(format!("{} needs one output", cell_name)))?;
     let [(next_output, next_function)] = next_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error("the next stage needs one output".into()))?;
@@ -253,17 +270,28 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
         next_pf,
         limit: config.qcrit.max_charge_pc * 1e-12,
     };
-    let (text, copy, expect) = deck.write(&cases, &points, &env)?;
-    let run = ngspice::Run {
-        label: format!("playback {}", cell_name),
-        folder: env.folder.clone(),
-        deck: text,
-        files: vec![("copy.spice".into(), copy)],
-        expect,
+    // one deck a case, run side by side and always afresh
+    let mut runs = Vec::new();
+    for (index, case) in cases.iter().enumerate() {
+        let (text, copy, expect) = deck.write(&cases, &points, &strikes, &env, index)?;
+        let folder = env.folder.join(format!("c{}", index));
+        let _ = std::fs::remove_file(folder.join(ngspice::RESULT));
+        runs.push(ngspice::Run {
+            label: format!("playback {} {}/{}/{}", cell_name, case.when, case.node, case.polarity),
+            folder,
+            deck: text,
+            files: vec![("copy.spice".into(), copy)],
+            expect,
+        });
+    }
+    let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
+    let Ok(found) = jobs::run_all(&runs, &jobs::Mode::Run(workers))? else {
+        return fail("playback runs its decks and plans none");
     };
-    let _ = std::fs::remove_file(env.folder.join(ngspice::RESULT));
-    run.write()?;
-    let values = ngspice::run_folder(&env.folder)?;
+    let mut values = Values::new();
+    for one in found {
+        values.extend(one);
+    }
 
     let percent = config.qcrit.bound_pct;
     let absolute = config.qcrit.bound_fc;
@@ -278,9 +306,47 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
         let _ = writeln!(report, "{} {} {} {} {:?} {}", case.when, case.node, case.polarity, point.load_pf, point.check, fresh_text(&values, index));
     }
     std::fs::write(env.folder.join("points.txt"), report)?;
+
+    let name = |target: replay::Target| -> String {
+        let (case, load, ratio) = match target {
+            replay::Target::Cell { case, load, ratio } | replay::Target::Edge { case, load, ratio } => (case, load, Some(ratio)),
+            replay::Target::Interval { case, load } | replay::Target::Row { case, load } => (case, load, None),
+        };
+        let grid = &grids[case];
+        let place = format!("{}/{}/{}/{}/{}", cell_name, corner.name, cases[case].when, cases[case].node, cases[case].polarity);
+        // the rows that the claim rests on, as signoff/pending would list them
+        let rows: Vec<(usize, Option<usize>)> = match target {
+            replay::Target::Cell { .. } => [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|(a, b)| (load + a, Some(ratio.unwrap() + b))).collect(),
+            replay::Target::Edge { .. } => vec![(load, ratio)],
+            replay::Target::Interval { .. } => vec![(load, None), (load + 1, None)],
+            replay::Target::Row { .. } => vec![(load, None)],
+        };
+        let keys: Vec<String> = rows
+            .iter()
+            .map(|(at, ratio)| match ratio {
+                Some(ratio) => pending::row_key(&place, "pulse", grid.loads[*at], Some(grid.ratios[*ratio])),
+                None => pending::row_key(&place, "broadening", grid.loads[*at], None),
+            })
+            .collect();
+        let ratio = ratio.map(|at| format!(" ratio {}", grid.ratios[at])).unwrap_or_default();
+        format!("{} {:?} at {} pF{} [rows {}]", place, target, grid.loads[load], ratio, keys.join(" "))
+    };
+    let pulses = replay::score(&strikes, &values, config.pulse.bound_pct, config.pulse.bound_ps, config.pulse.bf_bound_pct, &name)?;
+    let wanted = replay::expected(&grids);
+    let pulse_shortfall = replay::shortfall(&wanted, &pulses.decided, true)?;
+    let bf_shortfall = replay::shortfall(&wanted, &pulses.decided, false)?;
+    for line in &pulses.misses {
+        eprintln!("miss: {}", line);
+    }
     println!("qcrit_worst_ratio = {:.4}", scored.worst);
     println!("qcrit_points = {}", scored.charges);
     println!("qcrit_shortfall = {}", shortfall);
+    println!("pw_worst_ratio = {:.4}", pulses.pw_worst);
+    println!("pulse_points = {}", pulses.pulse_points());
+    println!("pulse_shortfall = {}", pulse_shortfall);
+    println!("bf_worst_pct = {:.4}", pulses.bf_worst_pct);
+    println!("bf_points = {}", pulses.bf_points());
+    println!("bf_shortfall = {}", bf_shortfall);
     Ok(())
 }
 
@@ -363,7 +429,8 @@ struct Deck<'a> {
 }
 
 impl Deck<'_> {
-    fn write(&self, cases: &[CaseRows], points: &[Point], env: &Environment) -> Result<(String, String, BTreeSet<String>)> {
+    /// The deck of one case's points, strikes and rows; the names it prints keep the numbering of the whole plan.
+    fn write(&self, cases: &[CaseRows], points: &[Point], plan: &replay::Plan, env: &Environment, only: usize) -> Result<(String, String, BTreeSet<String>)> {
         let nodes: Vec<String> = {
             let mut found: Vec<String> = cases.iter().map(|case| case.node.clone()).collect();
             found.sort();
@@ -424,34 +491,22 @@ impl Deck<'_> {
         let mut expect = BTreeSet::new();
         let _ = writeln!(deck, ".control");
         let _ = writeln!(deck, "set noaskquit");
-        for name in ["q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged"] {
+        for name in [
+            "q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged", "ok", "tries", "wo", "wn", "ks",
+            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back",
+        ] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
         let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
         let span = self.tau_fall - self.tau_rise;
         for (index, point) in points.iter().enumerate() {
+            if point.case != only {
+                continue;
+            }
             let case = &cases[point.case];
-            let state = logic::parse_when(&case.when)?;
-            let sign = match case.polarity.as_str() {
-                "positive" => 1.0,
-                "negative" => -1.0,
-                other => return fail(format!("polarity {}", other)),
-            };
+            let sign = sign_of(case)?;
             let _ = writeln!(deck, "* point {}: {} {} {} at {} pF", index, case.when, case.node, case.polarity, point.load_pf);
-            for (pin, value) in &state {
-                if !inputs.iter().any(|input| *input == pin) {
-                    return fail(format!("{} is not an input of {}", pin, self.cell.name));
-                }
-                let _ = writeln!(deck, "alter vi_{} dc = {}", pin.to_lowercase(), if *value { self.vdd } else { 0.0 });
-            }
-            if inputs.len() != state.len() {
-                return fail(format!("'{}' does not set every input of {}", case.when, self.cell.name));
-            }
-            let extra_pf = point.load_pf - self.next_pf;
-            if extra_pf < 0.0 {
-                return fail(format!("{} pF lies below the next stage's input of {} pF", point.load_pf, self.next_pf));
-            }
-            let _ = writeln!(deck, "alter cl = {:e}", (extra_pf * 1e-12).max(1e-21));
+            self.setup(&mut deck, case, point.load_pf, &inputs)?;
             let node = case.node.to_lowercase();
             if point.check == Check::Masked {
                 // the node forced to the other rail in DC must leave the output where it was
@@ -506,9 +561,111 @@ impl Deck<'_> {
             expect.insert(format!("pu_p{}", index));
             expect.insert(format!("pq_p{}", index));
             expect.insert(format!("pc_p{}", index));
+            let _ = writeln!(deck, "let ok = found * converged");
+            for (number, strike) in plan.strikes.iter().enumerate() {
+                if let replay::Anchor::Point { point: at, ratio } = strike.anchor {
+                    if at == index {
+                        self.strike(&mut deck, number, strike, &format!("{:e} * q_high", ratio), sign, &node, &mut expect);
+                    }
+                }
+            }
+        }
+
+        // rows replayed at their own load and charge
+        let mut grid: BTreeMap<(usize, u64), Vec<usize>> = BTreeMap::new();
+        for (number, strike) in plan.strikes.iter().enumerate() {
+            if let replay::Anchor::Grid { case, load_pf, .. } = strike.anchor {
+                grid.entry((case, load_pf.to_bits())).or_default().push(number);
+            }
+        }
+        for ((at, load), numbers) in grid.iter().filter(|((at, _), _)| *at == only) {
+            let case = &cases[*at];
+            let load_pf = f64::from_bits(*load);
+            let _ = writeln!(deck, "* rows of {} {} {} at {} pF", case.when, case.node, case.polarity, load_pf);
+            self.setup(&mut deck, case, load_pf, &inputs)?;
+            let _ = writeln!(deck, "let ok = 1");
+            for number in numbers {
+                let strike = &plan.strikes[*number];
+                let replay::Anchor::Grid { charge_fc, .. } = strike.anchor else { continue };
+                self.strike(&mut deck, *number, strike, &format!("{:e}", charge_fc * 1e-15), sign_of(case)?, &case.node.to_lowercase(), &mut expect);
+            }
         }
         let _ = writeln!(deck, "quit\n.endc\n.end");
         Ok((deck, copy, expect))
+    }
+}
+
+/// The capacitor beside the next stage's input. The Liberty prints that input to 1e-6 pF, so a row at the
+/// input alone may lie up to half of that below it, and takes no capacitor.
+pub fn added_pf(load_pf: f64, next_pf: f64) -> Result<f64> {
+    let extra = load_pf - next_pf;
+    if extra < -0.5e-6 {
+        return fail(format!("{} pF lies below the next stage's input of {} pF", load_pf, next_pf));
+    }
+    Ok(extra.max(0.0))
+}
+
+fn sign_of(case: &CaseRows) -> Result<f64> {
+    match case.polarity.as_str() {
+        "positive" => Ok(1.0),
+        "negative" => Ok(-1.0),
+        other => fail(format!("polarity {}", other)),
+    }
+}
+
+impl Deck<'_> {
+    /// Inputs of the case's state and the capacitor that makes up the load.
+    fn setup(&self, deck: &mut String, case: &CaseRows, load_pf: f64, inputs: &[&String]) -> Result<()> {
+        let state = logic::parse_when(&case.when)?;
+        for (pin, value) in &state {
+            if !inputs.iter().any(|input| *input == pin) {
+                return fail(format!("{} is not an input of {}", pin, self.cell.name));
+            }
+            let _ = writeln!(deck, "alter vi_{} dc = {}", pin.to_lowercase(), if *value { self.vdd } else { 0.0 });
+        }
+        if inputs.len() != state.len() {
+            return fail(format!("'{}' does not set every input of {}", case.when, self.cell.name));
+        }
+        let _ = writeln!(deck, "alter cl = {:e}", (added_pf(load_pf, self.next_pf)? * 1e-12).max(1e-21));
+        Ok(())
+    }
+
+    /// One pulse strike where `ok` is 1: widths at vdd/2 from two crossings each, the stop time doubled at
+    /// most twice until both waveforms are back; ks says what was seen.
+    #[allow(clippy::too_many_arguments)]
+    fn strike(&self, deck: &mut String, number: usize, strike: &replay::Strike, charge: &str, sign: f64, node: &str, expect: &mut BTreeSet<String>) {
+        let out = format!("p_{}", self.output.to_lowercase());
+        let next = "stage1_out";
+        let half = self.vdd / 2.0;
+        let span = self.tau_fall - self.tau_rise;
+        let stop = self.strike_time + 8.0 * self.tau_fall + 2.0 * strike.out_ps * 1e-12 + 1e-9;
+        let exp = |amplitude: &str| format!("alter @is_{}[exp] = [ 0 {} {:e} {:e} {:e} {:e} ]", node, amplitude, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+        let _ = writeln!(deck, "* strike {}: {:?}", number, strike.target);
+        let _ = writeln!(deck, "let wo = 0\nlet wn = 0\nlet ks = -2\nif ok = 1");
+        let _ = writeln!(deck, "  let amp = {} * {} / {:e}\n  {}", sign, charge, span, exp("$&amp"));
+        let _ = writeln!(deck, "  let stop_at = {:e}\n  let tries = 0\n  let ks = 2\n  while ks = 2", stop);
+        let _ = writeln!(deck, "    tran 0.2p $&stop_at 0 1p");
+        for (wave, prefix) in [(out.as_str(), "o"), (next, "n")] {
+            let _ = writeln!(deck, "    meas tran {p}_min min v({w})\n    meas tran {p}_max max v({w})", p = prefix, w = wave);
+            let _ = writeln!(deck, "    let {p}_last = v({w})[length(v({w})) - 1]", p = prefix, w = wave);
+        }
+        let _ = writeln!(deck, "    let vq = v({})[0]\n    let nq = v({})[0]", out, next);
+        // crossing and return, from the quiescent side of each waveform
+        for (prefix, quiet) in [("o", "vq"), ("n", "nq")] {
+            let _ = writeln!(deck, "    let {p}_cross = 0\n    let {p}_back = 0", p = prefix);
+            let _ = writeln!(deck, "    if {q} > {h}\n      if {p}_min < {h}\n        let {p}_cross = 1\n      end\n      if {p}_last > {h}\n        let {p}_back = 1\n      end", p = prefix, q = quiet, h = half);
+            let _ = writeln!(deck, "    else\n      if {p}_max > {h}\n        let {p}_cross = 1\n      end\n      if {p}_last < {h}\n        let {p}_back = 1\n      end\n    end", p = prefix, h = half);
+        }
+        let _ = writeln!(deck, "    if o_cross = 0\n      let ks = 0\n    else");
+        let _ = writeln!(deck, "      if o_back = 1 & (n_cross = 0 | n_back = 1)");
+        let _ = writeln!(deck, "        meas tran o_t1 when v({o})={h} cross=1\n        meas tran o_t2 when v({o})={h} cross=2\n        let wo = o_t2 - o_t1", o = out, h = half);
+        let _ = writeln!(deck, "        if n_cross = 1\n          meas tran n_t1 when v({n})={h} cross=1\n          meas tran n_t2 when v({n})={h} cross=2\n          let wn = n_t2 - n_t1\n        end", n = next, h = half);
+        let _ = writeln!(deck, "        let ks = 1\n      else\n        let tries = tries + 1\n        if tries > 2\n          let ks = -1\n        else\n          let stop_at = 2 * stop_at\n        end\n      end\n    end");
+        let _ = writeln!(deck, "    destroy $curplot\n  end\n  {}\nend", exp("0"));
+        for (name, value) in [("ks", "ks"), ("wo", "wo"), ("wn", "wn")] {
+            let _ = writeln!(deck, "echo \"{}_s{} = $&{}\" >> values.txt", name, number, value);
+            expect.insert(format!("{}_s{}", name, number));
+        }
     }
 }
 
@@ -700,6 +857,13 @@ mod tests {
         let scored = score(&cases, &points, &unconverged, 1e4, 5.0, 0.5).unwrap();
         assert_eq!(shortfall(&wanted, &scored.decided).unwrap(), 1);
         assert!(scored.misses.iter().any(|line| line.contains("not converged")));
+    }
+
+    #[test]
+    fn a_row_at_the_next_stage_input_takes_no_capacitor() {
+        assert_eq!(added_pf(0.0024277, 0.002428).unwrap(), 0.0);
+        assert!((added_pf(0.0032737, 0.002428).unwrap() - 0.0008457).abs() < 1e-12);
+        assert!(added_pf(0.0024274, 0.002428).unwrap_err().to_string().contains("below the next stage's input"));
     }
 
     #[test]

@@ -39,9 +39,39 @@ impl Qcrit {
 
 pub const QCRIT_COLUMNS: &str = "cell,when,node,polarity,load_pf,interpolation,qcrit_fc,note";
 
-pub fn header(config: &Config, corner: &Corner, what: &str, command: &str) -> Vec<(String, String)> {
+/// How to read the critical-charge table between rows.
+pub const QCRIT_LINES: &[(&str, &str)] = &[
+    ("interpolation_linear", "qcrit is linear in load between two neighbouring rows of a case"),
+    ("interpolation_log", "ln(qcrit) is linear in load between two neighbouring rows of a case"),
+    ("none", "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge"),
+];
+
+pub const PULSE_LINES: &[(&str, &str)] = &[
+    ("ratio", "Q / qcrit, with qcrit the critical charge of the case at the row's load"),
+    ("width", "time between the two crossings of vdd/2, at the struck output (pw_out_ps) and at the next stage's output (pw_next_ps)"),
+    ("next_stage", "sky130_fd_sc_hd__inv_1 on the struck output, driving a second inv_1"),
+    ("height_v", "how far the struck output moves from its quiescent level"),
+    ("next_extreme_v", "the level that the next stage's output reaches"),
+    ("interpolation", "widths are linear in load and in ln(ratio) between neighbouring rows of a case"),
+    ("filtered", "the next stage's output does not reach vdd/2, so pw_next_ps = 0; between a filtered row and a pulse row the next stage's pulse lies between 0 and the wider neighbour"),
+    ("ceiling", "the charge would pass the strike model's limit, and no strike was run"),
+    ("none", "the load is none in the critical-charge table"),
+    ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out and no interpolation reaches it"),
+    ("time_unit", "ps"),
+];
+
+pub const BROADENING_LINES: &[(&str, &str)] = &[
+    ("bf", "widest pw_next_ps over widest pw_out_ps of every strike of the pulse table at that load, listed rows included, up to largest_ratio; 0 where the next stage filters every pulse"),
+    ("interpolation", "bf is linear in load between neighbouring rows of a case with the same largest_ratio"),
+    ("none", "the load is none in the critical-charge table"),
+    ("ceiling", "every ratio at that load would pass the strike model's charge limit"),
+    ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out"),
+    ("time_unit", "ps"),
+];
+
+pub fn header(config: &Config, corner: &Corner, what: &str, lines: &[(&str, &str)], command: &str) -> Vec<(String, String)> {
     let strike = &config.strike;
-    vec![
+    let mut header: Vec<(String, String)> = vec![
         ("table".into(), what.into()),
         ("corner".into(), corner.liberty_name.clone()),
         ("vdd_v".into(), corner.vdd.to_string()),
@@ -53,14 +83,16 @@ pub fn header(config: &Config, corner: &Corner, what: &str, command: &str) -> Ve
         ("strike".into(), "EXP current source from ground into the node with ipeak = Q / (tau_fall - tau_rise)".into()),
         ("upset".into(), "the output moves by more than vdd/2 from its quiescent level".into()),
         ("load".into(), "total capacitance on the struck output net with the next stage's input".into()),
-        ("interpolation_linear".into(), "qcrit is linear in load between two neighbouring rows of a case".into()),
-        ("interpolation_log".into(), "ln(qcrit) is linear in load between two neighbouring rows of a case".into()),
-        ("none".into(), "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge".into()),
+    ];
+    header.extend(lines.iter().map(|(key, value)| (key.to_string(), value.to_string())));
+    header.extend([
         ("charge_unit".into(), "fC".into()),
         ("load_unit".into(), "pF".into()),
+        ("charge_limit_pc".into(), config.qcrit.max_charge_pc.to_string()),
         ("seed".into(), config.seeds.spice.to_string()),
         ("command".into(), command.into()),
-    ]
+    ]);
+    header
 }
 
 pub fn write_qcrit(header: &[(String, String)], rows: &[QcritRow]) -> String {
@@ -89,6 +121,276 @@ pub fn write_qcrit(header: &[(String, String)], rows: &[QcritRow]) -> String {
         );
     }
     out
+}
+
+/// What one strike of the pulse table did.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum PulseState {
+    /// a pulse at the output and at the next stage
+    Pulse,
+    /// a pulse at the output that the next stage filters: pw_next_ps = 0
+    Filtered,
+    /// the charge would pass the strike model's limit, so nothing was run
+    Ceiling,
+    /// the load is none in the critical-charge table
+    NoUpset,
+    Masked,
+    /// listed in signoff/pending as a miss, so its values are left out
+    Listed,
+}
+
+impl PulseState {
+    pub fn name(self) -> &'static str {
+        match self {
+            PulseState::Pulse => "pulse",
+            PulseState::Filtered => "filtered",
+            PulseState::Ceiling => "ceiling",
+            PulseState::NoUpset => "none",
+            PulseState::Masked => "masked",
+            PulseState::Listed => "listed",
+        }
+    }
+
+    pub fn parse(text: &str) -> Result<PulseState> {
+        [PulseState::Pulse, PulseState::Filtered, PulseState::Ceiling, PulseState::NoUpset, PulseState::Masked, PulseState::Listed]
+            .into_iter()
+            .find(|state| state.name() == text)
+            .ok_or_else(|| Error(format!("state '{}' is not pulse, filtered, ceiling, none, masked or listed", text)))
+    }
+
+    /// A strike was run and its widths measured.
+    pub fn measured(self) -> bool {
+        matches!(self, PulseState::Pulse | PulseState::Filtered)
+    }
+}
+
+/// One row of the pulse table; the widths and levels are there only for measured rows.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PulseRow {
+    pub cell: String,
+    pub when: String,
+    pub node: String,
+    pub polarity: String,
+    pub load_pf: f64,
+    pub ratio: f64,
+    /// r times the row's critical charge; none for none and masked rows
+    pub charge_fc: Option<f64>,
+    pub state: PulseState,
+    pub pw_out_ps: f64,
+    pub pw_next_ps: f64,
+    pub height_v: f64,
+    pub next_extreme_v: f64,
+}
+
+pub const PULSE_COLUMNS: &str = "cell,when,node,polarity,load_pf,ratio,charge_fc,state,pw_out_ps,pw_next_ps,height_v,next_extreme_v";
+
+/// One row of the broadening table.
+#[derive(Debug, Clone, PartialEq)]
+pub struct BroadeningRow {
+    pub cell: String,
+    pub when: String,
+    pub node: String,
+    pub polarity: String,
+    pub load_pf: f64,
+    /// pulse, none, masked, ceiling (every ratio past the charge limit) or listed
+    pub state: PulseState,
+    pub bf: f64,
+    pub pw_out_max_ps: f64,
+    pub pw_next_max_ps: f64,
+    /// the largest ratio measured at this load, below the charge limit
+    pub largest_ratio: f64,
+}
+
+pub const BROADENING_COLUMNS: &str = "cell,when,node,polarity,load_pf,state,bf,pw_out_max_ps,pw_next_max_ps,largest_ratio";
+
+fn optional(value: Option<f64>, digits: usize) -> String {
+    value.map(|value| format!("{:.*}", digits, value)).unwrap_or_default()
+}
+
+pub fn write_pulse(header: &[(String, String)], rows: &[PulseRow]) -> String {
+    let mut out = header_text(header, PULSE_COLUMNS);
+    for row in rows {
+        let measured = row.state.measured();
+        let value = |value: f64, digits: usize| optional(measured.then_some(value), digits);
+        let _ = writeln!(
+            out,
+            "{},{},{},{},{:.7},{},{},{},{},{},{},{}",
+            row.cell,
+            row.when,
+            row.node,
+            row.polarity,
+            row.load_pf,
+            crate::table::round(row.ratio),
+            optional(row.charge_fc, 6),
+            row.state.name(),
+            value(row.pw_out_ps, 3),
+            value(row.pw_next_ps, 3),
+            value(row.height_v, 4),
+            value(row.next_extreme_v, 4)
+        );
+    }
+    out
+}
+
+pub fn write_broadening(header: &[(String, String)], rows: &[BroadeningRow]) -> String {
+    let mut out = header_text(header, BROADENING_COLUMNS);
+    for row in rows {
+        let measured = row.state == PulseState::Pulse;
+        let value = |value: f64, digits: usize| optional(measured.then_some(value), digits);
+        let _ = writeln!(
+            out,
+            "{},{},{},{},{:.7},{},{},{},{},{}",
+            row.cell,
+            row.when,
+            row.node,
+            row.polarity,
+            row.load_pf,
+            row.state.name(),
+            value(row.bf, 5),
+            value(row.pw_out_max_ps, 3),
+            value(row.pw_next_max_ps, 3),
+            value(row.largest_ratio, 4)
+        );
+    }
+    out
+}
+
+fn header_text(header: &[(String, String)], columns: &str) -> String {
+    let mut out = String::new();
+    for (key, value) in header {
+        let _ = writeln!(out, "# {} = {}", key, value);
+    }
+    let _ = writeln!(out, "{}", columns);
+    out
+}
+
+/// The header and the data lines of a table with the given columns; the header must hold `keys`.
+fn split<'a>(text: &'a str, columns: &str, keys: &[&str]) -> Result<(BTreeMap<String, String>, Vec<(usize, Vec<&'a str>)>)> {
+    let mut header = BTreeMap::new();
+    let mut lines = text.lines().enumerate();
+    let mut found = None;
+    for (number, line) in lines.by_ref() {
+        if let Some(rest) = line.strip_prefix('#') {
+            let Some((key, value)) = rest.split_once('=') else {
+                return fail(format!("line {}: a header line is not `# key = value`", number + 1));
+            };
+            header.insert(key.trim().to_string(), value.trim().to_string());
+        } else {
+            found = Some(line);
+            break;
+        }
+    }
+    if found != Some(columns) {
+        return fail(format!("the columns are not {}", columns));
+    }
+    for key in keys {
+        if !header.contains_key(*key) {
+            return fail(format!("the header has no {}", key));
+        }
+    }
+    let count = columns.split(',').count();
+    let mut rows = Vec::new();
+    for (number, line) in lines {
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != count {
+            return fail(format!("line {}: {} fields, not {}", number + 1, fields.len(), count));
+        }
+        rows.push((number + 1, fields));
+    }
+    if rows.is_empty() {
+        return fail("the table has no rows");
+    }
+    Ok((header, rows))
+}
+
+fn positive(line: usize, text: &str) -> Result<f64> {
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() && value > 0.0 => Ok(value),
+        _ => fail(format!("line {}: '{}' is not a positive number", line, text)),
+    }
+}
+
+fn finite(line: usize, text: &str) -> Result<f64> {
+    match text.parse::<f64>() {
+        Ok(value) if value.is_finite() => Ok(value),
+        _ => fail(format!("line {}: '{}' is not a number", line, text)),
+    }
+}
+
+/// Fields that a state must fill and must leave empty.
+fn filled(line: usize, state: PulseState, fields: &[&str], measured: bool) -> Result<()> {
+    if fields.iter().any(|field| field.is_empty() == measured) {
+        let want = if measured { "values" } else { "no values" };
+        return fail(format!("line {}: a {} row must have {}", line, state.name(), want));
+    }
+    Ok(())
+}
+
+pub fn read_pulse(text: &str) -> Result<Sidecar<PulseRow>> {
+    let (header, lines) = split(text, PULSE_COLUMNS, &["corner", "vdd_v", "tau_rise_ps", "tau_fall_ps", "charge_unit", "load_unit", "time_unit"])?;
+    let mut rows = Vec::new();
+    for (line, fields) in lines {
+        let state = PulseState::parse(fields[7]).map_err(|error| Error(format!("line {}: {}", line, error)))?;
+        filled(line, state, &fields[8..12], state.measured())?;
+        let charge_fc = match state {
+            PulseState::NoUpset | PulseState::Masked => {
+                filled(line, state, &fields[6..7], false)?;
+                None
+            }
+            _ => Some(positive(line, fields[6])?),
+        };
+        let value = |at: usize| if state.measured() { finite(line, fields[at]) } else { Ok(0.0) };
+        let row = PulseRow {
+            cell: fields[0].to_string(),
+            when: fields[1].to_string(),
+            node: fields[2].to_string(),
+            polarity: fields[3].to_string(),
+            load_pf: positive(line, fields[4])?,
+            ratio: positive(line, fields[5])?,
+            charge_fc,
+            state,
+            pw_out_ps: value(8)?,
+            pw_next_ps: value(9)?,
+            height_v: value(10)?,
+            next_extreme_v: value(11)?,
+        };
+        if state.measured() && (row.pw_out_ps <= 0.0 || (state == PulseState::Filtered) != (row.pw_next_ps == 0.0) || row.pw_next_ps < 0.0) {
+            return fail(format!("line {}: widths {} and {} ps do not fit state {}", line, row.pw_out_ps, row.pw_next_ps, state.name()));
+        }
+        rows.push(row);
+    }
+    Ok(Sidecar { header, rows })
+}
+
+pub fn read_broadening(text: &str) -> Result<Sidecar<BroadeningRow>> {
+    let (header, lines) = split(text, BROADENING_COLUMNS, &["corner", "vdd_v", "load_unit", "time_unit"])?;
+    let mut rows = Vec::new();
+    for (line, fields) in lines {
+        let state = PulseState::parse(fields[5]).map_err(|error| Error(format!("line {}: {}", line, error)))?;
+        if state == PulseState::Filtered {
+            return fail(format!("line {}: a broadening row is not filtered", line));
+        }
+        let measured = state == PulseState::Pulse;
+        filled(line, state, &fields[6..10], measured)?;
+        let value = |at: usize| if measured { finite(line, fields[at]) } else { Ok(0.0) };
+        let row = BroadeningRow {
+            cell: fields[0].to_string(),
+            when: fields[1].to_string(),
+            node: fields[2].to_string(),
+            polarity: fields[3].to_string(),
+            load_pf: positive(line, fields[4])?,
+            state,
+            bf: value(6)?,
+            pw_out_max_ps: value(7)?,
+            pw_next_max_ps: value(8)?,
+            largest_ratio: value(9)?,
+        };
+        if measured && (row.bf < 0.0 || row.pw_out_max_ps <= 0.0 || row.largest_ratio <= 1.0) {
+            return fail(format!("line {}: bf {} over a widest pulse of {} ps up to ratio {}", line, row.bf, row.pw_out_max_ps, row.largest_ratio));
+        }
+        rows.push(row);
+    }
+    Ok(Sidecar { header, rows })
 }
 
 pub struct Sidecar<R> {
@@ -208,7 +510,7 @@ mod tests {
     #[test]
     fn the_header_says_how_to_read_between_rows() {
         let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
-        let lines = header(&config, config.corner("tt").unwrap(), "critical charge", "feqcrit characterize");
+        let lines = header(&config, config.corner("tt").unwrap(), "critical charge", QCRIT_LINES, "feqcrit characterize");
         let keys: Vec<&str> = lines.iter().map(|(key, _)| key.as_str()).collect();
         for key in ["interpolation_linear", "interpolation_log", "none", "tau_rise_ps", "tau_fall_ps", "upset", "load"] {
             assert!(keys.contains(&key), "{}", key);
@@ -230,5 +532,77 @@ mod tests {
         let header_only: String = text.lines().take_while(|line| !line.starts_with("c,")).map(|l| format!("{}\n", l)).collect();
         assert!(read_qcrit(&header_only).is_err());
         assert!(read_qcrit("").is_err());
+    }
+
+    fn pulse_sample() -> String {
+        let row = |ratio: f64, state: PulseState, out: f64, next: f64| PulseRow {
+            cell: "c".into(),
+            when: "!A".into(),
+            node: "Y".into(),
+            polarity: "negative".into(),
+            load_pf: 0.0024277,
+            ratio,
+            charge_fc: if state == PulseState::NoUpset { None } else { Some(12.6 * ratio) },
+            state,
+            pw_out_ps: out,
+            pw_next_ps: next,
+            height_v: 1.04,
+            next_extreme_v: 0.06,
+        };
+        let header: Vec<(String, String)> = ["corner", "vdd_v", "tau_rise_ps", "tau_fall_ps", "charge_unit", "load_unit", "time_unit"]
+            .iter()
+            .map(|key| (key.to_string(), "1".to_string()))
+            .collect();
+        let rows = vec![
+            row(1.1, PulseState::Filtered, 42.6, 0.0),
+            row(2.0, PulseState::Pulse, 138.9, 138.9),
+            row(10.0, PulseState::Ceiling, 0.0, 0.0),
+            row(5.0, PulseState::Listed, 0.0, 0.0),
+        ];
+        write_pulse(&header, &rows)
+    }
+
+    #[test]
+    fn pulse_rows_round_trip_with_their_states() {
+        let table = read_pulse(&pulse_sample()).unwrap();
+        let states: Vec<PulseState> = table.rows.iter().map(|row| row.state).collect();
+        assert_eq!(states, vec![PulseState::Filtered, PulseState::Pulse, PulseState::Ceiling, PulseState::Listed]);
+        assert_eq!(table.rows[0].pw_next_ps, 0.0);
+        assert_eq!(table.rows[0].next_extreme_v, 0.06);
+        assert_eq!(table.rows[1].pw_out_ps, 138.9);
+        assert!((table.rows[2].charge_fc.unwrap() - 126.0).abs() < 1e-9);
+    }
+
+    #[test]
+    fn garbled_pulse_rows_fail() {
+        let text = pulse_sample();
+        // a filtered row with a next-stage width, a pulse row without one, values on a ceiling row
+        assert!(read_pulse(&text.replace(",filtered,42.600,0.000,", ",filtered,42.600,3.000,")).is_err());
+        assert!(read_pulse(&text.replace(",pulse,138.900,138.900,", ",pulse,138.900,0.000,")).is_err());
+        assert!(read_pulse(&text.replace(",ceiling,,,,", ",ceiling,1,2,3,4")).is_err());
+        assert!(read_pulse(&text.replace(",pulse,138.900,", ",pulse,,")).is_err());
+        assert!(read_pulse(&text.replace(",pulse,", ",spike,")).is_err());
+        assert!(read_pulse(&text.replace("# time_unit = 1\n", "")).is_err());
+        assert!(read_pulse(&text.replace(",filtered,", ",filtered,,")).is_err());
+        assert!(read_pulse(&text.replace("138.900,138.900", "nan,138.900")).is_err());
+        let broadening = write_broadening(
+            &[("corner".into(), "1".into()), ("vdd_v".into(), "1".into()), ("load_unit".into(), "pF".into()), ("time_unit".into(), "ps".into())],
+            &[BroadeningRow {
+                cell: "c".into(),
+                when: "!A".into(),
+                node: "Y".into(),
+                polarity: "negative".into(),
+                load_pf: 0.0024277,
+                state: PulseState::Pulse,
+                bf: 1.049,
+                pw_out_max_ps: 232.2,
+                pw_next_max_ps: 243.6,
+                largest_ratio: 10.0,
+            }],
+        );
+        assert_eq!(read_broadening(&broadening).unwrap().rows[0].bf, 1.049);
+        assert!(read_broadening(&broadening.replace(",pulse,", ",filtered,")).is_err());
+        assert!(read_broadening(&broadening.replace("1.04900", "")).is_err());
+        assert!(read_broadening(&broadening.replace(",10.0000", ",1.0000")).is_err());
     }
 }

@@ -27,6 +27,25 @@ pub fn third(low: f64, high: f64) -> f64 {
     round(low + (high - low) / 3.0)
 }
 
+/// The midpoint of an interval in ln x, for an axis read in logarithms (the ratio axis).
+pub fn geometric_midpoint(low: f64, high: f64) -> f64 {
+    round((low * high).sqrt())
+}
+
+/// One third into the interval in ln x.
+pub fn geometric_third(low: f64, high: f64) -> f64 {
+    round((low.ln() + (high.ln() - low.ln()) / 3.0).exp())
+}
+
+/// Linear in ln x, for a quantity read along a logarithmic axis.
+pub fn linear_in_log(axis: &[f64], values: &[f64], x: f64) -> Result<f64> {
+    if let Some(bad) = axis.iter().chain([&x]).find(|value| !(**value > 0.0)) {
+        return fail(format!("{} has no logarithm", bad));
+    }
+    let logs: Vec<f64> = axis.iter().map(|value| value.ln()).collect();
+    linear(&logs, values, x.ln())
+}
+
 /// The interval of a sorted axis that holds x: index of its lower end.
 fn interval(axis: &[f64], x: f64) -> Result<usize> {
     if axis.len() < 2 {
@@ -115,6 +134,15 @@ impl Table2 {
         let corner = |a: usize, b: usize| self.values[i + a][j + b];
         Ok((1.0 - u) * (1.0 - v) * corner(0, 0) + u * (1.0 - v) * corner(1, 0) + (1.0 - u) * v * corner(0, 1) + u * v * corner(1, 1))
     }
+}
+
+/// Linear in index_1 and in ln(index_2): the pulse table, with load and ratio.
+pub fn bilinear_log_second(table: &Table2, x: f64, y: f64) -> Result<f64> {
+    if let Some(bad) = table.index_2.iter().chain([&y]).find(|value| !(**value > 0.0)) {
+        return fail(format!("{} has no logarithm", bad));
+    }
+    let logs = Table2 { index_1: table.index_1.clone(), index_2: table.index_2.iter().map(|value| value.ln()).collect(), values: table.values.clone() };
+    logs.bilinear(x, y.ln())
 }
 
 /// How far an interpolated value misses the simulated one, as a share of half the bound
@@ -288,5 +316,60 @@ mod tests {
         // a point that misses in several tables is added once
         assert_eq!(refine(&axis, &misses, 3).1, vec![12.0, 1.5, 3.0]);
         assert_eq!(new_midpoints(&refined, &added), vec![1.25, 1.75, 10.0, 14.0]);
+    }
+
+    /// A pulse table whose corners all differ: 3 loads by 4 ratios.
+    fn pulse_sample() -> Table2 {
+        Table2 {
+            index_1: vec![0.0024, 0.0214, 0.1403],
+            index_2: vec![1.1, 1.5, 3.0, 10.0],
+            values: vec![vec![43.0, 96.0, 166.0, 232.0], vec![97.0, 232.0, 460.0, 530.0], vec![255.0, 776.0, 2092.0, 2172.0]],
+        }
+    }
+
+    #[test]
+    fn pulse_interpolation_is_linear_in_load_and_ln_ratio_off_the_grid() {
+        let table = pulse_sample();
+        // one third into the first interval of both axes
+        let load = third(0.0024, 0.0214);
+        let ratio = geometric_third(1.1, 1.5);
+        assert!((ratio - 1.2199).abs() < 1e-3, "{}", ratio);
+        let share = (ratio.ln() - 1.1f64.ln()) / (1.5f64.ln() - 1.1f64.ln());
+        let low = 43.0 + share * (96.0 - 43.0);
+        let high = 97.0 + share * (232.0 - 97.0);
+        let expected = low + (load - 0.0024) / (0.0214 - 0.0024) * (high - low);
+        assert!((bilinear_log_second(&table, load, ratio).unwrap() - expected).abs() < 1e-9);
+        // linear in the ratio itself would differ by more than a percent
+        let plain = table.bilinear(load, ratio).unwrap();
+        assert!((plain - expected).abs() > 0.01 * expected, "{} {}", plain, expected);
+
+        // the last interval of both axes, where the corners are 460, 530, 2092 and 2172
+        let load = third(0.0214, 0.1403);
+        let ratio = geometric_third(3.0, 10.0);
+        let share = (ratio.ln() - 3.0f64.ln()) / (10.0f64.ln() - 3.0f64.ln());
+        let low = 460.0 + share * 70.0;
+        let high = 2092.0 + share * 80.0;
+        let expected = low + (load - 0.0214) / (0.1403 - 0.0214) * (high - low);
+        assert!((bilinear_log_second(&table, load, ratio).unwrap() - expected).abs() < 1e-9);
+        // the axes the wrong way round give another value
+        let swapped = Table2 { index_1: table.index_2.clone(), index_2: table.index_1.clone(), values: (0..4).map(|j| (0..3).map(|i| table.values[i][j]).collect()).collect() };
+        assert!(bilinear_log_second(&swapped, ratio, load).is_err() || (bilinear_log_second(&swapped, ratio, load).unwrap() - expected).abs() > 1.0);
+
+        // grid points come back exactly, and points off the table or without a logarithm fail
+        assert_eq!(bilinear_log_second(&table, 0.1403, 10.0).unwrap(), 2172.0);
+        assert_eq!(bilinear_log_second(&table, 0.0024, 1.1).unwrap(), 43.0);
+        assert!(bilinear_log_second(&table, 0.15, 2.0).is_err());
+        assert!(bilinear_log_second(&table, 0.01, 11.0).is_err());
+        assert!(bilinear_log_second(&table, 0.01, 0.0).is_err());
+    }
+
+    #[test]
+    fn ratio_axis_midpoints_and_thirds_are_geometric() {
+        assert!((geometric_midpoint(1.1, 1.25) - 1.17260).abs() < 1e-5);
+        assert!((geometric_midpoint(5.0, 10.0) - 7.07107).abs() < 1e-5);
+        assert!((geometric_third(5.0, 10.0) - 6.29961).abs() < 1e-5);
+        assert!((linear_in_log(&[5.0, 10.0], &[195.0, 232.0], geometric_midpoint(5.0, 10.0)).unwrap() - 213.5).abs() < 1e-3);
+        assert!(linear_in_log(&[5.0, 10.0], &[195.0, 232.0], 11.0).is_err());
+        assert!(linear_in_log(&[0.0, 10.0], &[195.0, 232.0], 5.0).is_err());
     }
 }

@@ -1,3 +1,4 @@
 pub mod probe;
+pub mod pulse;
 pub mod qcrit;
 pub mod strike;

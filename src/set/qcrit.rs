@@ -5,7 +5,7 @@ use crate::cell::{self, Cell};
 use crate::config::{Config, Corner};
 use crate::error::Result;
 use crate::deck::{self, fields, number, vector};
-use crate::ngspice::{get, Run, Values};
+use crate::ngspice::{count, get, Run, Values};
 use crate::set::probe::{strike_copy, supply_names};
 use crate::set::strike::{self, Case};
 
@@ -58,12 +58,7 @@ pub fn next_stage_lines(next: &Cell, output_net: &str) -> Result<String> {
 
 impl Bench<'_> {
     pub fn run(&self, cases: &[Case], requests: &[Request], folder: &Path, stage: &str) -> Result<Run> {
-        let copy = strike_copy(self.cell, &supply_names(self.config))?;
-        let vdd = self.corner.vdd;
         let limits = &self.config.qcrit;
-        let [output] = self.cell.outputs.as_slice() else {
-            return crate::error::fail(format!("{} must have one output", self.cell.name));
-        };
         let mut expect = BTreeSet::new();
         let mut blocks = Vec::new();
         for request in requests {
@@ -75,57 +70,84 @@ impl Bench<'_> {
                     expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
                 }
             }
-            blocks.push(deck::render(
-                "qcrit_case.sp",
-                &fields([
-                    ("case", format!("c{}", request.case)),
-                    ("polarity", case.polarity.name().to_string()),
-                    ("node", case.node.clone()),
-                    ("when", case.when.clone()),
-                    ("set_inputs", cell::set_inputs(&case.inputs, vdd)),
-                    ("vectors", vectors),
-                    ("count", request.loads.len().to_string()),
-                    ("node_cap", number(case.node_capacitance)),
-                    ("sign", case.polarity.sign().to_string()),
-                    ("node_index", case.node_index.to_string()),
-                    ("tmax", "2p".to_string()),
-                    ("out", cell::net(output)),
-                    ("extreme", if case.output_high { "vecmin" } else { "vecmax" }.to_string()),
-                    ("level", if case.output_high { "1" } else { "-1" }.to_string()),
-                    ("doublings", limits.doublings.to_string()),
-                    ("rel_tol", number(limits.rel_tol)),
-                    ("abs_tol", number(limits.abs_tol_fc * 1e-15)),
-                    ("steps", limits.steps.to_string()),
-                ]),
-            )?);
+            let mut fields = self.case_fields(request.case, case)?;
+            fields.extend([
+                ("vectors", vectors),
+                ("count", request.loads.len().to_string()),
+                ("node_cap", number(case.node_capacitance)),
+                ("doublings", limits.doublings.to_string()),
+                ("rel_tol", number(limits.rel_tol)),
+                ("abs_tol", number(limits.abs_tol_fc * 1e-15)),
+                ("steps", limits.steps.to_string()),
+            ]);
+            blocks.push(deck::render("qcrit_case.sp", &fields)?);
         }
-        let extra: Vec<String> = copy.inner.iter().map(|node| cell::inner_net(node)).collect();
+        let charge_limit = [("charge_limit", number(limits.max_charge_pc * 1e-12))];
+        self.session("qcrit.sp", "qcrit", stage, &blocks, &charge_limit, folder, expect)
+    }
+
+    /// The fields of a case block that every strike deck shares.
+    pub fn case_fields(&self, index: usize, case: &Case) -> Result<BTreeMap<&'static str, String>> {
+        let [output] = self.cell.outputs.as_slice() else {
+            return crate::error::fail(format!("{} must have one output", self.cell.name));
+        };
+        Ok(fields([
+            ("case", format!("c{}", index)),
+            ("polarity", case.polarity.name().to_string()),
+            ("node", case.node.clone()),
+            ("when", case.when.clone()),
+            ("set_inputs", cell::set_inputs(&case.inputs, self.corner.vdd)),
+            ("sign", case.polarity.sign().to_string()),
+            ("node_index", case.node_index.to_string()),
+            ("tmax", "2p".to_string()),
+            ("out", cell::net(output)),
+            ("extreme", if case.output_high { "vecmin" } else { "vecmax" }.to_string()),
+            ("level", if case.output_high { "1" } else { "-1" }.to_string()),
+        ]))
+    }
+
+    /// One ngspice session of the cell with the next stage, every strike source at zero, and the case blocks.
+    #[allow(clippy::too_many_arguments)]
+    pub fn session(
+        &self,
+        template: &str,
+        kind: &str,
+        stage: &str,
+        blocks: &[String],
+        extra: &[(&'static str, String)],
+        folder: &Path,
+        expect: BTreeSet<String>,
+    ) -> Result<Run> {
+        let copy = strike_copy(self.cell, &supply_names(self.config))?;
+        let vdd = self.corner.vdd;
+        let [output] = self.cell.outputs.as_slice() else {
+            return crate::error::fail(format!("{} must have one output", self.cell.name));
+        };
+        let inner: Vec<String> = copy.inner.iter().map(|node| cell::inner_net(node)).collect();
         let strikes: Vec<String> =
             copy.nets.iter().enumerate().map(|(index, (_, net))| strike::source_line(index, net, &self.config.strike)).collect();
         let strike = &self.config.strike;
-        let text = deck::render(
-            "qcrit.sp",
-            &fields([
-                ("cell", self.cell.name.clone()),
-                ("corner", self.corner.name.clone()),
-                ("stage", stage.to_string()),
-                ("supplies", cell::supply_lines(&[self.cell, self.next], vdd)),
-                ("inputs", cell::input_lines(self.cell)),
-                ("ports", cell::connections(self.cell, &copy.subckt, &extra, &BTreeMap::new())),
-                ("next", next_stage_lines(self.next, &cell::net(output))?),
-                ("out", cell::net(output)),
-                ("strikes", strikes.join("\n")),
-                ("vdd", vdd.to_string()),
-                ("tau_rise", number(strike.tau_rise_ps * 1e-12)),
-                ("tau_fall", number(strike.tau_fall_ps * 1e-12)),
-                ("time", number(strike.time_ps * 1e-12)),
-                ("charge_limit", number(limits.max_charge_pc * 1e-12)),
-                ("cases", blocks.join("\n")),
-            ]),
-        )?;
+        let mut fields = fields([
+            ("cell", self.cell.name.clone()),
+            ("corner", self.corner.name.clone()),
+            ("stage", stage.to_string()),
+            ("supplies", cell::supply_lines(&[self.cell, self.next], vdd)),
+            ("inputs", cell::input_lines(self.cell)),
+            ("ports", cell::connections(self.cell, &copy.subckt, &inner, &BTreeMap::new())),
+            ("next", next_stage_lines(self.next, &cell::net(output))?),
+            ("out", cell::net(output)),
+            ("strikes", strikes.join("\n")),
+            ("vdd", vdd.to_string()),
+            ("tau_rise", number(strike.tau_rise_ps * 1e-12)),
+            ("tau_fall", number(strike.tau_fall_ps * 1e-12)),
+            ("time", number(strike.time_ps * 1e-12)),
+            ("cases", blocks.join("\n")),
+        ]);
+        fields.extend(extra.iter().cloned());
+        let text = deck::render(template, &fields)?;
         let cells = format!("{}{}", copy.text, self.next.netlist.text());
         Ok(Run {
-            label: format!("qcrit {} {}", crate::set::probe::short(&self.cell.name), stage),
+            label: format!("{} {} {}", kind, crate::set::probe::short(&self.cell.name), stage),
             folder: folder.to_path_buf(),
             deck: text,
             files: vec![("header.spice".into(), self.header.to_string()), ("cells.spice".into(), cells)],
@@ -187,8 +209,8 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Fo
             let one = Found {
                 charge: get(values, &name("q"))?,
                 upset: flag(values, &name("u"))?,
-                steps: get(values, &name("n"))? as usize,
-                doublings: get(values, &name("d"))? as usize,
+                steps: count(values, &name("n"))?,
+                doublings: count(values, &name("d"))?,
                 converged: flag(values, &name("c"))?,
             };
             if one.upset && !one.converged {

@@ -2,8 +2,9 @@
 
 feqcrit characterises single-event transients in sky130_fd_sc_hd standard cells. It drives ngspice on the
 C-extracted netlists of the cells, finds the critical charge of every strike case by bisection inside one
-ngspice session a cell, and writes an NLDM Liberty together with sidecar tables of critical charge against
-load. Every number in both comes from our own ngspice runs.
+ngspice session a cell, measures the pulse that a stronger strike leaves at the cell's output and behind
+the next stage, and writes an NLDM Liberty together with sidecar tables of critical charge, pulse width and
+broadening against load. Every number comes from our own ngspice runs.
 
 This first slice covers three cells at tt_025C_1v80: sky130_fd_sc_hd__inv_1,
 sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_inputiso1p_1. What is not built yet is
@@ -12,11 +13,11 @@ listed in [signoff/pending](signoff/pending).
 ## Set-up on a fresh machine
 
     make          # extract the cells and build the default library of feqcrit.toml into build/lib/tt/
-    make test     # what CI runs: unit and ngspice tests, a fresh library, the pending guard and signoff run
+    make test     # what CI runs: unit and ngspice tests, a fresh library, the mapping, the pending guard and signoff run
 
-Both need Rust (cargo), ngspice, the sky130A kit under `$PDK_ROOT`, GNU make and patch, and the sign-off
-command `signoff`, which the project needs as its sign-off tool. `.ci/run` installs make and patch from
-Debian's packages and then calls `make test`.
+Both need Rust (cargo), ngspice, Yosys, OpenSTA (`sta`), the sky130A kit under `$PDK_ROOT`, GNU make and
+patch, and the sign-off command `signoff`, which the project needs as its sign-off tool. `.ci/run` installs
+make and patch from Debian's packages and then calls `make test`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is signed off.
 
@@ -26,6 +27,8 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 |---|---|
 | feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins |
 | feqcrit_tt.qcrit.csv | critical charge for each cell, when, node, polarity and load, with a `#` header |
+| feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
+| feqcrit_tt.broadening.csv | broadening factor for each case and load |
 
 A row of the critical-charge table holds a charge in fC, `masked` where forcing the node to the other rail
 in DC leaves the output where it was, or `none` where the case did not upset up to the bracket's limit at
@@ -42,6 +45,23 @@ Between a charge and `none` the critical charge is at least the lower row's char
 load points of their own, and the load where a case stops upsetting is bracketed by bisection on load, so
 their rows are denser than those of the output node.
 
+The pulse table has a row for every row of the critical-charge table and every ratio of the case's axis
+(1.1, 1.25, 1.5, 2, 3, 5 and 10, and up to three more where interpolation needed them). The next stage is
+inv_1 driving a second inv_1. Widths are read linearly in load and in ln r. A row's `state` says what it
+holds:
+
+| state | values |
+|---|---|
+| `pulse` | widths at the output (pw_out_ps) and at the next stage (pw_next_ps), the output's height and the next stage's extreme |
+| `filtered` | the next stage did not reach vdd/2: pw_next_ps is 0 and next_extreme_v is how far it got |
+| `ceiling` | r times qcrit would pass the strike model's limit of 10 pC, so nothing was struck |
+| `none`, `masked` | as the critical-charge row |
+| `listed` | the row missed in playback and is listed in signoff/pending with its error; no values |
+
+Between a `filtered` row and a `pulse` row the next stage's width lies between 0 and the wider neighbour.
+The broadening factor is the widest pulse behind the next stage over the widest at the output, over the
+load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
+
 ## Commands
 
 | command | what it does |
@@ -50,19 +70,25 @@ their rows are denser than those of the output node.
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
 | `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written table at unseen loads |
+| `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
+| `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
 | `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if an accuracy gate stands among them |
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
 and model header is reused, so an interrupted run resumes where it stopped and a repeated `make`
 simulates nothing new. Playback prints each miss by cell, node and error on stderr; one bench runs alone with
-`signoff sim signoff/feqcrit.toml playback_inv_1`.
+`signoff sim signoff/feqcrit.toml playback_inv_1`. The paths bench prints each path with its STA and
+ngspice delays on stderr, and keeps the mapping, the STA report and one run folder a path under `paths/` of
+its signoff folder.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit), table, liberty, sidecar, playback, pending, flow |
+| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit, pulse), table, liberty, sidecar, playback (replay), mapping, paths, pending, flow |
 | decks/ | SPICE deck templates with their .control loops |
+| synth/ | iso_parity.v, the Yosys script map.tcl and cells.v, which places the library's cells for Yosys's NOT and OR |
+| sta/ | paths.tcl, the OpenSTA script of the timed-path bench |
 | signoff/ | feqcrit.toml for signoff, and pending |
 | tests/cases/ | inputs written for the tests |
 | tests/fixtures/ | netlists taken from `signoff extract`, and one plain kit netlist |
