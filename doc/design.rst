@@ -169,8 +169,9 @@ well within its own bound, would alone move a pulse by more than the pulse bound
      - a broadening row that no interval judges, at its own load with the pulse table's charges
      - its bf
 
-The bound of a width is the larger of 5% of the fresh width and 2 ps, that of the broadening factor 5% of
-the fresh factor. ``pulse_points`` and ``bf_points`` count the decided targets, and their shortfalls the
+Each case's points and strikes are a deck of their own, and the decks of a cell run side by side. The bound
+of a width is the larger of 5% of the fresh width and 2 ps, that of the broadening factor 5% of the fresh
+factor. ``pulse_points`` and ``bf_points`` count the decided targets, and their shortfalls the
 targets of the written tables with no decided point. A point whose fresh bisection did not converge
 decides nothing. The minimum counts in ``signoff/feqcrit.toml`` are the counts of the tables written in the
 run named below, so a change that turns rows into ``ceiling``, ``none`` or ``listed`` fails them.
@@ -234,8 +235,8 @@ patched copy of polarity_swapped and shows that the exchange holds with two, thr
 Figures
 -------
 
-From ``.ci/run`` on a clean clone of commit 9281929, on 2 cores (``taskset -c 0,1``) with an empty HOME
-(2026-12-19), which ended in SIGNOFF PASS after 829 s in all:
+From ``.ci/run`` on a clean clone of commit 93959c3, on 2 cores (``taskset -c 0,1``) with an empty HOME
+(2026-12-19), which ended in SIGNOFF PASS after 997 s in all:
 
 .. list-table::
    :header-rows: 1
@@ -244,38 +245,60 @@ From ``.ci/run`` on a clean clone of commit 9281929, on 2 cores (``taskset -c 0,
      - inv_1
      - lpflow_clkinvkapwr_2
      - lpflow_inputiso1p_1
-   * - qcrit_worst_ratio (playback, at most 1)
+   * - qcrit_worst_ratio (at most 1)
      - 0.140
      - 0.101
-     - 0.549
+     - 0.466
    * - qcrit_points (at least 10, 10, 39)
      - 12
      - 16
-     - 66
-   * - qcrit_shortfall
-     - 0
-     - 0
-     - 0
+     - 78
+   * - pw_worst_ratio (at most 1)
+     - 0.982
+     - 0.956
+     - 0.974
+   * - pulse_points
+     - 107
+     - 137
+     - 549
+   * - bf_worst_pct (at most 5)
+     - 0.33
+     - 0.39
+     - 1.67
+   * - bf_points
+     - 12
+     - 16
+     - 77
+   * - listed pulse rows (of all pulse rows)
+     - 10 of 140
+     - 16 of 180
+     - 115 of 929, and 1 broadening row
    * - rows a case
      - 7
      - 9
-     - 7 on X; 19, 10, 9 and 10 on a_68_297
+     - 7 on X; 22, 13, 12 and 13 on a_68_297
    * - max_capacitance, pF
      - 0.1403
      - 0.4225
      - 0.1412
 
-The worst point of lpflow_inputiso1p_1 is (!A&!SLEEP, a_68_297, negative) at 0.1287 pF, just below the load
-where it stops upsetting, with 5384 fC fresh against 5532 fC from the table. The other a_68_297 cases stay
-at or under 0.47 of the bound and the X cases under 0.14. The median error of delays and slews against the
-kit's tt tables was 6.39% over 1560 entries (at most 10%), with inv_1 furthest at 9.41%. All 36 arcs items
-passed, and both committed samples equal the built files. The faults were caught with ratios of 19982
-(charge_scaled_1000), 17.4 (threshold_at_rail) and 19.2 (polarity_swapped).
+Every shortfall was 0. The worst pulse point of inv_1 lies one third into 2.43 to 3.27 fF and r = 1.5 to
+1.73 of (!A, Y, negative), where the next stage's width is 85.9 ps from the table against 90.3 ps fresh,
+and that of lpflow_clkinvkapwr_2 in the same place of its own table. That of lpflow_inputiso1p_1 lies one
+third into 55 to 98 fF and r = 1.1 to 1.17 of (!A&SLEEP, a_68_297, positive). The worst broadening factor
+is the row of (!A&!SLEEP, a_68_297, negative) at 0.1291 pF, 2.944 in the table against 2.994 fresh, next to
+the load where the case stops upsetting; on the output nodes it stays under 0.4%.
 
-The first slice, without the a_68_297 rows and with the table starting at the first Liberty load above
-the next stage's input, took 425 to 514 s in the same conditions. In this run the stages of the bisection
-on load took 7 s and those of the own points 44 s of the characterisation, which CI runs four times
-counting the faults, and the three playback benches took 162 s together.
+The critical-charge figures of inv_1 and lpflow_clkinvkapwr_2 are those of the run on 9281929. On
+lpflow_inputiso1p_1 the twelve loads that the pulse widths added to the inner-node cases are rows of the
+critical-charge table too, and its worst point moved from 0.549 to 0.466. The median error of delays and
+slews against the kit's tt tables was 6.39% over 1560 entries (at most 10%), all 36 arcs items passed, and
+the three committed samples equal the built files. The faults were caught with ratios of 19982
+(charge_scaled_1000), 17.4 (threshold_at_rail) and 19.2 (polarity_swapped). The timed paths agree within
+0.41% (path 3 below).
+
+In this run the spec check, which runs the four benches, took 206 s and the faults 426 s, against 829 s in
+all on 9281929 before the pulse tables.
 
 Mapping and timed paths
 -----------------------
@@ -310,8 +333,8 @@ non-controlling level, and because a cell's output is known only when every valu
 gives the same level, the side input cannot glitch while the start moves. A path that no vector sensitises
 fails the bench.
 
-From ``signoff sim signoff/feqcrit.toml timed_paths`` on the working tree over commit 8b3a3d3, with that
-commit's library (equal to ``doc/samples/feqcrit_tt.lib``), 2026-12-19:
+From the ``timed_paths`` bench of ``.ci/run`` on a clean clone of commit 93959c3 (2026-12-19), whose
+Liberty equals ``doc/samples/feqcrit_tt.lib``:
 
 .. list-table::
    :header-rows: 1

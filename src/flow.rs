@@ -450,6 +450,12 @@ struct ChargeStage<'a> {
     header: &'a str,
 }
 
+impl ChargeStage<'_> {
+    fn bench<'b>(&'b self, cell: &'b Cell) -> qcrit::Bench<'b> {
+        qcrit::Bench { config: self.config, corner: self.corner, cell, next: self.next, next_capacitance: self.next_capacitance, header: self.header }
+    }
+}
+
 /// One critical-charge job a cell for the (case, loads) asked and not yet simulated; false in plan mode.
 fn charge_stage(
     context: &ChargeStage,
@@ -472,15 +478,7 @@ fn charge_stage(
             requests.push(Request { case: *case, loads: needed, stops });
         }
         if !requests.is_empty() {
-            let bench = qcrit::Bench {
-                config: context.config,
-                corner: context.corner,
-                cell: &one.cell,
-                next: context.next,
-                next_capacitance: context.next_capacitance,
-                header: context.header,
-            };
-            runs.push(bench.run(&one.cases, &requests, &folder(&one.cell), stage_label)?);
+            runs.push(context.bench(&one.cell).run(&one.cases, &requests, &folder(&one.cell), stage_label)?);
         }
         requests_of.push(requests);
     }
@@ -510,8 +508,8 @@ fn upset_charge(one: &CellWork, case: usize, load: f64) -> Option<f64> {
     one.charges.get(&(case, key(load))).filter(|found| found.upset).map(|found| found.charge)
 }
 
-/// One pulse job a cell: every upset row of every case at each ratio of its axis and its pending
-/// midpoints, below the charge limit, not yet simulated; false in plan mode.
+/// One pulse job a case: every upset row of the case, and the loads in `extra`, at each ratio of its axis
+/// and its pending midpoints, below the charge limit and not yet simulated; false in plan mode.
 fn pulse_stage(
     context: &ChargeStage,
     work: &mut [CellWork],
@@ -521,18 +519,10 @@ fn pulse_stage(
     mode: &Mode,
 ) -> Result<bool> {
     let limit = context.config.qcrit.max_charge_pc * 1e-12;
-    // one job a case, so the cases of a cell run side by side
     let mut runs = Vec::new();
     let mut asked = Vec::new();
     for (index, (one, extra)) in work.iter().zip(extra).enumerate() {
-        let bench = qcrit::Bench {
-            config: context.config,
-            corner: context.corner,
-            cell: &one.cell,
-            next: context.next,
-            next_capacitance: context.next_capacitance,
-            header: context.header,
-        };
+        let bench = context.bench(&one.cell);
         for (case, _) in one.cases.iter().enumerate().filter(|(_, case)| case.masked.is_none()) {
             let mut strikes = Vec::new();
             let mut ratios = Vec::new();

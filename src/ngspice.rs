@@ -178,6 +178,29 @@ pub fn get(values: &Values, name: &str) -> Result<f64> {
     values.get(name).copied().ok_or_else(|| Error(format!("no value {}", name)))
 }
 
+/// What signoff gives a bench command: its model header, netlist, folder and vdd.
+pub struct Bench {
+    pub header: PathBuf,
+    pub netlist: PathBuf,
+    pub folder: PathBuf,
+    pub vdd: f64,
+}
+
+/// The bench's environment, with paths made whole; `own` is the folder of this command's runs in SIGNOFF_DIR.
+pub fn bench(command: &str, own: &str) -> Result<Bench> {
+    let need = |name: &str| {
+        std::env::var(name).map_err(|_| Error(format!("{} is not set: run {} as a signoff bench (`signoff sim signoff/feqcrit.toml BENCH`)", name, command)))
+    };
+    let whole = |path: PathBuf| -> Result<PathBuf> { if path.is_absolute() { Ok(path) } else { Ok(std::env::current_dir()?.join(path)) } };
+    let vdd: f64 = need("SIGNOFF_VDD")?.parse().map_err(|_| Error("SIGNOFF_VDD is not a number".into()))?;
+    Ok(Bench {
+        header: whole(PathBuf::from(need("SIGNOFF_HEADER")?))?,
+        netlist: whole(PathBuf::from(need("SIGNOFF_NETLIST")?))?,
+        folder: whole(PathBuf::from(need("SIGNOFF_DIR")?).join(own))?,
+        vdd,
+    })
+}
+
 /// A value that counts something: a whole number, never negative.
 pub fn count(values: &Values, name: &str) -> Result<usize> {
     let value = get(values, name)?;

@@ -1,6 +1,6 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::Command;
 
 use crate::config::Config;
@@ -624,23 +624,6 @@ impl Bench<'_> {
     }
 }
 
-struct Environment {
-    header: PathBuf,
-    netlist: PathBuf,
-    folder: PathBuf,
-    vdd: f64,
-}
-
-fn environment() -> Result<Environment> {
-    let need = |name: &str| std::env::var(name).map_err(|_| Error(format!("{} is not set: run paths as a signoff bench (`signoff sim signoff/feqcrit.toml timed_paths`)", name)));
-    let vdd: f64 = need("SIGNOFF_VDD")?.parse().map_err(|_| Error("SIGNOFF_VDD is not a number".into()))?;
-    Ok(Environment {
-        header: mapping::absolute(Path::new(&need("SIGNOFF_HEADER")?))?,
-        netlist: mapping::absolute(Path::new(&need("SIGNOFF_NETLIST")?))?,
-        folder: mapping::absolute(&PathBuf::from(need("SIGNOFF_DIR")?).join("paths"))?,
-        vdd,
-    })
-}
 
 /// Run sta/paths.tcl on a Liberty and a mapped netlist, keep its report in `report`, and read it.
 pub fn run_sta(root: &Path, liberty: &Path, netlist: &Path, report: &Path) -> Result<Report> {
@@ -702,7 +685,7 @@ pub fn subckts(text: &str, netlist: &Netlist) -> Result<BTreeMap<String, Subckt>
 pub fn paths(config_path: &Path, corner_name: &str) -> Result<()> {
     let config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?;
-    let env = environment()?;
+    let env = ngspice::bench("paths", "paths")?;
     if (corner.vdd - env.vdd).abs() > 1e-9 {
         return fail(format!("corner {} is at {} V and signoff runs {} V", corner.name, corner.vdd, env.vdd));
     }

@@ -3,7 +3,7 @@
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 use crate::config::Config;
 use crate::error::{fail, Error, Result};
@@ -175,26 +175,6 @@ pub fn judge(check: &Check, fresh_fc: Option<f64>, limit_fc: f64, percent: f64, 
     }
 }
 
-struct Environment {
-    header: PathBuf,
-    netlist: PathBuf,
-    folder: PathBuf,
-    vdd: f64,
-}
-
-fn environment() -> Result<Environment> {
-    let need = |name: &str| {
-        std::env::var(name).map_err(|_| Error(format!("{} is not set: run playback as a signoff bench (`signoff sim signoff/feqcrit.toml BENCH`)", name)))
-    };
-    let vdd: f64 = need("SIGNOFF_VDD")?.parse().map_err(|_| Error("SIGNOFF_VDD is not a number".into()))?;
-    Ok(Environment {
-        header: PathBuf::from(need("SIGNOFF_HEADER")?),
-        netlist: PathBuf::from(need("SIGNOFF_NETLIST")?),
-        folder: PathBuf::from(need("SIGNOFF_DIR")?).join("playback"),
-        vdd,
-    })
-}
-
 /// The capacitance of a pin in a Liberty file, in pF.
 pub fn liberty_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64> {
     let start = text.find(&format!("cell (\"{}\")", cell)).ok_or_else(|| Error(format!("the Liberty has no cell {}", cell)))?;
@@ -214,7 +194,7 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     let config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?;
     let cell_config = config.cell(cell_name)?;
-    let env = environment()?;
+    let env = ngspice::bench("playback", "playback")?;
     let stem = config.file_stem(&corner.name);
     let out = config.out_folder(&corner.name);
     let table_path = out.join(format!("{}.qcrit.csv", stem));
@@ -338,6 +318,8 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     for line in &pulses.misses {
         eprintln!("miss: {}", line);
     }
+    eprintln!("worst pulse point: {}", pulses.pw_worst_at);
+    eprintln!("worst broadening point: {}", pulses.bf_worst_at);
     println!("qcrit_worst_ratio = {:.4}", scored.worst);
     println!("qcrit_points = {}", scored.charges);
     println!("qcrit_shortfall = {}", shortfall);
@@ -430,7 +412,7 @@ struct Deck<'a> {
 
 impl Deck<'_> {
     /// The deck of one case's points, strikes and rows; the names it prints keep the numbering of the whole plan.
-    fn write(&self, cases: &[CaseRows], points: &[Point], plan: &replay::Plan, env: &Environment, only: usize) -> Result<(String, String, BTreeSet<String>)> {
+    fn write(&self, cases: &[CaseRows], points: &[Point], plan: &replay::Plan, env: &ngspice::Bench, only: usize) -> Result<(String, String, BTreeSet<String>)> {
         let nodes: Vec<String> = {
             let mut found: Vec<String> = cases.iter().map(|case| case.node.clone()).collect();
             found.sort();

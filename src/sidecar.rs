@@ -399,36 +399,14 @@ pub struct Sidecar<R> {
 }
 
 pub fn read_qcrit(text: &str) -> Result<Sidecar<QcritRow>> {
-    let mut header = BTreeMap::new();
-    let mut lines = text.lines().enumerate();
-    let mut columns = None;
-    for (number, line) in lines.by_ref() {
-        if let Some(rest) = line.strip_prefix('#') {
-            let Some((key, value)) = rest.split_once('=') else {
-                return fail(format!("line {}: a header line is not `# key = value`", number + 1));
-            };
-            header.insert(key.trim().to_string(), value.trim().to_string());
-        } else {
-            columns = Some(line);
-            break;
-        }
-    }
-    if columns != Some(QCRIT_COLUMNS) {
-        return fail(format!("the columns are not {}", QCRIT_COLUMNS));
-    }
-    for key in ["corner", "vdd_v", "tau_rise_ps", "tau_fall_ps", "charge_unit", "load_unit"] {
-        if !header.contains_key(key) {
-            return fail(format!("the header has no {}", key));
-        }
-    }
+    let (header, lines) = split(text, QCRIT_COLUMNS, &["corner", "vdd_v", "tau_rise_ps", "tau_fall_ps", "charge_unit", "load_unit"])?;
     let mut rows = Vec::new();
-    for (number, line) in lines {
-        let fields: Vec<&str> = line.split(',').collect();
+    for (number, fields) in lines {
         let [cell, when, node, polarity, load, interpolation, value, note] = fields.as_slice() else {
-            return fail(format!("line {}: {} fields, not 8", number + 1, fields.len()));
+            return fail(format!("line {}: {} fields, not 8", number, fields.len()));
         };
-        let interpolation = Interpolation::parse(interpolation).map_err(|error| Error(format!("line {}: {}", number + 1, error)))?;
-        let bad = |what: &str| Error(format!("line {}: {} is not a number", number + 1, what));
+        let interpolation = Interpolation::parse(interpolation).map_err(|error| Error(format!("line {}: {}", number, error)))?;
+        let bad = |what: &str| Error(format!("line {}: {} is not a number", number, what));
         let load_pf: f64 = load.parse().map_err(|_| bad(load))?;
         let qcrit = match *value {
             "masked" => Qcrit::Masked,
@@ -436,7 +414,7 @@ pub fn read_qcrit(text: &str) -> Result<Sidecar<QcritRow>> {
             text => Qcrit::Charge(text.parse::<f64>().map_err(|_| bad(text))?),
         };
         if !load_pf.is_finite() || load_pf <= 0.0 || qcrit.charge().is_some_and(|q| !q.is_finite() || q <= 0.0) {
-            return fail(format!("line {}: a load or charge is not positive", number + 1));
+            return fail(format!("line {}: a load or charge is not positive", number));
         }
         rows.push(QcritRow {
             cell: cell.to_string(),
@@ -448,9 +426,6 @@ pub fn read_qcrit(text: &str) -> Result<Sidecar<QcritRow>> {
             qcrit,
             note: note.to_string(),
         });
-    }
-    if rows.is_empty() {
-        return fail("the table has no rows");
     }
     Ok(Sidecar { header, rows })
 }

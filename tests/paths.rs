@@ -126,17 +126,13 @@ fn iso_parity_maps_and_each_path_is_sensitised() {
 
 const TWO_CELLS: &str = "module t(a, b, y);\n  input a;\n  wire a;\n  input b;\n  wire b;\n  output y;\n  wire y;\n  wire n;\n  sky130_fd_sc_hd__inv_1 _0_ (\n    .A(a),\n    .Y(n)\n  );\n  sky130_fd_sc_hd__lpflow_inputiso1p_1 _1_ (\n    .A(a),\n    .SLEEP(SIDE),\n    .X(y)\n  );\nendmodule\n";
 
+/// A stage of a path as STA reports it, with 5 fF on a driven net and a 50 ps slew.
+fn stage(pin: &str, cell: &str, edge: Edge, fanout: Option<usize>) -> Stage {
+    Stage { pin: pin.into(), cell: cell.into(), edge, fanout, capacitance_pf: fanout.map(|_| 0.005), slew_ns: 0.05, delay_ns: 0.0, time_ns: 0.0 }
+}
+
 fn path_through_or(edge: Edge) -> TimedPath {
-    let stage = |pin: &str, cell: &str, fanout: Option<usize>| Stage {
-        pin: pin.into(),
-        cell: cell.into(),
-        edge,
-        fanout,
-        capacitance_pf: fanout.map(|_| 0.005),
-        slew_ns: 0.05,
-        delay_ns: 0.0,
-        time_ns: 0.0,
-    };
+    let stage = |pin: &str, cell: &str, fanout: Option<usize>| stage(pin, cell, edge, fanout);
     TimedPath {
         start: "a".into(),
         end: "y".into(),
@@ -235,16 +231,6 @@ fn one_inverter_against_a_hand_deck() {
     mapping::check_netlist(&netlist, &cells).unwrap();
     let subckts = paths::subckts(&fixture(INV), &netlist).unwrap();
     let bench = bench(&header, &netlist_file, &subckts, &config.supplies);
-    let stage = |pin: &str, cell: &str, edge: Edge, fanout: Option<usize>| Stage {
-        pin: pin.into(),
-        cell: cell.into(),
-        edge,
-        fanout,
-        capacitance_pf: fanout.map(|_| 0.005),
-        slew_ns: 0.05,
-        delay_ns: 0.0,
-        time_ns: 0.0,
-    };
     let path = TimedPath {
         start: "a".into(),
         end: "y".into(),

@@ -259,6 +259,12 @@ fn broadening_factor_agrees_with_a_second_simulation() {
         upside_down,
         row.bf
     );
+    // the widest pulses themselves, within the pulse bound: a factor of 2 or the two waveforms swapped would fail
+    let width_bound = |fresh: f64| (config.pulse.bound_pct / 100.0 * fresh).max(config.pulse.bound_ps);
+    assert!((out * 1e12 - row.pw_out_max_ps).abs() < width_bound(out * 1e12), "out {} ps against {} ps", out * 1e12, row.pw_out_max_ps);
+    assert!((next * 1e12 - row.pw_next_max_ps).abs() < width_bound(next * 1e12), "next {} ps against {} ps", next * 1e12, row.pw_next_max_ps);
+    assert!((out * 1e12 - row.pw_next_max_ps).abs() > width_bound(out * 1e12), "the output's width lies within the bound of the next stage's");
+
     let bound = config.pulse.bf_bound_pct / 100.0;
     assert!((quotient / row.bf - 1.0).abs() < bound, "next/out {} against bf {}", quotient, row.bf);
     assert!((upside_down / row.bf - 1.0).abs() > bound, "out/next {} also lies within {}% of bf {}", upside_down, config.pulse.bf_bound_pct, row.bf);

@@ -326,6 +326,9 @@ pub fn bf_error_pct(expected: f64, fresh: f64) -> f64 {
 pub struct Scored {
     pub pw_worst: f64,
     pub bf_worst_pct: f64,
+    /// where each worst lies, with the table's and the fresh values
+    pub pw_worst_at: String,
+    pub bf_worst_at: String,
     pub decided: BTreeSet<Target>,
     pub misses: Vec<String>,
 }
@@ -354,17 +357,14 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
             continue;
         };
         scored.decided.insert(strike.target);
-        if ratio > 1.0 {
-            scored.misses.push(format!(
-                "{}: table {:.1} ps and {:?}, fresh {:?}, error {:.2} of the bound",
-                names(strike.target),
-                strike.out_ps,
-                strike.next,
-                found,
-                ratio
-            ));
+        let line = format!("{}: table {:.1} ps and {:?}, fresh {:?}, error {:.2} of the bound", names(strike.target), strike.out_ps, strike.next, found, ratio);
+        if ratio > scored.pw_worst || scored.pw_worst_at.is_empty() {
+            scored.pw_worst = ratio;
+            scored.pw_worst_at = line.clone();
         }
-        scored.pw_worst = scored.pw_worst.max(ratio);
+        if ratio > 1.0 {
+            scored.misses.push(line);
+        }
     }
     for broadening in &plan.broadening {
         let mut widest = (0.0f64, 0.0f64);
@@ -382,18 +382,22 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
         }
         scored.decided.insert(broadening.target);
         let error = if widest.0.is_nan() || widest.0 <= 0.0 { 100.0 } else { bf_error_pct(broadening.bf, widest.1 / widest.0) };
-        if error > bf_percent {
-            scored.misses.push(format!(
-                "{}: table bf {:.4}, fresh {:.4} ({:.1} over {:.1} ps), error {:.2}%",
-                names(broadening.target),
-                broadening.bf,
-                widest.1 / widest.0,
-                widest.1,
-                widest.0,
-                error
-            ));
+        let line = format!(
+            "{}: table bf {:.4}, fresh {:.4} ({:.1} over {:.1} ps), error {:.2}%",
+            names(broadening.target),
+            broadening.bf,
+            widest.1 / widest.0,
+            widest.1,
+            widest.0,
+            error
+        );
+        if error > scored.bf_worst_pct || scored.bf_worst_at.is_empty() {
+            scored.bf_worst_pct = error;
+            scored.bf_worst_at = line.clone();
         }
-        scored.bf_worst_pct = scored.bf_worst_pct.max(error);
+        if error > bf_percent {
+            scored.misses.push(line);
+        }
     }
     Ok(scored)
 }
@@ -629,5 +633,25 @@ mod tests {
         let mut missing = values(&[(0, 1.0, 100.0, 100.0), (1, 1.0, 200.0, 200.0)]);
         missing.remove("wn_s1");
         assert!(score(&plan, &missing, 5.0, 2.0, 5.0, &name).is_err());
+    }
+
+    #[test]
+    fn the_worst_broadening_is_taken_in_either_order() {
+        let row = |load: usize| Strike { target: Target::Row { case: 0, load }, ..strike(100.0, Next::Value(100.0)) };
+        let plan = Plan {
+            strikes: vec![row(0), row(1)],
+            broadening: vec![
+                Broadening { target: Target::Row { case: 0, load: 0 }, bf: 1.0, strikes: vec![0] },
+                Broadening { target: Target::Row { case: 0, load: 1 }, bf: 1.2, strikes: vec![1] },
+            ],
+        };
+        let name = |target: Target| format!("{:?}", target);
+        // fresh factors 1.1 and 1.2, then 1.0 and 1.32: 10% at the first, then at the second
+        let a = score(&plan, &values(&[(0, 1.0, 100.0, 110.0), (1, 1.0, 100.0, 120.0)]), 5.0, 2.0, 5.0, &name).unwrap();
+        let b = score(&plan, &values(&[(0, 1.0, 100.0, 100.0), (1, 1.0, 100.0, 132.0)]), 5.0, 2.0, 5.0, &name).unwrap();
+        assert!((a.bf_worst_pct - 100.0 / 11.0).abs() < 1e-9 && a.bf_worst_at.contains("load: 0"), "{} {}", a.bf_worst_pct, a.bf_worst_at);
+        assert!((b.bf_worst_pct - 100.0 * 0.12 / 1.32).abs() < 1e-9 && b.bf_worst_at.contains("load: 1"), "{} {}", b.bf_worst_pct, b.bf_worst_at);
+        assert_eq!((a.bf_points(), a.pulse_points()), (2, 0));
+        assert_eq!((a.misses.len(), b.misses.len()), (1, 1));
     }
 }

@@ -69,7 +69,7 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 | `feqcrit characterize feqcrit.toml --corner tt [--jobs N]` | plans, runs and collects every job, then writes the Liberty and the sidecar |
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
-| `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written table at unseen loads |
+| `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written critical-charge, pulse and broadening tables at points they never held |
 | `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
 | `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
 | `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if an accuracy gate stands among them |
