@@ -298,7 +298,8 @@ the three committed samples equal the built files. The faults were caught with r
 0.41% (path 3 below).
 
 In this run the spec check, which runs the four benches, took 206 s and the faults 426 s, against 829 s in
-all on 9281929 before the pulse tables.
+all on 9281929 before the pulse tables. A second run, on be937a4 with the same tables, gave the same figures
+and took 1335 s (spec 264 s, faults 616 s), so the time of a run on this machine varies by about a third.
 
 Mapping and timed paths
 -----------------------

@@ -60,9 +60,9 @@ Findings of the architecture review
      - CI came to about 3.3 hours on 2 cores
      - high
      - counted runs, 3 by 3 constraint tables, playback run once
-     - .ci/run on a clean clone of 93959c3: 997 s on 2 cores (tests, a fresh library with its pulse
-       tables, the mapping, signoff run with its four benches and three faults); 829 s on 9281929 before
-       the pulse tables, 425 s on 41f60cc before the inner-node rows
+     - .ci/run on clean clones of 93959c3 and be937a4: 997 s and 1335 s on 2 cores (tests, a fresh library
+       with its pulse tables, the mapping, signoff run with its four benches and three faults); 829 s on
+       9281929 before the pulse tables, 425 s on 41f60cc before the inner-node rows
    * - 7
      - the full Monte Carlo came to about 11 hours on 8 cores
      - high
@@ -194,7 +194,7 @@ Cases of the second review of the plan (issue 6)
      - recount when those parts are built; the slice built here is timed whole. A model load of the
        tt section takes about 0.5 s here, not the 10 s the budget assumes.
      - .ci/run on a clean clone of 41f60cc: 425 s on 2 cores, on 9281929 with the inner-node rows
-       829 s, and on 93959c3 with the pulse tables and timed paths 997 s
+       829 s, and on 93959c3 and be937a4 with the pulse tables and timed paths 997 s and 1335 s
    * - S5
      - a timed-path row could stand on the pending list
      - medium
