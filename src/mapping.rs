@@ -423,11 +423,7 @@ pub fn map(root: &Path, liberty: &Path, folder: &Path) -> Result<Netlist> {
 }
 
 pub fn absolute(path: &Path) -> Result<PathBuf> {
-    if path.is_absolute() {
-        Ok(path.to_path_buf())
-    } else {
-        Ok(std::env::current_dir()?.join(path))
-    }
+    Ok(std::path::absolute(path)?)
 }
 
 #[cfg(test)]

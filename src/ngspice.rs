@@ -191,7 +191,7 @@ pub fn bench(command: &str, own: &str) -> Result<Bench> {
     let need = |name: &str| {
         std::env::var(name).map_err(|_| Error(format!("{} is not set: run {} as a signoff bench (`signoff sim signoff/feqcrit.toml BENCH`)", name, command)))
     };
-    let whole = |path: PathBuf| -> Result<PathBuf> { if path.is_absolute() { Ok(path) } else { Ok(std::env::current_dir()?.join(path)) } };
+    let whole = |path: PathBuf| -> Result<PathBuf> { Ok(std::path::absolute(path)?) };
     let vdd: f64 = need("SIGNOFF_VDD")?.parse().map_err(|_| Error("SIGNOFF_VDD is not a number".into()))?;
     Ok(Bench {
         header: whole(PathBuf::from(need("SIGNOFF_HEADER")?))?,
