@@ -1,4 +1,4 @@
-# feqcrit: `make` builds the default library, `make test` runs what CI runs
+# feqcrit: `make` builds the default library, `make test` runs what CI runs, on the sample "ci"
 CONFIG ?= feqcrit.toml
 CORNER ?= tt
 SIGNOFF_CONFIG ?= signoff/feqcrit.toml
@@ -15,7 +15,7 @@ extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
 lib: binary
-	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER)
+	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(SAMPLE),--sample $(SAMPLE))
 
 map: binary
 	$(FEQCRIT) map $(CONFIG) --corner $(CORNER)
@@ -29,6 +29,7 @@ guard: binary
 signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
+test: SAMPLE = ci
 test: unit extract lib map guard signoff
 
 clean:

@@ -1,7 +1,7 @@
 * capacitance of {{pin}} with {{when}}
 {{set_inputs}}
 {{set_loads}}
-alter @v_{{pin}}[pulse] = [ 0 {{vdd}} {{delay}} {{ramp}} {{ramp}} {{width}} {{period}} ]
+alter @v_{{pin}}[pulse] = [ {{from}} {{to}} {{delay}} {{ramp}} {{ramp}} {{width}} {{period}} ]
 tran {{step}} {{stop}} 0 {{tmax}}
 meas tran q_rise integ i(v_{{pin}}) from={{rise_from}} to={{rise_to}}
 meas tran q_fall integ i(v_{{pin}}) from={{fall_from}} to={{fall_to}}

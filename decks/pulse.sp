@@ -20,6 +20,7 @@ let half = {{vdd}} / 2
 let tau_rise = {{tau_rise}}
 let tau_fall = {{tau_fall}}
 let strike = {{time}}
+let before = {{time}} - 2p
 
 * loop state lives in the const plot, since each transient's plot is destroyed
 let point = 0
@@ -42,6 +43,9 @@ let next_back = 0
 let width = 0
 let next_width = 0
 let height = 0
+let written = 0
+let flipped = 0
+let late_at = 0
 {{cases}}
 quit
 .endc

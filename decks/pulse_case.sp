@@ -11,8 +11,14 @@ while point < {{count}}
   let stop = stops[point]
   let reruns = 0
   let done = 0
+  let flipped = 0
   while done = 0
     tran 0.1p $&stop 0 {{tmax}}
+    meas tran written find v({{out}}) at=$&before
+    if abs(written - {{quiet}}) > 0.1 * vdd
+      echo "error case {{case}} point $&point: {{out}} sits at $&written V before the strike, not at {{quiet}} V" >> values.txt
+      quit
+    end
 
     * extremes first, so the crossings to be measured are known
     let quiet = v({{out}})[0]
@@ -55,12 +61,15 @@ while point < {{count}}
         let next_width = t_next_b - t_next_a
       end
     else
-      let reruns = reruns + 1
-      if reruns > 2
-        echo "error case {{case}} point $&point: a pulse crosses once, at $&charge C" >> values.txt
-        quit
+{{settled}}
+      if done = 0
+        let reruns = reruns + 1
+        if reruns > {{reruns}}
+{{once}}
+        else
+          let stop = 2 * stop
+        end
       end
-      let stop = 2 * stop
     end
     destroy $curplot
   end
@@ -71,6 +80,7 @@ while point < {{count}}
   echo "e_{{case}}_p$&point = $&next_extreme" >> values.txt
   echo "f_{{case}}_p$&point = $&next_crosses" >> values.txt
   echo "r_{{case}}_p$&point = $&reruns" >> values.txt
+  echo "k_{{case}}_p$&point = $&flipped" >> values.txt
   let point = point + 1
 end
 alter @i_strike{{node_index}}[exp] = [ 0 0 $&strike $&tau_rise $&strike $&tau_fall ]

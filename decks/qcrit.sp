@@ -19,6 +19,7 @@ let vdd = {{vdd}}
 let tau_rise = {{tau_rise}}
 let tau_fall = {{tau_fall}}
 let strike = {{time}}
+let before = {{time}} - 2p
 let charge_limit = {{charge_limit}}
 
 * loop state lives in the const plot, since each transient's plot is destroyed
@@ -42,6 +43,8 @@ let back = 0
 let width = 0
 let converged = 0
 let seen = 0
+let start = 0
+let written = 0
 {{cases}}
 quit
 .endc

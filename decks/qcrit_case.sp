@@ -5,9 +5,14 @@ let load_index = 0
 while load_index < {{count}}
   let extra = extras[load_index]
   alter c_load = $&extra
+  * the bracket starts from the last heavier load's charge where it upset, else from the load's charge at vdd
+  let start = (loads[load_index] + {{node_cap}}) * vdd
+  if load_index > 0 & seen = 1
+    let start = high
+  end
   let low = 0
   let high = 0
-  let charge = (loads[load_index] + {{node_cap}}) * vdd
+  let charge = start
   if charge > charge_limit
     let charge = charge_limit
   end
@@ -22,6 +27,11 @@ while load_index < {{count}}
     let done = 0
     while done = 0
       tran 0.1p $&stop 0 {{tmax}}
+      meas tran written find v({{out}}) at=$&before
+      if abs(written - {{quiet}}) > 0.1 * vdd
+        echo "error case {{case}} load $&load_index: {{out}} sits at $&written V before the strike, not at {{quiet}} V" >> values.txt
+        quit
+      end
       let quiet = v({{out}})[0]
       let extreme = {{extreme}}(v({{out}}))
       let last = v({{out}})[length(v({{out}})) - 1]
@@ -42,11 +52,11 @@ while load_index < {{count}}
         let done = 1
       else
         let reruns = reruns + 1
-        if reruns > 2
-          echo "error case {{case}} load $&load_index: the output crosses once, at $&charge C" >> values.txt
-          quit
+        if reruns > {{reruns}}
+{{once}}
+        else
+          let stop = 2 * stop
         end
-        let stop = 2 * stop
       end
     end
 

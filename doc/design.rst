@@ -13,13 +13,14 @@ Flow of one corner
 1. ``probe``: one DC session a cell. Each input state gets an operating point (the level of every
    candidate node and output), a 1 GHz AC probe of each node (its own capacitance, the imaginary part
    of 1/v over omega, with no load and no next stage), and for each node two forced operating points
-   (node tied to 0 V and to vdd through 1 ohm). The function in ``feqcrit.toml`` is checked against the
-   output levels, and the masking test reads the forced outputs.
+   (node tied to -0.7 V and to vdd + 0.7 V through 1 ohm). The function in ``feqcrit.toml`` is checked
+   against the output levels, and the masking test reads the forced outputs. A holding latch is read at
+   the end of a transient instead (see The latch).
 2. ``pins``: charge over swing on each input at the grid's middle transition, and the largest load of
-   each output (see below).
+   each output (see below). ``constraints``: a latch's setup, hold and pulse width.
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
-   midpoints, then the refinement decision.
+   midpoints, then the refinement decision. Each critical-charge stage runs one job a case, in ``cK``.
 4. ``qcrit-mN`` for N = 0 to 5, the bisection on load where a case stops upsetting, and ``qcrit-oN`` for
    N = 0 to 2, the own points of inner-node cases (see below).
 5. ``pulse-pN/cK`` for N = 0 and 1, the pulses of case K on its rows and the ratio axis's midpoints, then
@@ -218,11 +219,104 @@ is a target, and the shortfall is the number of targets with no decided point. A
 runs out of steps decides nothing, and a decided point that the table does not call for fails the bench, so
 an extra point cannot make up for a missing one.
 
+The latch
+---------
+
+lpflow_inputisolatch_1 is transparent while SLEEP_B is 1. Its ``[[cell]]`` entry gives ``function = { Q =
+"IQ" }`` and ``latch = { data_in = "D", enable = "SLEEP_B" }``, the Liberty's own names, and the Liberty
+writes the ``latch ("IQ", "IQ_N")`` group with SLEEP_B as a clock pin.
+
+**States.** With SLEEP_B = 1 the latch has one state for each value of D. With SLEEP_B = 0 its loop has two
+stable solutions, so the stored value is part of the state and ``when`` carries it under the output's
+name, as the kit's Liberty does: !D&!SLEEP_B&!Q, !D&!SLEEP_B&Q, !D&SLEEP_B, D&!SLEEP_B&!Q, D&!SLEEP_B&Q and
+D&SLEEP_B. A holding state is written in every transient that uses it. SLEEP_B starts high with D at the
+stored value, so the first operating point is the open latch's and unique, falls at 20 ps, and D moves to
+the state's value at 220 ps. The strike comes 500 ps later than the configured time, and the deck fails
+the job when Q is more than 10% of vdd off its level 2 ps before the strike. Open states have no write
+phase and strike at the configured time.
+
+The probe reads a holding state at the end of that write phase's transient instead of from ``op``, and
+forces each node through a switch that closes only after the write, since a node forced from time zero
+would write the latch through it. AC analysis needs a unique operating point, so a holding state takes
+its nodes' capacitance, which only starts the bracket, from the open state that passes the same value.
+
+**Upsets and flips.** The upset rule is the other cells': Q moves by more than vdd/2. In a holding state
+an upset of a node of the loop never comes back, so the critical-charge deck decides it at the first stop
+time without doubling. In the pulse table a holding state's strike is a ``flip`` when Q sits within 10% of
+vdd of the far rail and has moved less than 2% of vdd over the last tenth of the run, so it needs no longer
+run. Otherwise the stop is doubled as in the other cells, and an output still across after two doublings
+but short of the far rail fails the job. A strike on Q itself, which lies outside the loop, comes back
+like a logic cell's pulse (``tests/latch.rs``). A broadening row whose strikes all flipped is ``flip``.
+Playback replays a cell whose four corners flipped one third into it, and the fresh strike must flip too.
+
+**Timing.** D to Q is the combinational arc of the open latch. SLEEP_B to Q (``rising_edge``,
+``non_unate``) has a deck of its own (``decks/liberty_edge.sp``): the latch closes holding 0, D rises,
+SLEEP_B opens with the grid's transition and Q rises, then the same with the values exchanged, Q checked
+before each edge. SLEEP_B's capacitance is measured with SLEEP_B starting high for the same reason as the
+write phase. setup_falling, hold_falling and min_pulse_width follow the architecture's definitions in one
+session (``decks/constraint*.sp``), each by bisection to 1 ps. A setup trial passes only if Q also stays
+within 10% of vdd of the new rail to the end of the run: at 0.01 ns of SLEEP_B, 1.5 ns of D, D rising and
+an offset of 167 ps, Q crossed 50% in time and then fell back to 0 V as the latch closed.
+
+The constraint tables are 3 by 3 as the architecture says, on 0.01, 0.1225 and 1.5 ns of each transition.
+``tests/setup_hold.rs`` checks capture just outside and failure just inside the interpolated value, with a
+margin of max(5%, 2 ps) plus the 1 ps resolution, in a deck of its own. It holds off the grid in the first
+intervals and misses in the last interval of D's transition, because setup against D's transition is
+concave (at 0.0475 ns of SLEEP_B: -37.6, -5.4, 36.4, 70.8, 107.4, 132.3 and 155.8 ps at 0.01, 0.122, 0.3,
+0.5, 0.8, 1.1 and 1.5 ns of D). A refined table was proposed and reviewed (rows C1 to C5 of the design
+review): it would still read optimistic inside its bound and cost about 700 core-seconds. So setup_falling
+and hold_falling are left out of the Liberty and listed on ``signoff/pending`` with their errors, and the
+last-interval test stays in as an ignored, listed miss.
+
+**Masking.** The DC masking test forces a node 0.7 V past the rail, where a strike clamps it at its
+junction, in the probe and in playback. Forced only to the rail, a_381_47 of the latch (!D&!SLEEP_B&!Q)
+looked masked, yet driven below ground it turns on the transmission nFET that holds the latch closed, and a
+strike of 52 fC flips it. Four of the latch's cases changed this way.
+
+Jobs and the bracket
+--------------------
+
+Each critical-charge job is one ngspice session a case, in ``qcrit-*/cK``, as the pulse jobs are; the
+session still loads the models once and loops over its loads with ``alter`` only. One session a cell had
+made the latch's 27 cases a single job of about 8 minutes while other cores waited. A session takes its
+loads heaviest first, and each bracket starts from the charge that the heavier load upset at, or from the
+load's charge at vdd where it did not. (D&SLEEP_B, a_193_47, negative) of the latch needs about 4 pC at
+every load; started from the light loads' own charge at vdd, 8 doublings stopped short of it and the job
+failed on "no upset at the smallest load".
+
+Against the committed table of 24be295 (three cells, each bracket started from the load's own charge,
+the masking test at the rail), the 118 charges that both tables hold differ by 0.16% at most, 20 of them
+bit-equal, and every masked and ``none`` row is the same: within a tenth of the bound (build of
+2026-12-20, every case).
+
+The fixed sample ``ci``
+-----------------------
+
+With six cells the whole build took about 10,250 core-seconds of characterisation (the latch 8,026, most
+of it in its pulse stages), and the playback of lpflow_isobufsrc_4 alone 615, against 5,400 core-seconds
+for all of CI in 45 minutes on 2 cores. So ``make test`` builds the fixed sample ``ci`` of
+``feqcrit.toml``: every cell's Liberty, every case of inv_1, lpflow_clkinvkapwr_2 and
+lpflow_inputiso1p_1, and only the cases that its ``[[sample]]`` entries name for the other three. These are
+the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
+lpflow_clkbufkapwr_8, and a node of the latch's loop at each stored value, (!D&!SLEEP_B&!Q, a_476_47,
+negative) and (!D&!SLEEP_B&Q, a_476_47, positive), which the latch fault moves beyond the bound. No open
+state of the latch is in the sample, so CI replays no pulse of the latch that comes back. ``make`` builds
+every case, and ``make signoff`` after it judges the whole build; the figures below name which build they
+come from. Every sidecar header names the sample and the cases it left out (``not_sampled``), and the
+pending guard accepts a listed row of such a case, since the whole build writes it. A job that builds
+and signs off every case on each merge is an open row of ``signoff/pending``.
+
 Faults
 ------
 
-The three faults of this slice are patches in ``tests/faults/``, planted by signoff in a copy of the
-project and built there with ``make lib``. charge_scaled_1000 makes the characterisation deck report
+The four faults are patches in ``tests/faults/``, planted by signoff in a copy of the project. Each is built
+there with ``make lib CELLS=...``, which characterises only the cell whose row must fail and the next
+stage. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
+cell's rows as the main build does. latch_feedback_length doubles the drawn length of the two devices of
+the latch's feedback inverter gated by a_629_21 (X4 and X8 of the extraction) in the netlist that
+characterisation reads, while playback reads signoff's own. The kit bins special_nfet_01v8 for 0.15 to
+0.18 um only, so a device at 0.3 um has no model; each of the two becomes two devices of the drawn length
+in series, which is the same channel twice as long. charge_scaled_1000 makes the characterisation deck report
 1000 times the charge that it saw upset. The other reading, a deck that injects 1000 times the charge,
 was tried first: its bracket then starts near 260 pC on lpflow_inputiso1p_1 at 141 fF, and a single
 transient of that strike ran for more than 9 minutes without finishing, so the fault could not run
@@ -311,13 +405,12 @@ error in the log, on a cell that is not in the Liberty, on an unmapped internal 
 netlist. The script also proves the mapped netlist equal to the RTL, with the cells read from their
 Liberty functions.
 
-ABC's ``read_lib`` refuses a Liberty of fewer than three cell classes ("Library with only 2 cell classes
-cannot be used"), and ours holds two functions, NOT (inv_1 and lpflow_clkinvkapwr_2) and OR
-(lpflow_inputiso1p_1). ``abc -liberty`` therefore cannot map onto it. ABC maps onto Yosys's own NOT and OR
-gates instead (``abc -g OR``), so it still builds each XOR from OR and NOT, and ``synth/cells.v`` puts
-inv_1 and lpflow_inputiso1p_1 in their place. ``scorr`` is left out of the ABC script because it warns on
-a network without flip-flops. The mapping has 42 cells, 21 of each. lpflow_clkinvkapwr_2 is not used, because cells.v places inv_1
-for every NOT.
+``synth/map.tcl`` maps with ``abc -liberty`` onto the written Liberty. With four functions (NOT, buffer,
+OR and A&!SLEEP) ABC's ``read_lib`` accepts it; with the first two cells' two functions it had refused the
+library ("Library with only 2 cell classes cannot be used"), and a work-around mapped onto Yosys's own NOT
+and OR gates. The latch is in the Liberty as well, and the log shows no warning for it. ``scorr`` is left
+out of the ABC script because it warns on a network without flip-flops. The mapping has 24 cells: 12
+lpflow_inputiso1p_1, 9 lpflow_isobufsrc_4 and 3 inv_1; the two KAPWR cells are not used.
 
 ``sta/paths.tcl`` gives every input a 50 ps transition and every output a 5 fF load, sets no clock, and
 reports the three longest unconstrained paths with distinct pins. The ``timed_paths`` bench
@@ -334,36 +427,33 @@ non-controlling level, and because a cell's output is known only when every valu
 gives the same level, the side input cannot glitch while the start moves. A path that no vector sensitises
 fails the bench.
 
-From the ``timed_paths`` bench of ``.ci/run`` on a clean clone of commit 93959c3 (2026-12-19), whose
-Liberty equals ``doc/samples/feqcrit_tt.lib``:
+From the ``timed_paths`` bench of the sample ``ci`` built in this issue (``signoff run --only spec``,
+2026-12-20), whose Liberty equals ``doc/samples/feqcrit_tt.lib``:
 
 .. list-table::
    :header-rows: 1
 
-   * - path (12 cells each)
-     - side inputs held
+   * - path
      - STA, ns
      - ngspice, ns
      - error
-   * - sleep falling to parity rising, through the OR of data[0]
-     - data[1] = 1, others 0
-     - 1.4976
-     - 1.4941
-     - 0.23%
-   * - sleep falling to parity rising, through the OR of data[1]
-     - data[0] = 1, others 0
-     - 1.4937
-     - 1.4901
-     - 0.24%
-   * - data[0] falling to parity rising
-     - data[1] = 1, others 0
-     - 1.4814
-     - 1.4753
-     - 0.41%
+   * - 1
+     - 1.3036
+     - 1.2883
+     - 1.19%
+   * - 2
+     - 1.2997
+     - 1.2842
+     - 1.21%
+   * - 3
+     - 1.2878
+     - 1.2705
+     - 1.36%
 
-``path_worst_pct`` is 0.413 (at most 10) and ``path_count`` 3 (at least 3). Each path crosses seven OR
-cells and five inverters. Its four falling OR stages take 0.23 to 0.27 ns each, because the inner node of
-lpflow_inputiso1p_1 rises through two p-channel devices in series, and make up 0.96 ns of the 1.50 ns. In a
+``path_worst_pct`` is 1.358 (at most 10) and ``path_count`` 3 (at least 3). With the OR-and-NOT mapping of
+issue 3 the three paths were 1.48 to 1.50 ns long and within 0.41%; each crossed seven OR cells and five
+inverters. In a
+scratch runIn a
 scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
 ``path_worst_pct`` of 15.5, so the check does see a delay error of that size. ``tests/paths.rs`` also runs
 one inv_1 as a path of one stage against a plain deck. Both give 43.560 ps with A rising, and the test's

@@ -5,7 +5,8 @@ This is the project's own table of review findings. Rows 1 to 14 are the finding
 architecture, rows R1 to R5 those of the review of the change for cases with no upset at the bracket's
 limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), rows T1 to T5
 those of the review of the critical-charge table's form (issue 8), rows P1 to P5 those of the review of
-the pulse and broadening tables (issue 3), and rows B1 to B3 faults found while building. Each names the
+the pulse and broadening tables (issue 3), rows L1 to L6, C1 to C5 and D1 to D5 those of the three
+reviews of the remaining cells (issue 4), and rows B1 to B3 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -38,7 +39,9 @@ Findings of the architecture review
      - the latch's loop picks a stored value by its Newton start
      - high
      - stored value as part of the state, set by a write phase and checked on Q
-     - not built yet (latch, issue 4)
+     - ``tests/latch.rs`` (both_stored_values_are_states_of_their_own: six states, D&!SLEEP_B&Q and
+       D&!SLEEP_B&!Q among them, each found at its written level;
+       a_stored_value_that_the_write_failed_to_set_fails_the_job; a_write_phase_that_leaves_the_wrong_value_fails_the_probe)
    * - 4
      - a pulse filtered by the next stage failed the whole cell
      - high
@@ -55,7 +58,8 @@ Findings of the architecture review
      - ``tests/limits.rs`` (eight_doublings_reach_an_upset_and_a_ninth_is_not_tried,
        the_bracket_never_passes_ten_picocoulomb); ``tests/polarity.rs``
        (swapped_rows_differ_beyond_the_bound); the masked row a_150_297 of lpflow_inputiso1p_1 in
-       the written table. lpflow_isobufsrc_4 itself is not built yet.
+       the written table; ``tests/masking.rs`` (a_419_21 of lpflow_isobufsrc_4 masked with SLEEP = 1 and
+       struck with SLEEP = 0), and its masked rows in the written table
    * - 6
      - CI came to about 3.3 hours on 2 cores
      - high
@@ -81,7 +85,8 @@ Findings of the architecture review
      - the latch has no delay at its closing edge
      - medium
      - setup_falling and hold_falling by their own definitions
-     - not built yet (latch, issue 4)
+     - ``tests/setup_hold.rs`` (capture just outside and failure just inside the interpolated value, off
+       the grid in the first intervals; the last interval is a listed miss on ``signoff/pending``)
    * - 10
      - capture loads on a net driven by a plain-netlist inv_1
      - medium
@@ -319,8 +324,138 @@ playback was built.
    * - P5
      - a strike that flips the latch crosses once, which fails the job, and has no state of its own
      - low
-     - a ``flip`` state comes with the latch
-     - not built yet (latch, issue 4); named in the pending row of lpflow_inputisolatch_1
+     - a ``flip`` state, in the pulse and broadening tables of a holding latch
+     - ``set::pulse::tests``, ``playback::replay::tests::flip_cells_must_flip``, ``tests/latch.rs``
+
+Findings of the review of the remaining cells (issue 4)
+--------------------------------------------------------
+
+A fresh reviewer read the issue, the architecture and the proposed change for the latch's holding
+states, one critical-charge session a case and faults built for their own cell (rows L1 to L6). A second
+fresh reviewer read the proposals to refine the constraint tables past 3 by 3 and to step the
+critical-charge transients at 4 ps (rows C1 to C5). Neither proposal of the second change was taken. A
+third read the fixed sample that CI builds (rows D1 to D5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - L1
+     - a holding latch's Q still across vdd/2 at the stop was called a flip, though a strike on Q, which
+       lies outside the loop, comes back (about 4 ns for 1.5 pC on 150 fF)
+     - high
+     - a flip is a Q settled within 10% of vdd of the far rail and moving less than 2% of vdd over the
+       last tenth of the run; anything else has its stop doubled as in the other cells, and an output still
+       across after two doublings but short of the far rail fails the job. The critical charge of a holding
+       state is decided at the first stop, since an upset that flips never comes back; the pulse table says
+       which strikes flipped. The loop's own nodes are not named, because they are the extraction's names
+     - ``tests/latch.rs`` (a_stored_value_that_the_write_failed_to_set_fails_the_job: at 1.5 times the
+       critical charge a strike on a_476_47 flips the latch holding 1, and one on Q is a pulse that comes back)
+   * - L2
+     - forcing a node to the rail masked strikes that drive it past the rail: a_381_47 driven below ground
+       turns on the transmission nFET that is off while the latch holds
+     - high
+     - the masking test forces a node 0.7 V past the rail, in the probe and in playback. Four cases of the
+       latch that forcing at the rail called masked now upset, a_381_47 with !D&!SLEEP_B&!Q at 52 fC
+     - ``tests/masking.rs`` (a_419_21 of lpflow_isobufsrc_4 stays masked with SLEEP = 1 at the clamp); the
+       latch's rows of a_381_47, a_560_413 and a_381_369 in the written table
+   * - L3
+     - a holding state's node levels from a DC point that is not unique
+     - medium
+     - none needed: levels and forced outputs of a holding state are read at the end of the write phase's
+       transient, never from ``op``; only the node capacitance, which starts the bracket, is taken from the
+       open state that passes the same stored value
+     - ``tests/latch.rs`` (both_stored_values_are_states_of_their_own: Q sits at the written level in all
+       six states)
+   * - L4
+     - a pulse cell with flip and pulse corners has no value
+     - medium
+     - such a cell is not claimed; a cell whose four corners flipped is replayed one third in and must flip.
+       A ratio bisected to where flips start is not built and stands on ``signoff/pending``
+       (feqcrit-unbuilt:pulse/flip-edge)
+     - ``playback::replay::tests::flip_cells_must_flip``; playback_inputisolatch_1
+   * - L5
+     - a fault built for one cell might fail for the wrong reason
+     - medium
+     - signoff's fault check runs only the named row in the copy, and a cell's characterisation reads only
+       its own netlist and the next stage's, so the copy writes that cell's rows as the main build does
+     - signoff run, check faults: each row passes in the main run and fails on a value in its copy
+   * - L6
+     - the budget did not fit 45 minutes on 2 cores
+     - medium
+     - open states strike at the configured time, with no write phase; a settled flip needs no doubled
+       run; the bracket of each load starts from the heavier neighbour's charge. The sum is restated in
+       design.rst from the run that made it
+     - .ci/run on a clean clone (design.rst, Figures)
+   * - C1
+     - setup against D's transition is concave, so a refined table would still read optimistic inside the
+       bound, and a symmetric margin could not fail on it
+     - high
+     - the constraint tables stay 3 by 3 as the issue and the architecture say. Their miss off the grid in
+       the last interval is measured and listed, and the tables that miss are left out of the Liberty
+     - ``tests/setup_hold.rs`` (the last-interval check, a listed miss); ``signoff/pending``
+   * - C2
+     - at 4 ps a row beside a case's masking load moved 6.3%, which playback would list and drop
+     - high
+     - the 2 ps step is kept
+     - none needed
+   * - C3
+     - a 0.31% difference is near the bisection's own 0.2% width
+     - medium
+     - the 2 ps step is kept
+     - none needed
+   * - C4
+     - refined constraint tables of unequal sizes under a 3 by 3 template
+     - medium
+     - no refinement; every table writes its own index_1 and index_2
+     - signoff run, check liberty (OpenSTA reads the Liberty with no warning)
+   * - C5
+     - refinement of four constraint tables would cost about 700 core-seconds with no outcome at its cap
+     - medium
+     - no refinement
+     - none needed
+   * - D1
+     - CI builds the sample ``ci`` only, so a change that breaks the latch's open states or the inner-node
+       rows of lpflow_isobufsrc_4 goes green, and the latch's pulse path (its kept cases all flip) is never
+       replayed in CI
+     - high
+     - the whole build was run and judged in this issue (design.rst, Figures), and a job that runs it on
+       every merge is an open row of ``signoff/pending`` (feqcrit-unbuilt:ci/whole-build), as is the speed
+       work that would bring it under 45 minutes on 2 cores. The sample keeps an open state of no cell of the
+       latch, which is stated there too
+     - the whole build's playback of this issue (design.rst, Figures)
+   * - D2
+     - the latch fault might move the sampled cases by less than the bound
+     - high
+     - a test measures both sampled cases with and without the fault's netlist
+     - ``tests/latch.rs`` (the_feedback_fault_moves_both_sampled_cases_beyond_the_bound: 10.28 against
+       9.57 fC and 17.23 against 15.01 fC at 5 fF); signoff run, check faults
+   * - D3
+     - the sample and the whole build write the same files, and the minimum counts are the sample's, so a
+       whole build that lost cases would pass them
+     - medium
+     - every sidecar header names the sample and its ``not_sampled`` cases, and the Liberty's first line
+       carries the command; the minimum counts in ``signoff/feqcrit.toml`` are said to be the sample's. A
+       second configuration with the whole build's counts comes with the whole-build job
+     - ``tests/samples.rs`` reads the committed tables, which are the sample's
+   * - D4
+     - ``not_sampled`` worked out from what a table lacks would let a listed case of the sample pass the
+       guard
+     - medium
+     - none needed: ``not_sampled`` comes from the ``[[sample]]`` entries alone, and a case that pending
+       leaves out is on the ``left_out`` line
+     - ``pending::tests::a_row_that_lists_nothing_is_stale`` (a row of a case not named ``not_sampled``
+       stays stale)
+   * - D5
+     - a user of the pulse and broadening tables could read a case missing from the sample as no upset
+     - medium
+     - the three sidecar headers carry ``sample`` and ``not_sampled``
+     - the committed samples in ``doc/samples/``
 
 Faults found while building
 ---------------------------

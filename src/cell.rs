@@ -5,6 +5,22 @@ use crate::error::{fail, Result};
 use crate::logic::{self, Expr};
 use crate::netlist::{self, Subckt};
 
+pub use crate::config::LATCH_STATE;
+
+/// Write phase of a latch state: the enable falls at 20 ps and the data moves to its held value 200 ps
+/// later, well past any hold time, so every node has settled by 500 ps.
+const WRITE_EDGE: f64 = 20e-12;
+const WRITE_CLOSE: f64 = 20e-12;
+const WRITE_DATA: f64 = 220e-12;
+pub const WRITE_TIME: f64 = 500e-12;
+
+/// A level-sensitive latch: transparent while `enable` is high.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Latch {
+    pub data_in: String,
+    pub enable: String,
+}
+
 /// A library cell as the decks see it: its extracted netlist, pins, supplies and functions.
 #[derive(Debug, Clone)]
 pub struct Cell {
@@ -18,6 +34,7 @@ pub struct Cell {
     /// each output's function as the configuration writes it
     pub function_texts: Vec<(String, String)>,
     pub area: f64,
+    pub latch: Option<Latch>,
 }
 
 /// A timing arc: `pin` to `output` with the side inputs held at `side`.
@@ -29,6 +46,8 @@ pub struct Arc {
     pub side: Vec<(String, bool)>,
     /// the output rises when the pin rises
     pub positive: bool,
+    /// a latch's opening edge: the output takes the data when the pin rises
+    pub edge: bool,
 }
 
 impl Cell {
@@ -44,8 +63,13 @@ impl Cell {
             .iter()
             .filter_map(|port| config.supplies.get(port).map(|kind| (port.clone(), kind.clone())))
             .collect();
+        let latch = cell_config.latch.as_ref().map(|latch| Latch { data_in: latch.data_in.clone(), enable: latch.enable.clone() });
         let mut functions = Vec::new();
         let mut used = Vec::new();
+        if let Some(latch) = &latch {
+            used.push(latch.data_in.clone());
+            used.push(latch.enable.clone());
+        }
         for (output, text) in &cell_config.function {
             if !netlist.ports.contains(output) {
                 return fail(format!("{}: the function names output {}, which is not a port", name, output));
@@ -61,7 +85,7 @@ impl Cell {
             .filter(|port| !outputs.contains(port) && !config.supplies.contains_key(*port))
             .cloned()
             .collect();
-        for pin in &used {
+        for pin in used.iter().filter(|pin| latch.is_none() || *pin != LATCH_STATE) {
             if !inputs.contains(pin) {
                 return fail(format!("{}: the function reads {}, which is not an input port", name, pin));
             }
@@ -74,32 +98,105 @@ impl Cell {
         let power = netlist.power_port(&supplies)?;
         let (width, height) = netlist::lef_size(lef, name)?;
         let function_texts = cell_config.function.iter().map(|(pin, text)| (pin.clone(), text.clone())).collect();
-        Ok(Cell { name: name.to_string(), netlist, inputs, outputs, supplies, power, functions, function_texts, area: width * height })
+        if latch.is_some() && outputs.len() != 1 {
+            return fail(format!("{}: a latch must have one output", name));
+        }
+        Ok(Cell { name: name.to_string(), netlist, inputs, outputs, supplies, power, functions, function_texts, area: width * height, latch })
     }
 
-    /// Every input vector, the first input as the most significant bit.
+    /// Every input vector, the first input as the most significant bit. A latch holding (enable low) has
+    /// two states for each vector, the stored value written after the inputs under the output's name.
     pub fn states(&self) -> Vec<Vec<(String, bool)>> {
         let count = self.inputs.len();
-        (0..1usize << count)
-            .map(|code| {
-                self.inputs
-                    .iter()
-                    .enumerate()
-                    .map(|(at, pin)| (pin.clone(), code >> (count - 1 - at) & 1 == 1))
-                    .collect()
-            })
-            .collect()
+        let mut found = Vec::new();
+        for code in 0..1usize << count {
+            let state: Vec<(String, bool)> =
+                self.inputs.iter().enumerate().map(|(at, pin)| (pin.clone(), code >> (count - 1 - at) & 1 == 1)).collect();
+            match self.holding(&state) {
+                Some(_) => {
+                    for stored in [false, true] {
+                        let mut with = state.clone();
+                        with.push((self.outputs[0].clone(), stored));
+                        found.push(with);
+                    }
+                }
+                None => found.push(state),
+            }
+        }
+        found
+    }
+
+    /// For a latch with its enable low, the latch; None for a transparent latch or any other cell.
+    pub fn holding(&self, state: &[(String, bool)]) -> Option<&Latch> {
+        let latch = self.latch.as_ref()?;
+        state.iter().any(|(pin, value)| *pin == latch.enable && !*value).then_some(latch)
+    }
+
+    /// The stored value of a holding latch state.
+    pub fn stored(&self, state: &[(String, bool)]) -> Result<Option<bool>> {
+        if self.holding(state).is_none() {
+            return Ok(None);
+        }
+        match state.iter().find(|(pin, _)| *pin == self.outputs[0]) {
+            Some((_, value)) => Ok(Some(*value)),
+            None => fail(format!("{}: the holding state {} names no stored value", self.name, logic::when(state))),
+        }
     }
 
     pub fn evaluate(&self, output: &str, state: &[(String, bool)]) -> Result<bool> {
-        let values: BTreeMap<String, bool> = state.iter().cloned().collect();
+        let mut values: BTreeMap<String, bool> = state.iter().cloned().collect();
+        if let Some(latch) = &self.latch {
+            let value = match self.stored(state)? {
+                Some(stored) => stored,
+                None => match values.get(&latch.data_in) {
+                    Some(data) => *data,
+                    None => return fail(format!("{}: {} has no value", self.name, latch.data_in)),
+                },
+            };
+            values.insert(LATCH_STATE.to_string(), value);
+        }
         match self.functions.iter().find(|(pin, _)| pin == output) {
             Some((_, expr)) => expr.eval(&values),
             None => fail(format!("{} has no output {}", self.name, output)),
         }
     }
 
+    /// The strike decks' input lines for a state. A holding latch is written first: the enable starts high
+    /// with the data at the stored value and falls, then the data moves to the state's value.
+    pub fn state_lines(&self, state: &[(String, bool)], vdd: f64) -> Result<String> {
+        let Some(latch) = self.holding(state) else {
+            return Ok(set_inputs(state, vdd));
+        };
+        let stored = self.stored(state)?.unwrap_or(false);
+        let level = |value: bool| if value { vdd } else { 0.0 };
+        let mut lines = Vec::new();
+        for (pin, value) in state.iter().filter(|(pin, _)| self.inputs.contains(pin)) {
+            let (from, to, at) = if *pin == latch.enable {
+                (vdd, 0.0, WRITE_EDGE)
+            } else if *pin == latch.data_in {
+                (level(stored), level(*value), WRITE_DATA)
+            } else {
+                (level(*value), level(*value), 0.0)
+            };
+            lines.push(format!("alter @v_{}[pulse] = [ {} {} {} {} {} 1 2 ]", net(pin), from, to, crate::deck::number(at), crate::deck::number(WRITE_CLOSE), crate::deck::number(WRITE_CLOSE)));
+        }
+        Ok(lines.join("\n"))
+    }
+
+    /// How long the state lines take to set up a state: the write phase of a holding latch, nothing otherwise.
+    pub fn write_time(&self, state: &[(String, bool)]) -> f64 {
+        if self.holding(state).is_some() { WRITE_TIME } else { 0.0 }
+    }
+
+    /// Timing arcs. A latch has two: from its data through the open latch, and the enable's opening edge.
     pub fn arcs(&self) -> Result<Vec<Arc>> {
+        if let Some(latch) = &self.latch {
+            let output = self.outputs[0].clone();
+            return Ok(vec![
+                Arc { index: 0, pin: latch.data_in.clone(), output: output.clone(), side: vec![(latch.enable.clone(), true)], positive: true, edge: false },
+                Arc { index: 1, pin: latch.enable.clone(), output, side: vec![(latch.data_in.clone(), false)], positive: true, edge: true },
+            ]);
+        }
         let mut arcs = Vec::new();
         for output in &self.outputs {
             for pin in &self.inputs {
@@ -117,7 +214,7 @@ impl Cell {
                     };
                     let (low, high) = (with(false)?, with(true)?);
                     if low != high {
-                        arcs.push(Arc { index: arcs.len(), pin: pin.clone(), output: output.clone(), side, positive: high });
+                        arcs.push(Arc { index: arcs.len(), pin: pin.clone(), output: output.clone(), side, positive: high, edge: false });
                     }
                 }
             }

@@ -12,6 +12,9 @@ const KITS: &[(&str, &str, &str)] = &[(
     "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
 )];
 
+/// The state variable that a latch output's function names, as in Liberty's latch ("IQ", "IQ_N").
+pub const LATCH_STATE: &str = "IQ";
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -27,8 +30,20 @@ pub struct Config {
     pub qcrit: QcritConfig,
     pub pulse: PulseConfig,
     pub seeds: Seeds,
+    /// fixed samples of strike cases, such as the one CI builds
+    #[serde(default, rename = "sample")]
+    pub samples: Vec<Sample>,
     #[serde(skip)]
     pub root: PathBuf,
+}
+
+/// A sample keeps only the named strike cases (WHEN/NODE/POLARITY) of one cell; other cells keep all.
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Sample {
+    pub name: String,
+    pub cell: String,
+    pub cases: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -48,6 +63,16 @@ pub struct Library {
 pub struct CellConfig {
     pub name: String,
     pub function: BTreeMap<String, String>,
+    /// a level-sensitive latch, as Liberty's latch group gives it
+    #[serde(default)]
+    pub latch: Option<LatchConfig>,
+}
+
+#[derive(Debug, Deserialize, Clone, PartialEq)]
+#[serde(deny_unknown_fields)]
+pub struct LatchConfig {
+    pub data_in: String,
+    pub enable: String,
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -178,6 +203,14 @@ impl Config {
                 crate::logic::Expr::parse(expression)
                     .map_err(|error| Error(format!("cell {} pin {}: {}", cell.name, pin, error)))?;
             }
+            if let Some(latch) = &cell.latch {
+                if latch.data_in == latch.enable {
+                    return fail(format!("cell {}: the latch's data_in and enable are both {}", cell.name, latch.enable));
+                }
+                if cell.function.len() != 1 || cell.function.values().any(|text| text.trim() != LATCH_STATE) {
+                    return fail(format!("cell {}: a latch has one output, whose function is {}", cell.name, LATCH_STATE));
+                }
+            }
         }
         for corner in &self.corners {
             if !["tt", "ss", "ff", "sf", "fs"].contains(&corner.process.as_str()) {
@@ -199,6 +232,14 @@ impl Config {
         let qcrit = &self.qcrit;
         if qcrit.steps == 0 || qcrit.rel_tol <= 0.0 || qcrit.abs_tol_fc <= 0.0 || qcrit.max_charge_pc <= 0.0 {
             return fail("qcrit limits must be positive");
+        }
+        for sample in &self.samples {
+            if !self.cells.iter().any(|cell| cell.name == sample.cell) {
+                return fail(format!("sample {} names cell {}, which the library lacks", sample.name, sample.cell));
+            }
+            if sample.cases.is_empty() || sample.cases.iter().any(|case| case.split('/').count() != 3) {
+                return fail(format!("sample {} of {}: cases are WHEN/NODE/POLARITY, and at least one", sample.name, sample.cell));
+            }
         }
         let ratios = &self.pulse.ratios;
         if ratios.len() < 2 || ratios[0] <= 1.0 || ratios.windows(2).any(|pair| pair[1] <= pair[0]) {
@@ -222,6 +263,16 @@ impl Config {
             Some(cell) => Ok(cell),
             None => fail(format!("cell {} is not in the configuration", name)),
         }
+    }
+
+    /// The cases that a sample keeps of a cell, or None where it keeps them all.
+    pub fn sampled(&self, sample: Option<&str>, cell: &str) -> Result<Option<Vec<String>>> {
+        let Some(name) = sample else { return Ok(None) };
+        if !self.samples.iter().any(|entry| entry.name == name) {
+            return fail(format!("sample {} is not in the configuration", name));
+        }
+        let cases: Vec<String> = self.samples.iter().filter(|entry| entry.name == name && entry.cell == cell).flat_map(|entry| entry.cases.clone()).collect();
+        Ok((!cases.is_empty()).then_some(cases))
     }
 
     pub fn path(&self, relative: &str) -> PathBuf {
@@ -300,6 +351,20 @@ mod tests {
         }
         let just = SAMPLE.replace("ratios = [1.1, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0]", "ratios = [1.0001, 1.0002]");
         assert!(Config::parse(&just).is_ok());
+    }
+
+    #[test]
+    fn samples_name_cells_and_cases() {
+        let config = Config::parse(SAMPLE).unwrap();
+        let latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+        assert!(config.sampled(None, latch).unwrap().is_none());
+        assert!(!config.sampled(Some("ci"), latch).unwrap().unwrap().is_empty());
+        assert!(config.sampled(Some("ci"), "sky130_fd_sc_hd__inv_1").unwrap().is_none());
+        assert!(config.sampled(Some("nosample"), latch).unwrap_err().to_string().contains("not in the configuration"));
+        let wrong = SAMPLE.replace("cell = \"sky130_fd_sc_hd__lpflow_inputisolatch_1\"\ncases", "cell = \"sky130_fd_sc_hd__nocell\"\ncases");
+        assert!(Config::parse(&wrong).unwrap_err().to_string().contains("lacks"));
+        let garbled = SAMPLE.replace("cases = [\"", "cases = [\"Q/");
+        assert!(Config::parse(&garbled).is_err());
     }
 
     #[test]

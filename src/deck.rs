@@ -10,15 +10,22 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("probe_state.sp", include_str!("../decks/probe_state.sp")),
     ("probe_force.sp", include_str!("../decks/probe_force.sp")),
     ("probe_cap.sp", include_str!("../decks/probe_cap.sp")),
+    ("probe_hold.sp", include_str!("../decks/probe_hold.sp")),
+    ("probe_hold_force.sp", include_str!("../decks/probe_hold_force.sp")),
     ("pins.sp", include_str!("../decks/pins.sp")),
     ("pins_cap.sp", include_str!("../decks/pins_cap.sp")),
     ("pins_maxcap.sp", include_str!("../decks/pins_maxcap.sp")),
     ("liberty.sp", include_str!("../decks/liberty.sp")),
     ("liberty_arc.sp", include_str!("../decks/liberty_arc.sp")),
+    ("liberty_edge.sp", include_str!("../decks/liberty_edge.sp")),
     ("qcrit.sp", include_str!("../decks/qcrit.sp")),
     ("qcrit_case.sp", include_str!("../decks/qcrit_case.sp")),
     ("pulse.sp", include_str!("../decks/pulse.sp")),
     ("pulse_case.sp", include_str!("../decks/pulse_case.sp")),
+    ("constraint.sp", include_str!("../decks/constraint.sp")),
+    ("constraint_setup.sp", include_str!("../decks/constraint_setup.sp")),
+    ("constraint_hold.sp", include_str!("../decks/constraint_hold.sp")),
+    ("constraint_pulse.sp", include_str!("../decks/constraint_pulse.sp")),
 ];
 
 pub fn template(name: &str) -> Result<&'static str> {
@@ -109,7 +116,8 @@ pub fn number(value: f64) -> String {
 }
 
 pub fn vector(name: &str, values: &[f64]) -> String {
-    let mut items: Vec<String> = values.iter().map(|value| number(*value)).collect();
+    // ngspice reads `1 -2` in a list as one difference, so a negative value is bracketed
+    let mut items: Vec<String> = values.iter().map(|value| if *value < 0.0 { format!("({})", number(*value)) } else { number(*value) }).collect();
     // ngspice makes a one-value vector a scalar, which cannot be indexed, so it gets a spare copy
     if items.len() == 1 {
         items.push(items[0].clone());
@@ -127,6 +135,12 @@ mod tests {
         assert!(render("probe.sp", &values).unwrap_err().to_string().contains("no value"));
         values.insert("nowhere", "1".to_string());
         assert!(render("probe.sp", &values).is_err());
+    }
+
+    #[test]
+    fn vectors_bracket_negative_values_and_pad_one_value() {
+        assert_eq!(vector("v", &[1e-12, -5e-11]), "compose v values 1.0000000e-12 (-5.0000000e-11)");
+        assert_eq!(vector("v", &[2.0]), "compose v values 2.0000000e0 2.0000000e0");
     }
 
     #[test]

@@ -3,6 +3,7 @@ use std::path::{Path, PathBuf};
 
 use crate::cell::Cell;
 use crate::config::{Config, Corner};
+use crate::constraint;
 use crate::error::{fail, Error, Result};
 use crate::deck;
 use crate::jobs::{self, Mode};
@@ -45,6 +46,8 @@ struct CellWork {
     added_ratios: Vec<usize>,
     /// (case, load, ratio)
     pulses: BTreeMap<(usize, u64, u64), Pulse>,
+    /// a latch's setup, hold and pulse width
+    constraints: Option<constraint::Constraints>,
 }
 
 /// Loads of one case beyond the cell's sidecar axis.
@@ -62,6 +65,7 @@ struct OwnAxis {
     pulse_judged: BTreeSet<u64>,
 }
 
+#[derive(Debug)]
 pub struct Characterized {
     pub liberty: PathBuf,
     pub qcrit: PathBuf,
@@ -82,10 +86,23 @@ fn stage(runs: &[Run], mode: &Mode) -> Result<Option<Vec<Values>>> {
     }
 }
 
-pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Result<Option<Characterized>> {
-    let config = Config::load(config_path)?;
+/// Characterise the configuration's cells at a corner; `only` narrows them to the cells named and the
+/// next stage, whose input sets the lightest load.
+pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Option<&[String]>, sample: Option<&str>) -> Result<Option<Characterized>> {
+    let mut config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?.clone();
-    let command = format!("feqcrit characterize {} --corner {}", config_path.display(), corner.name);
+    let mut command = format!("feqcrit characterize {} --corner {}", config_path.display(), corner.name);
+    if let Some(names) = only {
+        for name in names {
+            config.cell(name)?;
+        }
+        let next = config.library.next_stage.clone();
+        config.cells.retain(|cell| cell.name == next || names.contains(&cell.name));
+        command.push_str(&format!(" --cells {}", names.join(",")));
+    }
+    if let Some(name) = sample {
+        command.push_str(&format!(" --sample {}", name));
+    }
     let header = deck::model_header(&config, &corner)?;
     let lef_path = config.lef();
     let lef = std::fs::read_to_string(&lef_path).map_err(|error| Error(format!("{}: {}", lef_path.display(), error)))?;
@@ -102,12 +119,28 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
         runs.push(probe::run(&config, &corner, cell, &header, &folder(cell, "probe"))?);
         runs.push(liberty::pins_run(&config, &corner, cell, &header, &folder(cell, "pins"))?);
     }
+    let latches: Vec<usize> = (0..cells.len()).filter(|index| cells[*index].latch.is_some()).collect();
+    for index in &latches {
+        runs.push(constraint::run(&config, &corner, &cells[*index], &header, &folder(&cells[*index], "constraints"))?);
+    }
     let Some(values) = stage(&runs, mode)? else { return Ok(None) };
     let mut work = Vec::new();
+    let mut unsampled = Vec::new();
     for (index, cell) in cells.iter().enumerate() {
         let states = probe::read(cell, &config, &values[2 * index])?;
         probe::check_logic(cell, &states, corner.vdd)?;
-        let cases = strike::cases(cell, &states, corner.vdd)?;
+        let mut cases = strike::cases(cell, &states, corner.vdd)?;
+        if let Some(kept) = config.sampled(sample, &cell.name)? {
+            for key in &kept {
+                if !cases.iter().any(|case| case.key() == *key) {
+                    return fail(format!("{}: sample case {} is not a strike case of the cell", cell.name, key));
+                }
+            }
+            for case in cases.iter().filter(|case| !kept.contains(&case.key())) {
+                unsampled.push(format!("{}/{}/{}", cell.name, corner.name, case.key()));
+            }
+            cases.retain(|case| kept.contains(&case.key()));
+        }
         let pins = liberty::pins_read(&config, cell, &values[2 * index + 1])?;
         let transitions =
             table::geometric(config.liberty.first_transition_ns * 1e-9, config.liberty.last_transition_ns * 1e-9, config.liberty.points);
@@ -135,7 +168,12 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             ratio_mids: Vec::new(),
             added_ratios: Vec::new(),
             pulses: BTreeMap::new(),
+            constraints: None,
         });
+    }
+    for (at, index) in latches.iter().enumerate() {
+        let read = constraint::read(&config, &cells[*index], &values[2 * cells.len() + at])?;
+        work[*index].constraints = Some(read);
     }
     let next_index = cells.iter().position(|cell| cell.name == config.library.next_stage).unwrap();
     let next_input = cells[next_index].inputs[0].clone();
@@ -259,7 +297,15 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             row.check == "liberty" && pending::matches(&row.item, &format!("{}/{}/present", one.cell.name, corner.name))
         });
         if !left_out {
-            liberty_cells.push(liberty::LibertyCell { cell: &one.cell, pins: &one.pins, timings: timings(one)? });
+            let mut pin_groups = BTreeMap::new();
+            if let (Some(latch), Some(constraints)) = (&one.cell.latch, &one.constraints) {
+                let mut left = pending::liberty_left_out(&pending_rows, &one.cell.name, &corner.name, &latch.data_in);
+                left.extend(pending::liberty_left_out(&pending_rows, &one.cell.name, &corner.name, &latch.enable));
+                let (data, enable) = constraint::liberty_groups(constraints, &one.cell, &left)?;
+                pin_groups.insert(latch.data_in.clone(), data);
+                pin_groups.insert(latch.enable.clone(), enable);
+            }
+            liberty_cells.push(liberty::LibertyCell { cell: &one.cell, pins: &one.pins, timings: timings(one)?, pin_groups });
         }
         rows.extend(qcrit_rows(one, &corner, &pending_rows)?);
         let (pulses, broadening) = pulse_tables(&config, one, &corner, &pending_rows)?;
@@ -268,7 +314,8 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
     }
     let stem = config.file_stem(&corner.name);
     let liberty_path = out.join(format!("{}.lib", stem));
-    write_atomic(&liberty_path, &liberty::write(&config, &corner, &liberty_cells, &command)?)?;
+    let templates = if liberty_cells.iter().any(|one| !one.pin_groups.is_empty()) { constraint::templates() } else { String::new() };
+    write_atomic(&liberty_path, &liberty::write(&config, &corner, &liberty_cells, &templates, &command)?)?;
     let qcrit_path = out.join(format!("{}.qcrit.csv", stem));
     let mut left: Vec<String> = Vec::new();
     for one in &work {
@@ -278,15 +325,22 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode) -> Resul
             }
         }
     }
-    let mut header = sidecar::header(&config, &corner, "critical charge", sidecar::QCRIT_LINES, &command);
+    // every table names the sample it was built for and the cases that the sample left out
+    let with_sample = |mut header: Vec<(String, String)>| {
+        let at = header.len() - 1;
+        header.insert(at, ("sample".into(), sample.unwrap_or("none, every case").to_string()));
+        header.insert(at + 1, ("not_sampled".into(), if unsampled.is_empty() { "none".into() } else { unsampled.join(" ") }));
+        header
+    };
+    let mut header = with_sample(sidecar::header(&config, &corner, "critical charge", sidecar::QCRIT_LINES, &command));
     let at = header.len() - 1;
     header.insert(at, ("left_out".into(), if left.is_empty() { "none".into() } else { left.join(" ") }));
     write_atomic(&qcrit_path, &sidecar::write_qcrit(&header, &rows))?;
     let pulse_path = out.join(format!("{}.pulse.csv", stem));
-    let header = sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command);
+    let header = with_sample(sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command));
     write_atomic(&pulse_path, &sidecar::write_pulse(&header, &pulse_rows))?;
     let broadening_path = out.join(format!("{}.broadening.csv", stem));
-    let header = sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command);
+    let header = with_sample(sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command));
     write_atomic(&broadening_path, &sidecar::write_broadening(&header, &broadening_rows))?;
     report(&work, &corner);
     Ok(Some(Characterized { liberty: liberty_path, qcrit: qcrit_path, pulse: pulse_path, broadening: broadening_path }))
@@ -456,7 +510,7 @@ impl ChargeStage<'_> {
     }
 }
 
-/// One critical-charge job a cell for the (case, loads) asked and not yet simulated; false in plan mode.
+/// One critical-charge job a case for the loads asked and not yet simulated; false in plan mode.
 fn charge_stage(
     context: &ChargeStage,
     work: &mut [CellWork],
@@ -466,32 +520,31 @@ fn charge_stage(
     mode: &Mode,
 ) -> Result<bool> {
     let mut runs = Vec::new();
-    let mut requests_of = Vec::new();
-    for (one, asked) in work.iter().zip(asked) {
-        let mut requests = Vec::new();
+    let mut requests = Vec::new();
+    for (index, (one, asked)) in work.iter().zip(asked).enumerate() {
         for (case, loads) in asked {
-            let needed: Vec<f64> = loads.iter().copied().filter(|load| !one.charges.contains_key(&(*case, key(*load)))).collect();
+            let mut needed: Vec<f64> = loads.iter().copied().filter(|load| !one.charges.contains_key(&(*case, key(*load)))).collect();
             if needed.is_empty() {
                 continue;
             }
-            let stops = needed.iter().map(|load| stop_time(context.config, one, *load)).collect::<Result<Vec<f64>>>()?;
-            requests.push(Request { case: *case, loads: needed, stops });
+            // heaviest first: each bracket starts from the charge of the load before
+            needed.sort_by(|a, b| b.total_cmp(a));
+            needed.dedup();
+            let stops = needed.iter().map(|load| stop_time(context.config, one, *case, *load)).collect::<Result<Vec<f64>>>()?;
+            let request = Request { case: *case, loads: needed, stops };
+            let label = format!("{} c{}", stage_label, case);
+            let case_folder = folder(&one.cell).join(format!("c{}", case));
+            runs.push(context.bench(&one.cell).run(&one.cases, std::slice::from_ref(&request), &case_folder, &label)?);
+            requests.push((index, request));
         }
-        if !requests.is_empty() {
-            runs.push(context.bench(&one.cell).run(&one.cases, &requests, &folder(&one.cell), stage_label)?);
-        }
-        requests_of.push(requests);
     }
     if runs.is_empty() {
         return Ok(true);
     }
     let Some(values) = stage(&runs, mode)? else { return Ok(false) };
-    let mut found = values.into_iter();
-    for (one, requests) in work.iter_mut().zip(&requests_of) {
-        if requests.is_empty() {
-            continue;
-        }
-        let read = qcrit::read(&found.next().unwrap(), requests).map_err(|error| Error(format!("{}: {}", one.cell.name, error)))?;
+    for (found, (index, request)) in values.into_iter().zip(&requests) {
+        let one = &mut work[*index];
+        let read = qcrit::read(&found, std::slice::from_ref(request)).map_err(|error| Error(format!("{}: {}", one.cell.name, error)))?;
         for (case, load, charge) in read {
             one.charges.insert((case, key(load)), charge);
         }
@@ -533,7 +586,7 @@ fn pulse_stage(
                     if ratio * charge > limit || one.pulses.contains_key(&(case, key(load), key(ratio))) {
                         continue;
                     }
-                    strikes.push(Strike { load, charge: ratio * charge, stop: stop_time(context.config, one, load)? });
+                    strikes.push(Strike { load, charge: ratio * charge, stop: stop_time(context.config, one, case, load)? });
                     ratios.push(ratio);
                 }
             }
@@ -599,6 +652,9 @@ fn refine_pulse_loads(config: &Config, one: &mut CellWork, asked: &[(usize, Vec<
                 let get = |load: f64| one.pulses.get(&(*case, key(load), key(*ratio)));
                 // past the charge limit at an end, or no upset at the midpoint: nothing to judge
                 let (Some(low), Some(high), Some(middle)) = (get(ends[0]), get(ends[1]), get(*mid)) else { continue };
+                if low.flipped || high.flipped || middle.flipped {
+                    continue;
+                }
                 let interpolated = table::linear(&ends, &[low.width, high.width], *mid)?;
                 misses.push((*mid, table::miss(interpolated, middle.width, bound.bound_pct, bound.bound_ps * 1e-12)));
                 if !low.filtered && !high.filtered && !middle.filtered {
@@ -633,6 +689,9 @@ fn refine_ratios(config: &Config, one: &mut CellWork) -> Result<()> {
                 let get = |ratio: f64| one.pulses.get(&(case, key(load), key(ratio)));
                 // an interval with an end past the charge limit, or at a none load, is not judged
                 let (Some(low), Some(high), Some(middle)) = (get(ends[0]), get(ends[1]), get(*mid)) else { continue };
+                if low.flipped || high.flipped || middle.flipped {
+                    continue;
+                }
                 let interpolated = table::linear_in_log(&ends, &[low.width, high.width], *mid)?;
                 misses.push((*mid, table::miss(interpolated, middle.width, bound.bound_pct, bound.bound_ps * 1e-12)));
                 if !low.filtered && !high.filtered && !middle.filtered {
@@ -689,6 +748,7 @@ fn pulse_tables(config: &Config, one: &CellWork, corner: &Corner, pending_rows: 
                 next_extreme_v: pulse.map_or(0.0, |pulse| pulse.next_extreme),
             };
             let mut widest: Option<(f64, f64, f64)> = None;
+            let mut flips = 0;
             for ratio in &one.ratios[index] {
                 let Some(charge) = charge else {
                     pulses.push(row(*ratio, None, unmeasured, None));
@@ -701,6 +761,11 @@ fn pulse_tables(config: &Config, one: &CellWork, corner: &Corner, pending_rows: 
                 let Some(pulse) = one.pulses.get(&(index, key(load), key(*ratio))) else {
                     return fail(format!("{} {}: no pulse at {} F and ratio {}", one.cell.name, case.key(), load, ratio));
                 };
+                if pulse.flipped {
+                    pulses.push(row(*ratio, Some(ratio * charge * 1e15), PulseState::Flip, None));
+                    flips += 1;
+                    continue;
+                }
                 let state = if pulse.filtered { PulseState::Filtered } else { PulseState::Pulse };
                 if listed("pulse", load, Some(*ratio)) {
                     pulses.push(row(*ratio, Some(ratio * charge * 1e15), PulseState::Listed, None));
@@ -713,6 +778,7 @@ fn pulse_tables(config: &Config, one: &CellWork, corner: &Corner, pending_rows: 
             let (state, (out, next, largest)) = match widest {
                 Some(_) if listed("broadening", load, None) => (PulseState::Listed, (1.0, 0.0, 0.0)),
                 Some(found) => (PulseState::Pulse, found),
+                None if flips > 0 => (PulseState::Flip, (1.0, 0.0, 0.0)),
                 None if charge.is_some() => (PulseState::Ceiling, (1.0, 0.0, 0.0)),
                 None => (unmeasured, (1.0, 0.0, 0.0)),
             };
@@ -753,9 +819,10 @@ fn delay_above(one: &CellWork, load: f64) -> Result<f64> {
 
 /// The strike time plus 5 tau_fall plus three delays at the load; delay grows with load, so the delay at
 /// the next simulated load above is a safe bound.
-fn stop_time(config: &Config, one: &CellWork, load: f64) -> Result<f64> {
+fn stop_time(config: &Config, one: &CellWork, case: usize, load: f64) -> Result<f64> {
     let strike = &config.strike;
-    Ok(strike.time_ps * 1e-12 + 5.0 * strike.tau_fall_ps * 1e-12 + 3.0 * delay_above(one, load)?)
+    let write = one.cell.write_time(&one.cases[case].inputs);
+    Ok(strike.time_ps * 1e-12 + write + 5.0 * strike.tau_fall_ps * 1e-12 + 3.0 * delay_above(one, load)?)
 }
 
 /// The value of one Liberty table of a group of arcs (the slowest side state) at a simulated point.
@@ -775,7 +842,8 @@ fn timings(one: &CellWork) -> Result<Vec<Timing>> {
     let mut found = Vec::new();
     for (pin, output, group) in liberty::slowest(&arcs) {
         let positive = arcs[group[0]].positive;
-        if group.iter().any(|index| arcs[*index].positive != positive) {
+        let edge = arcs[group[0]].edge;
+        if group.iter().any(|index| arcs[*index].positive != positive || arcs[*index].edge != edge) {
             return fail(format!("{}: {} to {} is not unate", one.cell.name, pin, output));
         }
         let mut tables = Vec::new();
@@ -794,7 +862,7 @@ fn timings(one: &CellWork) -> Result<Vec<Timing>> {
                 values,
             });
         }
-        found.push(Timing { pin, output, positive, tables: tables.try_into().unwrap() });
+        found.push(Timing { pin, output, positive, edge, tables: tables.try_into().unwrap() });
     }
     Ok(found)
 }

@@ -1,5 +1,6 @@
 pub mod cell;
 pub mod config;
+pub mod constraint;
 pub mod deck;
 pub mod error;
 pub mod flow;

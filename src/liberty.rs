@@ -50,6 +50,10 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
         let Some(arc) = arcs.iter().find(|arc| &arc.pin == pin) else {
             return fail(format!("{}: input {} moves no output", cell.name, pin));
         };
+        // a latch's enable starts high, so the first operating point is the open latch's, which is unique
+        let half = delay + rise + width / 2.0;
+        let (from, to, rise_window, fall_window) =
+            if arc.edge { (vdd, 0.0, (half, stop), (0.0, half)) } else { (0.0, vdd, (0.0, half), (half, stop)) };
         caps.push(deck::render(
             "pins_cap.sp",
             &fields([
@@ -57,7 +61,8 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
                 ("when", cell.when(&arc.side)),
                 ("set_inputs", cell::set_inputs(&arc.side, vdd)),
                 ("set_loads", set_loads.join("\n")),
-                ("vdd", vdd.to_string()),
+                ("from", from.to_string()),
+                ("to", to.to_string()),
                 ("delay", number(delay)),
                 ("ramp", number(rise)),
                 ("width", number(width)),
@@ -65,10 +70,10 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
                 ("step", "1p".into()),
                 ("stop", number(stop)),
                 ("tmax", number(rise / 20.0)),
-                ("rise_from", "0".into()),
-                ("rise_to", number(delay + rise + width / 2.0)),
-                ("fall_from", number(delay + rise + width / 2.0)),
-                ("fall_to", number(stop)),
+                ("rise_from", number(rise_window.0)),
+                ("rise_to", number(rise_window.1)),
+                ("fall_from", number(fall_window.0)),
+                ("fall_to", number(fall_window.1)),
             ]),
         )?);
         expect.insert(format!("cr_{}", cell::net(pin)));
@@ -79,7 +84,7 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
     let rise = ramp(grid.last_transition_ns * 1e-9);
     let settle = 16e-9;
     let mut maxcaps = Vec::new();
-    for arc in &arcs {
+    for arc in arcs.iter().filter(|arc| !arc.edge) {
         maxcaps.push(deck::render(
             "pins_maxcap.sp",
             &fields([
@@ -146,7 +151,7 @@ pub fn pins_read(config: &Config, cell: &Cell, values: &Values) -> Result<Pins> 
     }
     let target = config.liberty.max_transition_ns * 1e-9;
     let mut found = Vec::new();
-    for arc in cell.arcs()? {
+    for arc in cell.arcs()?.into_iter().filter(|arc| !arc.edge) {
         let load = get(values, &format!("mc_{}", arc.index))?;
         let slew = get(values, &format!("ms_{}", arc.index))?;
         if (slew - target).abs() > 0.005 * target || load <= config.liberty.first_load_pf * 1e-12 {
@@ -228,28 +233,45 @@ pub fn liberty_run(
         let settles: Vec<f64> = guesses.iter().zip(&ramps).map(|(guess, ramp)| 200e-12 + 6.0 * guess + ramp).collect();
         let steps: Vec<f64> = guesses.iter().map(|guess| (guess / 40.0).max(0.2e-12)).collect();
         let vectors = [vector("ramps", &ramps), vector("loads", &loads), vector("settles", &settles), vector("steps", &steps)].join("\n");
-        let (after_rise, after_fall) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
-        let (level_a, level_b) = if arc.positive { (vdd, 0.0) } else { (0.0, vdd) };
-        blocks.push(deck::render(
-            "liberty_arc.sp",
-            &fields([
-                ("arc", arc.index.to_string()),
-                ("pin", cell::net(&arc.pin)),
-                ("out", cell::net(&arc.output)),
+        // both templates measure the same four names at each point
+        let mut shared = fields([
+            ("arc", arc.index.to_string()),
+            ("pin", cell::net(&arc.pin)),
+            ("out", cell::net(&arc.output)),
+            ("vectors", vectors),
+            ("count", points.len().to_string()),
+            ("vdd", vdd.to_string()),
+            ("middle", number(0.5 * vdd)),
+            ("low", number(0.2 * vdd)),
+            ("high", number(0.8 * vdd)),
+        ]);
+        if arc.edge {
+            let Some(latch) = &cell.latch else {
+                return fail(format!("{}: an edge arc needs a latch", cell.name));
+            };
+            let (close, edge, open) = (20e-12, 20e-12, 500e-12);
+            shared.extend([
+                ("data", cell::net(&latch.data_in)),
+                ("close", number(close)),
+                ("edge", number(edge)),
+                ("open", number(open)),
+                ("low_time", number(open - close - edge)),
+                ("data_at", number(close + 10.0 * edge)),
+            ]);
+            blocks.push(deck::render("liberty_edge.sp", &shared)?);
+        } else {
+            let (after_rise, after_fall) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
+            let (level_a, level_b) = if arc.positive { (vdd, 0.0) } else { (0.0, vdd) };
+            shared.extend([
                 ("when", cell.when(&arc.side)),
                 ("set_inputs", cell::set_inputs(&arc.side, vdd)),
-                ("vectors", vectors),
-                ("count", points.len().to_string()),
-                ("vdd", vdd.to_string()),
-                ("middle", number(0.5 * vdd)),
-                ("low", number(0.2 * vdd)),
-                ("high", number(0.8 * vdd)),
                 ("after_rise", after_rise.into()),
                 ("after_fall", after_fall.into()),
                 ("level_a", level_a.to_string()),
                 ("level_b", level_b.to_string()),
-            ]),
-        )?);
+            ]);
+            blocks.push(deck::render("liberty_arc.sp", &shared)?);
+        }
         for index in 0..points.len() {
             for prefix in ["da", "db", "sr", "sf"] {
                 expect.insert(format!("{}_{}_p{}", prefix, arc.index, index));
@@ -311,6 +333,8 @@ pub struct Timing {
     pub pin: String,
     pub output: String,
     pub positive: bool,
+    /// a latch's opening edge (rising_edge, non_unate) rather than a combinational arc
+    pub edge: bool,
     /// cell_rise, cell_fall, rise_transition, fall_transition, in ns against (ns, pF)
     pub tables: [Table2; 4],
 }
@@ -319,6 +343,8 @@ pub struct LibertyCell<'a> {
     pub cell: &'a Cell,
     pub pins: &'a Pins,
     pub timings: Vec<Timing>,
+    /// timing groups written inside an input pin, such as a latch's constraints, by pin
+    pub pin_groups: BTreeMap<String, String>,
 }
 
 pub fn slowest(arcs: &[Arc]) -> Vec<(String, String, Vec<usize>)> {
@@ -346,7 +372,7 @@ fn table_text(out: &mut String, name: &str, table: &Table2) {
     let _ = writeln!(out, "        }}");
 }
 
-pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &str) -> Result<String> {
+pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], templates: &str, command: &str) -> Result<String> {
     let name = config.file_stem(&corner.name);
     let mut out = String::new();
     let mut sizes = BTreeSet::new();
@@ -399,6 +425,7 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
         let _ = writeln!(out, "    index_1 (\"{}\");", (1..=*rows).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
         let _ = writeln!(out, "    index_2 (\"{}\");\n  }}", (1..=*columns).map(|i| i.to_string()).collect::<Vec<_>>().join(", "));
     }
+    out.push_str(templates);
     for one in cells {
         let cell = one.cell;
         let ground = cell
@@ -412,6 +439,10 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
         for (pin, kind) in &cell.supplies {
             let _ = writeln!(out, "    pg_pin (\"{}\") {{\n      pg_type : {};\n      voltage_name : \"{}\";\n    }}", pin, kind, pin);
         }
+        if let Some(latch) = &cell.latch {
+            let state = cell::LATCH_STATE;
+            let _ = writeln!(out, "    latch (\"{}\", \"{}_N\") {{\n      data_in : \"{}\";\n      enable : \"{}\";\n    }}", state, state, latch.data_in, latch.enable);
+        }
         for pin in &cell.inputs {
             let (rise, fall) = one.pins.capacitance[pin];
             let _ = writeln!(out, "    pin (\"{}\") {{", pin);
@@ -420,7 +451,14 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
             let _ = writeln!(out, "      rise_capacitance : {:.6};", rise * 1e12);
             let _ = writeln!(out, "      fall_capacitance : {:.6};", fall * 1e12);
             let _ = writeln!(out, "      max_transition : {};", config.liberty.max_transition_ns);
-            let _ = writeln!(out, "      related_power_pin : \"{}\";\n      related_ground_pin : \"{}\";\n    }}", cell.power, ground);
+            if cell.latch.as_ref().is_some_and(|latch| latch.enable == *pin) {
+                let _ = writeln!(out, "      clock : true;");
+            }
+            let _ = writeln!(out, "      related_power_pin : \"{}\";\n      related_ground_pin : \"{}\";", cell.power, ground);
+            if let Some(groups) = one.pin_groups.get(pin) {
+                out.push_str(groups);
+            }
+            let _ = writeln!(out, "    }}");
         }
         for (output, expr) in &cell.function_texts {
             let _ = writeln!(out, "    pin (\"{}\") {{", output);
@@ -432,8 +470,12 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], command: &
             for timing in one.timings.iter().filter(|timing| &timing.output == output) {
                 let _ = writeln!(out, "      timing () {{");
                 let _ = writeln!(out, "        related_pin : \"{}\";", timing.pin);
-                let sense = if timing.positive { "positive_unate" } else { "negative_unate" };
-                let _ = writeln!(out, "        timing_sense : {};\n        timing_type : combinational;", sense);
+                let (sense, kind) = match (timing.edge, timing.positive) {
+                    (true, _) => ("non_unate", "rising_edge"),
+                    (false, true) => ("positive_unate", "combinational"),
+                    (false, false) => ("negative_unate", "combinational"),
+                };
+                let _ = writeln!(out, "        timing_sense : {};\n        timing_type : {};", sense, kind);
                 for (index, table) in timing.tables.iter().enumerate() {
                     table_text(&mut out, TABLES[index], table);
                 }

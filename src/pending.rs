@@ -68,6 +68,19 @@ pub fn left_out(rows: &[Row], cell: &str, corner: &str, when: &str, node: &str, 
     lists(rows, &format!("{}/{}/{}/{}/{}", cell, corner, when, node, polarity))
 }
 
+/// Timing groups of a cell's pin left out of the Liberty: `feqcrit-liberty:CELL/CORNER/PIN/TIMING_TYPE`.
+pub fn liberty_left_out(rows: &[Row], cell: &str, corner: &str, pin: &str) -> Vec<String> {
+    let prefix = format!("{}/{}/{}/", cell, corner, pin);
+    let mut kinds: Vec<String> = rows
+        .iter()
+        .filter(|row| row.name == "feqcrit-liberty")
+        .filter_map(|row| row.check.strip_prefix(&prefix).map(str::to_string))
+        .collect();
+    kinds.sort();
+    kinds.dedup();
+    kinds
+}
+
 /// A row of the pulse or broadening table that is listed: `feqcrit-set:CASE/pulse/LOAD/RATIO` or
 /// `feqcrit-set:CASE/broadening/LOAD`, with the load in pF as the table writes it.
 pub fn row_key(case: &str, table: &str, load_pf: f64, ratio: Option<f64>) -> String {
@@ -88,13 +101,15 @@ fn suffix(item: &str) -> String {
 
 /// `feqcrit-set` rows of a corner that name none of the items written for it: a key that lists nothing
 /// would hide nothing, and most likely names a row that moved.
-pub fn stale<'a>(rows: &'a [Row], corner: &str, items: &[String]) -> Vec<&'a Row> {
+pub fn stale<'a>(rows: &'a [Row], corner: &str, items: &[String], unsampled: &[String]) -> Vec<&'a Row> {
     rows.iter()
         .filter(|row| row.name == "feqcrit-set")
         .filter(|row| row.check.split('/').nth(1) == Some(corner))
         .filter(|row| {
             let pattern = format!("{}{}", row.check, suffix(&row.item));
-            !items.iter().any(|item| matches(&pattern, item))
+            // a row of a case that a sample did not build names what the whole build writes
+            let case: Vec<&str> = row.check.split('/').take(5).collect();
+            !items.iter().any(|item| matches(&pattern, item)) && !unsampled.contains(&case.join("/"))
         })
         .collect()
 }
@@ -134,7 +149,7 @@ pub fn configurations(folder: &Path) -> Result<Vec<String>> {
 
 /// What the tables written for one corner hold, as `feqcrit-set` keys name it: every case, those left out
 /// included (the critical-charge table's `left_out` header line), and every pulse and broadening row.
-pub fn written_items(folder: &Path, corner: &str) -> Result<Vec<String>> {
+pub fn written_items(folder: &Path, corner: &str) -> Result<(Vec<String>, Vec<String>)> {
     let read = |suffix: &str| -> Result<String> {
         let mut found = Vec::new();
         for entry in std::fs::read_dir(folder).map_err(|error| Error(format!("{}: {}", folder.display(), error)))? {
@@ -162,7 +177,11 @@ pub fn written_items(folder: &Path, corner: &str) -> Result<Vec<String>> {
     items.extend(broadening.rows.iter().map(|row| row_key(&case(&row.cell, &row.when, &row.node, &row.polarity), "broadening", row.load_pf, None)));
     items.sort();
     items.dedup();
-    Ok(items)
+    let Some(unsampled) = qcrit.header.get("not_sampled") else {
+        return fail(format!("{}: the critical-charge table has no not_sampled line", folder.display()));
+    };
+    let unsampled = unsampled.split_whitespace().filter(|word| *word != "none").map(str::to_string).collect();
+    Ok((items, unsampled))
 }
 
 /// Print the open items; fail when an accuracy gate stands among them, or when a `feqcrit-set` row names
@@ -192,8 +211,8 @@ pub fn guard(pending: &Path, folder: &Path, tables: Option<&Path>) -> Result<()>
     corners.sort();
     for corner in corners {
         let name = corner.file_name().and_then(|name| name.to_str()).unwrap_or("").to_string();
-        let items = written_items(&corner, &name)?;
-        let stale = stale(&rows, &name, &items);
+        let (items, unsampled) = written_items(&corner, &name)?;
+        let stale = stale(&rows, &name, &items, &unsampled);
         if !stale.is_empty() {
             let keys: Vec<&str> = stale.iter().map(|row| row.key.as_str()).collect();
             return fail(format!("{} rows of {} name nothing in {}: {}", keys.len(), pending.display(), corner.display(), keys.join(", ")));
@@ -209,6 +228,14 @@ mod tests {
 
     fn configs() -> Vec<String> {
         vec!["feqcrit".to_string(), "feqcrit_corners".to_string()]
+    }
+
+    #[test]
+    fn liberty_groups_are_left_out_by_pin() {
+        let rows = parse("feqcrit-liberty:c/tt/D/setup_falling  missed off the grid\nfeqcrit-liberty:c/tt/D/hold_falling  missed off the grid\nfeqcrit-liberty:c/ss/D/setup_falling  another corner entirely\nfeqcrit-set:c/tt/D/setup_falling  another kind of row\n").unwrap();
+        assert_eq!(liberty_left_out(&rows, "c", "tt", "D"), vec!["hold_falling", "setup_falling"]);
+        assert!(liberty_left_out(&rows, "c", "tt", "SLEEP_B").is_empty());
+        assert!(liberty_left_out(&rows, "d", "tt", "D").is_empty());
     }
 
     #[test]
@@ -278,7 +305,8 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
             qcrit: Qcrit::Charge(12.6),
             note: String::new(),
         };
-        std::fs::write(folder.join("x.qcrit.csv"), write_qcrit(&header(&[("left_out", left_out)]), &[qcrit])).unwrap();
+        let lines = header(&[("left_out", left_out), ("not_sampled", "inv/tt/A/Y/positive")]);
+        std::fs::write(folder.join("x.qcrit.csv"), write_qcrit(&lines, &[qcrit])).unwrap();
         let pulse = |ratio: f64, state: PulseState| PulseRow {
             cell: "inv".into(),
             when: "!A".into(),
@@ -368,9 +396,15 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
         )
         .unwrap();
         let items = vec!["inv/tt/!A/Y/negative/pulse/0.0024277/1.5".to_string(), "inv/tt/A/Y/positive".to_string()];
-        let found: Vec<&str> = stale(&rows, "tt", &items).iter().map(|row| row.key.as_str()).collect();
+        let found: Vec<&str> = stale(&rows, "tt", &items, &[]).iter().map(|row| row.key.as_str()).collect();
         assert_eq!(found, vec!["feqcrit-set:inv/tt/!A/Y/negative/pulse/0.0024277/1.6"]);
-        assert!(stale(&rows, "tt", &[]).len() == 3);
+        assert!(stale(&rows, "tt", &[], &[]).len() == 3);
+
+        // a row of a case that the sample did not build is not stale, and only that case's
+        let unsampled = vec!["inv/tt/!A/Y/negative".to_string()];
+        assert!(stale(&rows, "tt", &[], &unsampled).len() == 1);
+        let other = vec!["inv/tt/!A/Y/positive".to_string()];
+        assert!(stale(&rows, "tt", &[], &other).len() == 3);
     }
 
 }

@@ -28,7 +28,7 @@ pub enum Check {
     NoUpsetAt { charge_fc: f64 },
     /// between two nones: no upset up to the limit
     NoUpsetUpTo { charge_fc: f64 },
-    /// a masked case: the output keeps its level with the node forced to the other rail
+    /// a masked case: the output keeps its level with the node forced past the other rail
     Masked,
 }
 
@@ -236,8 +236,10 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     let [next_input] = next_inputs.as_slice() else { return fail("the next stage needs one input") };
     let next_pf = liberty_capacitance(&liberty, &config.library.next_stage, next_input)?;
 
+    let write = if cell_config.latch.is_some() { WRITE_TIME } else { 0.0 };
     let deck = Deck {
         cell: &cell,
+        latch: cell_config.latch.as_ref(),
         next: &next,
         next_input,
         next_output,
@@ -246,7 +248,7 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
         vdd: env.vdd,
         tau_rise: tau_rise * 1e-12,
         tau_fall: tau_fall * 1e-12,
-        strike_time: config.strike.time_ps * 1e-12,
+        strike_time: config.strike.time_ps * 1e-12 + write,
         next_pf,
         limit: config.qcrit.max_charge_pc * 1e-12,
     };
@@ -289,14 +291,18 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
 
     let name = |target: replay::Target| -> String {
         let (case, load, ratio) = match target {
-            replay::Target::Cell { case, load, ratio } | replay::Target::Edge { case, load, ratio } => (case, load, Some(ratio)),
+            replay::Target::Cell { case, load, ratio } | replay::Target::Edge { case, load, ratio } | replay::Target::Flip { case, load, ratio } => {
+                (case, load, Some(ratio))
+            }
             replay::Target::Interval { case, load } | replay::Target::Row { case, load } => (case, load, None),
         };
         let grid = &grids[case];
         let place = format!("{}/{}/{}/{}/{}", cell_name, corner.name, cases[case].when, cases[case].node, cases[case].polarity);
         // the rows that the claim rests on, as signoff/pending would list them
         let rows: Vec<(usize, Option<usize>)> = match target {
-            replay::Target::Cell { .. } => [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|(a, b)| (load + a, Some(ratio.unwrap() + b))).collect(),
+            replay::Target::Cell { .. } | replay::Target::Flip { .. } => {
+                [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|(a, b)| (load + a, Some(ratio.unwrap() + b))).collect()
+            }
             replay::Target::Edge { .. } => vec![(load, ratio)],
             replay::Target::Interval { .. } => vec![(load, None), (load + 1, None)],
             replay::Target::Row { .. } => vec![(load, None)],
@@ -395,8 +401,22 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
     Ok(scored)
 }
 
+/// Playback's own write phase of a holding latch: the enable falls at 40 ps and the data moves to its
+/// held value at 340 ps; the strike comes 700 ps after the table's strike time.
+const WRITE_CLOSE: f64 = 40e-12;
+const WRITE_DATA: f64 = 340e-12;
+const WRITE_EDGE: f64 = 30e-12;
+const WRITE_TIME: f64 = 700e-12;
+
+/// A state of the written table: input levels, and for a holding latch the stored value.
+struct State {
+    inputs: Vec<(String, bool)>,
+    stored: Option<bool>,
+}
+
 struct Deck<'a> {
     cell: &'a Subckt,
+    latch: Option<&'a crate::config::LatchConfig>,
     next: &'a Subckt,
     next_input: &'a str,
     next_output: &'a str,
@@ -440,7 +460,7 @@ impl Deck<'_> {
         }
         let inputs: Vec<&String> = self.cell.ports.iter().filter(|port| !self.supplies.contains_key(*port) && *port != self.output).collect();
         for input in &inputs {
-            let _ = writeln!(deck, "vi_{} {} 0 dc 0", input.to_lowercase(), port_net(input));
+            let _ = writeln!(deck, "vi_{} {} 0 pulse(0 0 0 1p 1p 1 2)", input.to_lowercase(), port_net(input));
         }
         let mut dut = vec!["xcell".to_string()];
         dut.extend(self.cell.ports.iter().map(|port| port_net(port)));
@@ -468,6 +488,13 @@ impl Deck<'_> {
             let _ = writeln!(deck, "is_{} 0 {} exp(0 0 {:e} {:e} {:e} {:e})", node.to_lowercase(), net, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
             let _ = writeln!(deck, "rf_{} {} hold_{} 1e15", node.to_lowercase(), net, node.to_lowercase());
             let _ = writeln!(deck, "vf_{} hold_{} 0 dc 0", node.to_lowercase(), node.to_lowercase());
+            if self.latch.is_some() {
+                // a holding latch is forced through a switch that closes after its write phase
+                let _ = writeln!(deck, "sw_{n} {} hold_{n} gate_{n} 0 forcing\nvg_{n} gate_{n} 0 pulse(0 0 0 1p 1p 1 2)", net, n = node.to_lowercase());
+            }
+        }
+        if self.latch.is_some() {
+            let _ = writeln!(deck, ".model forcing sw vt=0.5 vh=0.1 ron=1 roff=1e15");
         }
 
         let mut expect = BTreeSet::new();
@@ -488,11 +515,25 @@ impl Deck<'_> {
             let case = &cases[point.case];
             let sign = sign_of(case)?;
             let _ = writeln!(deck, "* point {}: {} {} {} at {} pF", index, case.when, case.node, case.polarity, point.load_pf);
-            self.setup(&mut deck, case, point.load_pf, &inputs)?;
+            let state = self.setup(&mut deck, case, point.load_pf, &inputs)?;
             let node = case.node.to_lowercase();
+            if point.check == Check::Masked && state.stored.is_some() {
+                // forced once the latch holds its value, and judged at the end of a transient
+                // past the rail by a junction's forward drop, where a strike would clamp it
+                let rail = if sign < 0.0 { -0.7 } else { self.vdd + 0.7 };
+                let (forced_at, stop) = (self.strike_time, self.strike_time + 1e-9);
+                let _ = writeln!(deck, "alter vf_{} dc = {}\nalter @vg_{}[pulse] = [ 0 1 {:e} 1p 1p 1 2 ]", node, rail, node, forced_at);
+                let _ = writeln!(deck, "tran 1p {:e} 0 2p\nmeas tran held find v({}) at={:e}\nlet vx = v({})[length(v({})) - 1]", stop, out_net, forced_at - 2e-12, out_net, out_net);
+                let _ = writeln!(deck, "let hit = abs(vx - held) / ({} / 2)\ndestroy $curplot", self.vdd);
+                let _ = writeln!(deck, "alter @vg_{}[pulse] = [ 0 0 0 1p 1p 1 2 ]\nalter vf_{} dc = 0", node, node);
+                let _ = writeln!(deck, "echo \"pm_p{} = $&hit\" >> values.txt", index);
+                expect.insert(format!("pm_p{}", index));
+                continue;
+            }
             if point.check == Check::Masked {
-                // the node forced to the other rail in DC must leave the output where it was
-                let rail = if sign < 0.0 { 0.0 } else { self.vdd };
+                // the node forced past the other rail in DC must leave the output where it was
+                // past the rail by a junction's forward drop, where a strike would clamp it
+                let rail = if sign < 0.0 { -0.7 } else { self.vdd + 0.7 };
                 let _ = writeln!(deck, "op\nlet vq = v({})\ndestroy $curplot", out_net);
                 let _ = writeln!(deck, "alter vf_{} dc = {}\nalter rf_{} = 1\nop\nlet vx = v({})\ndestroy $curplot", node, rail, node, out_net);
                 let _ = writeln!(deck, "alter rf_{} = 1e15\nalter vf_{} dc = 0\nlet hit = abs(vx - vq) / ({} / 2)", node, node, self.vdd);
@@ -507,6 +548,11 @@ impl Deck<'_> {
                 let _ = writeln!(deck, "  meas tran out_low min v({}) from=0 to={:e}", out_net, stop);
                 let _ = writeln!(deck, "  meas tran out_high max v({}) from=0 to={:e}", out_net, stop);
                 let _ = writeln!(deck, "  let vq = v({})[0]", out_net);
+                if let Some(stored) = state.stored {
+                    let level = if stored { self.vdd } else { 0.0 };
+                    let _ = writeln!(deck, "  meas tran vw find v({}) at={:e}", out_net, self.strike_time - 2e-12);
+                    let _ = writeln!(deck, "  if abs(vw - {l}) > {t}\n    echo \"error point {}: the write phase left {} at $&vw V, not {l} V\" >> values.txt\n    quit\n  end", index, out_net, l = level, t = 0.1 * self.vdd);
+                }
                 let _ = writeln!(deck, "  let hit = 0");
                 let _ = writeln!(deck, "  if vq - out_low > {v} / 2 | out_high - vq > {v} / 2\n    let hit = 1\n  end", v = self.vdd);
                 let _ = writeln!(deck, "  destroy $curplot");
@@ -547,7 +593,7 @@ impl Deck<'_> {
             for (number, strike) in plan.strikes.iter().enumerate() {
                 if let replay::Anchor::Point { point: at, ratio } = strike.anchor {
                     if at == index {
-                        self.strike(&mut deck, number, strike, &format!("{:e} * q_high", ratio), sign, &node, &mut expect);
+                        self.strike(&mut deck, number, strike, &format!("{:e} * q_high", ratio), sign, &node, state.stored.is_some(), &mut expect);
                     }
                 }
             }
@@ -564,12 +610,13 @@ impl Deck<'_> {
             let case = &cases[*at];
             let load_pf = f64::from_bits(*load);
             let _ = writeln!(deck, "* rows of {} {} {} at {} pF", case.when, case.node, case.polarity, load_pf);
-            self.setup(&mut deck, case, load_pf, &inputs)?;
+            let state = self.setup(&mut deck, case, load_pf, &inputs)?;
             let _ = writeln!(deck, "let ok = 1");
             for number in numbers {
                 let strike = &plan.strikes[*number];
                 let replay::Anchor::Grid { charge_fc, .. } = strike.anchor else { continue };
-                self.strike(&mut deck, *number, strike, &format!("{:e}", charge_fc * 1e-15), sign_of(case)?, &case.node.to_lowercase(), &mut expect);
+                let holding = state.stored.is_some();
+                self.strike(&mut deck, *number, strike, &format!("{:e}", charge_fc * 1e-15), sign_of(case)?, &case.node.to_lowercase(), holding, &mut expect);
             }
         }
         let _ = writeln!(deck, "quit\n.endc\n.end");
@@ -596,26 +643,50 @@ fn sign_of(case: &CaseRows) -> Result<f64> {
 }
 
 impl Deck<'_> {
-    /// Inputs of the case's state and the capacitor that makes up the load.
-    fn setup(&self, deck: &mut String, case: &CaseRows, load_pf: f64, inputs: &[&String]) -> Result<()> {
-        let state = logic::parse_when(&case.when)?;
-        for (pin, value) in &state {
+    /// The state that a `when` gives: every input, and for a latch whose enable is low the stored value
+    /// under the output's name.
+    fn state(&self, when: &str, inputs: &[&String]) -> Result<State> {
+        let mut state = logic::parse_when(when)?;
+        let holding = self.latch.is_some_and(|latch| state.iter().any(|(pin, value)| *pin == latch.enable && !*value));
+        let stored = match state.iter().position(|(pin, _)| pin == self.output) {
+            Some(at) if holding => Some(state.remove(at).1),
+            Some(_) => return fail(format!("'{}' names the output {} of an open latch or a logic cell", when, self.output)),
+            None if holding => return fail(format!("'{}' holds the latch but names no stored value", when)),
+            None => None,
+        };
+        for (pin, _) in &state {
             if !inputs.iter().any(|input| *input == pin) {
                 return fail(format!("{} is not an input of {}", pin, self.cell.name));
             }
-            let _ = writeln!(deck, "alter vi_{} dc = {}", pin.to_lowercase(), if *value { self.vdd } else { 0.0 });
         }
         if inputs.len() != state.len() {
-            return fail(format!("'{}' does not set every input of {}", case.when, self.cell.name));
+            return fail(format!("'{}' does not set every input of {}", when, self.cell.name));
+        }
+        Ok(State { inputs: state, stored })
+    }
+
+    /// Inputs of the case's state, written first where a latch holds, and the capacitor that makes up the load.
+    fn setup(&self, deck: &mut String, case: &CaseRows, load_pf: f64, inputs: &[&String]) -> Result<State> {
+        let state = self.state(&case.when, inputs)?;
+        let level = |value: bool| if value { self.vdd } else { 0.0 };
+        for (pin, value) in &state.inputs {
+            let (from, to, at) = match (self.latch, state.stored) {
+                (Some(latch), Some(_)) if *pin == latch.enable => (self.vdd, 0.0, WRITE_CLOSE),
+                (Some(latch), Some(stored)) if *pin == latch.data_in => (level(stored), level(*value), WRITE_DATA),
+                _ => (level(*value), level(*value), 0.0),
+            };
+            let _ = writeln!(deck, "alter @vi_{}[pulse] = [ {} {} {:e} {:e} {:e} 1 2 ]", pin.to_lowercase(), from, to, at, WRITE_EDGE, WRITE_EDGE);
         }
         let _ = writeln!(deck, "alter cl = {:e}", (added_pf(load_pf, self.next_pf)? * 1e-12).max(1e-21));
-        Ok(())
+        Ok(state)
     }
 
     /// One pulse strike where `ok` is 1: widths at vdd/2 from two crossings each, the stop time doubled at
     /// most twice until both waveforms are back; ks says what was seen.
     #[allow(clippy::too_many_arguments)]
-    fn strike(&self, deck: &mut String, number: usize, strike: &replay::Strike, charge: &str, sign: f64, node: &str, expect: &mut BTreeSet<String>) {
+    fn strike(&self, deck: &mut String, number: usize, strike: &replay::Strike, charge: &str, sign: f64, node: &str, holding: bool, expect: &mut BTreeSet<String>) {
+        // a holding latch that stays across vdd/2 has flipped, so its stop time is not doubled
+        let doublings = if holding { 0 } else { 2 };
         let out = format!("p_{}", self.output.to_lowercase());
         let next = "stage1_out";
         let half = self.vdd / 2.0;
@@ -642,7 +713,7 @@ impl Deck<'_> {
         let _ = writeln!(deck, "      if o_back = 1 & (n_cross = 0 | n_back = 1)");
         let _ = writeln!(deck, "        meas tran o_t1 when v({o})={h} cross=1\n        meas tran o_t2 when v({o})={h} cross=2\n        let wo = o_t2 - o_t1", o = out, h = half);
         let _ = writeln!(deck, "        if n_cross = 1\n          meas tran n_t1 when v({n})={h} cross=1\n          meas tran n_t2 when v({n})={h} cross=2\n          let wn = n_t2 - n_t1\n        end", n = next, h = half);
-        let _ = writeln!(deck, "        let ks = 1\n      else\n        let tries = tries + 1\n        if tries > 2\n          let ks = -1\n        else\n          let stop_at = 2 * stop_at\n        end\n      end\n    end");
+        let _ = writeln!(deck, "        let ks = 1\n      else\n        let tries = tries + 1\n        if tries > {}\n          let ks = -1\n        else\n          let stop_at = 2 * stop_at\n        end\n      end\n    end", doublings);
         let _ = writeln!(deck, "    destroy $curplot\n  end\n  {}\nend", exp("0"));
         for (name, value) in [("ks", "ks"), ("wo", "wo"), ("wn", "wn")] {
             let _ = writeln!(deck, "echo \"{}_s{} = $&{}\" >> values.txt", name, number, value);

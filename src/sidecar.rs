@@ -44,6 +44,7 @@ pub const QCRIT_LINES: &[(&str, &str)] = &[
     ("interpolation_linear", "qcrit is linear in load between two neighbouring rows of a case"),
     ("interpolation_log", "ln(qcrit) is linear in load between two neighbouring rows of a case"),
     ("none", "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge"),
+    ("stored", "a latch holding (its enable low in when) carries its stored value in when, written by a write phase before the strike; the pulse table says which strikes flipped it"),
 ];
 
 pub const PULSE_LINES: &[(&str, &str)] = &[
@@ -57,6 +58,7 @@ pub const PULSE_LINES: &[(&str, &str)] = &[
     ("ceiling", "the charge would pass the strike model's limit, and no strike was run"),
     ("none", "the load is none in the critical-charge table"),
     ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out and no interpolation reaches it"),
+    ("flip", "a holding latch's output crossed vdd/2 once and stayed: the stored value flipped, and there is no width"),
     ("time_unit", "ps"),
 ];
 
@@ -66,6 +68,7 @@ pub const BROADENING_LINES: &[(&str, &str)] = &[
     ("none", "the load is none in the critical-charge table"),
     ("ceiling", "every ratio at that load would pass the strike model's charge limit"),
     ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out"),
+    ("flip", "every strike at that load flipped a holding latch, so no pulse was measured"),
     ("time_unit", "ps"),
 ];
 
@@ -137,6 +140,8 @@ pub enum PulseState {
     Masked,
     /// listed in signoff/pending as a miss, so its values are left out
     Listed,
+    /// a holding latch flipped: no width
+    Flip,
 }
 
 impl PulseState {
@@ -148,14 +153,15 @@ impl PulseState {
             PulseState::NoUpset => "none",
             PulseState::Masked => "masked",
             PulseState::Listed => "listed",
+            PulseState::Flip => "flip",
         }
     }
 
     pub fn parse(text: &str) -> Result<PulseState> {
-        [PulseState::Pulse, PulseState::Filtered, PulseState::Ceiling, PulseState::NoUpset, PulseState::Masked, PulseState::Listed]
+        [PulseState::Pulse, PulseState::Filtered, PulseState::Ceiling, PulseState::NoUpset, PulseState::Masked, PulseState::Listed, PulseState::Flip]
             .into_iter()
             .find(|state| state.name() == text)
-            .ok_or_else(|| Error(format!("state '{}' is not pulse, filtered, ceiling, none, masked or listed", text)))
+            .ok_or_else(|| Error(format!("state '{}' is not pulse, filtered, ceiling, none, masked, listed or flip", text)))
     }
 
     /// A strike was run and its widths measured.
@@ -533,6 +539,7 @@ mod tests {
             row(2.0, PulseState::Pulse, 138.9, 138.9),
             row(10.0, PulseState::Ceiling, 0.0, 0.0),
             row(5.0, PulseState::Listed, 0.0, 0.0),
+            row(3.0, PulseState::Flip, 0.0, 0.0),
         ];
         write_pulse(&header, &rows)
     }
@@ -541,7 +548,9 @@ mod tests {
     fn pulse_rows_round_trip_with_their_states() {
         let table = read_pulse(&pulse_sample()).unwrap();
         let states: Vec<PulseState> = table.rows.iter().map(|row| row.state).collect();
-        assert_eq!(states, vec![PulseState::Filtered, PulseState::Pulse, PulseState::Ceiling, PulseState::Listed]);
+        assert_eq!(states, vec![PulseState::Filtered, PulseState::Pulse, PulseState::Ceiling, PulseState::Listed, PulseState::Flip]);
+        // a flip carries its charge and no values
+        assert!((table.rows[4].charge_fc.unwrap() - 37.8).abs() < 1e-9 && table.rows[4].pw_out_ps == 0.0);
         assert_eq!(table.rows[0].pw_next_ps, 0.0);
         assert_eq!(table.rows[0].next_extreme_v, 0.06);
         assert_eq!(table.rows[1].pw_out_ps, 138.9);

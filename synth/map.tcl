@@ -4,14 +4,11 @@ set out $::env(FEQCRIT_SYNTH)
 set here [file dirname [info script]]
 file mkdir $out
 
-# ABC's read_lib refuses a Liberty of fewer than three cell classes, and ours has two (NOT and OR), so
-# ABC maps onto Yosys's own NOT and OR gates and cells.v puts the library's cells in their place.
-# scorr is left out of the ABC script because it warns on a network without flip-flops.
+# scorr is left out of the ABC script because it warns on a network without flip-flops
 yosys read_liberty -lib $liberty
 yosys read_verilog $here/iso_parity.v
 yosys synth -top iso_parity -flatten -noabc
-yosys abc -g OR -script {+strash;dc2;map;topo}
-yosys techmap -map $here/cells.v
+yosys abc -liberty $liberty -script {+strash;dc2;map;topo}
 yosys opt_clean
 yosys check -assert
 yosys stat -liberty $liberty

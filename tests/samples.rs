@@ -21,9 +21,19 @@ fn every_case_starts_at_the_next_stage_input_alone() {
         let lightest = rows.iter().map(|row| row.load_pf).fold(f64::INFINITY, f64::min);
         // the Liberty gives the capacitance to 1e-6 pF
         assert!((lightest - next_input).abs() < 1e-6, "{} {}/{}/{}: first load {} pF, next stage {} pF", cell, when, node, polarity, lightest, next_input);
-        let expected = if node == "X" || node == "Y" { Interpolation::Linear } else { Interpolation::Log };
+        let expected = if ["X", "Y", "Q"].contains(&node.as_str()) { Interpolation::Linear } else { Interpolation::Log };
         assert!(rows.iter().all(|row| row.interpolation == expected), "{} {}/{}/{}", cell, when, node, polarity);
     }
     let inner = table.rows.iter().filter(|row| row.node == "a_68_297" && matches!(row.qcrit, Qcrit::Charge(_))).count();
     assert!(inner > 0, "no inner-node charge in the table");
+}
+
+#[test]
+fn both_stored_values_of_the_latch_are_rows_of_their_own() {
+    let table = read_qcrit(&std::fs::read_to_string("doc/samples/feqcrit_tt.qcrit.csv").unwrap()).unwrap();
+    let latch = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+    for when in ["!D&!SLEEP_B&!Q", "!D&!SLEEP_B&Q"] {
+        let charges = table.rows.iter().filter(|row| row.cell == latch && row.when == when && matches!(row.qcrit, Qcrit::Charge(_))).count();
+        assert!(charges >= 2, "{}: {} charges", when, charges);
+    }
 }

@@ -30,11 +30,13 @@ pub enum Target {
     Interval { case: usize, load: usize },
     /// a broadening row that no interval judges, replayed at its own load
     Row { case: usize, load: usize },
+    /// one third into a (load, ratio) cell whose four corners flipped a holding latch: the fresh strike must flip it too
+    Flip { case: usize, load: usize, ratio: usize },
 }
 
 impl Target {
     pub fn is_pulse(self) -> bool {
-        matches!(self, Target::Cell { .. } | Target::Edge { .. })
+        matches!(self, Target::Cell { .. } | Target::Edge { .. } | Target::Flip { .. })
     }
 }
 
@@ -144,6 +146,12 @@ pub fn expected(grids: &[PulseGrid]) -> BTreeSet<Target> {
                 {
                     found.insert(Target::Cell { case, load, ratio });
                 }
+                if load + 1 < grid.loads.len()
+                    && ratio + 1 < grid.ratios.len()
+                    && [(0, 0), (0, 1), (1, 0), (1, 1)].iter().all(|(a, b)| grid.rows[load + a][ratio + b].state == PulseState::Flip)
+                {
+                    found.insert(Target::Flip { case, load, ratio });
+                }
                 if on_edge(grid, load, ratio) {
                     found.insert(Target::Edge { case, load, ratio });
                 }
@@ -215,6 +223,13 @@ pub fn plan(cases: &[CaseRows], points: &[Point], grids: &[PulseGrid]) -> Result
                     };
                     plan.strikes.push(Strike { target: *target, anchor: Anchor::Point { point, ratio: at }, out_ps, next });
                 }
+                Target::Flip { load, ratio, .. } => {
+                    let Some(point) = point_of(load) else {
+                        return fail(format!("{}: no critical-charge point in the load interval {}", case_name(&cases[case]), load));
+                    };
+                    let at = table::geometric_third(grid.ratios[ratio], grid.ratios[ratio + 1]);
+                    plan.strikes.push(Strike { target: *target, anchor: Anchor::Point { point, ratio: at }, out_ps: 0.0, next: Next::Value(0.0) });
+                }
                 Target::Edge { load, ratio, .. } => {
                     let row = &grid.rows[load][ratio];
                     let Some(charge_fc) = row.charge_fc else {
@@ -256,7 +271,7 @@ pub fn plan(cases: &[CaseRows], points: &[Point], grids: &[PulseGrid]) -> Result
 
 fn target_case(target: Target) -> usize {
     match target {
-        Target::Cell { case, .. } | Target::Edge { case, .. } | Target::Interval { case, .. } | Target::Row { case, .. } => case,
+        Target::Cell { case, .. } | Target::Edge { case, .. } | Target::Interval { case, .. } | Target::Row { case, .. } | Target::Flip { case, .. } => case,
     }
 }
 
@@ -298,6 +313,14 @@ pub fn width_ratio(expected: f64, fresh: f64, percent: f64, absolute: f64) -> f6
 /// The error of one strike as a share of the bound; None where it decides nothing.
 pub fn judge(strike: &Strike, fresh: Fresh, percent: f64, absolute: f64) -> Option<f64> {
     let bound = |value: f64| (percent / 100.0 * value).max(absolute);
+    if let Target::Flip { .. } = strike.target {
+        // a flip is judged by its state alone: a pulse or no crossing where the table flips fails
+        return match fresh {
+            Fresh::NotRun => None,
+            Fresh::CrossedOnce => Some(0.0),
+            Fresh::Widths { .. } | Fresh::NoCrossing => Some(2.0),
+        };
+    }
     match fresh {
         Fresh::NotRun => None,
         // a table width where the fresh run has none, or cannot measure one, fails by its size
@@ -509,6 +532,31 @@ mod tests {
         apart[1].largest_ratio = 5.0;
         let found = expected(&grids_of(&cases, &pulses, &apart));
         assert!(found.contains(&Target::Row { case: 0, load: 0 }) && found.contains(&Target::Row { case: 0, load: 1 }));
+    }
+
+    #[test]
+    fn flip_cells_must_flip() {
+        use PulseState::*;
+        let (cases, pulses, broadening) = sample();
+        let flips: Vec<PulseRow> = pulses.iter().map(|row| PulseRow { state: Flip, pw_out_ps: 0.0, pw_next_ps: 0.0, ..row.clone() }).collect();
+        let none: Vec<BroadeningRow> = broadening.iter().map(|row| BroadeningRow { state: Flip, ..row.clone() }).collect();
+        let found = expected(&grids_of(&cases, &flips, &none));
+        assert_eq!(found, [Target::Flip { case: 0, load: 0, ratio: 0 }, Target::Flip { case: 0, load: 0, ratio: 1 }].into_iter().collect());
+
+        // a cell with a pulse corner among flips is claimed by neither rule
+        let mut mixed = flips.clone();
+        mixed[0] = pulses[3].clone();
+        mixed[0].load_pf = 0.003;
+        let found = expected(&grids_of(&cases, &mixed, &none));
+        assert!(!found.contains(&Target::Flip { case: 0, load: 0, ratio: 0 }) && !found.contains(&Target::Cell { case: 0, load: 0, ratio: 0 }));
+        assert!(found.contains(&Target::Flip { case: 0, load: 0, ratio: 1 }));
+
+        // only a fresh flip passes; a pulse or no crossing fails, and a point not run decides nothing
+        let strike = Strike { target: Target::Flip { case: 0, load: 0, ratio: 0 }, anchor: Anchor::Point { point: 0, ratio: 1.5 }, out_ps: 0.0, next: Next::Value(0.0) };
+        assert_eq!(judge(&strike, Fresh::CrossedOnce, 5.0, 2.0), Some(0.0));
+        assert!(judge(&strike, Fresh::Widths { out_ps: 80.0, next_ps: 70.0 }, 5.0, 2.0).unwrap() > 1.0);
+        assert!(judge(&strike, Fresh::NoCrossing, 5.0, 2.0).unwrap() > 1.0);
+        assert_eq!(judge(&strike, Fresh::NotRun, 5.0, 2.0), None);
     }
 
     fn grids_of(cases: &[CaseRows], pulses: &[PulseRow], broadening: &[BroadeningRow]) -> Vec<PulseGrid> {

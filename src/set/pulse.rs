@@ -4,7 +4,7 @@ use std::path::Path;
 use crate::deck::{self, vector};
 use crate::error::{fail, Result};
 use crate::ngspice::{count, get, Run, Values};
-use crate::set::qcrit::{extra_capacitance, Bench};
+use crate::set::qcrit::{extra_capacitance, failing, far_level, flip_lines, indented, Bench};
 use crate::set::strike::Case;
 
 /// One strike of a case: the total load, the charge and the first stop time.
@@ -36,9 +36,11 @@ pub struct Pulse {
     pub filtered: bool,
     /// how often the stop time was doubled
     pub reruns: usize,
+    /// a latch's output crossed once and stayed: its stored value flipped, and no width is measured
+    pub flipped: bool,
 }
 
-const NAMES: [&str; 6] = ["w", "x", "h", "e", "f", "r"];
+const NAMES: [&str; 7] = ["w", "x", "h", "e", "f", "r", "k"];
 
 impl Bench<'_> {
     /// One session a cell: every strike of every request, with the extremes read before any crossing.
@@ -59,6 +61,26 @@ impl Bench<'_> {
             let mut fields = self.case_fields(request.case, case)?;
             // a finer step than the critical-charge deck's: widths near the next stage's edge are steep
             fields.insert("tmax", "1p".to_string());
+            // a holding latch still across vdd/2 after two doublings has flipped; elsewhere that fails the job
+            let flip = ["let flipped = 1", "let done = 1", "let width = 0", "let next_width = 0", "let next_crosses = 0"];
+            let name = format!("c{}", request.case);
+            let (once, settled) = if self.cell.holding(&case.inputs).is_some() {
+                // an output settled at the far rail has flipped the latch, and needs no longer run
+                let far = far_level(case, self.corner.vdd);
+                let mut settled = indented(6, &["let late_at = 0.9 * stop", &format!("meas tran late find v({}) at=$&late_at", fields["out"])]);
+                settled.push('\n');
+                settled.push_str(&indented(6, &[&format!("if abs(last - {}) < 0.1 * vdd & abs(last - late) < 0.02 * vdd", far)]));
+                settled.push('\n');
+                settled.push_str(&indented(8, &flip));
+                settled.push('\n');
+                settled.push_str(&indented(6, &["end"]));
+                (flip_lines(10, &name, "point $&point", far, &flip), settled)
+            } else {
+                (failing(10, &name, "point $&point", "a pulse crosses once, at $&charge C"), String::new())
+            };
+            fields.insert("once", once);
+            fields.insert("settled", settled);
+            fields.insert("reruns", "2".to_string());
             fields.extend([
                 ("vectors", vectors.join("\n")),
                 ("count", request.strikes.len().to_string()),
@@ -68,7 +90,9 @@ impl Bench<'_> {
             ]);
             blocks.push(deck::render("pulse_case.sp", &fields)?);
         }
-        self.session("pulse.sp", "pulse", stage, &blocks, &[], folder, expect)
+        let asked: Vec<usize> = requests.iter().map(|request| request.case).collect();
+        let time = [("time", crate::deck::number(self.session_time(cases, &asked)?))];
+        self.session("pulse.sp", "pulse", stage, &blocks, &time, folder, expect)
     }
 }
 
@@ -95,8 +119,16 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, Strike,
                 next_extreme: get(values, &name("e"))?,
                 filtered: !crossed,
                 reruns: count(values, &name("r"))?,
+                flipped: flag(values, &name("k"))?,
             };
             let place = || format!("case c{} at {:e} F and {:e} C", request.case, strike.load, strike.charge);
+            if pulse.flipped {
+                if pulse.width != 0.0 || pulse.next_width != 0.0 || crossed {
+                    return fail(format!("{}: a flip with widths {:e} s and {:e} s", place(), pulse.width, pulse.next_width));
+                }
+                found.push((request.case, *strike, pulse));
+                continue;
+            }
             if pulse.width <= 0.0 {
                 return fail(format!("{}: the output's pulse is {:e} s wide", place(), pulse.width));
             }
@@ -132,6 +164,7 @@ mod tests {
             ("e_c2_p0", 0.5),
             ("f_c2_p0", crossed),
             ("r_c2_p0", reruns),
+            ("k_c2_p0", 0.0),
         ])
     }
 
@@ -147,6 +180,24 @@ mod tests {
 
     fn read_one(values: &Values) -> Pulse {
         read(values, &requests()).unwrap()[0].2
+    }
+
+    #[test]
+    fn a_flip_reads_without_widths() {
+        let mut flip = one(0.0, 0.0, 0.0, 0.0);
+        flip.insert("k_c2_p0".into(), 1.0);
+        let pulse = read_one(&flip);
+        assert!(pulse.flipped && pulse.width == 0.0);
+        // a flip with a width, or one whose next stage crossed, is garbled
+        let mut wide = one(60e-12, 0.0, 0.0, 0.0);
+        wide.insert("k_c2_p0".into(), 1.0);
+        assert!(read(&wide, &requests()).is_err());
+        let mut crossed = one(0.0, 0.0, 1.0, 0.0);
+        crossed.insert("k_c2_p0".into(), 1.0);
+        assert!(read(&crossed, &requests()).is_err());
+        let mut half = one(0.0, 0.0, 0.0, 0.0);
+        half.insert("k_c2_p0".into(), 0.5);
+        assert!(read(&half, &requests()).is_err());
     }
 
     #[test]

@@ -63,6 +63,9 @@ impl Bench<'_> {
         let mut blocks = Vec::new();
         for request in requests {
             let case = &cases[request.case];
+            if request.loads.windows(2).any(|pair| pair[1] >= pair[0]) {
+                return crate::error::fail(format!("case c{}: loads must fall, so each bracket starts from a heavier load's charge", request.case));
+            }
             let extras = request.loads.iter().map(|load| extra_capacitance(*load, self.next_capacitance)).collect::<Result<Vec<f64>>>()?;
             let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops)].join("\n");
             for index in 0..request.loads.len() {
@@ -70,8 +73,15 @@ impl Bench<'_> {
                     expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
                 }
             }
+            // a holding latch's upset is decided at the first stop, since a flip never comes back; the
+            // pulse table says which strikes flipped it
             let mut fields = self.case_fields(request.case, case)?;
+            let once = match self.cell.holding(&case.inputs) {
+                Some(_) => indented(10, &["let done = 1"]),
+                None => failing(10, &format!("c{}", request.case), "load $&load_index", "the output crosses once, at $&charge C"),
+            };
             fields.extend([
+                ("once", once),
                 ("vectors", vectors),
                 ("count", request.loads.len().to_string()),
                 ("node_cap", number(case.node_capacitance)),
@@ -82,9 +92,26 @@ impl Bench<'_> {
             ]);
             blocks.push(deck::render("qcrit_case.sp", &fields)?);
         }
-        let charge_limit = [("charge_limit", number(limits.max_charge_pc * 1e-12))];
-        self.session("qcrit.sp", "qcrit", stage, &blocks, &charge_limit, folder, expect)
+        let asked: Vec<usize> = requests.iter().map(|request| request.case).collect();
+        let extra = [("charge_limit", number(limits.max_charge_pc * 1e-12)), ("time", number(self.session_time(cases, &asked)?))];
+        self.session("qcrit.sp", "qcrit", stage, &blocks, &extra, folder, expect)
     }
+
+    /// The strike's time in a case's transients: after the write phase where its state has one.
+    pub fn strike_time(&self, case: &Case) -> f64 {
+        self.config.strike.time_ps * 1e-12 + self.cell.write_time(&case.inputs)
+    }
+
+    /// The one strike time of a session's cases.
+    pub fn session_time(&self, cases: &[Case], asked: &[usize]) -> Result<f64> {
+        let times: Vec<f64> = asked.iter().map(|case| self.strike_time(&cases[*case])).collect();
+        match times.first() {
+            Some(first) if times.iter().all(|time| time == first) => Ok(*first),
+            Some(_) => crate::error::fail(format!("{}: one session cannot hold cases with different strike times", self.cell.name)),
+            None => crate::error::fail(format!("{}: a session with no case", self.cell.name)),
+        }
+    }
+
 
     /// The fields of a case block that every strike deck shares.
     pub fn case_fields(&self, index: usize, case: &Case) -> Result<BTreeMap<&'static str, String>> {
@@ -96,7 +123,9 @@ impl Bench<'_> {
             ("polarity", case.polarity.name().to_string()),
             ("node", case.node.clone()),
             ("when", case.when.clone()),
-            ("set_inputs", cell::set_inputs(&case.inputs, self.corner.vdd)),
+            ("set_inputs", self.cell.state_lines(&case.inputs, self.corner.vdd)?),
+            ("quiet", if case.output_high { self.corner.vdd } else { 0.0 }.to_string()),
+            ("reruns", if self.cell.holding(&case.inputs).is_some() { "0" } else { "2" }.to_string()),
             ("sign", case.polarity.sign().to_string()),
             ("node_index", case.node_index.to_string()),
             ("tmax", "2p".to_string()),
@@ -140,7 +169,6 @@ impl Bench<'_> {
             ("vdd", vdd.to_string()),
             ("tau_rise", number(strike.tau_rise_ps * 1e-12)),
             ("tau_fall", number(strike.tau_fall_ps * 1e-12)),
-            ("time", number(strike.time_ps * 1e-12)),
             ("cases", blocks.join("\n")),
         ]);
         fields.extend(extra.iter().cloned());
@@ -154,6 +182,37 @@ impl Bench<'_> {
             expect,
         })
     }
+}
+
+/// Deck lines at a block's depth.
+pub fn indented(depth: usize, lines: &[&str]) -> String {
+    lines.iter().map(|line| format!("{}{}", " ".repeat(depth), line)).collect::<Vec<_>>().join("\n")
+}
+
+/// Deck lines that fail the job with a message naming the case.
+pub fn failing(depth: usize, case: &str, place: &str, message: &str) -> String {
+    let echo = format!("echo \"error case {} {}: {}\" >> values.txt", case, place, message);
+    indented(depth, &[&echo, "quit"])
+}
+
+/// The rail that a flipped output ends at.
+pub fn far_level(case: &Case, vdd: f64) -> f64 {
+    if case.output_high { 0.0 } else { vdd }
+}
+
+/// Deck lines for an output still across vdd/2 at the last stop: a flip where it sits within 10% of vdd
+/// of the far rail, and a failed job where it is still on its way, which decides nothing.
+pub fn flip_lines(depth: usize, case: &str, place: &str, far: f64, flip: &[&str]) -> String {
+    let check = format!("if abs(last - {}) > 0.1 * vdd", far);
+    let message = format!("the output sits at $&last V at the last stop, neither back nor at the far rail {} V", far);
+    let mut text = indented(depth, &[&check]);
+    text.push('\n');
+    text.push_str(&failing(depth + 2, case, place, &message));
+    text.push('\n');
+    text.push_str(&indented(depth, &["end"]));
+    text.push('\n');
+    text.push_str(&indented(depth, flip));
+    text
 }
 
 /// The capacitor beside the next stage's input that makes up a total load; a load below that input cannot be built.

@@ -36,6 +36,15 @@ impl Polarity {
     }
 }
 
+/// How far past a rail the masking test forces a node: a strike drives a node beyond the rail until its
+/// junction clamps, and there a device that is off at the rail can conduct.
+pub const CLAMP_V: f64 = 0.7;
+
+/// The level that the masking test forces a node to: below ground (index 0) or above vdd (index 1).
+pub fn forced_level(rail: usize, vdd: f64) -> f64 {
+    if rail == 0 { -CLAMP_V } else { vdd + CLAMP_V }
+}
+
 /// One (state, node, polarity) of a cell.
 #[derive(Debug, Clone)]
 pub struct Case {
@@ -84,7 +93,7 @@ pub fn cases(cell: &Cell, states: &[StateFacts], vdd: f64) -> Result<Vec<Case>> 
                 Some(format!(
                     "{} forced to {} V leaves {} at {:.3} V",
                     node.node,
-                    if rail == 0 { 0.0 } else { vdd },
+                    forced_level(rail, vdd),
                     output,
                     forced
                 ))

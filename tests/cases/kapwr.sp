@@ -1,4 +1,4 @@
-* KAPWR placement: lpflow_clkinvkapwr_2 with VPWR and KAPWR on their own sources
+* KAPWR placement: {{cell}} with VPWR and KAPWR on their own sources
 .include header.spice
 .include cell.spice
 v_vpwr vpwr 0 {{vpwr}}
@@ -7,16 +7,16 @@ v_vgnd vgnd 0 0
 v_vnb vnb 0 0
 v_vpb vpb 0 1.8
 v_a a 0 pulse(0 1.8 1n 50p 50p 2n 4n)
-xdut a kapwr vgnd vnb vpb vpwr y sky130_fd_sc_hd__lpflow_clkinvkapwr_2
-c_y y 0 10f
+xdut {{ports}} {{cell}}
+c_out out 0 10f
 .control
 tran 1p 4n
-meas tran y_low_input find v(y) at=0.9n
-meas tran y_high_input find v(y) at=2.9n
-meas tran y_top max v(y)
-echo "y_low_input = $&y_low_input" >> values.txt
-echo "y_high_input = $&y_high_input" >> values.txt
-echo "y_top = $&y_top" >> values.txt
+meas tran out_low_input find v(out) at=0.9n
+meas tran out_high_input find v(out) at=2.9n
+meas tran out_top max v(out)
+echo "out_low_input = $&out_low_input" >> values.txt
+echo "out_high_input = $&out_high_input" >> values.txt
+echo "out_top = $&out_top" >> values.txt
 quit
 .endc
 .end

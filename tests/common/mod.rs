@@ -91,7 +91,11 @@ pub fn bisect(
     let bench = qcrit::Bench { config, corner, cell, next, next_capacitance, header };
     let requests: Vec<Request> = asked
         .iter()
-        .map(|(case, loads)| Request { case: *case, loads: loads.clone(), stops: loads.iter().map(|_| 1.5e-9).collect() })
+        .map(|(case, loads)| {
+            let mut loads = loads.clone();
+            loads.sort_by(|a, b| b.total_cmp(a));
+            Request { case: *case, stops: loads.iter().map(|_| 1.5e-9).collect(), loads }
+        })
         .collect();
     let run = bench.run(cases, &requests, &folder.join("qcrit"), "test").map_err(|error| error.to_string())?;
     let values = run.execute().map_err(|error| error.to_string())?;

@@ -6,9 +6,10 @@ ngspice session a cell, measures the pulse that a stronger strike leaves at the 
 the next stage, and writes an NLDM Liberty together with sidecar tables of critical charge, pulse width and
 broadening against load. Every number comes from our own ngspice runs.
 
-This first slice covers three cells at tt_025C_1v80: sky130_fd_sc_hd__inv_1,
-sky130_fd_sc_hd__lpflow_clkinvkapwr_2 and sky130_fd_sc_hd__lpflow_inputiso1p_1. What is not built yet is
-listed in [signoff/pending](signoff/pending).
+The library covers six cells at tt_025C_1v80: sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__lpflow_clkinvkapwr_2,
+sky130_fd_sc_hd__lpflow_inputiso1p_1, sky130_fd_sc_hd__lpflow_isobufsrc_4, sky130_fd_sc_hd__lpflow_clkbufkapwr_8
+and the input isolation latch sky130_fd_sc_hd__lpflow_inputisolatch_1. What is not built yet, and what missed
+and is left out, is listed in [signoff/pending](signoff/pending).
 
 ## Set-up on a fresh machine
 
@@ -16,7 +17,13 @@ listed in [signoff/pending](signoff/pending).
     make test     # what CI runs: unit and ngspice tests, a fresh library, the mapping, the pending guard and signoff run
 
 Both need Rust (cargo), ngspice, Yosys, OpenSTA (`sta`), the sky130A kit under `$PDK_ROOT`, GNU make and
-patch, and the sign-off command `signoff`, which the project needs as its sign-off tool. `.ci/run` installs
+patch, and the sign-off command `signoff`, which the project needs as its sign-off tool.
+
+`make test` builds the fixed sample `ci` of `feqcrit.toml`, so that CI ends within 45 minutes on 2 cores:
+every cell's Liberty, every strike case of inv_1, lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1, and the
+cases that the `[[sample]]` entries name for lpflow_isobufsrc_4, lpflow_clkbufkapwr_8 and the latch. `make`
+builds every case, and `make signoff` after it judges the whole build. The critical-charge table's
+`not_sampled` line names the cases that a sample left out. `.ci/run` installs
 make and patch from Debian's packages and then calls `make test`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is signed off.
@@ -25,16 +32,18 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 
 | file in build/lib/tt/ | contents |
 |---|---|
-| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins |
+| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins; for the latch its latch group, D to Q, SLEEP_B to Q (rising_edge) and min_pulse_width of SLEEP_B |
 | feqcrit_tt.qcrit.csv | critical charge for each cell, when, node, polarity and load, with a `#` header |
 | feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
 | feqcrit_tt.broadening.csv | broadening factor for each case and load |
 
-A row of the critical-charge table holds a charge in fC, `masked` where forcing the node to the other rail
-in DC leaves the output where it was, or `none` where the case did not upset up to the bracket's limit at
+A row of the critical-charge table holds a charge in fC, `masked` where forcing the node 0.7 V past the
+other rail in DC leaves the output where it was, or `none` where the case did not upset up to the bracket's limit at
 that load (the load masks it electrically). The load is the total capacitance on the struck output net,
 the next stage's input included, and the first row of every case is that input alone (a single inv_1 on a
-short net). Each row names how to read between it and the next row of its case:
+short net). The latch holding (SLEEP_B low) has a state for each stored value, and `when` carries it, as in
+D&!SLEEP_B&Q; each such state is written by a write phase and checked on Q before the strike. Each row names
+how to read between it and the next row of its case:
 
 | interpolation | between two rows of a case | used for |
 |---|---|---|
@@ -57,6 +66,7 @@ holds:
 | `ceiling` | r times qcrit would pass the strike model's limit of 10 pC, so nothing was struck |
 | `none`, `masked` | as the critical-charge row |
 | `listed` | the row missed in playback and is listed in signoff/pending with its error; no values |
+| `flip` | a holding latch's output crossed vdd/2 once and settled at the far rail: the stored value flipped, no width |
 
 Between a `filtered` row and a `pulse` row the next stage's width lies between 0 and the wider neighbour.
 The broadening factor is the widest pulse behind the next stage over the widest at the output, over the
@@ -66,7 +76,7 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
 | command | what it does |
 |---|---|
-| `feqcrit characterize feqcrit.toml --corner tt [--jobs N]` | plans, runs and collects every job, then writes the Liberty and the sidecar |
+| `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage |
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
 | `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written critical-charge, pulse and broadening tables at points they never held |
@@ -87,7 +97,7 @@ its signoff folder.
 |---|---|
 | src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit, pulse), table, liberty, sidecar, playback (replay), mapping, paths, pending, flow |
 | decks/ | SPICE deck templates with their .control loops |
-| synth/ | iso_parity.v, the Yosys script map.tcl and cells.v, which places the library's cells for Yosys's NOT and OR |
+| synth/ | iso_parity.v and the Yosys script map.tcl, which maps it onto the Liberty with `abc -liberty` |
 | sta/ | paths.tcl, the OpenSTA script of the timed-path bench |
 | signoff/ | feqcrit.toml for signoff, and pending |
 | tests/cases/ | inputs written for the tests |
