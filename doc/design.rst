@@ -329,71 +329,86 @@ patched copy of polarity_swapped and shows that the exchange holds with two, thr
 Figures
 -------
 
-From ``.ci/run`` on a clean clone of commit 93959c3, on 2 cores (``taskset -c 0,1``) with an empty HOME
-(2026-12-19), which ended in SIGNOFF PASS after 997 s in all:
+From ``.ci/run`` on a clean clone of commit 72ea374, on 2 cores (``taskset -c 0,1``) with an empty HOME
+(2026-12-20), which ended in SIGNOFF PASS after 2089 s in all (3562 core-seconds of user time), on the sample ``ci``.
+Of the sign-off, logic and arcs took 208 s, the spec check with its seven benches 414 s and the four faults
+636 s. The four faults run side by side, and the latch fault's copy ran for 503 s of those, because the
+longer feedback devices change every deck of the latch, its Liberty included. The same figures
+came from a ``signoff run`` of that build on 8 cores.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
      - inv_1
-     - lpflow_clkinvkapwr_2
-     - lpflow_inputiso1p_1
+     - clkinvkapwr_2
+     - inputiso1p_1
+     - isobufsrc_4
+     - clkbufkapwr_8
+     - inputisolatch_1
+   * - cases built (of all)
+     - 2
+     - 2
+     - 9
+     - 4 of 9
+     - 2 of 4
+     - 2 of 38
    * - qcrit_worst_ratio (at most 1)
-     - 0.140
-     - 0.101
-     - 0.466
-   * - qcrit_points (at least 10, 10, 39)
+     - 0.138
+     - 0.094
+     - 0.535
+     - 0.156
+     - 0.243
+     - 0.063
+   * - qcrit_points
      - 12
      - 16
      - 78
+     - 14
+     - 16
+     - 12
    * - pw_worst_ratio (at most 1)
-     - 0.982
-     - 0.956
-     - 0.974
+     - 0.978
+     - 0.921
+     - 0.958
+     - 0.939
+     - 0.942
+     - 0 (every strike flips)
    * - pulse_points
-     - 107
+     - 97
      - 137
-     - 549
+     - 540
+     - 125
+     - 121
+     - 72
    * - bf_worst_pct (at most 5)
      - 0.33
      - 0.39
-     - 1.67
+     - 0.70
+     - 0.37
+     - 0.34
+     - none
    * - bf_points
      - 12
      - 16
      - 77
-   * - listed pulse rows (of all pulse rows)
-     - 10 of 140
-     - 16 of 180
-     - 115 of 929, and 1 broadening row
-   * - rows a case
-     - 7
-     - 9
-     - 7 on X; 22, 13, 12 and 13 on a_68_297
-   * - max_capacitance, pF
-     - 0.1403
-     - 0.4225
-     - 0.1412
+     - 14
+     - 16
+     - 0
 
-Every shortfall was 0. The worst pulse point of inv_1 lies one third into 2.43 to 3.27 fF and r = 1.5 to
-1.73 of (!A, Y, negative), where the next stage's width is 85.9 ps from the table against 90.3 ps fresh,
-and that of lpflow_clkinvkapwr_2 in the same place of its own table. That of lpflow_inputiso1p_1 lies one
-third into 55 to 98 fF and r = 1.1 to 1.17 of (!A&SLEEP, a_68_297, positive). The worst broadening factor
-is the row of (!A&!SLEEP, a_68_297, negative) at 0.1291 pF, 2.944 in the table against 2.994 fresh, next to
-the load where the case stops upsetting; on the output nodes it stays under 0.4%.
+Every shortfall was 0. The median error of delays and slews against the kit's tt tables was 5.71% (at most
+10%), and all 82 arcs items passed, among them the latch's D to Q, SLEEP_B to Q and min_pulse_width. The
+faults were caught with ratios of 19984 (charge_scaled_1000), 17.4 (threshold_at_rail), 19.2
+(polarity_swapped) and 2.60 (latch_feedback_length). The timed paths agree within 1.36%.
 
-The critical-charge figures of inv_1 and lpflow_clkinvkapwr_2 are those of the run on 9281929. On
-lpflow_inputiso1p_1 the twelve loads that the pulse widths added to the inner-node cases are rows of the
-critical-charge table too, and its worst point moved from 0.549 to 0.466. The median error of delays and
-slews against the kit's tt tables was 6.39% over 1560 entries (at most 10%), all 36 arcs items passed, and
-the three committed samples equal the built files. The faults were caught with ratios of 19982
-(charge_scaled_1000), 17.4 (threshold_at_rail) and 19.2 (polarity_swapped). The timed paths agree within
-0.41% (path 3 below).
-
-In this run the spec check, which runs the four benches, took 206 s and the faults 426 s, against 829 s in
-all on 9281929 before the pulse tables. A second run, on be937a4 with the same tables, gave the same figures
-and took 1335 s (spec 264 s, faults 616 s), so the time of a run on this machine varies by about a third.
+Rows that missed are listed on ``signoff/pending``: besides the rows of issue 3, four pulse rows of inv_1
+and eight of lpflow_inputiso1p_1 that moved past the bound with this build's tables, and for the two new
+logic cells the rows that the whole build's playback showed. The whole build (``make``, every case, on 8
+cores, 2026-12-20) came to about 10,250 core-seconds of characterisation; before its misses were listed,
+the playback of lpflow_isobufsrc_4 gave a worst critical-charge ratio of 0.387 and a worst width ratio of
+4.30, and that of lpflow_clkbufkapwr_8 1.76 (the case (!A, a_110_47, negative) at 0.69 pF, now left out)
+and 3.25. The whole build's playback of the latch stopped on an ngspice time-step failure (see
+``signoff/pending``).
 
 Mapping and timed paths
 -----------------------
@@ -427,25 +442,29 @@ non-controlling level, and because a cell's output is known only when every valu
 gives the same level, the side input cannot glitch while the start moves. A path that no vector sensitises
 fails the bench.
 
-From the ``timed_paths`` bench of the sample ``ci`` built in this issue (``signoff run --only spec``,
-2026-12-20), whose Liberty equals ``doc/samples/feqcrit_tt.lib``:
+From the ``timed_paths`` bench of ``.ci/run`` on a clean clone of commit 72ea374 (2026-12-20), whose
+Liberty equals ``doc/samples/feqcrit_tt.lib``:
 
 .. list-table::
    :header-rows: 1
 
-   * - path
+   * - path (7 cells each)
+     - side inputs held
      - STA, ns
      - ngspice, ns
      - error
-   * - 1
+   * - data[5] rising to parity falling
+     - data[4] = 1, others 0
      - 1.3036
      - 1.2883
      - 1.19%
-   * - 2
+   * - sleep rising to parity falling
+     - data[4] = 1, others 0
      - 1.2997
      - 1.2842
      - 1.21%
-   * - 3
+   * - data[1] rising to parity falling
+     - data[0] = 1, others 0
      - 1.2878
      - 1.2705
      - 1.36%
