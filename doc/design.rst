@@ -247,7 +247,9 @@ vdd of the far rail and has moved less than 2% of vdd over the last tenth of the
 run. Otherwise the stop is doubled as in the other cells, and an output still across after two doublings
 but short of the far rail fails the job. A strike on Q itself, which lies outside the loop, comes back
 like a logic cell's pulse (``tests/latch.rs``). A broadening row whose strikes all flipped is ``flip``.
-Playback replays a cell whose four corners flipped one third into it, and the fresh strike must flip too.
+Playback replays a cell whose four corners flipped one third into it, and the fresh strike must flip too,
+by the same settled-at-the-far-rail rule written again in the playback deck; an output that crossed once
+but never settled there fails the cell.
 
 **Timing.** D to Q is the combinational arc of the open latch. SLEEP_B to Q (``rising_edge``,
 ``non_unate``) has a deck of its own (``decks/liberty_edge.sp``): the latch closes holding 0, D rises,

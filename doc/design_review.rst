@@ -356,7 +356,9 @@ third read the fixed sample that CI builds (rows D1 to D5).
        state is decided at the first stop, since an upset that flips never comes back; the pulse table says
        which strikes flipped. The loop's own nodes are not named, because they are the extraction's names
      - ``tests/latch.rs`` (a_stored_value_that_the_write_failed_to_set_fails_the_job: at 1.5 times the
-       critical charge a strike on a_476_47 flips the latch holding 1, and one on Q is a pulse that comes back)
+       critical charge a strike on a_476_47 flips the latch holding 1, and one on Q is a pulse that comes back);
+       playback applies the rule again in its own deck, and a crossing that never settles fails a flip cell
+       (``playback::replay::tests::flip_cells_must_flip``, ``a_settled_flip_reads_without_widths``)
    * - L2
      - forcing a node to the rail masked strikes that drive it past the rail: a_381_47 driven below ground
        turns on the transmission nFET that is off while the latch holds

@@ -401,6 +401,9 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
     Ok(scored)
 }
 
+/// How far past a rail a masked case's node is forced: a strike drives it there until its junction clamps.
+const CLAMP_V: f64 = 0.7;
+
 /// Playback's own write phase of a holding latch: the enable falls at 40 ps and the data moves to its
 /// held value at 340 ps; the strike comes 700 ps after the table's strike time.
 const WRITE_CLOSE: f64 = 40e-12;
@@ -502,7 +505,7 @@ impl Deck<'_> {
         let _ = writeln!(deck, "set noaskquit");
         for name in [
             "q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged", "ok", "tries", "wo", "wn", "ks",
-            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back",
+            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back", "o_far", "o_late_at",
         ] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
@@ -519,8 +522,7 @@ impl Deck<'_> {
             let node = case.node.to_lowercase();
             if point.check == Check::Masked && state.stored.is_some() {
                 // forced once the latch holds its value, and judged at the end of a transient
-                // past the rail by a junction's forward drop, where a strike would clamp it
-                let rail = if sign < 0.0 { -0.7 } else { self.vdd + 0.7 };
+                let rail = if sign < 0.0 { -CLAMP_V } else { self.vdd + CLAMP_V };
                 let (forced_at, stop) = (self.strike_time, self.strike_time + 1e-9);
                 let _ = writeln!(deck, "alter vf_{} dc = {}\nalter @vg_{}[pulse] = [ 0 1 {:e} 1p 1p 1 2 ]", node, rail, node, forced_at);
                 let _ = writeln!(deck, "tran 1p {:e} 0 2p\nmeas tran held find v({}) at={:e}\nlet vx = v({})[length(v({})) - 1]", stop, out_net, forced_at - 2e-12, out_net, out_net);
@@ -532,8 +534,7 @@ impl Deck<'_> {
             }
             if point.check == Check::Masked {
                 // the node forced past the other rail in DC must leave the output where it was
-                // past the rail by a junction's forward drop, where a strike would clamp it
-                let rail = if sign < 0.0 { -0.7 } else { self.vdd + 0.7 };
+                let rail = if sign < 0.0 { -CLAMP_V } else { self.vdd + CLAMP_V };
                 let _ = writeln!(deck, "op\nlet vq = v({})\ndestroy $curplot", out_net);
                 let _ = writeln!(deck, "alter vf_{} dc = {}\nalter rf_{} = 1\nop\nlet vx = v({})\ndestroy $curplot", node, rail, node, out_net);
                 let _ = writeln!(deck, "alter rf_{} = 1e15\nalter vf_{} dc = 0\nlet hit = abs(vx - vq) / ({} / 2)", node, node, self.vdd);
@@ -685,8 +686,6 @@ impl Deck<'_> {
     /// most twice until both waveforms are back; ks says what was seen.
     #[allow(clippy::too_many_arguments)]
     fn strike(&self, deck: &mut String, number: usize, strike: &replay::Strike, charge: &str, sign: f64, node: &str, holding: bool, expect: &mut BTreeSet<String>) {
-        // a holding latch that stays across vdd/2 has flipped, so its stop time is not doubled
-        let doublings = if holding { 0 } else { 2 };
         let out = format!("p_{}", self.output.to_lowercase());
         let next = "stage1_out";
         let half = self.vdd / 2.0;
@@ -713,7 +712,15 @@ impl Deck<'_> {
         let _ = writeln!(deck, "      if o_back = 1 & (n_cross = 0 | n_back = 1)");
         let _ = writeln!(deck, "        meas tran o_t1 when v({o})={h} cross=1\n        meas tran o_t2 when v({o})={h} cross=2\n        let wo = o_t2 - o_t1", o = out, h = half);
         let _ = writeln!(deck, "        if n_cross = 1\n          meas tran n_t1 when v({n})={h} cross=1\n          meas tran n_t2 when v({n})={h} cross=2\n          let wn = n_t2 - n_t1\n        end", n = next, h = half);
-        let _ = writeln!(deck, "        let ks = 1\n      else\n        let tries = tries + 1\n        if tries > {}\n          let ks = -1\n        else\n          let stop_at = 2 * stop_at\n        end\n      end\n    end", doublings);
+        let _ = writeln!(deck, "        let ks = 1\n      else");
+        if holding {
+            // a holding latch has flipped where its output sits within 10% of vdd of the far rail and has
+            // moved less than 2% of vdd over the last tenth of the run; anything else is run longer
+            let _ = writeln!(deck, "        let o_far = {v}\n        if vq > {h}\n          let o_far = 0\n        end", v = self.vdd, h = half);
+            let _ = writeln!(deck, "        let o_late_at = 0.9 * stop_at\n        meas tran o_late find v({}) at=$&o_late_at", out);
+            let _ = writeln!(deck, "        if o_back = 0 & abs(o_last - o_far) < {a} & abs(o_last - o_late) < {b}\n          let ks = -3\n        end", a = 0.1 * self.vdd, b = 0.02 * self.vdd);
+        }
+        let _ = writeln!(deck, "        if ks = 2\n          let tries = tries + 1\n          if tries > 2\n            let ks = -1\n          else\n            let stop_at = 2 * stop_at\n          end\n        end\n      end\n    end");
         let _ = writeln!(deck, "    destroy $curplot\n  end\n  {}\nend", exp("0"));
         for (name, value) in [("ks", "ks"), ("wo", "wo"), ("wn", "wn")] {
             let _ = writeln!(deck, "echo \"{}_s{} = $&{}\" >> values.txt", name, number, value);

@@ -288,6 +288,8 @@ pub enum Fresh {
     NoCrossing,
     /// the output or the next stage crossed once, even with the stop time doubled twice
     CrossedOnce,
+    /// a holding latch's output crossed once and settled at the far rail: the stored value flipped
+    Flipped,
     /// its critical-charge point did not converge, so nothing was struck
     NotRun,
 }
@@ -300,6 +302,7 @@ pub fn fresh(values: &Values, index: usize) -> Result<Fresh> {
         1.0 if out > 0.0 && next >= 0.0 => Ok(Fresh::Widths { out_ps: out, next_ps: next }),
         0.0 => Ok(Fresh::NoCrossing),
         -1.0 => Ok(Fresh::CrossedOnce),
+        -3.0 if out == 0.0 && next == 0.0 => Ok(Fresh::Flipped),
         -2.0 => Ok(Fresh::NotRun),
         _ => fail(format!("strike {}: state {} with widths {} and {} ps", index, state, out, next)),
     }
@@ -317,14 +320,14 @@ pub fn judge(strike: &Strike, fresh: Fresh, percent: f64, absolute: f64) -> Opti
         // a flip is judged by its state alone: a pulse or no crossing where the table flips fails
         return match fresh {
             Fresh::NotRun => None,
-            Fresh::CrossedOnce => Some(0.0),
-            Fresh::Widths { .. } | Fresh::NoCrossing => Some(2.0),
+            Fresh::Flipped => Some(0.0),
+            Fresh::Widths { .. } | Fresh::NoCrossing | Fresh::CrossedOnce => Some(2.0),
         };
     }
     match fresh {
         Fresh::NotRun => None,
         // a table width where the fresh run has none, or cannot measure one, fails by its size
-        Fresh::NoCrossing | Fresh::CrossedOnce => Some((strike.out_ps / absolute).max(1.0 + f64::EPSILON)),
+        Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => Some((strike.out_ps / absolute).max(1.0 + f64::EPSILON)),
         Fresh::Widths { out_ps, next_ps } => {
             let out = width_ratio(strike.out_ps, out_ps, percent, absolute);
             let next = match strike.next {
@@ -396,7 +399,7 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
             match read[index] {
                 Fresh::Widths { out_ps, next_ps } => widest = (widest.0.max(out_ps), widest.1.max(next_ps)),
                 Fresh::NotRun => decided = false,
-                Fresh::NoCrossing | Fresh::CrossedOnce => widest = (f64::NAN, f64::NAN),
+                Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => widest = (f64::NAN, f64::NAN),
             }
         }
         if !decided {
@@ -551,12 +554,25 @@ mod tests {
         assert!(!found.contains(&Target::Flip { case: 0, load: 0, ratio: 0 }) && !found.contains(&Target::Cell { case: 0, load: 0, ratio: 0 }));
         assert!(found.contains(&Target::Flip { case: 0, load: 0, ratio: 1 }));
 
-        // only a fresh flip passes; a pulse or no crossing fails, and a point not run decides nothing
+        // only a fresh flip passes; a pulse, no crossing or a crossing that never settles fails, and a
+        // point not run decides nothing
         let strike = Strike { target: Target::Flip { case: 0, load: 0, ratio: 0 }, anchor: Anchor::Point { point: 0, ratio: 1.5 }, out_ps: 0.0, next: Next::Value(0.0) };
-        assert_eq!(judge(&strike, Fresh::CrossedOnce, 5.0, 2.0), Some(0.0));
+        assert_eq!(judge(&strike, Fresh::Flipped, 5.0, 2.0), Some(0.0));
+        assert!(judge(&strike, Fresh::CrossedOnce, 5.0, 2.0).unwrap() > 1.0);
         assert!(judge(&strike, Fresh::Widths { out_ps: 80.0, next_ps: 70.0 }, 5.0, 2.0).unwrap() > 1.0);
         assert!(judge(&strike, Fresh::NoCrossing, 5.0, 2.0).unwrap() > 1.0);
         assert_eq!(judge(&strike, Fresh::NotRun, 5.0, 2.0), None);
+    }
+
+    #[test]
+    fn a_settled_flip_reads_without_widths() {
+        let values = |state: f64, out: f64| -> Values {
+            [("ks_s4", state), ("wo_s4", out), ("wn_s4", 0.0)].into_iter().map(|(name, value)| (name.to_string(), value)).collect()
+        };
+        assert_eq!(fresh(&values(-3.0, 0.0), 4).unwrap(), Fresh::Flipped);
+        assert_eq!(fresh(&values(-1.0, 0.0), 4).unwrap(), Fresh::CrossedOnce);
+        assert!(fresh(&values(-3.0, 50e-12), 4).is_err());
+        assert!(fresh(&values(-4.0, 0.0), 4).is_err());
     }
 
     fn grids_of(cases: &[CaseRows], pulses: &[PulseRow], broadening: &[BroadeningRow]) -> Vec<PulseGrid> {
