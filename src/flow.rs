@@ -1027,12 +1027,13 @@ fn report(work: &[CellWork], corner: &Corner) {
             );
             let pulses: Vec<&Pulse> = one.pulses.iter().filter(|((case, _, _), _)| *case == index).map(|(_, pulse)| pulse).collect();
             eprintln!(
-                "    pulses: ratios {:?} ({} added), {} loads added for the widths, {} strikes, {} filtered by the next stage, {} run again with a longer stop",
+                "    pulses: ratios {:?} ({} added), {} loads added for the widths, {} strikes, {} filtered by the next stage, {} flipped the stored value, {} run again with a longer stop",
                 one.ratios[index],
                 one.added_ratios[index],
                 own.pulse_points.len(),
                 pulses.len(),
                 pulses.iter().filter(|pulse| pulse.filtered).count(),
+                pulses.iter().filter(|pulse| pulse.flipped).count(),
                 pulses.iter().filter(|pulse| pulse.reruns > 0).count()
             );
         }

@@ -1,10 +1,19 @@
-// The DC masking test on lpflow_isobufsrc_4: with SLEEP = 1 the output is held low whatever a_419_21
-// does, so its case is masked and never bisected, while with SLEEP = 0 the same node upsets X.
+// The DC masking test forces a node 0.7 V past the other rail, where a strike's junction clamps it. On
+// lpflow_isobufsrc_4, SLEEP = 1 holds X low whatever a_419_21 does; on the latch, a_381_47 forced below
+// ground opens the transmission nFET that holds it closed, so that case is not masked.
 
 mod common;
 use common::*;
 
 const ISOBUF: &str = "sky130_fd_sc_hd__lpflow_isobufsrc_4";
+const LATCH: &str = "sky130_fd_sc_hd__lpflow_inputisolatch_1";
+
+/// The level that a masked case's reason says the node was forced to.
+fn forced_to(reason: &str) -> f64 {
+    let after = reason.split("forced to ").nth(1).unwrap_or_else(|| panic!("no forced level in '{}'", reason));
+    let value = after.split(" V").next().unwrap();
+    value.parse().unwrap_or_else(|_| panic!("'{}' of '{}' is not a level", value, reason))
+}
 
 #[test]
 fn a_419_21_is_masked_while_sleep_holds_the_output() {
@@ -18,12 +27,32 @@ fn a_419_21_is_masked_while_sleep_holds_the_output() {
         assert!(!masked.is_empty(), "no a_419_21 case with {}", when);
         for case in masked {
             let reason = case.masked.as_deref().unwrap_or_else(|| panic!("{} is not masked", case.key()));
-            // forced past the rail by the clamp's 0.7 V, X stays low
-            assert!(reason.contains("forced to") && reason.contains("leaves X at 0.0"), "{}", reason);
+            // past the rail by the junction's 0.7 V, X stays low
+            let expected = if case.polarity.name() == "positive" { 1.8 + 0.7 } else { -0.7 };
+            assert!((forced_to(reason) - expected).abs() < 1e-9, "{}: {}", case.key(), reason);
+            assert!(reason.contains("leaves X at 0.0"), "{}", reason);
         }
     }
     for when in ["!A&!SLEEP", "A&!SLEEP"] {
         let open: Vec<_> = cases.iter().filter(|case| case.when == when && case.node == "a_419_21").collect();
         assert!(!open.is_empty() && open.iter().all(|case| case.masked.is_none()), "{}: {:?}", when, open);
+    }
+}
+
+#[test]
+fn a_381_47_of_the_holding_latch_is_not_masked_at_the_clamp() {
+    // forced only to ground, this node looked masked, yet a strike of about 52 fC flips the latch
+    let config = config("", &[]);
+    let header = header(&config);
+    let folder = scratch("masking-latch");
+    let cell = kit_cell(&config, LATCH);
+    let cases = cases(&config, &cell, &header, &folder);
+    let case = &cases[find(&cases, "!D&!SLEEP_B&!Q", "a_381_47", "negative")];
+    assert!(case.masked.is_none(), "{} is masked: {:?}", case.key(), case.masked);
+    let masked: Vec<_> = cases.iter().filter_map(|case| case.masked.as_deref()).collect();
+    assert!(!masked.is_empty(), "no case of the latch is masked");
+    for reason in masked {
+        let level = forced_to(reason);
+        assert!((level + 0.7).abs() < 1e-9 || (level - 2.5).abs() < 1e-9, "{}", reason);
     }
 }

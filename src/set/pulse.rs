@@ -33,6 +33,7 @@ pub struct Pulse {
     pub height: f64,
     /// the level that the next stage's output reached, V
     pub next_extreme: f64,
+    /// the next stage did not reach vdd/2; never set on a flip, which has no pulse to filter
     pub filtered: bool,
     /// how often the stop time was doubled
     pub reruns: usize,
@@ -112,14 +113,15 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, Strike,
         for (index, strike) in request.strikes.iter().enumerate() {
             let name = |prefix: &str| format!("{}_c{}_p{}", prefix, request.case, index);
             let crossed = flag(values, &name("f"))?;
+            let flipped = flag(values, &name("k"))?;
             let pulse = Pulse {
                 width: get(values, &name("w"))?,
                 next_width: get(values, &name("x"))?,
                 height: get(values, &name("h"))?,
                 next_extreme: get(values, &name("e"))?,
-                filtered: !crossed,
+                filtered: !crossed && !flipped,
                 reruns: count(values, &name("r"))?,
-                flipped: flag(values, &name("k"))?,
+                flipped,
             };
             let place = || format!("case c{} at {:e} F and {:e} C", request.case, strike.load, strike.charge);
             if pulse.flipped {
@@ -188,6 +190,8 @@ mod tests {
         flip.insert("k_c2_p0".into(), 1.0);
         let pulse = read_one(&flip);
         assert!(pulse.flipped && pulse.width == 0.0);
+        // a flip is counted apart, never as a pulse that the next stage filtered
+        assert!(!pulse.filtered);
         // a flip with a width, or one whose next stage crossed, is garbled
         let mut wide = one(60e-12, 0.0, 0.0, 0.0);
         wide.insert("k_c2_p0".into(), 1.0);
