@@ -20,6 +20,7 @@ const TEMPLATES: &[(&str, &str)] = &[
     ("liberty_edge.sp", include_str!("../decks/liberty_edge.sp")),
     ("qcrit.sp", include_str!("../decks/qcrit.sp")),
     ("qcrit_case.sp", include_str!("../decks/qcrit_case.sp")),
+    ("masking_case.sp", include_str!("../decks/masking_case.sp")),
     ("pulse.sp", include_str!("../decks/pulse.sp")),
     ("pulse_case.sp", include_str!("../decks/pulse_case.sp")),
     ("constraint.sp", include_str!("../decks/constraint.sp")),

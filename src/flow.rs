@@ -48,6 +48,8 @@ struct CellWork {
     pulses: BTreeMap<(usize, u64, u64), Pulse>,
     /// a latch's setup, hold and pulse width
     constraints: Option<constraint::Constraints>,
+    /// cases that the DC test masks and a strike at the charge limit upsets
+    unmasked: Vec<usize>,
 }
 
 /// Loads of one case beyond the cell's sidecar axis.
@@ -169,6 +171,7 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
             added_ratios: Vec::new(),
             pulses: BTreeMap::new(),
             constraints: None,
+            unmasked: Vec::new(),
         });
     }
     for (at, index) in latches.iter().enumerate() {
@@ -207,6 +210,11 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
             for (arc, point, measured) in liberty::liberty_read(&one.cell, requests, &found.next().unwrap())? {
                 one.timing.insert((arc, key(point.transition), key(point.load)), measured);
             }
+        }
+
+        // cases masked in DC, struck at the charge limit at the lightest and heaviest load
+        if pass == 0 && !masking_stage(&context, &mut work, &|cell| folder(cell, "masking"), mode)? {
+            return Ok(None);
         }
 
         // critical charge on the sidecar axis and its midpoints
@@ -548,6 +556,48 @@ fn charge_stage(
         for (case, load, charge) in read {
             one.charges.insert((case, key(load)), charge);
         }
+    }
+    Ok(true)
+}
+
+/// A case that the DC test masks stays masked only where strikes at the charge limit upset it neither at
+/// the lightest nor at the heaviest load; otherwise it is bisected like any other case. False in plan mode.
+fn masking_stage(context: &ChargeStage, work: &mut [CellWork], folder: &dyn Fn(&Cell) -> PathBuf, mode: &Mode) -> Result<bool> {
+    let mut runs = Vec::new();
+    let mut asked = Vec::new();
+    for (index, one) in work.iter().enumerate() {
+        let loads = [*one.loads.last().unwrap(), one.sidecar_low[0]];
+        for case in (0..one.cases.len()).filter(|case| one.cases[*case].masked.is_some()) {
+            let stops = loads.iter().map(|load| stop_time(context.config, one, case, *load)).collect::<Result<Vec<f64>>>()?;
+            let label = format!("masking c{}", case);
+            runs.push(context.bench(&one.cell).masking(&one.cases, case, &loads, &stops, &folder(&one.cell).join(format!("c{}", case)), &label)?);
+            asked.push((index, case, loads));
+        }
+    }
+    if runs.is_empty() {
+        return Ok(true);
+    }
+    let Some(values) = stage(&runs, mode)? else { return Ok(false) };
+    let limit = context.config.qcrit.max_charge_pc;
+    for (found, (index, case, loads)) in values.into_iter().zip(asked) {
+        let one = &mut work[index];
+        let read = qcrit::masking_read(&found, case, loads.len(), context.corner.vdd).map_err(|error| Error(format!("{}: {}", one.cell.name, error)))?;
+        let facts = &mut one.cases[case];
+        if read.iter().any(|one| one.upset) {
+            facts.masked = None;
+            one.unmasked.push(case);
+            continue;
+        }
+        let dc = facts.masked.take().unwrap_or_default();
+        facts.masked = Some(format!(
+            "{}; struck with {} pC it moves at most {:.3} V toward the other rail at {:.7} pF and {:.3} V at {:.7} pF",
+            dc,
+            limit,
+            read[1].toward,
+            table::round(loads[1] * 1e12),
+            read[0].toward,
+            table::round(loads[0] * 1e12)
+        ));
     }
     Ok(true)
 }
@@ -1004,11 +1054,12 @@ fn report(work: &[CellWork], corner: &Corner) {
     for one in work {
         let masked = one.cases.iter().filter(|case| case.masked.is_some()).count();
         eprintln!(
-            "{} at {}: {} strike cases ({} masked), {} transitions by {} loads ({} and {} added), {} states",
+            "{} at {}: {} strike cases ({} masked, {} more masked in DC but upset at the charge limit), {} transitions by {} loads ({} and {} added), {} states",
             short(&one.cell.name),
             corner.name,
             one.cases.len(),
             masked,
+            one.unmasked.len(),
             one.transitions.len(),
             one.loads.len(),
             one.added_transitions,

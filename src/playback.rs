@@ -505,7 +505,7 @@ impl Deck<'_> {
         let _ = writeln!(deck, "set noaskquit");
         for name in [
             "q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged", "ok", "tries", "wo", "wn", "ks",
-            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back", "o_far", "o_late_at",
+            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back", "o_far", "o_late_at", "toward",
         ] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
@@ -528,6 +528,7 @@ impl Deck<'_> {
                 let _ = writeln!(deck, "tran 1p {:e} 0 2p\nmeas tran held find v({}) at={:e}\nlet vx = v({})[length(v({})) - 1]", stop, out_net, forced_at - 2e-12, out_net, out_net);
                 let _ = writeln!(deck, "let hit = abs(vx - held) / ({} / 2)\ndestroy $curplot", self.vdd);
                 let _ = writeln!(deck, "alter @vg_{}[pulse] = [ 0 0 0 1p 1p 1 2 ]\nalter vf_{} dc = 0", node, node);
+                self.limit_strikes(&mut deck, case, point.load_pf, sign, &node)?;
                 let _ = writeln!(deck, "echo \"pm_p{} = $&hit\" >> values.txt", index);
                 expect.insert(format!("pm_p{}", index));
                 continue;
@@ -538,6 +539,7 @@ impl Deck<'_> {
                 let _ = writeln!(deck, "op\nlet vq = v({})\ndestroy $curplot", out_net);
                 let _ = writeln!(deck, "alter vf_{} dc = {}\nalter rf_{} = 1\nop\nlet vx = v({})\ndestroy $curplot", node, rail, node, out_net);
                 let _ = writeln!(deck, "alter rf_{} = 1e15\nalter vf_{} dc = 0\nlet hit = abs(vx - vq) / ({} / 2)", node, node, self.vdd);
+                self.limit_strikes(&mut deck, case, point.load_pf, sign, &node)?;
                 let _ = writeln!(deck, "echo \"pm_p{} = $&hit\" >> values.txt", index);
                 expect.insert(format!("pm_p{}", index));
                 continue;
@@ -554,8 +556,9 @@ impl Deck<'_> {
                     let _ = writeln!(deck, "  meas tran vw find v({}) at={:e}", out_net, self.strike_time - 2e-12);
                     let _ = writeln!(deck, "  if abs(vw - {l}) > {t}\n    echo \"error point {}: the write phase left {} at $&vw V, not {l} V\" >> values.txt\n    quit\n  end", index, out_net, l = level, t = 0.1 * self.vdd);
                 }
+                // an upset moves the output toward the other rail; a move away from it is none
                 let _ = writeln!(deck, "  let hit = 0");
-                let _ = writeln!(deck, "  if vq - out_low > {v} / 2 | out_high - vq > {v} / 2\n    let hit = 1\n  end", v = self.vdd);
+                let _ = writeln!(deck, "  if vq > {v} / 2\n    if vq - out_low > {v} / 2\n      let hit = 1\n    end\n  else\n    if out_high - vq > {v} / 2\n      let hit = 1\n    end\n  end", v = self.vdd);
                 let _ = writeln!(deck, "  destroy $curplot");
             };
             match point.check {
@@ -622,6 +625,28 @@ impl Deck<'_> {
         }
         let _ = writeln!(deck, "quit\n.endc\n.end");
         Ok((deck, copy, expect))
+    }
+}
+
+impl Deck<'_> {
+    /// A masked case struck at the charge limit at its heaviest load and at its lightest: `hit` becomes the
+    /// largest move of the output toward the other rail over vdd/2 where that exceeds the DC test's.
+    fn limit_strikes(&self, deck: &mut String, case: &CaseRows, heavy_pf: f64, sign: f64, node: &str) -> Result<()> {
+        let out = format!("p_{}", self.output.to_lowercase());
+        let before = self.strike_time - 2e-12;
+        let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
+        let amp = sign * self.limit / (self.tau_fall - self.tau_rise);
+        for load_pf in [heavy_pf, case.rows[0].load_pf] {
+            let _ = writeln!(deck, "alter cl = {:e}", (added_pf(load_pf, self.next_pf)? * 1e-12).max(1e-21));
+            let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 {:e} {:e} {:e} {:e} {:e} ]", node, amp, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+            let _ = writeln!(deck, "tran 0.2p {:e} 0 1p", stop);
+            let _ = writeln!(deck, "meas tran vq find v({}) at={:e}", out, before);
+            let _ = writeln!(deck, "meas tran out_low min v({}) from={:e} to={:e}\nmeas tran out_high max v({}) from={:e} to={:e}", out, before, stop, out, before, stop);
+            let _ = writeln!(deck, "let toward = out_high - vq\nif vq > {} / 2\n  let toward = vq - out_low\nend", self.vdd);
+            let _ = writeln!(deck, "if toward / ({v} / 2) > hit\n  let hit = toward / ({v} / 2)\nend\ndestroy $curplot", v = self.vdd);
+            let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 0 {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
+        }
+        Ok(())
     }
 }
 

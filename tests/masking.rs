@@ -56,3 +56,35 @@ fn a_381_47_of_the_holding_latch_is_not_masked_at_the_clamp() {
         assert!((level + 0.7).abs() < 1e-9 || (level - 2.5).abs() < 1e-9, "{}", reason);
     }
 }
+
+#[test]
+fn a_dc_masked_case_stays_masked_only_where_the_charge_limit_does_not_upset() {
+    let config = config("", &[]);
+    let header = header(&config);
+    let folder = scratch("masking-limit");
+    let cell = kit_cell(&config, ISOBUF);
+    let next = kit_cell(&config, INV);
+    let cases = cases(&config, &cell, &header, &folder);
+    let corner = config.corner("tt").unwrap();
+    let bench = feqcrit::set::qcrit::Bench { config: &config, corner, cell: &cell, next: &next, next_capacitance: 2.4277e-15, header: &header };
+    // the heaviest load of X and the next stage's input alone
+    let loads = [0.2788650e-12, 2.4277e-15];
+    let stops = [2e-9, 2e-9];
+    let strike = |when: &str, polarity: &str| {
+        let case = find(&cases, when, "a_419_21", polarity);
+        assert!(cases[case].masked.is_some(), "{} is not masked in DC", cases[case].key());
+        let run = bench.masking(&cases, case, &loads, &stops, &folder.join(format!("c{}", case)), "test").unwrap();
+        feqcrit::set::qcrit::masking_read(&run.execute().unwrap(), case, loads.len(), 1.8).unwrap()
+    };
+
+    // SLEEP holds X low in DC, yet 10 pC drives a_419_21 far above vdd and couples X up past vdd/2
+    let up = strike("A&SLEEP", "positive");
+    println!("A&SLEEP a_419_21 positive at 10 pC: {:?}", up);
+    assert!(up.iter().any(|one| one.upset), "{:?}", up);
+
+    // a negative strike pulls X below ground, away from the other rail: no upset, however far
+    let down = strike("!A&SLEEP", "negative");
+    println!("!A&SLEEP a_419_21 negative at 10 pC: {:?}", down);
+    assert!(down.iter().all(|one| !one.upset && one.toward < 0.9), "{:?}", down);
+    assert!(down.iter().any(|one| one.away > 0.9), "X did not move more than vdd/2 below ground: {:?}", down);
+}

@@ -97,6 +97,25 @@ impl Bench<'_> {
         self.session("qcrit.sp", "qcrit", stage, &blocks, &extra, folder, expect)
     }
 
+    /// Strikes at the charge limit on a case that the DC test masks, one at each load.
+    pub fn masking(&self, cases: &[Case], index: usize, loads: &[f64], stops: &[f64], folder: &Path, stage: &str) -> Result<Run> {
+        let case = &cases[index];
+        let extras = loads.iter().map(|load| extra_capacitance(*load, self.next_capacitance)).collect::<Result<Vec<f64>>>()?;
+        let mut expect = BTreeSet::new();
+        for at in 0..loads.len() {
+            for prefix in ["u", "x", "y"] {
+                expect.insert(format!("{}_c{}_l{}", prefix, index, at));
+            }
+        }
+        let mut fields = self.case_fields(index, case)?;
+        fields.remove("reruns");
+        fields.insert("beyond", if case.output_high { "vecmax" } else { "vecmin" }.to_string());
+        fields.extend([("vectors", [vector("extras", &extras), vector("stops", stops)].join("\n")), ("count", loads.len().to_string())]);
+        let block = deck::render("masking_case.sp", &fields)?;
+        let extra = [("charge_limit", number(self.config.qcrit.max_charge_pc * 1e-12)), ("time", number(self.strike_time(case)))];
+        self.session("qcrit.sp", "masking", stage, &[block], &extra, folder, expect)
+    }
+
     /// The strike's time in a case's transients: after the write phase where its state has one.
     pub fn strike_time(&self, case: &Case) -> f64 {
         self.config.strike.time_ps * 1e-12 + self.cell.write_time(&case.inputs)
@@ -257,6 +276,30 @@ fn flag(values: &Values, name: &str) -> Result<bool> {
         0.0 => Ok(false),
         other => crate::error::fail(format!("{} = {} is not 0 or 1", name, other)),
     }
+}
+
+/// What a strike at the charge limit did at one load.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct AtLimit {
+    pub upset: bool,
+    /// how far the output moved toward the other rail, and away from it, V
+    pub toward: f64,
+    pub away: f64,
+}
+
+/// The strikes at the charge limit, one a load in the order asked; an upset flag that disagrees with the
+/// move toward the other rail fails.
+pub fn masking_read(values: &Values, case: usize, loads: usize, vdd: f64) -> Result<Vec<AtLimit>> {
+    let mut found = Vec::new();
+    for at in 0..loads {
+        let name = |prefix: &str| format!("{}_c{}_l{}", prefix, case, at);
+        let one = AtLimit { upset: flag(values, &name("u"))?, toward: get(values, &name("x"))?, away: get(values, &name("y"))? };
+        if one.upset != (one.toward > vdd / 2.0) {
+            return crate::error::fail(format!("case c{} load {}: upset {} with a move of {} V toward the other rail", case, at, one.upset, one.toward));
+        }
+        found.push(one);
+    }
+    Ok(found)
 }
 
 /// Each request's charges; an upset whose bisection ran out of steps before its tolerance fails.
