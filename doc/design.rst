@@ -194,9 +194,19 @@ Keys of the open items
 signoff reads every row of ``signoff/pending`` whose name is a configuration's name as one of its own
 items, and refuses one whose check is not one of its checks. The architecture's key
 ``feqcrit:set:CELL/CORNER/WHEN/NODE/POLARITY`` is therefore written ``feqcrit-set:CELL/...``, and parts
-not built yet are keyed ``feqcrit-unbuilt:ITEM``. ``feqcrit pending-guard`` fails when a row of a
-signoff configuration names arcs, reference or spec (playback and timed-path rows alike), with or
-without a ``*``.
+not built yet are keyed ``feqcrit-unbuilt:ITEM``. Timing groups left out of the Liberty are keyed
+``feqcrit-liberty:CELL/CORNER/PIN/TIMING_TYPE``. These three kinds of row are the project's own, and
+the guard lets them stand.
+
+``feqcrit pending-guard`` fails on every row that holds one of signoff's checks open under a
+configuration's name, whether it names the check or reaches it with a ``*``. The checks of kind models are
+lock, logic, liberty, arcs, reference, spec (playback and timed paths alike), rebuilt, goals and faults.
+Without the guard a fault that no longer fails, or a committed table that no longer matches the build,
+would end in SIGNOFF OPEN with exit 0, and CI would stay green. Two kinds of row may stand. A row whose
+reason starts with ``tool:`` says that signoff itself is wrong, which is signoff's convention for it. A row
+``feqcrit:liberty:CELL/CORNER/present`` or ``feqcrit:liberty:CORNER/present`` leaves a cell or a corner
+out of the Liberty, as signoff's models page allows, and is written without a ``*``. The error lists every
+refused key and says whether it holds an accuracy gate (arcs, reference or spec) or another check.
 
 Bisection limits
 ----------------

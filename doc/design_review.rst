@@ -206,7 +206,7 @@ Cases of the second review of the plan (issue 6)
      - medium
      - the guard treats every spec row of a signoff configuration, timed paths included, as an
        accuracy gate
-     - ``pending::tests::accuracy_rows_are_found`` lists a path row and expects the guard to find it;
+     - ``pending::tests::refused_rows_are_found`` lists a path row and expects the guard to find it;
        ``make guard`` in CI
 
 Findings of the review of the table's form (issue 8)

@@ -114,17 +114,39 @@ pub fn stale<'a>(rows: &'a [Row], corner: &str, items: &[String], unsampled: &[S
         .collect()
 }
 
-/// Checks whose misses are accuracy gates: they never stand on the list.
+/// signoff's checks of kind models.
+const SIGNOFF_CHECKS: &[&str] = &["lock", "logic", "liberty", "arcs", "reference", "spec", "rebuilt", "goals", "faults"];
+
+/// Checks whose misses are accuracy gates.
 const ACCURACY_CHECKS: &[&str] = &["arcs", "reference", "spec"];
 
-/// Rows that hold an accuracy gate open: arcs, reference or any [[spec]] row of a signoff configuration
-/// (playback and timed paths), including rows that reach one through *.
-pub fn accuracy_rows(rows: &[Row], configurations: &[String]) -> Vec<Row> {
+/// A row that holds a signoff check open, and whether one of the checks it reaches is an accuracy gate.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Refused {
+    pub row: Row,
+    pub accuracy: bool,
+}
+
+/// Rows of a signoff configuration that hold one of its checks open, including rows that reach one
+/// through *. A row stands when its reason starts with `tool:`, or when it leaves a cell or corner out of
+/// the Liberty.
+pub fn refused_rows(rows: &[Row], configurations: &[String]) -> Vec<Refused> {
+    let reaches = |row: &Row, checks: &[&str]| checks.iter().any(|check| matches(&row.check, check));
     rows.iter()
         .filter(|row| configurations.iter().any(|name| matches(&row.name, name)))
-        .filter(|row| ACCURACY_CHECKS.iter().any(|check| matches(&row.check, check)))
-        .cloned()
+        .filter(|row| reaches(row, SIGNOFF_CHECKS))
+        .filter(|row| !row.reason.starts_with("tool:") && !leaves_out(row))
+        .map(|row| Refused { row: row.clone(), accuracy: reaches(row, ACCURACY_CHECKS) })
         .collect()
+}
+
+/// `NAME:liberty:CELL/CORNER/present` or `NAME:liberty:CORNER/present`, with no * in check or item.
+fn leaves_out(row: &Row) -> bool {
+    let parts: Vec<&str> = row.item.split('/').collect();
+    row.check == "liberty"
+        && (parts.len() == 2 || parts.len() == 3)
+        && parts.last() == Some(&"present")
+        && parts.iter().all(|part| !part.is_empty() && !part.contains('*'))
 }
 
 /// The names of the signoff configurations in a folder: the stems of its .toml files, limits files aside.
@@ -184,18 +206,23 @@ pub fn written_items(folder: &Path, corner: &str) -> Result<(Vec<String>, Vec<St
     Ok((items, unsampled))
 }
 
-/// Print the open items; fail when an accuracy gate stands among them, or when a `feqcrit-set` row names
-/// nothing in the tables written under `tables` (one folder a corner).
+/// Print the open items; fail when a signoff check stands open among them, or when a `feqcrit-set` row
+/// names nothing in the tables written under `tables` (one folder a corner).
 pub fn guard(pending: &Path, folder: &Path, tables: Option<&Path>) -> Result<()> {
     let rows = read(pending)?;
     println!("{} ({} rows):", pending.display(), rows.len());
     for row in &rows {
         println!("  {:<60} {}", row.key, row.reason);
     }
-    let found = accuracy_rows(&rows, &configurations(folder)?);
-    if !found.is_empty() {
-        let keys: Vec<&str> = found.iter().map(|row| row.key.as_str()).collect();
-        return fail(format!("accuracy gates may not stand on {}: {}", pending.display(), keys.join(", ")));
+    let refused = refused_rows(&rows, &configurations(folder)?);
+    if !refused.is_empty() {
+        let mut lines = vec![format!("{} holds signoff checks open:", pending.display())];
+        for refusal in &refused {
+            let why = if refusal.accuracy { "an accuracy gate (arcs, reference or spec)" } else { "a signoff check that may not stand open" };
+            lines.push(format!("  {}  {}", refusal.row.key, why));
+        }
+        lines.push("a row of a signoff check stands only with a reason that starts with tool:, or as NAME:liberty:CELL/CORNER/present or NAME:liberty:CORNER/present for a part left out".to_string());
+        return fail(lines.join("\n"));
     }
     let Some(tables) = tables else { return Ok(()) };
     let mut corners = Vec::new();
@@ -238,8 +265,12 @@ mod tests {
         assert!(liberty_left_out(&rows, "d", "tt", "D").is_empty());
     }
 
+    fn refused(key: &str, reason: &str) -> Vec<Refused> {
+        refused_rows(&parse(&format!("{}  {}\n", key, reason)).unwrap(), &configs())
+    }
+
     #[test]
-    fn accuracy_rows_are_found() {
+    fn refused_rows_are_found() {
         let text = "\
 # open items
 feqcrit-unbuilt:pulse  the pulse tables come with the next issue
@@ -247,29 +278,133 @@ feqcrit:liberty:sky130_fd_sc_hd__inv_1/tt/present  left out with its error of 7%
 feqcrit:spec:path_delay_error  the mapped path misses by 15%
 ";
         let rows = parse(text).unwrap();
-        let found = accuracy_rows(&rows, &configs());
+        let found = refused_rows(&rows, &configs());
         assert_eq!(found.len(), 1);
-        assert_eq!(found[0].key, "feqcrit:spec:path_delay_error");
+        assert_eq!(found[0].row.key, "feqcrit:spec:path_delay_error");
+        assert!(found[0].accuracy);
     }
 
     #[test]
-    fn each_accuracy_check_and_wildcards_are_caught() {
-        for key in [
+    fn each_signoff_check_is_refused() {
+        let accuracy = [
+            "feqcrit:spec:qcrit_ratio_inv_1",
+            "feqcrit:spec:path_delay_error",
             "feqcrit:arcs:sky130_fd_sc_hd__inv_1",
             "feqcrit:reference:tt",
-            "feqcrit:spec:qcrit_ratio_inv_1",
             "feqcrit_corners:spec:qcrit_ratio_inv_1",
             "feqcrit*:spec:qcrit_ratio_inv_1",
-            "feqcrit:*",
             "feqcrit:sp*",
+            "feqcrit:*",
+            "feqcrit:*:x",
+        ];
+        let other = [
+            "feqcrit:faults:latch_feedback_length",
+            "feqcrit:rebuilt:doc/samples/feqcrit_tt.qcrit.csv",
+            "feqcrit:logic:sky130_fd_sc_hd__lpflow_inputisolatch_1",
+            "feqcrit:liberty:sky130_fd_sc_hd__inv_1/tt/warnings",
+            "feqcrit:liberty",
+            "feqcrit:lock",
+            "feqcrit:goals:ci_minutes",
+            "feqcrit*:fa*",
+            "feqcrit:lo*",
+        ];
+        for (keys, expected) in [(&accuracy, true), (&other, false)] {
+            for key in keys {
+                let found = refused(key, "a reason of words");
+                assert_eq!(found.len(), 1, "{}", key);
+                assert_eq!(found[0].accuracy, expected, "{}", key);
+            }
+        }
+
+        // tool: counts only at the start of the reason
+        assert_eq!(refused("feqcrit:faults:x", "waits for a tool: fix").len(), 1);
+        assert_eq!(refused("feqcrit:faults:x", "Tool: signoff misreads it").len(), 1);
+    }
+
+    #[test]
+    fn tool_rows_stand() {
+        for key in [
+            "feqcrit:spec:qcrit_ratio_inv_1",
+            "feqcrit:arcs:sky130_fd_sc_hd__inv_1",
+            "feqcrit:reference:tt",
+            "feqcrit:faults:latch_feedback_length",
+            "feqcrit:rebuilt:doc/samples/feqcrit_tt.qcrit.csv",
+            "feqcrit:logic:sky130_fd_sc_hd__inv_1",
+            "feqcrit:liberty:sky130_fd_sc_hd__inv_1/tt/warnings",
+            "feqcrit:lock",
+            "feqcrit:goals:ci_minutes",
+            "feqcrit:*",
+            "feqcrit*:fa*",
         ] {
-            let rows = parse(&format!("{}  a reason of words\n", key)).unwrap();
-            assert_eq!(accuracy_rows(&rows, &configs()).len(), 1, "{}", key);
+            assert!(refused(key, "tool: signoff reads the deck wrongly").is_empty(), "{}", key);
         }
-        for key in ["feqcrit-set:inv_1/tt/A/Y/positive", "other:spec:x", "feqcrit:liberty:tt/present"] {
-            let rows = parse(&format!("{}  a reason of words\n", key)).unwrap();
-            assert!(accuracy_rows(&rows, &configs()).is_empty(), "{}", key);
+    }
+
+    #[test]
+    fn liberty_present_rows_stand() {
+        for key in ["feqcrit:liberty:sky130_fd_sc_hd__inv_1/tt/present", "feqcrit:liberty:tt/present", "feqcrit*:liberty:ss_n40C_1v60/present"] {
+            assert!(refused(key, "left out with its misses").is_empty(), "{}", key);
         }
+        for key in [
+            "feqcrit:liberty:present",
+            "feqcrit:liberty:a/b/tt/present",
+            "feqcrit:liberty:*/tt/present",
+            "feqcrit:liberty:tt/present*",
+            "feqcrit:liberty://present",
+            "feqcrit:lib*:tt/present",
+            "feqcrit:*:tt/present",
+        ] {
+            assert_eq!(refused(key, "left out with its misses").len(), 1, "{}", key);
+        }
+    }
+
+    #[test]
+    fn project_keys_stand() {
+        for key in [
+            "feqcrit-set:inv_1/tt/A/Y/positive",
+            "feqcrit-set:inv_1/tt/A/*",
+            "feqcrit-unbuilt:table/window",
+            "feqcrit-liberty:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/D/setup_falling",
+            "other:spec:x",
+        ] {
+            assert!(refused(key, "a reason of words").is_empty(), "{}", key);
+        }
+    }
+
+    #[test]
+    fn the_guard_names_every_refused_key() {
+        let folder = std::env::temp_dir().join(format!("feqcrit-refused-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let pending = folder.join("pending");
+        let text = "feqcrit-unbuilt:table/window  not built yet at all\n\
+                    feqcrit:faults:latch_feedback_length  the fault no longer fails\n\
+                    feqcrit:spec:path_delay_error  the mapped path misses\n\
+                    feqcrit:liberty:tt/present  left out with its misses\n\
+                    feqcrit:goals:ci_minutes  tool: signoff counts the queue\n";
+        std::fs::write(&pending, text).unwrap();
+        let error = guard(&pending, Path::new("signoff"), None).unwrap_err().to_string();
+        assert!(error.contains("feqcrit:faults:latch_feedback_length  a signoff check"), "{}", error);
+        assert!(error.contains("feqcrit:spec:path_delay_error  an accuracy gate"), "{}", error);
+        for key in ["feqcrit-unbuilt", "feqcrit:liberty:tt/present ", "feqcrit:goals"] {
+            assert!(!error.contains(key), "{}", error);
+        }
+
+        // a garbled row fails before any rule
+        std::fs::write(&pending, "feqcrit-unbuilt:table/window  not built yet at all\nfeqcrit:faults\n").unwrap();
+        assert!(guard(&pending, Path::new("signoff"), None).unwrap_err().to_string().contains("line 2"));
+        std::fs::write(&pending, ":faults:x  a reason of words\n").unwrap();
+        assert!(guard(&pending, Path::new("signoff"), None).is_err());
+        let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    #[test]
+    fn the_repository_list_keeps_the_rule() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let rows = read(&root.join("signoff/pending")).unwrap();
+        let configurations = configurations(&root.join("signoff")).unwrap();
+        let found: Vec<String> = refused_rows(&rows, &configurations).into_iter().map(|refusal| refusal.row.key).collect();
+        assert!(found.is_empty(), "{:?}", found);
+        assert!(guard(&root.join("signoff/pending"), &root.join("signoff"), None).is_ok());
     }
 
     #[test]

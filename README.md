@@ -82,7 +82,7 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 | `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written critical-charge, pulse and broadening tables at points they never held |
 | `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
 | `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
-| `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if an accuracy gate stands among them |
+| `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if a row holds a signoff check of a configuration open, unless its reason starts with `tool:` or it leaves a cell or corner out of the Liberty (`feqcrit:liberty:CELL/CORNER/present`, `feqcrit:liberty:CORNER/present`) |
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
 and model header is reused, so an interrupted run resumes where it stopped and a repeated `make`
