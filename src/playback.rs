@@ -177,8 +177,32 @@ pub fn judge(check: &Check, fresh_fc: Option<f64>, limit_fc: f64, percent: f64, 
 
 /// The capacitance of a pin in a Liberty file, in pF.
 pub fn liberty_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64> {
-    let start = text.find(&format!("cell (\"{}\")", cell)).ok_or_else(|| Error(format!("the Liberty has no cell {}", cell)))?;
-    let rest = &text[start..];
+    let header = format!("cell (\"{}\")", cell);
+    let start = text.find(&header).ok_or_else(|| Error(format!("the Liberty has no cell {}", cell)))?;
+    let body = text[start + header.len()..].trim_start();
+    if !body.starts_with('{') {
+        return fail(format!("the Liberty's cell {} opens no group", cell));
+    }
+
+    // the cell's own group, up to the brace that closes it
+    let mut depth = 0usize;
+    let mut end = None;
+    for (at, byte) in body.bytes().enumerate() {
+        match byte {
+            b'{' => depth += 1,
+            b'}' => {
+                depth -= 1;
+                if depth == 0 {
+                    end = Some(at);
+                    break;
+                }
+            }
+            _ => {}
+        }
+    }
+    let Some(end) = end else { return fail(format!("the Liberty's cell {} is not closed", cell)) };
+    let rest = &body[..end];
+
     let at = rest.find(&format!("pin (\"{}\")", pin)).ok_or_else(|| Error(format!("{} has no pin {} in the Liberty", cell, pin)))?;
     let rest = &rest[at..];
     let end = rest.find('}').unwrap_or(rest.len());
@@ -933,5 +957,54 @@ mod tests {
         assert!(liberty_capacitance(text, "inv", "B").is_err());
         assert!(liberty_capacitance(text, "nand", "A").is_err());
         assert!(liberty_capacitance(&text.replace("0.002400", "x"), "inv", "A").is_err());
+    }
+
+    #[test]
+    fn liberty_pins_are_read_in_their_own_cell() {
+        let inv = "  cell (\"inv\") {\n    pin (\"Y\") {\n      direction : output;\n      timing () {\n        related_pin : \"A\";\n      }\n    }\n    pin (\"A\") {\n      capacitance : 0.002400;\n    }\n  }\n";
+        let nand = "  cell (\"nand\") {\n    pin (\"B\") {\n      capacitance : 0.005000;\n    }\n  }\n";
+        for text in [format!("library (\"t\") {{\n{}{}}}\n", inv, nand), format!("library (\"t\") {{\n{}{}}}\n", nand, inv)] {
+            assert_eq!(liberty_capacitance(&text, "inv", "A").unwrap(), 0.0024);
+            assert_eq!(liberty_capacitance(&text, "nand", "B").unwrap(), 0.005);
+            assert!(liberty_capacitance(&text, "inv", "B").unwrap_err().to_string().contains("inv has no pin B"), "{}", text);
+            assert!(liberty_capacitance(&text, "nand", "A").unwrap_err().to_string().contains("nand has no pin A"), "{}", text);
+            assert!(liberty_capacitance(&text, "inv", "C").is_err());
+            assert!(liberty_capacitance(&text, "nor", "A").unwrap_err().to_string().contains("no cell nor"));
+            assert!(liberty_capacitance(&text.replace("0.005000", "0.00 5"), "nand", "B").is_err());
+            assert!(liberty_capacitance(&text.replace("0.002400", ""), "inv", "A").is_err());
+        }
+
+        // a cell that is never closed
+        let open = "cell (\"inv\") {\n  pin (\"A\") {\n    capacitance : 0.002400;\n  }\n";
+        assert!(liberty_capacitance(open, "inv", "A").unwrap_err().to_string().contains("not closed"));
+    }
+
+    #[test]
+    fn a_masked_point_misses_past_half_the_swing() {
+        let rows = vec![row(0.003, Qcrit::Masked, "forced"), row(0.1, Qcrit::Masked, "forced")];
+        let cases = group(&rows, "c").unwrap();
+        let points = plan(&cases).unwrap();
+        assert_eq!(points.iter().map(|point| &point.check).collect::<Vec<_>>(), vec![&Check::Masked]);
+        let moved = |share: f64| values(&[("pm_p0".to_string(), share)]);
+
+        let over = score(&cases, &points, &moved(1.01), 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(over.misses.len(), 1, "{:?}", over.misses);
+        assert!(over.misses[0].contains("Masked") && over.misses[0].contains("error 1.01"), "{}", over.misses[0]);
+        assert!((over.worst - 1.01).abs() < 1e-12, "{}", over.worst);
+
+        let under = score(&cases, &points, &moved(0.99), 1e4, 5.0, 0.5).unwrap();
+        assert!(under.misses.is_empty(), "{:?}", under.misses);
+        assert!((under.worst - 0.99).abs() < 1e-12, "{}", under.worst);
+        assert_eq!(under.decided, [(0, Target::Masked)].into_iter().collect());
+
+        // missing, or garbled in the values file that the deck writes
+        assert!(score(&cases, &points, &Values::new(), 1e4, 5.0, 0.5).unwrap_err().to_string().contains("pm_p0"));
+        let promised: BTreeSet<String> = ["pm_p0".to_string()].into_iter().collect();
+        for text in ["", "pm_p0 = x\n", "pm_p0 = 1.01.0\n", "pm_p0 = nan\n", "pm_p0 = inf\n", "pm_p0 =\n", "pm_p0 = 0.5\npm_p0 = 0.5\n"] {
+            let found = ngspice::read_values(text, &promised).and_then(|found| score(&cases, &points, &found, 1e4, 5.0, 0.5));
+            assert!(found.is_err(), "{:?}", text);
+        }
+        let read = ngspice::read_values("pm_p0 = 1.01\n", &promised).unwrap();
+        assert_eq!(score(&cases, &points, &read, 1e4, 5.0, 0.5).unwrap().misses.len(), 1);
     }
 }

@@ -395,11 +395,13 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
     for broadening in &plan.broadening {
         let mut widest = (0.0f64, 0.0f64);
         let mut decided = true;
+        let mut lost = false;
         for index in &broadening.strikes {
             match read[index] {
                 Fresh::Widths { out_ps, next_ps } => widest = (widest.0.max(out_ps), widest.1.max(next_ps)),
                 Fresh::NotRun => decided = false,
-                Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => widest = (f64::NAN, f64::NAN),
+                // kept apart because f64::max drops a NaN, so a later width would hide it
+                Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => lost = true,
             }
         }
         if !decided {
@@ -407,7 +409,7 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
             continue;
         }
         scored.decided.insert(broadening.target);
-        let error = if widest.0.is_nan() || widest.0 <= 0.0 { 100.0 } else { bf_error_pct(broadening.bf, widest.1 / widest.0) };
+        let error = if lost || widest.0 <= 0.0 { 100.0 } else { bf_error_pct(broadening.bf, widest.1 / widest.0) };
         let line = format!(
             "{}: table bf {:.4}, fresh {:.4} ({:.1} over {:.1} ps), error {:.2}%",
             names(broadening.target),
@@ -620,6 +622,46 @@ mod tests {
         let interval = plan.broadening.iter().find(|one| one.target == Target::Interval { case: 0, load: 0 }).unwrap();
         assert_eq!(interval.strikes.len(), 3);
         assert!((interval.bf - (1.04 + (load - 0.003) / 0.027 * 0.02)).abs() < 1e-9);
+    }
+
+    #[test]
+    fn a_mixed_cell_is_bounded_by_its_widest_corner_listed_first() {
+        use PulseState::*;
+        let cases = crate::playback::group(&qcrit_rows(&[0.003, 0.03]), "c").unwrap();
+        // corners in the order the plan reads them: (0, 0), (0, 1), (1, 0), (1, 1)
+        let pulses = vec![
+            pulse(0.003, 1.1, Pulse, 300.0, 410.0),
+            pulse(0.003, 2.0, Pulse, 350.0, 260.0),
+            pulse(0.03, 1.1, Filtered, 200.0, 0.0),
+            pulse(0.03, 2.0, Pulse, 500.0, 150.0),
+        ];
+        let broadening = vec![bf(0.003, Pulse, 1.04, 2.0), bf(0.03, Pulse, 1.06, 2.0)];
+        let points = crate::playback::plan(&cases).unwrap();
+        let plan = plan(&cases, &points, &grids_of(&cases, &pulses, &broadening)).unwrap();
+        let cell = plan.strikes.iter().find(|strike| strike.target == Target::Cell { case: 0, load: 0, ratio: 0 }).unwrap();
+        assert_eq!(cell.next, Next::AtMost(410.0));
+    }
+
+    #[test]
+    fn a_broadening_strike_without_widths_fails_in_either_order() {
+        let row = Strike { target: Target::Row { case: 0, load: 0 }, ..strike(100.0, Next::Value(110.0)) };
+        let plan = Plan {
+            strikes: vec![row, row],
+            broadening: vec![Broadening { target: Target::Row { case: 0, load: 0 }, bf: 1.1, strikes: vec![0, 1] }],
+        };
+        let name = |target: Target| format!("{:?}", target);
+        let both = score(&plan, &values(&[(0, 1.0, 100.0, 110.0), (1, 1.0, 90.0, 99.0)]), 5.0, 2.0, 5.0, &name).unwrap();
+        assert_eq!((both.bf_worst_pct, both.misses.len()), (0.0, 0));
+
+        // no crossing, crossed once, flipped
+        for state in [0.0, -1.0, -3.0] {
+            for list in [[(0, 1.0, 100.0, 110.0), (1, state, 0.0, 0.0)], [(0, state, 0.0, 0.0), (1, 1.0, 100.0, 110.0)]] {
+                let scored = score(&plan, &values(&list), 5.0, 2.0, 5.0, &name).unwrap();
+                assert_eq!(scored.bf_worst_pct, 100.0, "{:?}", list);
+                assert_eq!(scored.misses.len(), 1, "{:?}", list);
+                assert_eq!(scored.bf_points(), 1);
+            }
+        }
     }
 
     fn strike(out: f64, next: Next) -> Strike {
