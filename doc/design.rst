@@ -327,6 +327,9 @@ polarity_swapped exchanges two rows once at each load when the table is assemble
 checks that every patch still applies and begins with its notice, and ``tests/faults.rs`` builds a
 patched copy of polarity_swapped and shows that the exchange holds with two, three and four rows at a load
 (the first version exchanged once a row, and undid itself where a load held an even number of rows).
+``tests/latch.rs`` builds a patched copy of latch_feedback_length in the same way, takes the latch's
+netlist as the patched reader gives it, and shows that both sampled cases of ``ci`` move by more than
+the bound.
 
 Figures
 -------

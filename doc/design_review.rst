@@ -435,7 +435,8 @@ third read the fixed sample that CI builds (rows D1 to D5).
    * - D2
      - the latch fault might move the sampled cases by less than the bound
      - high
-     - a test measures both sampled cases with and without the fault's netlist
+     - a test applies the fault's patch in a copy, reads the latch's netlist there through the patched
+       ``Subckt::read``, and measures both sampled cases with and without the fault
      - ``tests/latch.rs`` (the_feedback_fault_moves_both_sampled_cases_beyond_the_bound: 10.28 against
        9.57 fC and 17.23 against 15.01 fC at 5 fF); signoff run, check faults
    * - D3

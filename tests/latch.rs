@@ -85,24 +85,6 @@ fn a_stored_value_that_the_write_failed_to_set_fails_the_job() {
     assert!(error.contains("before the strike, not at 1.8 V"), "{}", error);
 }
 
-/// The latch's netlist as the latch_feedback_length fault gives it to characterisation: each of the two
-/// devices gated by a_629_21 as two devices of the drawn length in series, twice the length.
-fn lengthened(text: &str) -> String {
-    let mut lines = Vec::new();
-    for line in text.lines() {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        if words.len() > 4 && words[0].starts_with('X') && words[2] == "a_629_21" {
-            let middle = format!("{}_stack", words[0].to_lowercase());
-            let rest = words[4..].join(" ");
-            lines.push(format!("{} {} {} {} {}", words[0], words[1], words[2], middle, rest));
-            lines.push(format!("{}S {} {} {} {}", words[0], middle, words[2], words[3], rest));
-        } else {
-            lines.push(line.to_string());
-        }
-    }
-    lines.join("\n") + "\n"
-}
-
 #[test]
 fn the_feedback_fault_moves_both_sampled_cases_beyond_the_bound() {
     let config = config("", &[]);
@@ -110,8 +92,16 @@ fn the_feedback_fault_moves_both_sampled_cases_beyond_the_bound() {
     let lef = std::fs::read_to_string(config.lef()).unwrap();
     let next = kit_cell(&config, INV);
     let clean = kit_cell(&config, LATCH);
-    let text = lengthened(&fixture(LATCH));
-    assert_eq!(text.matches("_stack ").count(), 4, "the fault stacks two devices");
+
+    // the patched copy reads the fixture as characterisation would
+    let tree = patched_copy("latch_feedback_length", "tests/faults/latch_feedback_length.patch");
+    let netlist = std::fs::canonicalize(format!("tests/fixtures/extracted/{}.spice", LATCH)).unwrap();
+    let read = tree.join("read.spice");
+    let variables = [("FEQCRIT_NETLIST", netlist.as_path()), ("FEQCRIT_READ_NETLIST", read.as_path())];
+    let log = check_in_copy(&tree, "src/netlist.rs", "tests/cases/latch_feedback_read.rs", "feedback_read", &variables);
+    let text = std::fs::read_to_string(&read).unwrap_or_else(|error| panic!("{}: {}\n{}", read.display(), error, log));
+    assert_eq!(text.matches("_stack ").count(), 4, "the fault stacks two devices\n{}", text);
+
     let faulted = cell(&config, LATCH, &text, &lef);
     let kept = config.sampled(Some("ci"), LATCH).unwrap().unwrap();
     let load = 5e-15;

@@ -1,6 +1,7 @@
 #![allow(dead_code)]
 
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
+use std::process::Command;
 
 use feqcrit::cell::Cell;
 use feqcrit::config::Config;
@@ -130,4 +131,52 @@ pub fn inverter(folder: &str) -> Inverter {
     let folder = scratch(folder);
     let pins = pins(&config, &cell, &header, &folder);
     Inverter { config, header, cell, folder, pins }
+}
+
+pub fn copy(from: &Path, to: &Path) {
+    if from.is_dir() {
+        std::fs::create_dir_all(to).unwrap();
+        for entry in std::fs::read_dir(from).unwrap() {
+            let entry = entry.unwrap();
+            copy(&entry.path(), &to.join(entry.file_name()));
+        }
+    } else {
+        std::fs::copy(from, to).unwrap_or_else(|error| panic!("{} to {}: {}", from.display(), to.display(), error));
+    }
+}
+
+/// A fresh copy of the project in target/fault-copies/`name` with `patch` applied, as an absolute path.
+pub fn patched_copy(name: &str, patch: &str) -> PathBuf {
+    let tree = Path::new("target/fault-copies").join(name);
+    let _ = std::fs::remove_dir_all(&tree);
+    for part in ["src", "decks", "Cargo.toml", "Cargo.lock", "feqcrit.toml"] {
+        copy(Path::new(part), &tree.join(part));
+    }
+    let tree = std::fs::canonicalize(&tree).unwrap();
+    let patch = std::fs::canonicalize(patch).unwrap_or_else(|error| panic!("{}: {}", patch, error));
+    let output = Command::new("patch").args(["-p1", "--silent", "-i"]).arg(&patch).current_dir(&tree).output().unwrap();
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{} does not apply\n{}", patch.display(), log);
+    tree
+}
+
+/// Append a check of tests/cases/ to a module of a patched copy and run its one test there. The copies
+/// share a target folder of their own, so the dependencies are built once.
+pub fn check_in_copy(tree: &Path, module: &str, check: &str, filter: &str, variables: &[(&str, &Path)]) -> String {
+    let check = std::fs::read_to_string(check).unwrap();
+    let file = tree.join(module);
+    let text = std::fs::read_to_string(&file).unwrap();
+    std::fs::write(&file, format!("{}\n{}", text, check)).unwrap();
+
+    let target = tree.parent().unwrap().join("target");
+    let mut command = Command::new(env!("CARGO"));
+    command.args(["test", "--offline", "--locked", "--lib", filter]).env("CARGO_TARGET_DIR", &target).current_dir(tree);
+    for (name, value) in variables {
+        command.env(name, value);
+    }
+    let output = command.output().unwrap();
+    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    assert!(output.status.success(), "{}", log);
+    assert!(log.contains("1 passed"), "{}", log);
+    log
 }
