@@ -60,6 +60,20 @@ while point < {{count}}
         meas tran t_next_b when v(next_y)=$&half {{leading}}=1
         let next_width = t_next_b - t_next_a
       end
+
+      * a width is the time between exactly two crossings; a waveform that crosses again fails the job
+      let side = v({{out}}) gt half
+      let last_index = length(side) - 1
+      let before_last = last_index - 1
+      let steps = abs(side[1,$&last_index] - side[0,$&before_last])
+      let crossings = mean(steps) * length(steps)
+      let side = v(next_y) gt half
+      let steps = abs(side[1,$&last_index] - side[0,$&before_last])
+      let next_crossings = mean(steps) * length(steps)
+      if crossings > 2 | next_crossings > 2
+        echo "error case {{case}} point $&point: {{out}} crosses vdd/2 $&crossings times and the next stage $&next_crossings times at $&charge C, where a pulse crosses twice" >> values.txt
+        quit
+      end
     else
 {{settled}}
       if done = 0

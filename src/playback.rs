@@ -372,6 +372,9 @@ pub fn shortfall(expected: &BTreeSet<(usize, Target)>, decided: &BTreeSet<(usize
 }
 
 fn fresh_text(values: &Values, index: usize) -> String {
+    if let Some(moved) = values.get(&format!("pm_p{}", index)) {
+        return format!("moved {:.3} of vdd/2", moved);
+    }
     match (values.get(&format!("pu_p{}", index)), values.get(&format!("pq_p{}", index)), values.get(&format!("pc_p{}", index))) {
         (Some(upset), Some(charge), Some(converged)) => format!("upset={} charge_fc={:.4} converged={}", upset, charge * 1e15, converged),
         _ => "not replayed".into(),
@@ -396,8 +399,12 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
         let case = &cases[point.case];
         let place = format!("{}/{}/{} at {} pF", case.when, case.node, case.polarity, point.load_pf);
         let ratio = if point.check == Check::Masked {
-            // how far the forced node moved the output, as a share of vdd/2
-            ngspice::get(values, &format!("pm_p{}", index))?
+            // how far the forced node, or a strike at the charge limit, moved the output, as a share of vdd/2
+            let moved = ngspice::get(values, &format!("pm_p{}", index))?;
+            if moved < 0.0 {
+                return fail(format!("pm_p{} = {} is a negative move", index, moved));
+            }
+            moved
         } else {
             let upset = ngspice::get(values, &format!("pu_p{}", index))?;
             let charge = ngspice::get(values, &format!("pq_p{}", index))? * 1e15;
@@ -529,7 +536,7 @@ impl Deck<'_> {
         let _ = writeln!(deck, "set noaskquit");
         for name in [
             "q_low", "q_high", "q_try", "hit", "vq", "vx", "k", "grown", "stop_at", "found", "amp", "converged", "ok", "tries", "wo", "wn", "ks",
-            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back", "o_far", "o_late_at", "toward",
+            "nq", "o_last", "n_last", "o_cross", "n_cross", "o_back", "n_back", "o_far", "o_late_at", "toward", "o_count", "n_count",
         ] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
@@ -761,7 +768,12 @@ impl Deck<'_> {
         let _ = writeln!(deck, "      if o_back = 1 & (n_cross = 0 | n_back = 1)");
         let _ = writeln!(deck, "        meas tran o_t1 when v({o})={h} cross=1\n        meas tran o_t2 when v({o})={h} cross=2\n        let wo = o_t2 - o_t1", o = out, h = half);
         let _ = writeln!(deck, "        if n_cross = 1\n          meas tran n_t1 when v({n})={h} cross=1\n          meas tran n_t2 when v({n})={h} cross=2\n          let wn = n_t2 - n_t1\n        end", n = next, h = half);
-        let _ = writeln!(deck, "        let ks = 1\n      else");
+        // a width lies between exactly two crossings; a waveform that crosses again has none
+        for (wave, prefix) in [(out.as_str(), "o"), (next, "n")] {
+            let _ = writeln!(deck, "        let side = v({}) gt {}\n        let last_index = length(side) - 1\n        let before_last = last_index - 1", wave, half);
+            let _ = writeln!(deck, "        let steps = abs(side[1,$&last_index] - side[0,$&before_last])\n        let {}_count = mean(steps) * length(steps)", prefix);
+        }
+        let _ = writeln!(deck, "        let ks = 1\n        if o_count > 2 | n_count > 2\n          let ks = -4\n          let wo = 0\n          let wn = 0\n        end\n      else");
         if holding {
             // a holding latch has flipped where its output sits within 10% of vdd of the far rail and has
             // moved less than 2% of vdd over the last tenth of the run; anything else is run longer
@@ -1031,5 +1043,7 @@ mod tests {
         }
         let read = ngspice::read_values("pm_p0 = 1.01\n", &promised).unwrap();
         assert_eq!(score(&cases, &points, &read, 1e4, 5.0, 0.5).unwrap().misses.len(), 1);
+        assert!(score(&cases, &points, &moved(-0.5), 1e4, 5.0, 0.5).is_err());
+        assert!(over.misses[0].contains("moved 1.010 of vdd/2"), "{}", over.misses[0]);
     }
 }

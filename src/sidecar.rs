@@ -44,17 +44,18 @@ pub const QCRIT_LINES: &[(&str, &str)] = &[
     ("interpolation_linear", "qcrit is linear in load between two neighbouring rows of a case"),
     ("interpolation_log", "ln(qcrit) is linear in load between two neighbouring rows of a case"),
     ("none", "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge"),
+    ("masked", "the node forced 0.7 V past the other rail in DC leaves the output within vdd/2 of its level, and a strike at the charge limit upsets it neither at the case's lightest load nor at its heaviest; the note gives both tests"),
     ("stored", "a latch holding (its enable low in when) carries its stored value in when, written by a write phase before the strike; the pulse table says which strikes flipped it"),
 ];
 
 pub const PULSE_LINES: &[(&str, &str)] = &[
     ("ratio", "Q / qcrit, with qcrit the critical charge of the case at the row's load"),
-    ("width", "time between the two crossings of vdd/2, at the struck output (pw_out_ps) and at the next stage's output (pw_next_ps)"),
+    ("width", "time between the two crossings of vdd/2, at the struck output (pw_out_ps) and at the next stage's output (pw_next_ps); a waveform that crosses vdd/2 more than twice fails the job"),
     ("next_stage", "sky130_fd_sc_hd__inv_1 on the struck output, driving a second inv_1"),
     ("height_v", "how far the struck output moves from its quiescent level"),
     ("next_extreme_v", "the level that the next stage's output reaches"),
     ("interpolation", "widths are linear in load and in ln(ratio) between neighbouring rows of a case"),
-    ("filtered", "the next stage's output does not reach vdd/2, so pw_next_ps = 0; between a filtered row and a pulse row the next stage's pulse lies between 0 and the wider neighbour"),
+    ("filtered", "the next stage's output does not reach vdd/2, so pw_next_ps = 0; in a (load, ratio) cell whose four corners are neither all filtered nor all pulses, the next stage's width lies between 0 and the widest pw_next_ps of the four corners"),
     ("ceiling", "the charge would pass the strike model's limit, and no strike was run"),
     ("none", "the load is none in the critical-charge table"),
     ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out and no interpolation reaches it"),
@@ -83,9 +84,9 @@ pub fn header(config: &Config, corner: &Corner, what: &str, lines: &[(&str, &str
         ("netlist".into(), format!("{}/CELL.spice from signoff extract (C-extracted layout)", config.library.extracted)),
         ("tau_rise_ps".into(), strike.tau_rise_ps.to_string()),
         ("tau_fall_ps".into(), strike.tau_fall_ps.to_string()),
-        ("strike".into(), "EXP current source from ground into the node with ipeak = Q / (tau_fall - tau_rise)".into()),
-        ("upset".into(), "the output moves by more than vdd/2 from its quiescent level".into()),
-        ("load".into(), "total capacitance on the struck output net with the next stage's input".into()),
+        ("strike".into(), "EXP current source between ground and the node with ipeak = Q / (tau_fall - tau_rise); a positive strike drives current into the node and a negative one draws it out".into()),
+        ("upset".into(), "the output moves toward the other rail by more than vdd/2 from its quiescent level; a move away from the other rail (below ground from a low output or above vdd from a high one) is no upset however far it goes".into()),
+        ("load".into(), "total capacitance on the struck output net: the next stage's input and the added capacitor; the struck cell's own output capacitance is not counted".into()),
     ];
     header.extend(lines.iter().map(|(key, value)| (key.to_string(), value.to_string())));
     header.extend([
@@ -493,9 +494,18 @@ mod tests {
         let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
         let lines = header(&config, config.corner("tt").unwrap(), "critical charge", QCRIT_LINES, "feqcrit characterize");
         let keys: Vec<&str> = lines.iter().map(|(key, _)| key.as_str()).collect();
-        for key in ["interpolation_linear", "interpolation_log", "none", "tau_rise_ps", "tau_fall_ps", "upset", "load"] {
+        for key in ["interpolation_linear", "interpolation_log", "none", "masked", "tau_rise_ps", "tau_fall_ps", "strike", "upset", "load"] {
             assert!(keys.contains(&key), "{}", key);
         }
+        let line = |name: &str| lines.iter().find(|(key, _)| key == name).unwrap().1.clone();
+        assert!(line("upset").contains("toward the other rail") && line("upset").contains("is no upset"), "{}", line("upset"));
+        assert!(line("strike").contains("negative one draws it out"), "{}", line("strike"));
+        assert!(line("load").contains("own output capacitance is not counted"), "{}", line("load"));
+        assert!(line("masked").contains("charge limit"), "{}", line("masked"));
+        let pulse = header(&config, config.corner("tt").unwrap(), "pulse widths", PULSE_LINES, "feqcrit characterize");
+        let pulse_line = |name: &str| pulse.iter().find(|(key, _)| key == name).unwrap().1.clone();
+        assert!(pulse_line("width").contains("more than twice fails the job"), "{}", pulse_line("width"));
+        assert!(pulse_line("filtered").contains("widest pw_next_ps of the four corners"), "{}", pulse_line("filtered"));
         let none = &lines.iter().find(|(key, _)| key == "none").unwrap().1;
         assert!(none.contains("at least the lower row's charge"), "{}", none);
     }

@@ -87,4 +87,12 @@ fn a_dc_masked_case_stays_masked_only_where_the_charge_limit_does_not_upset() {
     println!("!A&SLEEP a_419_21 negative at 10 pC: {:?}", down);
     assert!(down.iter().all(|one| !one.upset && one.toward < 0.9), "{:?}", down);
     assert!(down.iter().any(|one| one.away > 0.9), "X did not move more than vdd/2 below ground: {:?}", down);
+
+    // the critical-charge deck, by the same rule, finds no upset for it up to its bracket's top
+    let case = find(&cases, "!A&SLEEP", "a_419_21", "negative");
+    let mut open = cases.clone();
+    open[case].masked = None;
+    let found = bisect(&config, &cell, &next, 2.4277e-15, &header, &open, &[(case, vec![2.4277e-15])], &folder).unwrap();
+    println!("!A&SLEEP a_419_21 negative in the critical-charge deck: {:?}", found[0].2);
+    assert!(!found[0].2.upset && found[0].2.charge > 1e-12, "{:?}", found[0].2);
 }

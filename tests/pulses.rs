@@ -150,6 +150,25 @@ fn a_single_crossing_fails_the_job() {
 }
 
 #[test]
+fn a_pulse_that_crosses_again_fails_the_job() {
+    // a second current pulse 400 ps after the strike pulls Y low again, so it crosses vdd/2 four times
+    let setup = setup("pulses-crosses-again");
+    let (load, qcrit) = setup.rows[0];
+    let requests = [Request { case: setup.case, strikes: vec![Strike { load, charge: 2.0 * qcrit, stop: 1e-9 }] }];
+    let mut run = setup.bench().pulses(&setup.cases, &requests, &setup.folder.join("again"), "test").unwrap();
+    let line = run.deck.lines().find(|line| line.starts_with("c_load ")).unwrap().to_string();
+    let net = line.split_whitespace().nth(1).unwrap().to_string();
+    run.deck = run.deck.replace(".control\n", &format!("i_again 0 {} pulse(0 -0.5m 500p 5p 5p 50p 1)\n.control\n", net));
+    let error = run.execute().unwrap_err().to_string();
+    println!("{}", error);
+    assert!(error.contains("crosses vdd/2 4 times"), "{}", error);
+
+    // the same strike alone crosses twice and gives its width
+    let pulses = setup.strike(requests[0].strikes.clone(), "once").unwrap();
+    assert!(pulses[0].width > 0.0, "{:?}", pulses[0]);
+}
+
+#[test]
 fn a_pulse_at_the_largest_load_needs_the_doubled_stop_time() {
     let setup = setup("pulses-rerun");
     let (load, qcrit) = *setup.rows.last().unwrap();

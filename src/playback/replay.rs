@@ -290,6 +290,8 @@ pub enum Fresh {
     CrossedOnce,
     /// a holding latch's output crossed once and settled at the far rail: the stored value flipped
     Flipped,
+    /// the output or the next stage crossed vdd/2 more than twice, so it has no width
+    MoreCrossings,
     /// its critical-charge point did not converge, so nothing was struck
     NotRun,
 }
@@ -303,6 +305,7 @@ pub fn fresh(values: &Values, index: usize) -> Result<Fresh> {
         0.0 => Ok(Fresh::NoCrossing),
         -1.0 => Ok(Fresh::CrossedOnce),
         -3.0 if out == 0.0 && next == 0.0 => Ok(Fresh::Flipped),
+        -4.0 if out == 0.0 && next == 0.0 => Ok(Fresh::MoreCrossings),
         -2.0 => Ok(Fresh::NotRun),
         _ => fail(format!("strike {}: state {} with widths {} and {} ps", index, state, out, next)),
     }
@@ -321,13 +324,13 @@ pub fn judge(strike: &Strike, fresh: Fresh, percent: f64, absolute: f64) -> Opti
         return match fresh {
             Fresh::NotRun => None,
             Fresh::Flipped => Some(0.0),
-            Fresh::Widths { .. } | Fresh::NoCrossing | Fresh::CrossedOnce => Some(2.0),
+            Fresh::Widths { .. } | Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::MoreCrossings => Some(2.0),
         };
     }
     match fresh {
         Fresh::NotRun => None,
         // a table width where the fresh run has none, or cannot measure one, fails by its size
-        Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => Some((strike.out_ps / absolute).max(1.0 + f64::EPSILON)),
+        Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped | Fresh::MoreCrossings => Some((strike.out_ps / absolute).max(1.0 + f64::EPSILON)),
         Fresh::Widths { out_ps, next_ps } => {
             let out = width_ratio(strike.out_ps, out_ps, percent, absolute);
             let next = match strike.next {
@@ -401,7 +404,7 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
                 Fresh::Widths { out_ps, next_ps } => widest = (widest.0.max(out_ps), widest.1.max(next_ps)),
                 Fresh::NotRun => decided = false,
                 // kept apart because f64::max drops a NaN, so a later width would hide it
-                Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped => lost = true,
+                Fresh::NoCrossing | Fresh::CrossedOnce | Fresh::Flipped | Fresh::MoreCrossings => lost = true,
             }
         }
         if !decided {
@@ -574,7 +577,17 @@ mod tests {
         assert_eq!(fresh(&values(-3.0, 0.0), 4).unwrap(), Fresh::Flipped);
         assert_eq!(fresh(&values(-1.0, 0.0), 4).unwrap(), Fresh::CrossedOnce);
         assert!(fresh(&values(-3.0, 50e-12), 4).is_err());
-        assert!(fresh(&values(-4.0, 0.0), 4).is_err());
+        assert_eq!(fresh(&values(-4.0, 0.0), 4).unwrap(), Fresh::MoreCrossings);
+        assert!(fresh(&values(-4.0, 50e-12), 4).is_err());
+        assert!(fresh(&values(-5.0, 0.0), 4).is_err());
+    }
+
+    #[test]
+    fn a_strike_that_crosses_more_than_twice_misses() {
+        let cell = strike(100.0, Next::Value(110.0));
+        assert!(judge(&cell, Fresh::MoreCrossings, 5.0, 2.0).unwrap() > 1.0);
+        let flip = Strike { target: Target::Flip { case: 0, load: 0, ratio: 0 }, ..cell };
+        assert!(judge(&flip, Fresh::MoreCrossings, 5.0, 2.0).unwrap() > 1.0);
     }
 
     fn grids_of(cases: &[CaseRows], pulses: &[PulseRow], broadening: &[BroadeningRow]) -> Vec<PulseGrid> {
@@ -653,8 +666,8 @@ mod tests {
         let both = score(&plan, &values(&[(0, 1.0, 100.0, 110.0), (1, 1.0, 90.0, 99.0)]), 5.0, 2.0, 5.0, &name).unwrap();
         assert_eq!((both.bf_worst_pct, both.misses.len()), (0.0, 0));
 
-        // no crossing, crossed once, flipped
-        for state in [0.0, -1.0, -3.0] {
+        // no crossing, crossed once, flipped, crossed more than twice
+        for state in [0.0, -1.0, -3.0, -4.0] {
             for list in [[(0, 1.0, 100.0, 110.0), (1, state, 0.0, 0.0)], [(0, state, 0.0, 0.0), (1, 1.0, 100.0, 110.0)]] {
                 let scored = score(&plan, &values(&list), 5.0, 2.0, 5.0, &name).unwrap();
                 assert_eq!(scored.bf_worst_pct, 100.0, "{:?}", list);

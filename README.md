@@ -37,11 +37,21 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 | feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
 | feqcrit_tt.broadening.csv | broadening factor for each case and load |
 
-A row of the critical-charge table holds a charge in fC, `masked` where forcing the node 0.7 V past the
-other rail in DC leaves the output where it was, or `none` where the case did not upset up to the bracket's limit at
-that load (the load masks it electrically). The load is the total capacitance on the struck output net,
-the next stage's input included, and the first row of every case is that input alone (a single inv_1 on a
-short net). The latch holding (SLEEP_B low) has a state for each stored value, and `when` carries it, as in
+A strike is an EXP current source between ground and the node: a positive strike drives current into
+the node and a negative one draws it out. It upsets the cell when the output moves toward the other rail by
+more than vdd/2 from its quiescent level. A move away from the other rail is no upset, however far it goes:
+10 pC drawn out of a_419_21 of lpflow_isobufsrc_4 with !A&SLEEP pulls X about 1.25 V below ground at its
+lightest load, and that is not counted.
+
+A row of the critical-charge table holds a charge in fC, `masked`, or `none` where the case did not upset
+up to the bracket's limit at that load (the load masks it electrically). A case is `masked` where forcing
+the node 0.7 V past the other rail in DC leaves the output where it was and a strike at the 10 pC charge
+limit upsets it neither at its lightest nor at its heaviest load. A case that passes the DC test but
+upsets at the limit is bisected like any other, such as (A&SLEEP, a_419_21, positive) of
+lpflow_isobufsrc_4, where 10 pC drives the node far above vdd and couples X up past vdd/2. The load is the
+total capacitance on the struck output net, that is the next stage's input and the added capacitor, without
+the struck cell's own output capacitance. The first row of every case is that input alone (a single inv_1
+on a short net). The latch holding (SLEEP_B low) has a state for each stored value, and `when` carries it, as in
 D&!SLEEP_B&Q; each such state is written by a write phase and checked on Q before the strike. Each row names
 how to read between it and the next row of its case:
 
@@ -68,7 +78,9 @@ holds:
 | `listed` | the row missed in playback and is listed in signoff/pending with its error; no values |
 | `flip` | a holding latch's output crossed vdd/2 once and settled at the far rail: the stored value flipped, no width |
 
-Between a `filtered` row and a `pulse` row the next stage's width lies between 0 and the wider neighbour.
+A width is the time between the two crossings of vdd/2, and a waveform that crosses more than twice fails
+the job. In a (load, ratio) cell whose four corners are neither all `filtered` nor all `pulse`, the next
+stage's width lies between 0 and the widest pw_next_ps of the four corners.
 The broadening factor is the widest pulse behind the next stage over the widest at the output, over the
 load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
