@@ -21,6 +21,8 @@ Flow of one corner
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
    midpoints, then the refinement decision. Each critical-charge stage runs one job a case, in ``cK``.
+   Between ``liberty-p0`` and ``qcrit-p0``, ``masking/cK`` strikes each case that the DC test masks at
+   the charge limit (see Masking).
 4. ``qcrit-mN`` for N = 0 to 5, the bisection on load where a case stops upsetting, and ``qcrit-oN`` for
    N = 0 to 2, the own points of inner-node cases (see below).
 5. ``pulse-pN/cK`` for N = 0 and 1, the pulses of case K on its rows and the ratio axis's midpoints, then
@@ -113,6 +115,32 @@ tried without upset. Playback judges ``none`` too: a ``none`` load is replayed a
 not upset, an interval between two ``none`` loads must not upset up to the limit, and an interval from a
 charge to ``none`` is a one-sided claim that the critical charge is at least that charge. A fresh reviewer
 read the change before it was built; the findings are rows R1 to R5 of the design review.
+
+Masking and the direction of an upset
+-------------------------------------
+
+The DC test forces a node 0.7 V past the other rail, where a strike's junction would clamp it. A strike
+source is not clamped, though. 10 pC into a_419_21 of lpflow_isobufsrc_4 with A&SLEEP drives the node far
+above vdd, and X, which SLEEP holds low in DC, is coupled 3.19 V up at the next stage's input alone
+(``tests/masking.rs``). ``masked`` claims that no charge up to the 10 pC limit upsets the output, so the DC
+test alone cannot make that claim. A case that it masks is struck at the limit at its lightest load (the
+next stage's input) and at its heaviest (the output's max_capacitance), in one ``masking/cK`` job of two
+transients. It stays ``masked`` only where neither strike upsets, and its note then gives the DC test and
+how far each strike moved the output toward the other rail. Otherwise it is bisected like any other case,
+with the interpolation of its node, the bisection on load, pulse rows and playback. Playback replays a
+masked row the same way: the DC test, then a strike at the limit at the case's lightest and heaviest row,
+and the point's error is the largest of the three moves over vdd/2.
+
+An upset is the output moving toward the other rail by more than vdd/2, in the critical-charge, pulse and
+masking decks and in playback. A move away from the other rail does not count, however far it goes. 10 pC
+drawn out of a_419_21 with !A&SLEEP pulls X 1.25 V below ground at the next stage's input alone, and that
+case stays masked (``tests/masking.rs`` shows it in the masking deck and in the critical-charge deck).
+Playback counted a move of vdd/2 either way until this change.
+
+A width is the time between two crossings of vdd/2. The pulse deck counts the crossings of both waveforms
+over the whole run, and a waveform that crosses more than twice fails the job (``tests/pulses.rs``, a
+second current pulse that makes the output cross four times). Playback counts them again and calls such a
+strike a miss.
 
 Pulses and broadening
 ---------------------

@@ -492,3 +492,60 @@ Faults found while building
      - counts are read as whole numbers that are not negative
      - ``ngspice::tests::counts_are_whole_and_not_negative``,
        ``set::pulse::tests::inconsistent_or_garbled_results_fail``
+
+Findings of the architecture's third reading
+--------------------------------------------
+
+The architecture's own review was read a third time after the six cells at tt (rows 21 to 25 of its
+table). Each part that these rows name is built by a later issue, so the covering test or run is that
+issue's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 21
+     - a holding state from a ``.nodeset`` DC point puts the floating a_381_47 (!D&!SLEEP_B&!Q) at 0.01 V
+       in place of the write phase's 0.85 V, and two strike cases leave the table, among them the flip at
+       52 fC
+     - high
+     - the DC point holds every node at the level that one write-phase transient left (``.ic`` without
+       ``uic``); the write phase stays in every strike transient until that is built
+     - not built yet (issue 18, the latch's states from a DC point, with a test that compares every
+       node's level and class and the case list with the write phase's); today's write phase is
+       covered by ``tests/latch.rs`` and ``tests/masking.rs`` (a_381_47 not masked)
+   * - 22
+     - a broadening factor taken from widest pulses of different axes would rise from 1.049 to about 1.13
+       on inv_1 (!A, Y, negative) at 2.43 fF from the axes alone
+     - medium
+     - both widest pulses come from the same strikes of the r axis
+     - the factor today takes both from the same strikes (``flow::pulse_tables``); the s axis and the
+       test with pw_next equal to pw_out come with issue 17
+   * - 23
+     - the pass charge can lie below the critical charge (inv_1 (A, Y, positive) at 140.3 fF), so a
+       search inside the pulse deck would fail or return Qcrit
+     - high
+     - the pass-charge search judges only the next stage and starts from a charge seen to be filtered
+     - not built yet (issue 17, q_pass_fc, with this case as a test)
+   * - 24
+     - a fault copy that builds only its row's table fails its row on a missing file with any patch, and
+       the fault counts as caught
+     - high
+     - split playback into a critical-charge bench and a pulse bench a cell, and test that each fault
+       row's bench reads only what its build writes
+     - not built yet (issue 16); today each copy builds every table of its cell, so its row fails on a
+       value (signoff run, check faults)
+   * - 25
+     - the budgets did not close: CI Monte Carlo about 1,500 core-seconds, windows about 670, CI about
+       49 minutes before dfxtp_1 and the ss and ff sample
+     - medium
+     - warm-started Monte Carlo counted on 5 samples, no s axis where every strike flips, Q_flip from the
+       critical-charge bisection, dfxtp_1 at ss and ff as Liberty only, and every step that adds CI cost
+       states CI's core-seconds before and after
+     - issues 9, 10, 17 and 18 state their CI core-seconds; this issue's change to the sample ``ci`` states
+       its own in design.rst (Figures)

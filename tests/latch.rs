@@ -103,7 +103,7 @@ fn the_feedback_fault_moves_both_sampled_cases_beyond_the_bound() {
     assert_eq!(text.matches("_stack ").count(), 4, "the fault stacks two devices\n{}", text);
 
     let faulted = cell(&config, LATCH, &text, &lef);
-    let kept = config.sampled(Some("ci"), LATCH).unwrap().unwrap();
+    let kept = config.sampled(Some("feedback"), LATCH).unwrap().unwrap();
     let load = 5e-15;
     let charge = |latch: &feqcrit::cell::Cell, name: &str| -> Vec<f64> {
         let folder = scratch(name);

@@ -254,12 +254,17 @@ pub fn plan(cases: &[CaseRows], points: &[Point], grids: &[PulseGrid]) -> Result
                     plan.broadening.push(Broadening { target: *target, bf, strikes });
                 }
                 Target::Row { load, .. } => {
+                    // every strike that the factor took, listed rows too: they were struck, only their widths are left out
                     let row = &grid.broadening[load];
                     let mut strikes = Vec::new();
-                    for pulse in grid.rows[load].iter().filter(|pulse| pulse.state.measured()) {
+                    let struck = grid.rows[load].iter().filter(|pulse| pulse.ratio <= row.largest_ratio && (pulse.state.measured() || pulse.state == PulseState::Listed));
+                    for pulse in struck {
+                        let Some(charge_fc) = pulse.charge_fc else {
+                            return fail(format!("{}: a struck row without its charge", case_name(&cases[case])));
+                        };
                         strikes.push(plan.strikes.len());
-                        let anchor = Anchor::Grid { case, load_pf: row.load_pf, charge_fc: pulse.charge_fc.unwrap_or(0.0) };
-                        plan.strikes.push(Strike { target: *target, anchor, out_ps: pulse.pw_out_ps, next: Next::Value(pulse.pw_next_ps) });
+                        let anchor = Anchor::Grid { case, load_pf: row.load_pf, charge_fc };
+                        plan.strikes.push(Strike { target: *target, anchor, out_ps: row.pw_out_max_ps, next: Next::Value(row.pw_next_max_ps) });
                     }
                     plan.broadening.push(Broadening { target: *target, bf: row.bf, strikes });
                 }
@@ -540,6 +545,54 @@ mod tests {
         apart[1].largest_ratio = 5.0;
         let found = expected(&grids_of(&cases, &pulses, &apart));
         assert!(found.contains(&Target::Row { case: 0, load: 0 }) && found.contains(&Target::Row { case: 0, load: 1 }));
+    }
+
+    #[test]
+    fn a_lone_broadening_row_is_struck_at_every_charge_it_took() {
+        use PulseState::*;
+        // the rows up to largest_ratio that were struck, a listed one among them, and none above it
+        let cases = crate::playback::group(&qcrit_rows(&[0.003, 0.03]), "c").unwrap();
+        let pulses = vec![
+            pulse(0.003, 1.1, Filtered, 31.0, 0.0),
+            pulse(0.003, 1.5, Listed, 0.0, 0.0),
+            pulse(0.003, 2.0, Ceiling, 0.0, 0.0),
+            pulse(0.03, 1.1, Pulse, 90.0, 20.0),
+            pulse(0.03, 1.5, Pulse, 350.0, 360.0),
+            pulse(0.03, 2.0, Pulse, 530.0, 560.0),
+        ];
+        let broadening = vec![bf(0.003, Pulse, 0.85, 1.5), bf(0.03, Pulse, 1.06, 2.0)];
+        let grids = grids_of(&cases, &pulses, &broadening);
+        let points = crate::playback::plan(&cases).unwrap();
+        let plan = plan(&cases, &points, &grids).unwrap();
+        let row = plan.broadening.iter().find(|one| one.target == Target::Row { case: 0, load: 0 }).unwrap();
+        let charges: Vec<f64> = row
+            .strikes
+            .iter()
+            .map(|index| match plan.strikes[*index].anchor {
+                Anchor::Grid { charge_fc, .. } => charge_fc,
+                other => panic!("{:?}", other),
+            })
+            .collect();
+        assert_eq!(charges, vec![1.1 * 13.0, 1.5 * 13.0]);
+
+        // a listed row's wider pulse decides the fresh factor, as it decided the table's
+        let mut values = Values::new();
+        for (index, strike) in plan.strikes.iter().enumerate() {
+            let (state, out, next) = match strike.anchor {
+                Anchor::Grid { charge_fc, .. } if charge_fc > 15.0 => (1.0, 45.9e-12, 39.1e-12),
+                Anchor::Grid { .. } => (1.0, 31.0e-12, 0.0),
+                _ => (-2.0, 0.0, 0.0),
+            };
+            values.insert(format!("ks_s{}", index), state);
+            values.insert(format!("wo_s{}", index), out);
+            values.insert(format!("wn_s{}", index), next);
+        }
+        let scored = score(&plan, &values, 5.0, 2.0, 5.0, &|target| format!("{:?}", target)).unwrap();
+        assert!(scored.decided.contains(&Target::Row { case: 0, load: 0 }));
+        let own: Vec<&String> = scored.misses.iter().filter(|line| line.contains("Row { case: 0, load: 0 }")).collect();
+        assert!(own.is_empty(), "{:?}", own);
+        let other: Vec<&String> = scored.misses.iter().filter(|line| line.contains("Row { case: 0, load: 1 }")).collect();
+        assert!(other.len() == 1 && other[0].contains("fresh 0.8519"), "{:?}", other);
     }
 
     #[test]
