@@ -5,8 +5,8 @@ let load_index = 0
 while load_index < {{count}}
   let extra = extras[load_index]
   alter c_load = $&extra
-  * the bracket starts from the last heavier load's charge where it upset, else from the load's charge at vdd
-  let start = (loads[load_index] + {{node_cap}}) * vdd
+  * the bracket starts from the last heavier load's charge where it upset, else from {{start_from}}
+  let start = {{start}}
   if load_index > 0 & seen = 1
     let start = high
   end

@@ -585,6 +585,7 @@ fn masking_stage(context: &ChargeStage, work: &mut [CellWork], folder: &dyn Fn(&
         let facts = &mut one.cases[case];
         if read.iter().any(|one| one.upset) {
             facts.masked = None;
+            facts.from_limit = true;
             one.unmasked.push(case);
             continue;
         }

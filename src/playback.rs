@@ -540,7 +540,7 @@ impl Deck<'_> {
         ] {
             let _ = writeln!(deck, "let {} = 0", name);
         }
-        let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
+        let stop = whole_picoseconds(self.strike_time + 8.0 * self.tau_fall + 2e-9);
         let span = self.tau_fall - self.tau_rise;
         for (index, point) in points.iter().enumerate() {
             if point.case != only {
@@ -578,9 +578,9 @@ impl Deck<'_> {
             let trial = |deck: &mut String| {
                 let _ = writeln!(deck, "  let amp = {} * q_try / {:e}", sign, span);
                 let _ = writeln!(deck, "  alter @is_{}[exp] = [ 0 $&amp {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
-                let _ = writeln!(deck, "  tran 0.2p {:e} 0 1p", stop);
-                let _ = writeln!(deck, "  meas tran out_low min v({}) from=0 to={:e}", out_net, stop);
-                let _ = writeln!(deck, "  meas tran out_high max v({}) from=0 to={:e}", out_net, stop);
+                let _ = writeln!(deck, "  tran 0.2p {} 0 1p", stop);
+                let _ = writeln!(deck, "  meas tran out_low min v({}) from=0 to={}", out_net, stop);
+                let _ = writeln!(deck, "  meas tran out_high max v({}) from=0 to={}", out_net, stop);
                 let _ = writeln!(deck, "  let vq = v({})[0]", out_net);
                 if let Some(stored) = state.stored {
                     let level = if stored { self.vdd } else { 0.0 };
@@ -665,20 +665,27 @@ impl Deck<'_> {
     fn limit_strikes(&self, deck: &mut String, case: &CaseRows, heavy_pf: f64, sign: f64, node: &str) -> Result<()> {
         let out = format!("p_{}", self.output.to_lowercase());
         let before = self.strike_time - 2e-12;
-        let stop = self.strike_time + 8.0 * self.tau_fall + 2e-9;
+        let stop = whole_picoseconds(self.strike_time + 8.0 * self.tau_fall + 2e-9);
         let amp = sign * self.limit / (self.tau_fall - self.tau_rise);
         for load_pf in [heavy_pf, case.rows[0].load_pf] {
             let _ = writeln!(deck, "alter cl = {:e}", (added_pf(load_pf, self.next_pf)? * 1e-12).max(1e-21));
             let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 {:e} {:e} {:e} {:e} {:e} ]", node, amp, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
-            let _ = writeln!(deck, "tran 0.2p {:e} 0 1p", stop);
+            let _ = writeln!(deck, "tran 0.2p {} 0 1p", stop);
             let _ = writeln!(deck, "meas tran vq find v({}) at={:e}", out, before);
-            let _ = writeln!(deck, "meas tran out_low min v({}) from={:e} to={:e}\nmeas tran out_high max v({}) from={:e} to={:e}", out, before, stop, out, before, stop);
+            let _ = writeln!(deck, "meas tran out_low min v({}) from={:e} to={}\nmeas tran out_high max v({}) from={:e} to={}", out, before, stop, out, before, stop);
             let _ = writeln!(deck, "let toward = out_high - vq\nif vq > {} / 2\n  let toward = vq - out_low\nend", self.vdd);
             let _ = writeln!(deck, "if toward / ({v} / 2) > hit\n  let hit = toward / ({v} / 2)\nend\ndestroy $curplot", v = self.vdd);
             let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 0 {:e} {:e} {:e} {:e} ]", node, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
         }
         Ok(())
     }
+}
+
+/// A stop time rounded up to a whole picosecond, written as such. A stop 2 fs past the point where the
+/// 1 ps steps had landed (3.450502 ns, at the end of a pulse of 625.25 ps) left ngspice a 2 fs last step,
+/// which failed as "timestep too small" and stopped the latch's playback.
+pub fn whole_picoseconds(seconds: f64) -> String {
+    format!("{}p", (seconds * 1e12 - 1e-6).ceil())
 }
 
 /// The capacitor beside the next stage's input. The Liberty prints that input to 1e-6 pF, so a row at the
@@ -746,12 +753,12 @@ impl Deck<'_> {
         let next = "stage1_out";
         let half = self.vdd / 2.0;
         let span = self.tau_fall - self.tau_rise;
-        let stop = self.strike_time + 8.0 * self.tau_fall + 2.0 * strike.out_ps * 1e-12 + 1e-9;
+        let stop = whole_picoseconds(self.strike_time + 8.0 * self.tau_fall + 2.0 * strike.out_ps * 1e-12 + 1e-9);
         let exp = |amplitude: &str| format!("alter @is_{}[exp] = [ 0 {} {:e} {:e} {:e} {:e} ]", node, amplitude, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
         let _ = writeln!(deck, "* strike {}: {:?}", number, strike.target);
         let _ = writeln!(deck, "let wo = 0\nlet wn = 0\nlet ks = -2\nif ok = 1");
         let _ = writeln!(deck, "  let amp = {} * {} / {:e}\n  {}", sign, charge, span, exp("$&amp"));
-        let _ = writeln!(deck, "  let stop_at = {:e}\n  let tries = 0\n  let ks = 2\n  while ks = 2", stop);
+        let _ = writeln!(deck, "  let stop_at = {}\n  let tries = 0\n  let ks = 2\n  while ks = 2", stop);
         let _ = writeln!(deck, "    tran 0.2p $&stop_at 0 1p");
         for (wave, prefix) in [(out.as_str(), "o"), (next, "n")] {
             let _ = writeln!(deck, "    meas tran {p}_min min v({w})\n    meas tran {p}_max max v({w})", p = prefix, w = wave);
@@ -994,6 +1001,14 @@ mod tests {
         assert!(liberty_capacitance(text, "inv", "B").is_err());
         assert!(liberty_capacitance(text, "nand", "A").is_err());
         assert!(liberty_capacitance(&text.replace("0.002400", "x"), "inv", "A").is_err());
+    }
+
+    #[test]
+    fn stop_times_are_whole_picoseconds() {
+        assert_eq!(whole_picoseconds(3.450502e-9), "3451p");
+        assert_eq!(whole_picoseconds(3.2e-9), "3200p");
+        assert_eq!(whole_picoseconds(3.2000001e-9), "3201p");
+        assert_eq!(whole_picoseconds(1e-12), "1p");
     }
 
     #[test]

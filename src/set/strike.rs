@@ -58,6 +58,9 @@ pub struct Case {
     pub output_high: bool,
     pub node_capacitance: f64,
     pub masked: Option<String>,
+    /// masked in DC, yet a strike at the charge limit upsets it: its brackets start at the limit, which
+    /// eight doublings from the load's charge at vdd may not reach
+    pub from_limit: bool,
 }
 
 impl Case {
@@ -111,6 +114,7 @@ pub fn cases(cell: &Cell, states: &[StateFacts], vdd: f64) -> Result<Vec<Case>> 
                 output_high: quiet > vdd / 2.0,
                 node_capacitance: node.capacitance,
                 masked,
+                from_limit: false,
             });
         }
     }
