@@ -343,6 +343,12 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
     let mut header = with_sample(sidecar::header(&config, &corner, "critical charge", sidecar::QCRIT_LINES, &command));
     let at = header.len() - 1;
     header.insert(at, ("left_out".into(), if left.is_empty() { "none".into() } else { left.join(" ") }));
+    let beyond: Vec<String> = work
+        .iter()
+        .flat_map(|one| one.unmasked.iter().map(move |case| (one, &one.cases[*case])))
+        .map(|(one, case)| format!("{}/{}/{}/{}/{}", one.cell.name, corner.name, case.when, case.node, case.polarity.name()))
+        .collect();
+    header.insert(at + 1, ("past_clamp".into(), if beyond.is_empty() { "none".into() } else { beyond.join(" ") }));
     write_atomic(&qcrit_path, &sidecar::write_qcrit(&header, &rows))?;
     let pulse_path = out.join(format!("{}.pulse.csv", stem));
     let header = with_sample(sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command));

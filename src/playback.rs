@@ -353,6 +353,8 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     println!("qcrit_worst_ratio = {:.4}", scored.worst);
     println!("qcrit_points = {}", scored.charges);
     println!("qcrit_shortfall = {}", shortfall);
+    println!("masked_worst_ratio = {:.4}", scored.masked_worst);
+    println!("masked_points = {}", scored.masked);
     println!("pw_worst_ratio = {:.4}", pulses.pw_worst);
     println!("pulse_points = {}", pulses.pulse_points());
     println!("pulse_shortfall = {}", pulse_shortfall);
@@ -384,10 +386,13 @@ fn fresh_text(values: &Values, index: usize) -> String {
 /// What the replayed points show.
 #[derive(Debug, Clone, Default)]
 pub struct Scored {
-    /// the worst error as a share of its bound
+    /// the worst error of a charge point as a share of its bound
     pub worst: f64,
     /// points where a fresh critical charge was compared with an interpolated table value
     pub charges: usize,
+    /// the largest move of a masked case's output as a share of vdd/2, and how many masked cases were replayed
+    pub masked_worst: f64,
+    pub masked: usize,
     /// the targets of every point with a decided result
     pub decided: BTreeSet<(usize, Target)>,
     pub misses: Vec<String>,
@@ -404,7 +409,13 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
             if moved < 0.0 {
                 return fail(format!("pm_p{} = {} is a negative move", index, moved));
             }
-            moved
+            scored.masked += 1;
+            scored.masked_worst = scored.masked_worst.max(moved);
+            scored.decided.insert((point.case, point.target));
+            if moved > 1.0 {
+                scored.misses.push(format!("{}: {:?}, fresh {}, error {:.2} of the bound", place, point.check, fresh_text(values, index), moved));
+            }
+            continue;
         } else {
             let upset = ngspice::get(values, &format!("pu_p{}", index))?;
             let charge = ngspice::get(values, &format!("pq_p{}", index))? * 1e15;
@@ -660,14 +671,15 @@ impl Deck<'_> {
 }
 
 impl Deck<'_> {
-    /// A masked case struck at the charge limit at its heaviest load and at its lightest: `hit` becomes the
-    /// largest move of the output toward the other rail over vdd/2 where that exceeds the DC test's.
+    /// A masked case struck at the charge limit at three loads: `hit` becomes the largest move of the output
+    /// toward the other rail over vdd/2 where that exceeds the DC test's.
     fn limit_strikes(&self, deck: &mut String, case: &CaseRows, heavy_pf: f64, sign: f64, node: &str) -> Result<()> {
         let out = format!("p_{}", self.output.to_lowercase());
         let before = self.strike_time - 2e-12;
         let stop = whole_picoseconds(self.strike_time + 8.0 * self.tau_fall + 2e-9);
         let amp = sign * self.limit / (self.tau_fall - self.tau_rise);
-        for load_pf in [heavy_pf, case.rows[0].load_pf] {
+        // the heaviest and lightest loads that characterisation struck, and one third into the first interval, which it never did
+        for load_pf in [heavy_pf, case.rows[0].load_pf, table::third(case.rows[0].load_pf, case.rows[1].load_pf)] {
             let _ = writeln!(deck, "alter cl = {:e}", (added_pf(load_pf, self.next_pf)? * 1e-12).max(1e-21));
             let _ = writeln!(deck, "alter @is_{}[exp] = [ 0 {:e} {:e} {:e} {:e} {:e} ]", node, amp, self.strike_time, self.tau_rise, self.strike_time, self.tau_fall);
             let _ = writeln!(deck, "tran 0.2p {} 0 1p", stop);
@@ -1042,11 +1054,11 @@ mod tests {
         let over = score(&cases, &points, &moved(1.01), 1e4, 5.0, 0.5).unwrap();
         assert_eq!(over.misses.len(), 1, "{:?}", over.misses);
         assert!(over.misses[0].contains("Masked") && over.misses[0].contains("error 1.01"), "{}", over.misses[0]);
-        assert!((over.worst - 1.01).abs() < 1e-12, "{}", over.worst);
+        assert!((over.masked_worst - 1.01).abs() < 1e-12 && over.worst == 0.0, "{} {}", over.masked_worst, over.worst);
 
         let under = score(&cases, &points, &moved(0.99), 1e4, 5.0, 0.5).unwrap();
         assert!(under.misses.is_empty(), "{:?}", under.misses);
-        assert!((under.worst - 0.99).abs() < 1e-12, "{}", under.worst);
+        assert!((under.masked_worst - 0.99).abs() < 1e-12 && under.masked == 1, "{} {}", under.masked_worst, under.masked);
         assert_eq!(under.decided, [(0, Target::Masked)].into_iter().collect());
 
         // missing, or garbled in the values file that the deck writes

@@ -45,6 +45,7 @@ pub const QCRIT_LINES: &[(&str, &str)] = &[
     ("interpolation_log", "ln(qcrit) is linear in load between two neighbouring rows of a case"),
     ("none", "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge"),
     ("masked", "the node forced 0.7 V past the other rail in DC leaves the output within vdd/2 of its level, and a strike at the charge limit upsets it neither at the case's lightest load nor at its heaviest; the note gives both tests"),
+    ("past_clamp_cases", "the DC test masks the cases of the past_clamp line, yet a strike at the charge limit upsets them: their rows rest on the ideal source driving the node far past the 0.7 V clamp at which a real junction stops collecting"),
     ("stored", "a latch holding (its enable low in when) carries its stored value in when, written by a write phase before the strike; the pulse table says which strikes flipped it"),
 ];
 
@@ -56,7 +57,7 @@ pub const PULSE_LINES: &[(&str, &str)] = &[
     ("next_extreme_v", "the level that the next stage's output reaches"),
     ("interpolation", "widths are linear in load and in ln(ratio) between neighbouring rows of a case"),
     ("filtered", "the next stage's output does not reach vdd/2, so pw_next_ps = 0; in a (load, ratio) cell whose four corners are neither all filtered nor all pulses, the next stage's width lies between 0 and the widest pw_next_ps of the four corners"),
-    ("ceiling", "the charge would pass the strike model's limit, and no strike was run"),
+    ("ceiling", "the charge would pass the strike model's limit, and no strike was run; a (load, ratio) cell with a ceiling corner claims nothing"),
     ("none", "the load is none in the critical-charge table"),
     ("listed", "a row that missed in playback, listed in signoff/pending with its error; its values are left out and no interpolation reaches it"),
     ("flip", "a holding latch's output crossed vdd/2 once and stayed: the stored value flipped, and there is no width"),
