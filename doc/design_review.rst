@@ -6,7 +6,8 @@ architecture, rows R1 to R5 those of the review of the change for cases with no 
 limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (issue 6), rows T1 to T5
 those of the review of the critical-charge table's form (issue 8), rows P1 to P5 those of the review of
 the pulse and broadening tables (issue 3), rows L1 to L6, C1 to C5 and D1 to D5 those of the three
-reviews of the remaining cells (issue 4), and rows B1 to B3 faults found while building. Each names the
+reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of the masking change (issue
+15), rows 21 to 25 the architecture's third reading, and rows B1 to B3 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -492,6 +493,65 @@ Faults found while building
      - counts are read as whole numbers that are not negative
      - ``ngspice::tests::counts_are_whole_and_not_negative``,
        ``set::pulse::tests::inconsistent_or_garbled_results_fail``
+
+Findings of the review of the masking change (issue 15)
+-------------------------------------------------------
+
+A fresh reviewer read the issue's items on masking and on the direction of an upset, the architecture and
+the proposed change (a DC-masked case struck at the charge limit at its lightest and heaviest load, and
+an upset only toward the other rail) before it was built. The reviewer ran decks of its own on the kit's
+plain netlists with estimated diffusion areas.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - M1
+     - a case that only the charge limit upsets needs more than eight doublings from the load's charge at
+       vdd: the latch (!D&!SLEEP_B&!Q, a_27_47, negative) needs about 5.6 pC at the lightest load, where
+       the bracket tops out near 2.2 pC, so the case ends ``none`` at its smallest load and fails the job
+     - high
+     - such a case starts its brackets at the charge limit (``from_limit``); playback's own bracket
+       already doubles up to the limit
+     - ``tests/masking.rs`` (a_case_that_only_the_limit_upsets_starts_its_bracket_there); the whole
+       build of this issue failed on exactly that case before the fix ("no upset up to
+       3.15e-12 C at the smallest load") and ran through after it (design.rst, Figures)
+   * - M2
+     - the claim that no other value moves is wrong: several holding cases of the latch and a_150_297 of
+       lpflow_inputiso1p_1 upset at the limit too, and CI's cost grows
+     - medium
+     - every case that changes is named in the tables' ``past_clamp`` header line, the committed sample
+       table changes with them, and CI's core-seconds before and after are stated
+     - the whole build and ``.ci/run`` of this issue (design.rst, Figures)
+   * - M3
+     - the unmasked rows rest on the ideal source driving the node tens of volts past the rail (a_419_21 at
+       about 15 V at 3 pC), far past breakdown, where a real junction stops collecting 0.7 V past the rail
+     - medium
+     - the rows stay, since the issue asks that ``masked`` be true of the table's own strike model, but the
+       critical-charge header lists those cases on ``past_clamp`` and says what they rest on, so a user can
+       drop them. A column with the node's extreme was not added
+     - ``tests/masking.rs`` (the A&SLEEP case upsets only at the limit; the written table's
+       ``past_clamp`` line)
+   * - M4
+     - new ``ceiling`` rows make (load, ratio) cells that the architecture does not define
+     - medium
+     - none needed beyond the header: a cell with a ``ceiling`` corner was already neither claimed nor
+       counted by playback, as for a_68_297 of lpflow_inputiso1p_1; the pulse header now says so
+     - ``playback::replay::tests::targets_are_counted_from_the_rows`` (a ceiling corner takes the cell's
+       claim away)
+   * - M5
+     - the masked points were pooled into the critical-charge row, with another bound, and their
+       transients replayed only loads that characterisation had struck
+     - low
+     - playback prints ``masked_worst_ratio`` and ``masked_points`` with [[spec]] rows of their own, and
+       strikes each masked case at the limit one third into its first interval as well
+     - ``playback::tests::a_masked_point_misses_past_half_the_swing``; rows masked_ratio_isobufsrc_4 and
+       masked_points_isobufsrc_4 of ``signoff/feqcrit.toml``
 
 Findings of the architecture's third reading
 --------------------------------------------

@@ -96,3 +96,25 @@ fn a_dc_masked_case_stays_masked_only_where_the_charge_limit_does_not_upset() {
     println!("!A&SLEEP a_419_21 negative in the critical-charge deck: {:?}", found[0].2);
     assert!(!found[0].2.upset && found[0].2.charge > 1e-12, "{:?}", found[0].2);
 }
+
+#[test]
+fn a_case_that_only_the_limit_upsets_starts_its_bracket_there() {
+    // eight doublings from the load's charge at vdd stop near 3 pC, short of this case's critical charge
+    let config = config("", &[]);
+    let header = header(&config);
+    let folder = scratch("masking-from-limit");
+    let cell = kit_cell(&config, LATCH);
+    let next = kit_cell(&config, INV);
+    let mut cases = cases(&config, &cell, &header, &folder);
+    let case = find(&cases, "!D&!SLEEP_B&!Q", "a_27_47", "negative");
+    assert!(cases[case].masked.is_some(), "{} is not masked in DC", cases[case].key());
+    cases[case].masked = None;
+    let load = 2.4277e-15;
+    let short = bisect(&config, &cell, &next, load, &header, &cases, &[(case, vec![load])], &folder.join("short")).unwrap();
+    println!("from the load's charge: {:?}", short[0].2);
+    assert!(!short[0].2.upset && short[0].2.charge < 4e-12, "{:?}", short[0].2);
+    cases[case].from_limit = true;
+    let found = bisect(&config, &cell, &next, load, &header, &cases, &[(case, vec![load])], &folder.join("limit")).unwrap();
+    println!("from the limit: {:?}", found[0].2);
+    assert!(found[0].2.upset && found[0].2.charge > short[0].2.charge && found[0].2.charge < 10e-12, "{:?}", found[0].2);
+}
