@@ -195,7 +195,8 @@ well within its own bound, would alone move a pulse by more than the pulse bound
      - one third into a load interval whose broadening rows share their largest ratio
      - bf linear in load, against the fresh widest pulses over the case's ratios up to that ratio
    * - row
-     - a broadening row that no interval judges, at its own load with the pulse table's charges
+     - a broadening row that no interval judges, at its own load with every charge up to its
+       ``largest_ratio`` that the pulse table struck, listed rows included
      - its bf
 
 Each case's points and strikes are a deck of their own, and the decks of a cell run side by side. The bound
@@ -338,9 +339,13 @@ for all of CI in 45 minutes on 2 cores. So ``make test`` builds the fixed sample
 ``feqcrit.toml``: every cell's Liberty, every case of inv_1, lpflow_clkinvkapwr_2 and
 lpflow_inputiso1p_1, and only the cases that its ``[[sample]]`` entries name for the other three. These are
 the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
-lpflow_clkbufkapwr_8, and a node of the latch's loop at each stored value, (!D&!SLEEP_B&!Q, a_476_47,
-negative) and (!D&!SLEEP_B&Q, a_476_47, positive), which the latch fault moves beyond the bound. No open
-state of the latch is in the sample, so CI replays no pulse of the latch that comes back. ``make`` builds
+lpflow_clkbufkapwr_8, a node of the latch's loop at each stored value, (!D&!SLEEP_B&!Q, a_476_47,
+negative) and (!D&!SLEEP_B&Q, a_476_47, positive), which the latch fault moves beyond the bound, and the
+latch's Q open and holding, (!D&SLEEP_B, Q, positive) and (!D&!SLEEP_B&!Q, Q, positive). Every strike of
+the two loop cases flips the latch, while a strike on Q, which lies outside the loop, comes back as a
+pulse, so these two give CI pulses and broadening points of the latch to replay. They were the two
+cheapest of its six Q cases in the whole build. The latch fault's copy builds the sample ``feedback``
+instead, the two loop cases alone, since its row judges only their critical charge. ``make`` builds
 every case, and ``make signoff`` after it judges the whole build; the figures below name which build they
 come from. Every sidecar header names the sample and the cases it left out (``not_sampled``), and the
 pending guard accepts a listed row of such a case, since the whole build writes it. A job that builds
