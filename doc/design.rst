@@ -458,6 +458,71 @@ the playback of lpflow_isobufsrc_4 gave a worst critical-charge ratio of 0.387 a
 and 3.25. The whole build's playback of the latch stopped on an ngspice time-step failure (see
 ``signoff/pending``).
 
+The whole build's playback
+--------------------------
+
+CI judges the sample ``ci`` only, so the whole build (``make``, every case) was built and replayed once
+for issue 15 with ``signoff run signoff/feqcrit.toml --only spec``, on 6 cores of this machine. At 50eda0d
+that run had failed on two benches.
+
+* playback_isobufsrc_4 failed bf_pct at 100% on (!A&!SLEEP, a_419_21, negative) at 0.1795 pF. Its
+  broadening row takes the widest pulses of every strike up to ``largest_ratio``, listed rows included
+  (45.9 ps out and 39.1 ps behind the next stage, at r = 1.25 to 1.5), but playback replayed a lone row
+  only at the rows it had values for, r = 1.1 and 1.1726, whose next stage filters. Playback now strikes
+  such a row at every charge the factor took, listed rows too
+  (``playback::replay::tests::a_lone_broadening_row_is_struck_at_every_charge_it_took``), and the case
+  passes at 1.02%.
+* playback_inputisolatch_1 stopped on (!D&SLEEP_B, a_381_47, negative) with ngspice's "timestep too
+  small" at 3.4505 ns. The strike's stop was 3.450502 ns, the pulse table's 625.25 ps width carried into
+  the stop time, and the 1 ps steps had landed exactly on 3.4505 ns, which left a last step of 2 fs that
+  did not converge. The failure depended on the deck's history, since the same strike alone ran through.
+  Playback's stop times are now whole picoseconds, and with the same table the deck runs to its end.
+
+With those two changes and the masking rule of this issue, the whole build (``make`` at e5018eb, reusing
+the run folders of the first build where decks were unchanged) replayed as below. Every shortfall was 0,
+and the timed paths agreed within 1.358%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - qcrit ratio (points)
+     - width ratio (points)
+     - bf, % (points)
+   * - playback_inv_1
+     - 0.138 (12)
+     - 0.978 (97)
+     - 0.33 (12)
+   * - playback_clkinvkapwr_2
+     - 0.094 (16)
+     - 0.921 (137)
+     - 0.39 (16)
+   * - playback_inputiso1p_1
+     - 0.535 (91)
+     - 0.958 (639)
+     - 0.70 (86)
+   * - playback_isobufsrc_4
+     - 0.418 (77), masked 0.598 (1)
+     - 0.995 (536)
+     - 1.02 (72)
+   * - playback_clkbufkapwr_8
+     - 0.283 (30)
+     - 0.942 (209)
+     - 0.84 (30)
+   * - playback_inputisolatch_1
+     - 1.096 (263)
+     - 3.630 (1856)
+     - 100 (143)
+
+The latch missed on 69 points. Three were critical-charge points of cases that upset only past the clamp
+(``past_clamp``), at 7 to 10 pC. The other 66 were pulse and broadening claims: on Q in each of its six
+states, where most are the next stage's width near its filtering edge as on the logic cells, on inner
+nodes of the open states, and on the cases past the clamp. This was the first time the latch's whole
+table was replayed. The rows that they rest on are listed on ``signoff/pending`` with their errors (185 rows), and the
+whole build was replayed again with them left out:
+
+WHOLE_BUILD_AFTER
+
 Mapping and timed paths
 -----------------------
 
