@@ -352,6 +352,33 @@ mod tests {
     }
 
     #[test]
+    fn strikes_at_the_limit_read_with_their_direction() {
+        let values = |first: (f64, f64, f64), second: (f64, f64, f64)| -> Values {
+            let mut found = Values::new();
+            for (at, (upset, toward, away)) in [first, second].into_iter().enumerate() {
+                found.insert(format!("u_c4_l{}", at), upset);
+                found.insert(format!("x_c4_l{}", at), toward);
+                found.insert(format!("y_c4_l{}", at), away);
+            }
+            found
+        };
+        // an upset at either load, in either order, is seen; a move away from the other rail is not one
+        for (first, second) in [((1.0, 0.901, 0.0), (0.0, 0.3, 1.25)), ((0.0, 0.3, 1.25), (1.0, 0.901, 0.0))] {
+            let read = masking_read(&values(first, second), 4, 2, 1.8).unwrap();
+            assert_eq!(read.iter().filter(|one| one.upset).count(), 1, "{:?}", read);
+            assert!(read.iter().any(|one| !one.upset && one.away > 0.9));
+        }
+        // a flag that disagrees with the move, just either side of vdd/2
+        assert!(masking_read(&values((1.0, 0.899, 0.0), (0.0, 0.3, 0.0)), 4, 2, 1.8).is_err());
+        assert!(masking_read(&values((0.0, 0.901, 0.0), (0.0, 0.3, 0.0)), 4, 2, 1.8).is_err());
+        // garbled or missing
+        assert!(masking_read(&values((0.5, 0.3, 0.0), (0.0, 0.3, 0.0)), 4, 2, 1.8).is_err());
+        let mut missing = values((0.0, 0.3, 0.0), (0.0, 0.3, 0.0));
+        missing.remove("y_c4_l1");
+        assert!(masking_read(&missing, 4, 2, 1.8).is_err());
+    }
+
+    #[test]
     fn a_load_below_the_next_stage_fails() {
         assert_eq!(extra_capacitance(2.43e-15, 2.43e-15).unwrap(), 0.0);
         assert!((extra_capacitance(3.0e-15, 2.43e-15).unwrap() - 0.57e-15).abs() < 1e-24);
