@@ -128,8 +128,10 @@ next stage's input) and at its heaviest (the output's max_capacitance), in one `
 transients. It stays ``masked`` only where neither strike upsets, and its note then gives the DC test and
 how far each strike moved the output toward the other rail. Otherwise it is bisected like any other case,
 with the interpolation of its node, the bisection on load, pulse rows and playback. Playback replays a
-masked row the same way: the DC test, then a strike at the limit at the case's lightest and heaviest row,
-and the point's error is the largest of the three moves over vdd/2.
+masked case the same way: the DC test, then a strike at the limit at the case's lightest and heaviest
+row and one third into its first interval, a load that characterisation never struck. The point's error
+is the largest of the four moves over vdd/2, and it has figures and [[spec]] rows of its own
+(``masked_worst_ratio`` and ``masked_points``).
 
 An upset is the output moving toward the other rail by more than vdd/2, in the critical-charge, pulse and
 masking decks and in playback. A move away from the other rail does not count, however far it goes. 10 pC
@@ -479,7 +481,8 @@ that run had failed on two benches.
   Playback's stop times are now whole picoseconds, and with the same table the deck runs to its end.
 
 With those two changes and the masking rule of this issue, the whole build (``make`` at e5018eb, reusing
-the run folders of the first build where decks were unchanged) replayed as below. Every shortfall was 0,
+the run folders of the first build where decks were unchanged) replayed as below, in 810 s on 6 cores.
+Every shortfall was 0,
 and the timed paths agreed within 1.358%.
 
 .. list-table::
@@ -521,7 +524,11 @@ nodes of the open states, and on the cases past the clamp. This was the first ti
 table was replayed. The rows that they rest on are listed on ``signoff/pending`` with their errors (185 rows), and the
 whole build was replayed again with them left out:
 
-WHOLE_BUILD_AFTER
+the latch then gave a qcrit ratio of 0.774 (239 points), a width ratio of 0.969 (1401 points) and a
+broadening error of 1.01% (120 points), with no shortfall, and the other five benches the figures above,
+so all 58 rows passed (``signoff run --only spec`` at e66c586 on the whole build, 18 minutes on 6 cores,
+4,575 core-seconds of user time). The build itself reused the first build's run folders wherever a deck
+was unchanged, so its user time measures only what changed and is not a figure of the whole build.
 
 Mapping and timed paths
 -----------------------

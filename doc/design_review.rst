@@ -58,9 +58,10 @@ Findings of the architecture review
        that differ beyond the bound
      - ``tests/limits.rs`` (eight_doublings_reach_an_upset_and_a_ninth_is_not_tried,
        the_bracket_never_passes_ten_picocoulomb); ``tests/polarity.rs``
-       (swapped_rows_differ_beyond_the_bound); the masked row a_150_297 of lpflow_inputiso1p_1 in
-       the written table; ``tests/masking.rs`` (a_419_21 of lpflow_isobufsrc_4 masked with SLEEP = 1 and
-       struck with SLEEP = 0), and its masked rows in the written table
+       (swapped_rows_differ_beyond_the_bound); ``tests/masking.rs`` (a_419_21 of lpflow_isobufsrc_4
+       masked in DC with SLEEP = 1 and struck with SLEEP = 0; since issue 15 a DC-masked case is struck at
+       the charge limit too, and (A&SLEEP, a_419_21, positive) and a_150_297 of lpflow_inputiso1p_1 are
+       bisected from the limit), and the masked rows of (!A&SLEEP, a_419_21, negative) in the written table
    * - 6
      - CI came to about 3.3 hours on 2 cores
      - high
