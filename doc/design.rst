@@ -591,9 +591,7 @@ Liberty equals ``doc/samples/feqcrit_tt.lib``:
 
 ``path_worst_pct`` is 1.358 (at most 10) and ``path_count`` 3 (at least 3). With the OR-and-NOT mapping of
 issue 3 the three paths were 1.48 to 1.50 ns long and within 0.41%; each crossed seven OR cells and five
-inverters. In a
-scratch runIn a
-scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
+inverters. In a scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
 ``path_worst_pct`` of 15.5, so the check does see a delay error of that size. ``tests/paths.rs`` also runs
 one inv_1 as a path of one stage against a plain deck. Both give 43.560 ps with A rising, and the test's
 bound is 0.5%, while A falling takes 76.741 ps, so a swapped edge or a factor of 2 would fail.

@@ -122,9 +122,6 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
         runs.push(liberty::pins_run(&config, &corner, cell, &header, &folder(cell, "pins"))?);
     }
     let latches: Vec<usize> = (0..cells.len()).filter(|index| cells[*index].latch.is_some()).collect();
-    for index in &latches {
-        runs.push(constraint::run(&config, &corner, &cells[*index], &header, &folder(&cells[*index], "constraints"))?);
-    }
     let Some(values) = stage(&runs, mode)? else { return Ok(None) };
     let mut work = Vec::new();
     let mut unsampled = Vec::new();
@@ -174,10 +171,6 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
             unmasked: Vec::new(),
         });
     }
-    for (at, index) in latches.iter().enumerate() {
-        let read = constraint::read(&config, &cells[*index], &values[2 * cells.len() + at])?;
-        work[*index].constraints = Some(read);
-    }
     let next_index = cells.iter().position(|cell| cell.name == config.library.next_stage).unwrap();
     let next_input = cells[next_index].inputs[0].clone();
     let next_capacitance = table::round(work[next_index].pins.mean(&next_input));
@@ -191,8 +184,14 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
 
     let context = ChargeStage { config: &config, corner: &corner, next: &cells[next_index], next_capacitance, header: &header };
     for pass in 0..=config.refine.passes {
-        // delay and slew
+        // delay and slew; a latch's constraints, one long job that nothing before the Liberty needs, run
+        // beside the first pass and first in it
         let mut runs = Vec::new();
+        if pass == 0 {
+            for index in &latches {
+                runs.push(constraint::run(&config, &corner, &cells[*index], &header, &folder(&cells[*index], "constraints"))?);
+            }
+        }
         let mut asked = Vec::new();
         for one in &work {
             let requests = timing_requests(one)?;
@@ -203,6 +202,12 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
         }
         let Some(values) = stage(&runs, mode)? else { return Ok(None) };
         let mut found = values.into_iter();
+        if pass == 0 {
+            for index in &latches {
+                let read = constraint::read(&config, &cells[*index], &found.next().unwrap())?;
+                work[*index].constraints = Some(read);
+            }
+        }
         for (one, requests) in work.iter_mut().zip(&asked) {
             if requests.is_empty() {
                 continue;
