@@ -338,9 +338,10 @@ The fixed sample ``ci``
 With six cells the whole build took about 10,250 core-seconds of characterisation (the latch 8,026, most
 of it in its pulse stages), and the playback of lpflow_isobufsrc_4 alone 615, against 5,400 core-seconds
 for all of CI in 45 minutes on 2 cores. So ``make test`` builds the fixed sample ``ci`` of
-``feqcrit.toml``: every cell's Liberty, every case of inv_1, lpflow_clkinvkapwr_2 and
-lpflow_inputiso1p_1, and only the cases that its ``[[sample]]`` entries name for the other three. These are
-the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
+``feqcrit.toml``: every cell's Liberty, every case of inv_1 and lpflow_clkinvkapwr_2, and only the cases
+that its ``[[sample]]`` entries name for the other four. These are every case of lpflow_inputiso1p_1 but
+(!A&SLEEP, a_150_297, positive), which upsets only past the clamp and whose pC-scale bisections cost about
+150 core-seconds of playback in CI and as much again in the polarity_swapped copy, the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
 lpflow_clkbufkapwr_8, a node of the latch's loop at each stored value, (!D&!SLEEP_B&!Q, a_476_47,
 negative) and (!D&!SLEEP_B&Q, a_476_47, positive), which the latch fault moves beyond the bound, and the
 latch's Q open and holding, (!D&SLEEP_B, Q, positive) and (!D&!SLEEP_B&!Q, Q, positive). Every strike of

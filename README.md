@@ -20,8 +20,9 @@ Both need Rust (cargo), ngspice, Yosys, OpenSTA (`sta`), the sky130A kit under `
 patch, and the sign-off command `signoff`, which the project needs as its sign-off tool.
 
 `make test` builds the fixed sample `ci` of `feqcrit.toml`, so that CI ends within 45 minutes on 2 cores:
-every cell's Liberty, every strike case of inv_1, lpflow_clkinvkapwr_2 and lpflow_inputiso1p_1, and the
-cases that the `[[sample]]` entries name for lpflow_isobufsrc_4, lpflow_clkbufkapwr_8 and the latch. `make`
+every cell's Liberty, every strike case of inv_1 and lpflow_clkinvkapwr_2, and the cases that the
+`[[sample]]` entries name for lpflow_inputiso1p_1 (all but a_150_297), lpflow_isobufsrc_4,
+lpflow_clkbufkapwr_8 and the latch. `make`
 builds every case, and `make signoff` after it judges the whole build. The critical-charge table's
 `not_sampled` line names the cases that a sample left out. `.ci/run` installs
 make and patch from Debian's packages and then calls `make test`.
