@@ -359,7 +359,7 @@ Faults
 
 The four faults are patches in ``tests/faults/``, planted by signoff in a copy of the project. Each is built
 there with ``make lib CELLS=...``, which characterises only the cell whose row must fail and the next
-stage. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
+stage, on the sample ``ci`` or, for the latch, on the sample ``feedback`` of its two loop cases. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
 cell's rows as the main build does. latch_feedback_length doubles the drawn length of the two devices of
 the latch's feedback inverter gated by a_629_21 (X4 and X8 of the extraction) in the netlist that
 characterisation reads, while playback reads signoff's own. The kit bins special_nfet_01v8 for 0.15 to
@@ -374,8 +374,8 @@ checks that every patch still applies and begins with its notice, and ``tests/fa
 patched copy of polarity_swapped and shows that the exchange holds with two, three and four rows at a load
 (the first version exchanged once a row, and undid itself where a load held an even number of rows).
 ``tests/latch.rs`` builds a patched copy of latch_feedback_length in the same way, takes the latch's
-netlist as the patched reader gives it, and shows that both sampled cases of ``ci`` move by more than
-the bound.
+netlist as the patched reader gives it, and shows that both cases of the sample ``feedback``, which that
+fault's copy builds, move by more than the bound.
 
 Figures
 -------
