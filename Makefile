@@ -15,7 +15,7 @@ extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
 lib: binary
-	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(SAMPLE),--sample $(SAMPLE))
+	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(NO_CONSTRAINTS),--no-constraints)
 
 map: binary
 	$(FEQCRIT) map $(CONFIG) --corner $(CORNER)

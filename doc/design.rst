@@ -359,7 +359,13 @@ Faults
 
 The four faults are patches in ``tests/faults/``, planted by signoff in a copy of the project. Each is built
 there with ``make lib CELLS=...``, which characterises only the cell whose row must fail and the next
-stage, on the sample ``ci`` or, for the latch, on the sample ``feedback`` of its two loop cases. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
+stage, on the cases that the row judges: the sample ``ci`` for lpflow_clkinvkapwr_2, ``swap`` (the two X
+cases that polarity_swapped exchanges) for lpflow_inputiso1p_1, and ``feedback`` (the two loop cases)
+for the latch, whose copy also skips the constraints (``--no-constraints``, ``NO_CONSTRAINTS=1`` to
+make), since its row reads no setup or hold. signoff runs two copies side by side on 2 cores, so the
+latch's copy, the longest, comes first in ``signoff/feqcrit.toml``. In ``.ci/run`` on a2bbecb the four
+faults took 760 s, of which the latch's copy ran for about 9 minutes, a third of it in the constraints,
+and the polarity copy for 8, most of it replaying all eight cases of lpflow_inputiso1p_1. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
 cell's rows as the main build does. latch_feedback_length doubles the drawn length of the two devices of
 the latch's feedback inverter gated by a_629_21 (X4 and X8 of the extraction) in the netlist that
 characterisation reads, while playback reads signoff's own. The kit bins special_nfet_01v8 for 0.15 to

@@ -90,7 +90,16 @@ fn stage(runs: &[Run], mode: &Mode) -> Result<Option<Vec<Values>>> {
 
 /// Characterise the configuration's cells at a corner; `only` narrows them to the cells named and the
 /// next stage, whose input sets the lightest load.
-pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Option<&[String]>, sample: Option<&str>) -> Result<Option<Characterized>> {
+/// `constraints` false skips a latch's setup, hold and pulse width, so its Liberty carries no constraint
+/// groups; a fault copy whose row judges a sidecar table needs none.
+pub fn characterize(
+    config_path: &Path,
+    corner_name: &str,
+    mode: &Mode,
+    only: Option<&[String]>,
+    sample: Option<&str>,
+    constraints: bool,
+) -> Result<Option<Characterized>> {
     let mut config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?.clone();
     let mut command = format!("feqcrit characterize {} --corner {}", config_path.display(), corner.name);
@@ -104,6 +113,9 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
     }
     if let Some(name) = sample {
         command.push_str(&format!(" --sample {}", name));
+    }
+    if !constraints {
+        command.push_str(" --no-constraints");
     }
     let header = deck::model_header(&config, &corner)?;
     let lef_path = config.lef();
@@ -187,7 +199,7 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
         // delay and slew; a latch's constraints, one long job that nothing before the Liberty needs, run
         // beside the first pass and first in it
         let mut runs = Vec::new();
-        if pass == 0 {
+        if pass == 0 && constraints {
             for index in &latches {
                 runs.push(constraint::run(&config, &corner, &cells[*index], &header, &folder(&cells[*index], "constraints"))?);
             }
@@ -202,7 +214,7 @@ pub fn characterize(config_path: &Path, corner_name: &str, mode: &Mode, only: Op
         }
         let Some(values) = stage(&runs, mode)? else { return Ok(None) };
         let mut found = values.into_iter();
-        if pass == 0 {
+        if pass == 0 && constraints {
             for index in &latches {
                 let read = constraint::read(&config, &cells[*index], &found.next().unwrap())?;
                 work[*index].constraints = Some(read);

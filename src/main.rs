@@ -6,7 +6,7 @@ use feqcrit::jobs::Mode;
 
 const USAGE: &str = "\
 usage:
-  feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan] [--cells NAME,NAME] [--sample NAME]
+  feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan] [--cells NAME,NAME] [--sample NAME] [--no-constraints]
   feqcrit run-job FOLDER
   feqcrit playback CONFIG --cell NAME [--corner NAME]
   feqcrit map CONFIG --corner NAME
@@ -67,7 +67,7 @@ fn run(arguments: &[String]) -> Result<()> {
     let rest = &arguments[1..];
     match command.as_str() {
         "characterize" => {
-            let parsed = parse(rest, &["--corner", "--jobs", "--cells", "--sample"], &["--plan"])?;
+            let parsed = parse(rest, &["--corner", "--jobs", "--cells", "--sample"], &["--plan", "--no-constraints"])?;
             let config = parsed.one_word("configuration")?;
             let Some(corner) = parsed.value("--corner") else {
                 return fail(format!("characterize needs --corner\n{}", USAGE));
@@ -86,7 +86,7 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             let only: Option<Vec<String>> = parsed.value("--cells").map(|text| text.split(',').map(|name| name.trim().to_string()).collect());
             let sample = parsed.value("--sample");
-            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref())? {
+            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref(), !parsed.flag("--no-constraints"))? {
                 println!("wrote {}", done.liberty.display());
                 println!("wrote {}", done.qcrit.display());
                 println!("wrote {}", done.pulse.display());
