@@ -17,7 +17,8 @@ Flow of one corner
    against the output levels, and the masking test reads the forced outputs. A holding latch is read at
    the end of a transient instead (see The latch).
 2. ``pins``: charge over swing on each input at the grid's middle transition, and the largest load of
-   each output (see below). ``constraints``: a latch's setup, hold and pulse width.
+   each output (see below). ``constraints``: a latch's setup, hold and pulse width, one long job that runs
+   first in the stage of ``liberty-p0``, since nothing before the Liberty needs it.
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
    midpoints, then the refinement decision. Each critical-charge stage runs one job a case, in ``cK``.
@@ -364,7 +365,7 @@ cases that polarity_swapped exchanges) for lpflow_inputiso1p_1, and ``feedback``
 for the latch, whose copy also skips the constraints (``--no-constraints``, ``NO_CONSTRAINTS=1`` to
 make), since its row reads no setup or hold. signoff runs two copies side by side on 2 cores, so the
 latch's copy, the longest, comes first in ``signoff/feqcrit.toml``. In ``.ci/run`` on a2bbecb the four
-faults took 760 s, of which the latch's copy ran for about 9 minutes, a third of it in the constraints,
+faults took 760 s, of which the latch's copy ran for about 9 minutes, 210 s of it in the constraints,
 and the polarity copy for 8, most of it replaying all eight cases of lpflow_inputiso1p_1. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
 cell's rows as the main build does. latch_feedback_length doubles the drawn length of the two devices of
 the latch's feedback inverter gated by a_629_21 (X4 and X8 of the extraction) in the netlist that
@@ -386,12 +387,15 @@ fault's copy builds, move by more than the bound.
 Figures
 -------
 
-From ``.ci/run`` on a clean clone of commit 72ea374, on 2 cores (``taskset -c 0,1``) with an empty HOME
-(2026-12-20), which ended in SIGNOFF PASS after 2089 s in all (3562 core-seconds of user time), on the sample ``ci``.
-Of the sign-off, logic and arcs took 208 s, the spec check with its seven benches 414 s and the four faults
-636 s. The four faults run side by side, and the latch fault's copy ran for 503 s of those, because the
-longer feedback devices change every deck of the latch, its Liberty included. The same figures
-came from a ``signoff run`` of that build on 8 cores.
+From ``.ci/run`` on a clean clone of commit ee362fe, alone on 2 cores (``taskset -c 0,1``) with an empty
+HOME (2026-12-20), which ended in SIGNOFF PASS after 2586 s in all (4641 core-seconds of user time), on
+the sample ``ci``. The tests took about 5 minutes, the build of the sample about 17, and of the sign-off
+the spec check with its seven benches 726 s and the four faults 530 s. That is 43 minutes, close to the
+45 that CI is held to. Before this issue CI took 2089 to 2493 s (3562 to 3956 core-seconds on 72ea374 and
+50eda0d). The latch's two Q cases, the cases that upset only past the clamp and the new tests added about
+1,100 core-seconds, and at a2bbecb, before the fault copies were narrowed, CI took 2865 s (5088
+core-seconds). The narrower copies, with the latch's first, and the constraints job beside the first delay
+and slew pass brought it under 45 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -406,66 +410,63 @@ came from a ``signoff run`` of that build on 8 cores.
    * - cases built (of all)
      - 2
      - 2
-     - 9
+     - 8 of 9
      - 4 of 9
      - 2 of 4
-     - 2 of 38
+     - 4 of 38
    * - qcrit_worst_ratio (at most 1)
      - 0.138
      - 0.094
      - 0.535
-     - 0.156
+     - 0.418
      - 0.243
-     - 0.063
+     - 0.177
    * - qcrit_points
      - 12
      - 16
      - 78
-     - 14
+     - 22
      - 16
-     - 12
+     - 24
    * - pw_worst_ratio (at most 1)
      - 0.978
      - 0.921
      - 0.958
      - 0.939
      - 0.942
-     - 0 (every strike flips)
+     - 0.763
    * - pulse_points
      - 97
      - 137
      - 540
-     - 125
+     - 159
      - 121
-     - 72
+     - 158
    * - bf_worst_pct (at most 5)
      - 0.33
      - 0.39
      - 0.70
-     - 0.37
+     - 1.02
      - 0.34
-     - none
+     - 0.18
    * - bf_points
      - 12
      - 16
      - 77
-     - 14
+     - 19
      - 16
-     - 0
+     - 12
 
-Every shortfall was 0. The median error of delays and slews against the kit's tt tables was 5.71% (at most
-10%), and all 82 arcs items passed, among them the latch's D to Q, SLEEP_B to Q and min_pulse_width. The
-faults were caught with ratios of 19984 (charge_scaled_1000), 17.4 (threshold_at_rail), 19.2
-(polarity_swapped) and 2.60 (latch_feedback_length). The timed paths agree within 1.36%.
+Every shortfall was 0. The masked case of lpflow_isobufsrc_4, (!A&SLEEP, a_419_21, negative), moved X by at
+most 0.598 of vdd/2 (``masked_worst_ratio``, one point). The median error of delays and slews against the
+kit's tt tables was 5.71% (at most 10%), and all 82 arcs items passed, among them the latch's D to Q,
+SLEEP_B to Q and min_pulse_width. The faults were caught with ratios of 19984 (charge_scaled_1000),
+17.4 (threshold_at_rail), 19.2 (polarity_swapped) and 2.60 (latch_feedback_length). The
+timed paths agree within 1.36%. The same playback figures came from the run on a2bbecb, whose tables are
+the same.
 
-Rows that missed are listed on ``signoff/pending``: besides the rows of issue 3, four pulse rows of inv_1
-and eight of lpflow_inputiso1p_1 that moved past the bound with this build's tables, and for the two new
-logic cells the rows that the whole build's playback showed. The whole build (``make``, every case, on 8
-cores, 2026-12-20) came to about 10,250 core-seconds of characterisation; before its misses were listed,
-the playback of lpflow_isobufsrc_4 gave a worst critical-charge ratio of 0.387 and a worst width ratio of
-4.30, and that of lpflow_clkbufkapwr_8 1.76 (the case (!A, a_110_47, negative) at 0.69 pF, now left out)
-and 3.25. The whole build's playback of the latch stopped on an ngspice time-step failure (see
-``signoff/pending``).
+Rows that missed are listed on ``signoff/pending``: the rows of issues 3 and 4, and the latch's rows of
+the whole build's playback below.
 
 The whole build's playback
 --------------------------

@@ -66,7 +66,8 @@ Findings of the architecture review
      - CI came to about 3.3 hours on 2 cores
      - high
      - counted runs, 3 by 3 constraint tables, playback run once
-     - .ci/run on a clean clone of 72ea374: 2089 s on 2 cores with six cells on the sample ``ci`` (tests, a
+     - .ci/run on a clean clone of ee362fe: 2586 s on 2 cores with the sample ``ci`` of issue 15; on
+       72ea374: 2089 s on 2 cores with six cells on the sample ``ci`` (tests, a
        fresh library, the mapping, signoff run with its seven benches and four faults); 997 s and 1335 s on
        93959c3 and be937a4 with three cells, 829 s on 9281929 before the pulse tables, 425 s on 41f60cc
        before the inner-node rows
