@@ -15,7 +15,7 @@ extract:
 	signoff extract $(SIGNOFF_CONFIG)
 
 lib: binary
-	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(NO_CONSTRAINTS),--no-constraints)
+	$(FEQCRIT) characterize $(CONFIG) --corner $(CORNER) $(if $(CELLS),--cells $(CELLS)) $(if $(SAMPLE),--sample $(SAMPLE)) $(if $(NO_CONSTRAINTS),--no-constraints) $(if $(TABLES),--tables $(TABLES))
 
 map: binary
 	$(FEQCRIT) map $(CONFIG) --corner $(CORNER)

@@ -67,12 +67,44 @@ struct OwnAxis {
     pulse_judged: BTreeSet<u64>,
 }
 
+/// Which tables a build makes: every one, or the Liberty's delays and slews with the critical-charge table
+/// alone (no latch constraints, no pulse stages and no pulse or broadening tables).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Tables {
+    All,
+    Qcrit,
+}
+
+impl Tables {
+    pub fn parse(text: &str) -> Result<Tables> {
+        match text {
+            "all" => Ok(Tables::All),
+            "qcrit" => Ok(Tables::Qcrit),
+            other => fail(format!("--tables takes all or qcrit, not '{}'", other)),
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Tables::All => "all",
+            Tables::Qcrit => "qcrit",
+        }
+    }
+
+    /// The files that a build writes into the corner's output folder, each named by what follows the file
+    /// stem; characterize names its outputs from this list.
+    pub fn written(self) -> &'static [&'static str] {
+        match self {
+            Tables::All => &["lib", "qcrit.csv", "pulse.csv", "broadening.csv"],
+            Tables::Qcrit => &["lib", "qcrit.csv"],
+        }
+    }
+}
+
+/// The files that a build wrote, in the order of `Tables::written`.
 #[derive(Debug)]
 pub struct Characterized {
-    pub liberty: PathBuf,
-    pub qcrit: PathBuf,
-    pub pulse: PathBuf,
-    pub broadening: PathBuf,
+    pub written: Vec<PathBuf>,
 }
 
 /// Run a stage's jobs; None when plan mode wrote them out instead.
@@ -91,7 +123,9 @@ fn stage(runs: &[Run], mode: &Mode) -> Result<Option<Vec<Values>>> {
 /// Characterise the configuration's cells at a corner; `only` narrows them to the cells named and the
 /// next stage, whose input sets the lightest load.
 /// `constraints` false skips a latch's setup, hold and pulse width, so its Liberty carries no constraint
-/// groups; a fault copy whose row judges a sidecar table needs none.
+/// groups; a fault copy whose row judges a sidecar table needs none. `Tables::Qcrit` skips them too, and
+/// the pulse stages with the load points that they add, and writes the Liberty and the critical-charge
+/// table alone; a fault copy whose row judges the critical charge builds that.
 pub fn characterize(
     config_path: &Path,
     corner_name: &str,
@@ -99,7 +133,9 @@ pub fn characterize(
     only: Option<&[String]>,
     sample: Option<&str>,
     constraints: bool,
+    tables: Tables,
 ) -> Result<Option<Characterized>> {
+    let constraints = constraints && tables == Tables::All;
     let mut config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?.clone();
     let mut command = format!("feqcrit characterize {} --corner {}", config_path.display(), corner.name);
@@ -114,7 +150,9 @@ pub fn characterize(
     if let Some(name) = sample {
         command.push_str(&format!(" --sample {}", name));
     }
-    if !constraints {
+    if tables != Tables::All {
+        command.push_str(&format!(" --tables {}", tables.name()));
+    } else if !constraints {
         command.push_str(" --no-constraints");
     }
     let header = deck::model_header(&config, &corner)?;
@@ -277,7 +315,8 @@ pub fn characterize(
     }
 
     // pulses on each case's rows, then the ratio axis refined where ln-r interpolation misses
-    for pass in 0..config.refine.passes {
+    let pulse_passes = if tables == Tables::All { config.refine.passes } else { 0 };
+    for pass in 0..pulse_passes {
         let name = format!("pulse-p{}", pass);
         let none: Vec<Vec<(usize, Vec<f64>)>> = work.iter().map(|_| Vec::new()).collect();
         if !pulse_stage(&context, &mut work, &none, &|cell| folder(cell, &name), &format!("pass {}", pass), mode)? {
@@ -293,7 +332,7 @@ pub fn characterize(
     }
 
     // inner-node cases: load midpoints, each with its critical charge and pulses, where widths bend in load
-    for pass in 0..config.refine.passes {
+    for pass in 0..pulse_passes {
         let asked: Vec<Vec<(usize, Vec<f64>)>> = work.iter().map(pulse_load_mids).collect();
         let name = format!("qcrit-w{}", pass);
         if !charge_stage(&context, &mut work, &asked, &|cell| folder(cell, &name), &format!("pulse loads {}", pass), mode)? {
@@ -333,15 +372,24 @@ pub fn characterize(
             liberty_cells.push(liberty::LibertyCell { cell: &one.cell, pins: &one.pins, timings: timings(one)?, pin_groups });
         }
         rows.extend(qcrit_rows(one, &corner, &pending_rows)?);
-        let (pulses, broadening) = pulse_tables(&config, one, &corner, &pending_rows)?;
-        pulse_rows.extend(pulses);
-        broadening_rows.extend(broadening);
+        if tables == Tables::All {
+            let (pulses, broadening) = pulse_tables(&config, one, &corner, &pending_rows)?;
+            pulse_rows.extend(pulses);
+            broadening_rows.extend(broadening);
+        }
     }
     let stem = config.file_stem(&corner.name);
-    let liberty_path = out.join(format!("{}.lib", stem));
+    let written: Vec<PathBuf> = tables.written().iter().map(|suffix| out.join(format!("{}.{}", stem, suffix))).collect();
+    let path_of = |suffix: &str| -> Result<PathBuf> {
+        match tables.written().iter().position(|one| *one == suffix) {
+            Some(at) => Ok(written[at].clone()),
+            None => fail(format!("a build of the {} tables writes no {} file", tables.name(), suffix)),
+        }
+    };
+    let liberty_path = path_of("lib")?;
     let templates = if liberty_cells.iter().any(|one| !one.pin_groups.is_empty()) { constraint::templates() } else { String::new() };
     write_atomic(&liberty_path, &liberty::write(&config, &corner, &liberty_cells, &templates, &command)?)?;
-    let qcrit_path = out.join(format!("{}.qcrit.csv", stem));
+    let qcrit_path = path_of("qcrit.csv")?;
     let mut left: Vec<String> = Vec::new();
     for one in &work {
         for case in &one.cases {
@@ -367,14 +415,22 @@ pub fn characterize(
         .collect();
     header.insert(at + 1, ("past_clamp".into(), if beyond.is_empty() { "none".into() } else { beyond.join(" ") }));
     write_atomic(&qcrit_path, &sidecar::write_qcrit(&header, &rows))?;
-    let pulse_path = out.join(format!("{}.pulse.csv", stem));
-    let header = with_sample(sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command));
-    write_atomic(&pulse_path, &sidecar::write_pulse(&header, &pulse_rows))?;
-    let broadening_path = out.join(format!("{}.broadening.csv", stem));
-    let header = with_sample(sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command));
-    write_atomic(&broadening_path, &sidecar::write_broadening(&header, &broadening_rows))?;
+    if tables == Tables::All {
+        let header = with_sample(sidecar::header(&config, &corner, "pulse widths", sidecar::PULSE_LINES, &command));
+        write_atomic(&path_of("pulse.csv")?, &sidecar::write_pulse(&header, &pulse_rows))?;
+        let header = with_sample(sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command));
+        write_atomic(&path_of("broadening.csv")?, &sidecar::write_broadening(&header, &broadening_rows))?;
+    }
+    // tables of an earlier build that this one did not write no longer match its critical charge
+    for suffix in Tables::All.written().iter().filter(|suffix| !tables.written().contains(suffix)) {
+        let stale = out.join(format!("{}.{}", stem, suffix));
+        if stale.exists() {
+            std::fs::remove_file(&stale).map_err(|error| Error(format!("{}: {}", stale.display(), error)))?;
+            eprintln!("removed {}, which an earlier build wrote and which no longer matches the critical-charge table", stale.display());
+        }
+    }
     report(&work, &corner);
-    Ok(Some(Characterized { liberty: liberty_path, qcrit: qcrit_path, pulse: pulse_path, broadening: broadening_path }))
+    Ok(Some(Characterized { written }))
 }
 
 fn write_atomic(path: &Path, text: &str) -> Result<()> {

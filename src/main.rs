@@ -6,9 +6,9 @@ use feqcrit::jobs::Mode;
 
 const USAGE: &str = "\
 usage:
-  feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan] [--cells NAME,NAME] [--sample NAME] [--no-constraints]
+  feqcrit characterize CONFIG --corner NAME [--jobs N] [--plan] [--cells NAME,NAME] [--sample NAME] [--no-constraints] [--tables all|qcrit]
   feqcrit run-job FOLDER
-  feqcrit playback CONFIG --cell NAME [--corner NAME]
+  feqcrit playback CONFIG --cell NAME [--corner NAME] [--tables all|qcrit|pulse]
   feqcrit map CONFIG --corner NAME
   feqcrit paths CONFIG [--corner NAME]
   feqcrit pending-guard [PENDING] [SIGNOFF_FOLDER] [TABLES_FOLDER]";
@@ -67,7 +67,11 @@ fn run(arguments: &[String]) -> Result<()> {
     let rest = &arguments[1..];
     match command.as_str() {
         "characterize" => {
-            let parsed = parse(rest, &["--corner", "--jobs", "--cells", "--sample"], &["--plan", "--no-constraints"])?;
+            let parsed = parse(rest, &["--corner", "--jobs", "--cells", "--sample", "--tables"], &["--plan", "--no-constraints"])?;
+            let tables = match parsed.value("--tables") {
+                Some(text) => feqcrit::flow::Tables::parse(&text)?,
+                None => feqcrit::flow::Tables::All,
+            };
             let config = parsed.one_word("configuration")?;
             let Some(corner) = parsed.value("--corner") else {
                 return fail(format!("characterize needs --corner\n{}", USAGE));
@@ -86,11 +90,10 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             let only: Option<Vec<String>> = parsed.value("--cells").map(|text| text.split(',').map(|name| name.trim().to_string()).collect());
             let sample = parsed.value("--sample");
-            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref(), !parsed.flag("--no-constraints"))? {
-                println!("wrote {}", done.liberty.display());
-                println!("wrote {}", done.qcrit.display());
-                println!("wrote {}", done.pulse.display());
-                println!("wrote {}", done.broadening.display());
+            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref(), !parsed.flag("--no-constraints"), tables)? {
+                for path in &done.written {
+                    println!("wrote {}", path.display());
+                }
             }
             Ok(())
         }
@@ -102,7 +105,11 @@ fn run(arguments: &[String]) -> Result<()> {
             Ok(())
         }
         "playback" => {
-            let parsed = parse(rest, &["--cell", "--corner"], &[])?;
+            let parsed = parse(rest, &["--cell", "--corner", "--tables"], &[])?;
+            let part = match parsed.value("--tables") {
+                Some(text) => feqcrit::playback::Part::parse(&text)?,
+                None => feqcrit::playback::Part::All,
+            };
             let config = parsed.one_word("configuration")?;
             let Some(cell) = parsed.value("--cell") else {
                 return fail(format!("playback needs --cell\n{}", USAGE));
@@ -111,7 +118,7 @@ fn run(arguments: &[String]) -> Result<()> {
                 Some(corner) => corner,
                 None => return fail("playback needs --corner or SIGNOFF_CORNER"),
             };
-            feqcrit::playback::playback(&config, &cell, &corner)
+            feqcrit::playback::playback(&config, &cell, &corner, part)
         }
         "map" => {
             let parsed = parse(rest, &["--corner"], &[])?;

@@ -214,7 +214,95 @@ pub fn liberty_capacitance(text: &str, cell: &str, pin: &str) -> Result<f64> {
     fail(format!("{} pin {} has no capacitance in the Liberty", cell, pin))
 }
 
-pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Result<()> {
+/// Which tables a playback replays: the critical charge, the pulse and broadening tables, or both. A
+/// signoff bench replays one, so that a fault copy that builds only the critical-charge table reads only
+/// what it built.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Part {
+    All,
+    Qcrit,
+    Pulse,
+}
+
+impl Part {
+    pub fn parse(text: &str) -> Result<Part> {
+        match text {
+            "all" => Ok(Part::All),
+            "qcrit" => Ok(Part::Qcrit),
+            "pulse" => Ok(Part::Pulse),
+            other => fail(format!("playback --tables takes all, qcrit or pulse, not '{}'", other)),
+        }
+    }
+
+    /// The files that this part reads from the corner's output folder, named by what follows the file
+    /// stem; `inputs` opens these and no others.
+    pub fn reads(self) -> &'static [&'static str] {
+        match self {
+            Part::Qcrit => &["lib", "qcrit.csv"],
+            Part::Pulse | Part::All => &["lib", "qcrit.csv", "pulse.csv", "broadening.csv"],
+        }
+    }
+
+    /// The figures that this part prints.
+    pub fn figures(self) -> &'static [&'static str] {
+        const QCRIT: &[&str] = &["qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points"];
+        const PULSE: &[&str] = &["pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall"];
+        const ALL: &[&str] = &[
+            "qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points",
+            "pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall",
+        ];
+        match self {
+            Part::Qcrit => QCRIT,
+            Part::Pulse => PULSE,
+            Part::All => ALL,
+        }
+    }
+
+    fn qcrit(self) -> bool {
+        self != Part::Pulse
+    }
+
+    fn pulse(self) -> bool {
+        self != Part::Qcrit
+    }
+}
+
+/// The written tables that a playback reads.
+pub struct Inputs {
+    pub liberty: String,
+    pub qcrit: sidecar::Sidecar<QcritRow>,
+    pub pulse: Option<sidecar::Sidecar<sidecar::PulseRow>>,
+    pub broadening: Option<sidecar::Sidecar<sidecar::BroadeningRow>>,
+}
+
+/// Open and read the files of `part.reads()` in the output folder, and no others.
+pub fn inputs(out: &Path, stem: &str, part: Part) -> Result<Inputs> {
+    let (mut liberty, mut qcrit, mut pulse, mut broadening) = (None, None, None, None);
+    for suffix in part.reads() {
+        let path = out.join(format!("{}.{}", stem, suffix));
+        let text = std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+        let named = |error: Error| Error(format!("{}: {}", path.display(), error));
+        match *suffix {
+            "lib" => liberty = Some(text),
+            "qcrit.csv" => qcrit = Some(sidecar::read_qcrit(&text).map_err(named)?),
+            "pulse.csv" => pulse = Some(sidecar::read_pulse(&text).map_err(named)?),
+            "broadening.csv" => broadening = Some(sidecar::read_broadening(&text).map_err(named)?),
+            other => return fail(format!("playback reads no {} file", other)),
+        }
+    }
+    let (Some(liberty), Some(qcrit)) = (liberty, qcrit) else {
+        return fail("playback needs the Liberty and the critical-charge table");
+    };
+    for (name, header) in [("pulse", pulse.as_ref().map(|table| &table.header)), ("broadening", broadening.as_ref().map(|table| &table.header))] {
+        let Some(header) = header else { continue };
+        if header.get("vdd_v") != qcrit.header.get("vdd_v") || header.get("tau_fall_ps") != qcrit.header.get("tau_fall_ps") {
+            return fail(format!("the {} table was written for another vdd or strike than the critical-charge table", name));
+        }
+    }
+    Ok(Inputs { liberty, qcrit, pulse, broadening })
+}
+
+pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str, part: Part) -> Result<()> {
     let config = Config::load(config_path)?;
     let corner = config.corner(corner_name)?;
     let cell_config = config.cell(cell_name)?;
@@ -222,16 +310,13 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     let stem = config.file_stem(&corner.name);
     let out = config.out_folder(&corner.name);
     let table_path = out.join(format!("{}.qcrit.csv", stem));
-    let table_text = std::fs::read_to_string(&table_path).map_err(|error| Error(format!("{}: {}", table_path.display(), error)))?;
-    let table = sidecar::read_qcrit(&table_text).map_err(|error| Error(format!("{}: {}", table_path.display(), error)))?;
+    let Inputs { liberty, qcrit: table, pulse, broadening } = inputs(&out, &stem, part)?;
     let table_vdd: f64 = table.header["vdd_v"].parse().map_err(|_| Error("the table's vdd_v is not a number".into()))?;
     if (table_vdd - env.vdd).abs() > 1e-9 {
         return fail(format!("{} is for {} V and signoff runs {} V", table_path.display(), table_vdd, env.vdd));
     }
     let tau_rise: f64 = table.header["tau_rise_ps"].parse().map_err(|_| Error("tau_rise_ps is not a number".into()))?;
     let tau_fall: f64 = table.header["tau_fall_ps"].parse().map_err(|_| Error("tau_fall_ps is not a number".into()))?;
-    let liberty_path = out.join(format!("{}.lib", stem));
-    let liberty = std::fs::read_to_string(&liberty_path).map_err(|error| Error(format!("{}: {}", liberty_path.display(), error)))?;
 
     let netlist_text = std::fs::read_to_string(&env.netlist).map_err(|error| Error(format!("{}: {}", env.netlist.display(), error)))?;
     let cell = Subckt::parse(&netlist_text, cell_name)?;
@@ -239,19 +324,20 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     let next_config = config.cell(&config.library.next_stage)?;
     let cases = group(&table.rows, cell_name)?;
     let points = plan(&cases)?;
-    let read = |suffix: &str| -> Result<String> {
-        let path = out.join(format!("{}.{}.csv", stem, suffix));
-        std::fs::read_to_string(&path).map_err(|error| Error(format!("{}: {}", path.display(), error)))
-    };
-    let pulse_table = sidecar::read_pulse(&read("pulse")?).map_err(|error| Error(format!("{}.pulse.csv: {}", stem, error)))?;
-    let broadening_table = sidecar::read_broadening(&read("broadening")?).map_err(|error| Error(format!("{}.broadening.csv: {}", stem, error)))?;
-    for (name, header) in [("pulse", &pulse_table.header), ("broadening", &broadening_table.header)] {
-        if header.get("vdd_v") != table.header.get("vdd_v") || header.get("tau_fall_ps") != table.header.get("tau_fall_ps") {
-            return fail(format!("the {} table was written for another vdd or strike than the critical-charge table", name));
+    let (grids, strikes) = match (&pulse, &broadening) {
+        (Some(pulse), Some(broadening)) => {
+            let grids = replay::grids(&cases, &pulse.rows, &broadening.rows, cell_name)?;
+            let strikes = replay::plan(&cases, &points, &grids)?;
+            (grids, strikes)
         }
-    }
-    let grids = replay::grids(&cases, &pulse_table.rows, &broadening_table.rows, cell_name)?;
-    let strikes = replay::plan(&cases, &points, &grids)?;
+        _ => (Vec::new(), replay::Plan::default()),
+    };
+    // the critical-charge points that this part bisects: all of them, or those that anchor strikes
+    let bisected: BTreeSet<usize> = if part.qcrit() {
+        (0..points.len()).collect()
+    } else {
+        strikes.strikes.iter().filter_map(|strike| if let replay::Anchor::Point { point, .. } = strike.anchor { Some(point) } else { None }).collect()
+    };
 
     let [(output, _)] = cell_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error(format!("{} needs one output", cell_name)))?;
     let [(next_output, next_function)] = next_config.function.iter().collect::<Vec<_>>().as_slice().try_into().map_err(|_| Error("the next stage needs one output".into()))?;
@@ -276,10 +362,15 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
         next_pf,
         limit: config.qcrit.max_charge_pc * 1e-12,
     };
-    // one deck a case, run side by side and always afresh
+    // one deck a case that has points or rows to replay, run side by side and always afresh
     let mut runs = Vec::new();
     for (index, case) in cases.iter().enumerate() {
-        let (text, copy, expect) = deck.write(&cases, &points, &strikes, &env, index)?;
+        let has_points = bisected.iter().any(|point| points[*point].case == index);
+        let has_rows = strikes.strikes.iter().any(|strike| matches!(strike.anchor, replay::Anchor::Grid { case, .. } if case == index));
+        if !has_points && !has_rows {
+            continue;
+        }
+        let (text, copy, expect) = deck.write(&cases, &points, &bisected, &strikes, &env, index)?;
         let folder = env.folder.join(format!("c{}", index));
         let _ = std::fs::remove_file(folder.join(ngspice::RESULT));
         runs.push(ngspice::Run {
@@ -298,69 +389,79 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str) -> Resul
     for one in found {
         values.extend(one);
     }
-
-    let percent = config.qcrit.bound_pct;
-    let absolute = config.qcrit.bound_fc;
-    let scored = score(&cases, &points, &values, config.qcrit.max_charge_pc * 1e3, percent, absolute)?;
-    let shortfall = shortfall(&expected(&cases), &scored.decided)?;
-    for line in &scored.misses {
-        eprintln!("miss: {}/{}/{}", cell_name, corner.name, line);
-    }
     let mut report = String::new();
-    for (index, point) in points.iter().enumerate() {
+    for (index, point) in points.iter().enumerate().filter(|(index, _)| bisected.contains(index)) {
         let case = &cases[point.case];
-        let _ = writeln!(report, "{} {} {} {} {:?} {}", case.when, case.node, case.polarity, point.load_pf, point.check, fresh_text(&values, index));
+        let _ = writeln!(report, "{} {} {} {} {} {}", case.when, case.node, case.polarity, point.load_pf, claim(&point.check), fresh_text(&values, index));
     }
     std::fs::write(env.folder.join("points.txt"), report)?;
 
-    let name = |target: replay::Target| -> String {
-        let (case, load, ratio) = match target {
-            replay::Target::Cell { case, load, ratio } | replay::Target::Edge { case, load, ratio } | replay::Target::Flip { case, load, ratio } => {
-                (case, load, Some(ratio))
-            }
-            replay::Target::Interval { case, load } | replay::Target::Row { case, load } => (case, load, None),
-        };
-        let grid = &grids[case];
-        let place = format!("{}/{}/{}/{}/{}", cell_name, corner.name, cases[case].when, cases[case].node, cases[case].polarity);
-        // the rows that the claim rests on, as signoff/pending would list them
-        let rows: Vec<(usize, Option<usize>)> = match target {
-            replay::Target::Cell { .. } | replay::Target::Flip { .. } => {
-                [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|(a, b)| (load + a, Some(ratio.unwrap() + b))).collect()
-            }
-            replay::Target::Edge { .. } => vec![(load, ratio)],
-            replay::Target::Interval { .. } => vec![(load, None), (load + 1, None)],
-            replay::Target::Row { .. } => vec![(load, None)],
-        };
-        let keys: Vec<String> = rows
-            .iter()
-            .map(|(at, ratio)| match ratio {
-                Some(ratio) => pending::row_key(&place, "pulse", grid.loads[*at], Some(grid.ratios[*ratio])),
-                None => pending::row_key(&place, "broadening", grid.loads[*at], None),
-            })
-            .collect();
-        let ratio = ratio.map(|at| format!(" ratio {}", grid.ratios[at])).unwrap_or_default();
-        format!("{} {:?} at {} pF{} [rows {}]", place, target, grid.loads[load], ratio, keys.join(" "))
-    };
-    let pulses = replay::score(&strikes, &values, config.pulse.bound_pct, config.pulse.bound_ps, config.pulse.bf_bound_pct, &name)?;
-    let wanted = replay::expected(&grids);
-    let pulse_shortfall = replay::shortfall(&wanted, &pulses.decided, true)?;
-    let bf_shortfall = replay::shortfall(&wanted, &pulses.decided, false)?;
-    for line in &pulses.misses {
-        eprintln!("miss: {}", line);
+    if part.qcrit() {
+        let percent = config.qcrit.bound_pct;
+        let absolute = config.qcrit.bound_fc;
+        let scored = score(&cases, &points, &values, config.qcrit.max_charge_pc * 1e3, percent, absolute)?;
+        let shortfall = shortfall(&expected(&cases), &scored.decided)?;
+        for line in &scored.misses {
+            eprintln!("miss: {}/{}/{}", cell_name, corner.name, line);
+        }
+        println!("qcrit_worst_ratio = {:.4}", scored.worst);
+        println!("qcrit_points = {}", scored.charges);
+        println!("qcrit_shortfall = {}", shortfall);
+        println!("masked_worst_ratio = {:.4}", scored.masked_worst);
+        println!("masked_points = {}", scored.masked);
     }
-    eprintln!("worst pulse point: {}", pulses.pw_worst_at);
-    eprintln!("worst broadening point: {}", pulses.bf_worst_at);
-    println!("qcrit_worst_ratio = {:.4}", scored.worst);
-    println!("qcrit_points = {}", scored.charges);
-    println!("qcrit_shortfall = {}", shortfall);
-    println!("masked_worst_ratio = {:.4}", scored.masked_worst);
-    println!("masked_points = {}", scored.masked);
-    println!("pw_worst_ratio = {:.4}", pulses.pw_worst);
-    println!("pulse_points = {}", pulses.pulse_points());
-    println!("pulse_shortfall = {}", pulse_shortfall);
-    println!("bf_worst_pct = {:.4}", pulses.bf_worst_pct);
-    println!("bf_points = {}", pulses.bf_points());
-    println!("bf_shortfall = {}", bf_shortfall);
+    if part.pulse() {
+        let name = |target: replay::Target| -> String {
+            let (case, load, ratio) = match target {
+                replay::Target::Cell { case, load, ratio } | replay::Target::Edge { case, load, ratio } | replay::Target::Flip { case, load, ratio } => {
+                    (case, load, Some(ratio))
+                }
+                replay::Target::Interval { case, load } | replay::Target::Row { case, load } => (case, load, None),
+            };
+            let grid = &grids[case];
+            let place = format!("{}/{}/{}/{}/{}", cell_name, corner.name, cases[case].when, cases[case].node, cases[case].polarity);
+            // the rows that the claim rests on, as signoff/pending would list them
+            let rows: Vec<(usize, Option<usize>)> = match target {
+                replay::Target::Cell { .. } | replay::Target::Flip { .. } => {
+                    [(0, 0), (0, 1), (1, 0), (1, 1)].iter().map(|(a, b)| (load + a, Some(ratio.unwrap() + b))).collect()
+                }
+                replay::Target::Edge { .. } => vec![(load, ratio)],
+                replay::Target::Interval { .. } => vec![(load, None), (load + 1, None)],
+                replay::Target::Row { .. } => vec![(load, None)],
+            };
+            let keys: Vec<String> = rows
+                .iter()
+                .map(|(at, ratio)| match ratio {
+                    Some(ratio) => pending::row_key(&place, "pulse", grid.loads[*at], Some(grid.ratios[*ratio])),
+                    None => pending::row_key(&place, "broadening", grid.loads[*at], None),
+                })
+                .collect();
+            // where the strike was made: one third into the interval, or at the row's own load and charge
+            let struck = strikes.strikes.iter().find(|strike| strike.target == target).map(|strike| match strike.anchor {
+                replay::Anchor::Point { point, ratio } => match target {
+                    replay::Target::Interval { .. } => format!("at {:.7} pF, every ratio up to the largest", points[point].load_pf),
+                    _ => format!("at {:.7} pF and ratio {:.5}", points[point].load_pf, ratio),
+                },
+                replay::Anchor::Grid { load_pf, charge_fc, .. } => format!("at {:.7} pF and {:.4} fC", load_pf, charge_fc),
+            });
+            format!("{} {} ({}; rows {})", place, struck.unwrap_or_else(|| format!("at {:.7} pF", grid.loads[load])), target.describe(), keys.join(" "))
+        };
+        let pulses = replay::score(&strikes, &values, config.pulse.bound_pct, config.pulse.bound_ps, config.pulse.bf_bound_pct, &name)?;
+        let wanted = replay::expected(&grids);
+        let pulse_shortfall = replay::shortfall(&wanted, &pulses.decided, true)?;
+        let bf_shortfall = replay::shortfall(&wanted, &pulses.decided, false)?;
+        for line in &pulses.misses {
+            eprintln!("miss: {}", line);
+        }
+        eprintln!("worst pulse point: {}", pulses.pw_worst_at);
+        eprintln!("worst broadening point: {}", pulses.bf_worst_at);
+        println!("pw_worst_ratio = {:.4}", pulses.pw_worst);
+        println!("pulse_points = {}", pulses.pulse_points());
+        println!("pulse_shortfall = {}", pulse_shortfall);
+        println!("bf_worst_pct = {:.4}", pulses.bf_worst_pct);
+        println!("bf_points = {}", pulses.bf_points());
+        println!("bf_shortfall = {}", bf_shortfall);
+    }
     Ok(())
 }
 
@@ -373,12 +474,27 @@ pub fn shortfall(expected: &BTreeSet<(usize, Target)>, decided: &BTreeSet<(usize
     Ok(expected.difference(decided).count())
 }
 
+/// What the written table claims at a point, in words.
+pub fn claim(check: &Check) -> String {
+    match check {
+        Check::Interpolated { expected_fc } => format!("table {:.4} fC interpolated", expected_fc),
+        Check::AtLeast { floor_fc } => format!("table at least {:.4} fC", floor_fc),
+        Check::NoUpsetAt { charge_fc } => format!("table no upset at {:.4} fC", charge_fc),
+        Check::NoUpsetUpTo { charge_fc } => format!("table no upset up to {:.4} fC", charge_fc),
+        Check::Masked => "table masked, the output holds".into(),
+    }
+}
+
+/// What the fresh run found at a point, in words.
 fn fresh_text(values: &Values, index: usize) -> String {
     if let Some(moved) = values.get(&format!("pm_p{}", index)) {
-        return format!("moved {:.3} of vdd/2", moved);
+        return format!("fresh output moved {:.3} of vdd/2", moved);
     }
     match (values.get(&format!("pu_p{}", index)), values.get(&format!("pq_p{}", index)), values.get(&format!("pc_p{}", index))) {
-        (Some(upset), Some(charge), Some(converged)) => format!("upset={} charge_fc={:.4} converged={}", upset, charge * 1e15, converged),
+        (Some(upset), Some(charge), Some(converged)) => {
+            let found = if *upset == 1.0 { format!("fresh {:.4} fC", charge * 1e15) } else { format!("fresh no upset up to {:.4} fC", charge * 1e15) };
+            if *converged == 1.0 { found } else { format!("{}, not converged", found) }
+        }
         _ => "not replayed".into(),
     }
 }
@@ -402,7 +518,7 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
     let mut scored = Scored::default();
     for (index, point) in points.iter().enumerate() {
         let case = &cases[point.case];
-        let place = format!("{}/{}/{} at {} pF", case.when, case.node, case.polarity, point.load_pf);
+        let place = format!("{}/{}/{} at {:.7} pF: {}, {}", case.when, case.node, case.polarity, point.load_pf, claim(&point.check), fresh_text(values, index));
         let ratio = if point.check == Check::Masked {
             // how far the forced node, or a strike at the charge limit, moved the output, as a share of vdd/2
             let moved = ngspice::get(values, &format!("pm_p{}", index))?;
@@ -413,7 +529,7 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
             scored.masked_worst = scored.masked_worst.max(moved);
             scored.decided.insert((point.case, point.target));
             if moved > 1.0 {
-                scored.misses.push(format!("{}: {:?}, fresh {}, error {:.2} of the bound", place, point.check, fresh_text(values, index), moved));
+                scored.misses.push(format!("{}, {:.2} of the bound", place, moved));
             }
             continue;
         } else {
@@ -421,7 +537,7 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
             let charge = ngspice::get(values, &format!("pq_p{}", index))? * 1e15;
             if ngspice::get(values, &format!("pc_p{}", index))? != 1.0 {
                 // a bisection that ran out of steps decides nothing
-                scored.misses.push(format!("{}: {:?}, fresh {}, not converged", place, point.check, fresh_text(values, index)));
+                scored.misses.push(format!("{}, which decides nothing", place));
                 continue;
             }
             let fresh = match upset {
@@ -436,7 +552,7 @@ pub fn score(cases: &[CaseRows], points: &[Point], values: &Values, limit_fc: f6
         };
         scored.decided.insert((point.case, point.target));
         if ratio > 1.0 {
-            scored.misses.push(format!("{}: {:?}, fresh {}, error {:.2} of the bound", place, point.check, fresh_text(values, index), ratio));
+            scored.misses.push(format!("{}, {:.2} of the bound", place, ratio));
         }
         scored.worst = scored.worst.max(ratio);
     }
@@ -477,7 +593,7 @@ struct Deck<'a> {
 
 impl Deck<'_> {
     /// The deck of one case's points, strikes and rows; the names it prints keep the numbering of the whole plan.
-    fn write(&self, cases: &[CaseRows], points: &[Point], plan: &replay::Plan, env: &ngspice::Bench, only: usize) -> Result<(String, String, BTreeSet<String>)> {
+    fn write(&self, cases: &[CaseRows], points: &[Point], bisected: &BTreeSet<usize>, plan: &replay::Plan, env: &ngspice::Bench, only: usize) -> Result<(String, String, BTreeSet<String>)> {
         let nodes: Vec<String> = {
             let mut found: Vec<String> = cases.iter().map(|case| case.node.clone()).collect();
             found.sort();
@@ -554,7 +670,7 @@ impl Deck<'_> {
         let stop = whole_picoseconds(self.strike_time + 8.0 * self.tau_fall + 2e-9);
         let span = self.tau_fall - self.tau_rise;
         for (index, point) in points.iter().enumerate() {
-            if point.case != only {
+            if point.case != only || !bisected.contains(&index) {
                 continue;
             }
             let case = &cases[point.case];
@@ -896,6 +1012,21 @@ mod tests {
     }
 
     #[test]
+    fn miss_lines_are_plain_words() {
+        let rows = vec![row(0.004, Qcrit::Charge(10.0), ""), row(0.01, Qcrit::Charge(16.0), "")];
+        let cases = group(&rows, "c").unwrap();
+        let points = plan(&cases).unwrap();
+        let over = score(&cases, &points, &fresh(&points, 20.0), 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(over.misses, vec!["!A/Y/negative at 0.0060000 pF: table 12.0000 fC interpolated, fresh 20.0000 fC, 8.00 of the bound".to_string()]);
+        let mut unsettled = fresh(&points, 20.0);
+        unsettled.insert("pc_p0".into(), 0.0);
+        let over = score(&cases, &points, &unsettled, 1e4, 5.0, 0.5).unwrap();
+        assert_eq!(over.misses, vec!["!A/Y/negative at 0.0060000 pF: table 12.0000 fC interpolated, fresh 20.0000 fC, not converged, which decides nothing".to_string()]);
+        assert_eq!(claim(&Check::NoUpsetUpTo { charge_fc: 10000.0 }), "table no upset up to 10000.0000 fC");
+        assert_eq!(claim(&Check::AtLeast { floor_fc: 292.0 }), "table at least 292.0000 fC");
+    }
+
+    #[test]
     fn judging_just_past_the_bound() {
         let check = Check::Interpolated { expected_fc: 105.01 };
         assert!(judge(&check, Some(100.0), 1e4, 5.0, 0.5) > 1.0);
@@ -1053,7 +1184,7 @@ mod tests {
 
         let over = score(&cases, &points, &moved(1.01), 1e4, 5.0, 0.5).unwrap();
         assert_eq!(over.misses.len(), 1, "{:?}", over.misses);
-        assert!(over.misses[0].contains("Masked") && over.misses[0].contains("error 1.01"), "{}", over.misses[0]);
+        assert_eq!(over.misses[0], "!A/Y/negative at 0.1000000 pF: table masked, the output holds, fresh output moved 1.010 of vdd/2, 1.01 of the bound");
         assert!((over.masked_worst - 1.01).abs() < 1e-12 && over.worst == 0.0, "{} {}", over.masked_worst, over.worst);
 
         let under = score(&cases, &points, &moved(0.99), 1e4, 5.0, 0.5).unwrap();

@@ -95,6 +95,6 @@ fn fault_patches_apply_and_say_what_they_are() {
 fn a_cell_that_the_configuration_lacks_is_refused() {
     let mode = feqcrit::jobs::Mode::Run(1);
     let cells = ["sky130_fd_sc_hd__nocell_1".to_string()];
-    let error = feqcrit::flow::characterize(std::path::Path::new("feqcrit.toml"), "tt", &mode, Some(&cells), None, true).unwrap_err().to_string();
+    let error = feqcrit::flow::characterize(std::path::Path::new("feqcrit.toml"), "tt", &mode, Some(&cells), None, true, feqcrit::flow::Tables::All).unwrap_err().to_string();
     assert!(error.contains("nocell_1 is not in the configuration"), "{}", error);
 }

@@ -35,6 +35,17 @@ pub enum Target {
 }
 
 impl Target {
+    /// What the target is, in words.
+    pub fn describe(self) -> &'static str {
+        match self {
+            Target::Cell { .. } => "one third into a load and ratio cell",
+            Target::Edge { .. } => "a row on the next stage's filtering edge",
+            Target::Interval { .. } => "broadening one third into a load interval",
+            Target::Row { .. } => "a broadening row at its own load",
+            Target::Flip { .. } => "one third into a cell whose corners flip the stored value",
+        }
+    }
+
     pub fn is_pulse(self) -> bool {
         matches!(self, Target::Cell { .. } | Target::Edge { .. } | Target::Flip { .. })
     }
@@ -47,6 +58,15 @@ pub enum Next {
     Value(f64),
     /// corners both filtered and not: at most the widest corner
     AtMost(f64),
+}
+
+impl std::fmt::Display for Next {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Next::Value(width) => write!(f, "{:.1} ps", width),
+            Next::AtMost(width) => write!(f, "at most {:.1} ps", width),
+        }
+    }
 }
 
 /// Where a strike is made.
@@ -301,6 +321,19 @@ pub enum Fresh {
     NotRun,
 }
 
+impl std::fmt::Display for Fresh {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Fresh::Widths { out_ps, next_ps } => write!(f, "{:.1} ps at the output and {:.1} ps at the next stage", out_ps, next_ps),
+            Fresh::NoCrossing => write!(f, "no crossing of vdd/2"),
+            Fresh::CrossedOnce => write!(f, "one crossing of vdd/2 and no return"),
+            Fresh::Flipped => write!(f, "the stored value flipped"),
+            Fresh::MoreCrossings => write!(f, "more than two crossings of vdd/2"),
+            Fresh::NotRun => write!(f, "not struck"),
+        }
+    }
+}
+
 pub fn fresh(values: &Values, index: usize) -> Result<Fresh> {
     let state = ngspice::get(values, &format!("ks_s{}", index))?;
     let out = ngspice::get(values, &format!("wo_s{}", index))? * 1e12;
@@ -391,7 +424,10 @@ pub fn score(plan: &Plan, values: &Values, percent: f64, absolute: f64, bf_perce
             continue;
         };
         scored.decided.insert(strike.target);
-        let line = format!("{}: table {:.1} ps and {:?}, fresh {:?}, error {:.2} of the bound", names(strike.target), strike.out_ps, strike.next, found, ratio);
+        let line = match strike.target {
+            Target::Flip { .. } => format!("{}: table flips the stored value, fresh {}, {:.2} of the bound", names(strike.target), found, ratio),
+            _ => format!("{}: table {:.1} ps at the output and {} at the next stage, fresh {}, {:.2} of the bound", names(strike.target), strike.out_ps, strike.next, found, ratio),
+        };
         if ratio > scored.pw_worst || scored.pw_worst_at.is_empty() {
             scored.pw_worst = ratio;
             scored.pw_worst_at = line.clone();
@@ -732,6 +768,24 @@ mod tests {
 
     fn strike(out: f64, next: Next) -> Strike {
         Strike { target: Target::Cell { case: 0, load: 0, ratio: 0 }, anchor: Anchor::Point { point: 0, ratio: 1.2 }, out_ps: out, next }
+    }
+
+    #[test]
+    fn miss_lines_are_plain_words() {
+        let values: Values = [("ks_s0", 1.0), ("wo_s0", 80e-12), ("wn_s0", 90e-12), ("ks_s1", 0.0), ("wo_s1", 0.0), ("wn_s1", 0.0)]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect();
+        let flip = Strike { target: Target::Flip { case: 0, load: 0, ratio: 0 }, ..strike(0.0, Next::Value(0.0)) };
+        let plan = Plan { strikes: vec![strike(100.0, Next::AtMost(110.0)), flip], broadening: Vec::new() };
+        let scored = score(&plan, &values, 5.0, 2.0, 5.0, &|target| format!("c/tt/!A/Y/negative at 0.0100000 pF and ratio 1.2 ({})", target.describe())).unwrap();
+        assert_eq!(
+            scored.misses,
+            vec![
+                "c/tt/!A/Y/negative at 0.0100000 pF and ratio 1.2 (one third into a load and ratio cell): table 100.0 ps at the output and at most 110.0 ps at the next stage, fresh 80.0 ps at the output and 90.0 ps at the next stage, 5.00 of the bound".to_string(),
+                "c/tt/!A/Y/negative at 0.0100000 pF and ratio 1.2 (one third into a cell whose corners flip the stored value): table flips the stored value, fresh no crossing of vdd/2, 2.00 of the bound".to_string(),
+            ]
+        );
     }
 
     #[test]

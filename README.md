@@ -89,18 +89,19 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
 | command | what it does |
 |---|---|
-| `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B] [--sample NAME] [--no-constraints]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage, `--sample` (`SAMPLE=`) only the cases of a `[[sample]]` for the cells it names, and `--no-constraints` (`NO_CONSTRAINTS=1`) leaves the latch's setup, hold and pulse width out of the Liberty |
+| `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B] [--sample NAME] [--no-constraints]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage, `--sample` (`SAMPLE=`) only the cases of a `[[sample]]` for the cells it names, `--no-constraints` (`NO_CONSTRAINTS=1`) leaves the latch's setup, hold and pulse width out of the Liberty, and `--tables qcrit` (`TABLES=qcrit`) writes the Liberty's delays and slews and the critical-charge table alone, with no constraints, pulse or broadening tables (it removes those tables of an earlier build from the output folder, since they no longer match) |
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
-| `feqcrit playback feqcrit.toml --cell CELL` | a signoff [[bench]] command: replays the written critical-charge, pulse and broadening tables at points they never held |
+| `feqcrit playback feqcrit.toml --cell CELL [--tables qcrit\|pulse]` | a signoff [[bench]] command: replays the written critical-charge table (`qcrit`, reading the Liberty and that table), or the pulse and broadening tables (`pulse`, which bisects afresh the critical charges that anchor its strikes), or both (the default), at points they never held |
 | `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
 | `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
 | `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if a row holds a signoff check of a configuration open, unless its reason starts with `tool:` or it leaves a cell or corner out of the Liberty (`feqcrit:liberty:CELL/CORNER/present`, `feqcrit:liberty:CORNER/present`) |
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
 and model header is reused, so an interrupted run resumes where it stopped and a repeated `make`
-simulates nothing new. Playback prints each miss by cell, node and error on stderr; one bench runs alone with
-`signoff sim signoff/feqcrit.toml playback_inv_1`. The paths bench prints each path with its STA and
+simulates nothing new. Playback prints each miss on stderr as one line: cell, corner, state, node and
+polarity, load, what the table claims, the fresh value, and the error as a share of the bound. One bench
+runs alone with `signoff sim signoff/feqcrit.toml playback_qcrit_inv_1` (or `playback_pulse_inv_1`). The paths bench prints each path with its STA and
 ngspice delays on stderr, and keeps the mapping, the STA report and one run folder a path under `paths/` of
 its signoff folder.
 
