@@ -34,8 +34,20 @@ Flow of one corner
 A stage with nothing to simulate writes no folder.
 
 A run's deck, netlist and model header are hashed, and a folder whose ``result.txt`` carries that hash
-is read back instead of run. ``--plan`` writes the folders of the first stage that is not done and
-stops, so a cluster can run them with ``feqcrit run-job`` and the next ``--plan`` moves on.
+is read back instead of run. The second line of ``result.txt`` holds a hash of the value lines below it,
+so a result that was edited after its run, even to a value that still parses, is run again. A result
+written before that line was kept has none and is run again too. ``--plan`` writes the folders of the
+first stage that is not done and stops, so a cluster can run them with ``feqcrit run-job`` and the next
+``--plan`` moves on.
+
+Before the first stage we check what the stages need. A cell listed twice among the ``[[cell]]`` entries
+is refused when the configuration is read, since its decks would print every value twice. Each cell name
+must be a MACRO of the kit's LEF, because extraction cannot make a netlist of a cell that the kit lacks. A
+name that is not (sky130_fd_sc_hd__inv_9, for example) is reported as no cell of the kit, and only a kit
+cell whose netlist is missing is sent to ``signoff extract``. The corner's output and runs folders are
+created, and a small file is written into each and removed, so a folder that cannot be written fails with
+its path before any simulation and not after the last one. A table write that fails later names its
+path as well.
 
 Largest load
 ------------

@@ -51,7 +51,16 @@ pub struct Arc {
 }
 
 impl Cell {
+    /// A name that the kit's LEF has no MACRO for is refused before its netlist is looked for, because
+    /// extraction cannot make a netlist of a cell that is not in the kit.
     pub fn load(config: &Config, name: &str, lef: &str) -> Result<Cell> {
+        let macros = netlist::lef_macros(lef);
+        if macros.is_empty() {
+            return fail(format!("{} holds no MACRO, so it is not a LEF of the kit {}", config.lef().display(), config.library.kit));
+        }
+        if !macros.contains(name) {
+            return fail(format!("{} is not a cell of the kit {} (no MACRO {} in {})", name, config.library.kit, name, config.lef().display()));
+        }
         let netlist = Subckt::read(&config.extracted(name), name)?;
         Self::from_netlist(config, name, netlist, lef)
     }
@@ -291,6 +300,35 @@ mod tests {
         let text = std::fs::read_to_string(format!("tests/fixtures/extracted/{}.spice", name)).unwrap();
         let lef = std::fs::read_to_string(config.lef()).unwrap();
         Cell::from_netlist(&config, name, Subckt::parse(&text, name).unwrap(), &lef).unwrap()
+    }
+
+    #[test]
+    fn a_name_that_the_kit_lacks_is_no_cell_of_it() {
+        let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
+        let lef = std::fs::read_to_string(config.lef()).unwrap();
+        let error = Cell::load(&config, "sky130_fd_sc_hd__inv_9", &lef).unwrap_err().to_string();
+        let expected = format!(
+            "sky130_fd_sc_hd__inv_9 is not a cell of the kit sky130hd (no MACRO sky130_fd_sc_hd__inv_9 in {})",
+            config.lef().display()
+        );
+        assert!(error.contains(&expected), "{}", error);
+        assert!(!error.contains("signoff extract"), "{}", error);
+
+        // a LEF without a MACRO line is not the kit's
+        let error = Cell::load(&config, "sky130_fd_sc_hd__inv_1", "VERSION 5.7 ;\nEND LIBRARY\n").unwrap_err().to_string();
+        assert!(error.contains("holds no MACRO"), "{}", error);
+    }
+
+    #[test]
+    fn a_kit_cell_without_its_netlist_asks_for_the_extraction() {
+        let mut config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
+        let empty = std::path::PathBuf::from("target/feqcrit-tests/cell-no-netlist");
+        let _ = std::fs::remove_dir_all(&empty);
+        std::fs::create_dir_all(&empty).unwrap();
+        config.library.extracted = empty.display().to_string();
+        let lef = std::fs::read_to_string(config.lef()).unwrap();
+        let error = Cell::load(&config, "sky130_fd_sc_hd__inv_2", &lef).unwrap_err().to_string();
+        assert!(error.contains("sky130_fd_sc_hd__inv_2.spice") && error.contains("run `signoff extract"), "{}", error);
     }
 
     #[test]

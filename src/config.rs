@@ -195,7 +195,10 @@ impl Config {
         if !self.cells.iter().any(|cell| cell.name == self.library.next_stage) {
             return fail(format!("next_stage {} is not one of the library's cells", self.library.next_stage));
         }
-        for cell in &self.cells {
+        for (index, cell) in self.cells.iter().enumerate() {
+            if self.cells[..index].iter().any(|earlier| earlier.name == cell.name) {
+                return fail(format!("cell {} is listed twice among the [[cell]] entries", cell.name));
+            }
             if cell.function.is_empty() {
                 return fail(format!("cell {} has no function", cell.name));
             }
@@ -365,6 +368,18 @@ mod tests {
         assert!(Config::parse(&wrong).unwrap_err().to_string().contains("lacks"));
         let garbled = SAMPLE.replace("cases = [\"", "cases = [\"Q/");
         assert!(Config::parse(&garbled).is_err());
+    }
+
+    #[test]
+    fn a_cell_listed_twice_fails() {
+        let first = "[[cell]]\nname = \"sky130_fd_sc_hd__inv_1\"\nfunction = { Y = \"!A\" }\n";
+        let later = "[[cell]]\nname = \"sky130_fd_sc_hd__lpflow_clkbufkapwr_8\"\nfunction = { X = \"A\" }\n";
+        for (entry, name) in [(first, "sky130_fd_sc_hd__inv_1"), (later, "sky130_fd_sc_hd__lpflow_clkbufkapwr_8")] {
+            assert!(SAMPLE.contains(entry), "{}", entry);
+            let text = SAMPLE.replace(entry, &format!("{}\n{}", entry, entry));
+            let error = Config::parse(&text).unwrap_err().to_string();
+            assert!(error.contains(&format!("cell {} is listed twice", name)), "{}", error);
+        }
     }
 
     #[test]

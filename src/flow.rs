@@ -122,6 +122,8 @@ pub fn characterize(
     let lef = std::fs::read_to_string(&lef_path).map_err(|error| Error(format!("{}: {}", lef_path.display(), error)))?;
     let cells: Vec<Cell> = config.cells.iter().map(|cell| Cell::load(&config, &cell.name, &lef)).collect::<Result<_>>()?;
     let runs_root = config.runs_folder(&corner.name);
+    writable(&config.out_folder(&corner.name), "output", "out", config_path)?;
+    writable(&runs_root, "runs", "runs", config_path)?;
     if let Mode::Plan(file) = mode {
         let _ = std::fs::remove_file(file);
     }
@@ -311,7 +313,7 @@ pub fn characterize(
     // tables
     let pending_rows = pending::read(&config.path(&config.library.pending))?;
     let out = config.out_folder(&corner.name);
-    std::fs::create_dir_all(&out)?;
+    std::fs::create_dir_all(&out).map_err(|error| Error(format!("{}: {}", out.display(), error)))?;
     let mut liberty_cells = Vec::new();
     let mut rows = Vec::new();
     let mut pulse_rows = Vec::new();
@@ -379,9 +381,28 @@ pub fn characterize(
 
 fn write_atomic(path: &Path, text: &str) -> Result<()> {
     let temporary = path.with_extension("part");
-    std::fs::write(&temporary, text)?;
-    std::fs::rename(&temporary, path)?;
-    Ok(())
+    std::fs::write(&temporary, text)
+        .and_then(|_| std::fs::rename(&temporary, path))
+        .map_err(|error| Error(format!("{} could not be written ({})", path.display(), error)))
+}
+
+/// Make the folder and write and remove a file in it, so that a folder that cannot take the runs or the
+/// tables fails before the first simulation and not after the last.
+fn writable(folder: &Path, what: &str, setting: &str, config_path: &Path) -> Result<()> {
+    let probe = folder.join(".feqcrit-write-check");
+    std::fs::create_dir_all(folder)
+        .and_then(|_| std::fs::write(&probe, "feqcrit write check\n"))
+        .and_then(|_| std::fs::remove_file(&probe))
+        .map_err(|error| {
+            Error(format!(
+                "the {} folder {} cannot be written ({}): make it writable, or set library.{} in {} to a folder that is",
+                what,
+                folder.display(),
+                error,
+                setting,
+                config_path.display()
+            ))
+        })
 }
 
 fn with_mids(axis: &[f64], mids: &[f64]) -> Vec<f64> {
@@ -1112,5 +1133,22 @@ fn report(work: &[CellWork], corner: &Corner) {
                 pulses.iter().filter(|pulse| pulse.reruns > 0).count()
             );
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_table_that_cannot_be_written_names_its_path() {
+        let folder = std::path::PathBuf::from("target/feqcrit-tests/flow-write");
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("blocker"), "a file where a folder should be\n").unwrap();
+        let path = folder.join("blocker").join("feqcrit_tt.lib");
+        let error = write_atomic(&path, "library (feqcrit_tt) {}\n").unwrap_err().to_string();
+        assert!(error.contains(&path.display().to_string()), "{}", error);
+        write_atomic(&folder.join("feqcrit_tt.lib"), "library (feqcrit_tt) {}\n").unwrap();
     }
 }

@@ -218,6 +218,16 @@ pub fn lef_size(text: &str, cell: &str) -> Result<(f64, f64)> {
     fail(format!("the LEF has no SIZE for {}", cell))
 }
 
+/// The names of the MACROs of a LEF file.
+pub fn lef_macros(text: &str) -> BTreeSet<&str> {
+    text.lines()
+        .filter_map(|line| match line.split_whitespace().collect::<Vec<&str>>().as_slice() {
+            ["MACRO", name, ..] => Some(*name),
+            _ => None,
+        })
+        .collect()
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -271,5 +281,7 @@ Cw0 A SLEEP 7.5e-17\n.ends iso\n";
         assert_eq!(lef_size(lef, "b").unwrap(), (1.38, 2.72));
         assert!(lef_size(lef, "c").is_err());
         assert!(lef_size("MACRO c\n SIZE x BY 2 ;\n", "c").is_err());
+        assert_eq!(lef_macros(lef), BTreeSet::from(["a", "b"]));
+        assert!(lef_macros("VERSION 5.7 ;\n").is_empty());
     }
 }

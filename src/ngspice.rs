@@ -44,13 +44,19 @@ impl Run {
     }
 
     /// The values of an earlier run of the very same deck, netlist and models, if its folder holds them.
+    /// A result whose value lines no longer match the hash beside them was changed after its run, and is
+    /// run again. So is a result written before that hash was kept.
     pub fn reusable(&self) -> Option<Values> {
         let text = std::fs::read_to_string(self.folder.join(RESULT)).ok()?;
         let (first, rest) = text.split_once('\n')?;
         if first.strip_prefix("# hash ")? != self.hash() {
             return None;
         }
-        read_values(rest, &self.expect).ok()
+        let (second, lines) = rest.split_once('\n')?;
+        if second.strip_prefix("# values ")? != values_hash(lines) {
+            return None;
+        }
+        read_values(lines, &self.expect).ok()
     }
 
     /// Write the deck and its files into the run folder; the run itself is `run_folder`.
@@ -109,7 +115,7 @@ pub fn run_folder(folder: &Path) -> Result<Values> {
         .map_err(|_| Error(format!("ngspice wrote no {}, in {}", VALUES, place)))?;
     let values = read_values(&text, &expect).map_err(|error| Error(format!("{}, in {}", error, place)))?;
     let temporary = folder.join(format!("{}.part", RESULT));
-    std::fs::write(&temporary, format!("# hash {}\n{}", hash, text))?;
+    std::fs::write(&temporary, format!("# hash {}\n# values {}\n{}", hash, values_hash(&text), text))?;
     std::fs::rename(&temporary, folder.join(RESULT))?;
     Ok(values)
 }
@@ -172,6 +178,11 @@ pub fn read_values(text: &str, expect: &BTreeSet<String>) -> Result<Values> {
         return fail(format!("{} of {} promised values are missing, the first {}", missing.len(), expect.len(), first));
     }
     Ok(values)
+}
+
+/// The hash of a result's value lines, kept on its second line.
+fn values_hash(text: &str) -> String {
+    Sha256::digest(text.as_bytes()).iter().map(|byte| format!("{:02x}", byte)).collect()
 }
 
 pub fn get(values: &Values, name: &str) -> Result<f64> {
@@ -280,12 +291,45 @@ mod tests {
     fn garbled_result_file_is_not_reused() {
         let run = run_in(scratch("garbled"));
         run.write().unwrap();
-        std::fs::write(run.folder.join(RESULT), format!("# hash {}\na = 1\nzz\n", run.hash())).unwrap();
+        let result = |hash: &str, lines: &str| format!("# hash {}\n# values {}\n{}", hash, values_hash(lines), lines);
+        std::fs::write(run.folder.join(RESULT), result(&run.hash(), "a = 1\nzz\n")).unwrap();
         assert!(run.reusable().is_none());
-        std::fs::write(run.folder.join(RESULT), format!("# hash {}\na = 1\n", run.hash())).unwrap();
+        std::fs::write(run.folder.join(RESULT), result(&run.hash(), "a = 1\n")).unwrap();
         assert_eq!(run.reusable().unwrap()["a"], 1.0);
-        std::fs::write(run.folder.join(RESULT), "# hash 0000\na = 1\n").unwrap();
+        std::fs::write(run.folder.join(RESULT), result("0000", "a = 1\n")).unwrap();
         assert!(run.reusable().is_none());
+
+        // a result file of the format without the values line
+        std::fs::write(run.folder.join(RESULT), format!("# hash {}\na = 1\n", run.hash())).unwrap();
+        assert!(run.reusable().is_none());
+    }
+
+    #[test]
+    fn an_edited_result_is_not_reused() {
+        let mut run = run_in(scratch("edited"));
+        run.deck = "* echo\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"a = 1.25e-15\" >> values.txt\nquit\n.endc\n.end\n".into();
+        assert_eq!(run.execute().unwrap()["a"], 1.25e-15);
+        let path = run.folder.join(RESULT);
+        let written = std::fs::read_to_string(&path).unwrap();
+        assert_eq!(run.reusable().unwrap()["a"], 1.25e-15);
+
+        // a value 2% higher still parses
+        std::fs::write(&path, written.replace("a = 1.25e-15", "a = 1.275e-15")).unwrap();
+        assert!(run.reusable().is_none());
+
+        // a values line that is missing or garbled
+        let mut lines: Vec<&str> = written.lines().collect();
+        assert!(lines[1].starts_with("# values "), "{}", written);
+        let garbled = lines[1].replace("# values ", "# values 0");
+        lines[1] = &garbled;
+        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+        assert!(run.reusable().is_none());
+        lines.remove(1);
+        std::fs::write(&path, lines.join("\n") + "\n").unwrap();
+        assert!(run.reusable().is_none());
+
+        std::fs::write(&path, &written).unwrap();
+        assert_eq!(run.reusable().unwrap()["a"], 1.25e-15);
     }
 
     #[test]

@@ -1,4 +1,4 @@
-// Run folders: strict reading of what a deck prints, reuse by hash, and one folder run on its own.
+// Run folders: strict reading of what a deck prints, reuse by hash, one folder run on its own, and the inputs refused before the first run.
 
 mod common;
 use common::*;
@@ -66,6 +66,19 @@ fn a_folder_is_reused_only_for_its_own_hash() {
 }
 
 #[test]
+fn an_edited_result_is_run_again() {
+    let first = run("runs-edited", &["a = 1", "b = 2"]);
+    assert_eq!(first.execute().unwrap()["b"], 2.0);
+    let result = first.folder.join(ngspice::RESULT);
+    let text = std::fs::read_to_string(&result).unwrap();
+    std::fs::write(&result, text.replace("b = 2", "b = 2.04")).unwrap();
+    let log = first.folder.join(ngspice::LOG);
+    std::fs::write(&log, "marker").unwrap();
+    assert_eq!(first.execute().unwrap()["b"], 2.0);
+    assert_ne!(std::fs::read_to_string(&log).unwrap(), "marker", "an edited result was read back");
+}
+
+#[test]
 fn run_job_runs_a_planned_folder() {
     let planned = run("runs-job", &["a = 4", "b = 5"]);
     planned.write().unwrap();
@@ -97,4 +110,50 @@ fn a_cell_that_the_configuration_lacks_is_refused() {
     let cells = ["sky130_fd_sc_hd__nocell_1".to_string()];
     let error = feqcrit::flow::characterize(std::path::Path::new("feqcrit.toml"), "tt", &mode, Some(&cells), None, true).unwrap_err().to_string();
     assert!(error.contains("nocell_1 is not in the configuration"), "{}", error);
+}
+
+#[test]
+fn an_unwritable_folder_fails_before_any_run() {
+    use std::os::unix::fs::PermissionsExt;
+
+    let folder = std::fs::canonicalize(scratch("runs-unwritable")).unwrap();
+    let blocker = folder.join("blocker");
+    std::fs::write(&blocker, "a file where a folder should be\n").unwrap();
+    let mut places = vec![blocker.join("place")];
+
+    // root writes into a folder of mode 555 all the same, so there only the file parent is tried
+    let locked = folder.join("locked");
+    std::fs::create_dir(&locked).unwrap();
+    std::fs::set_permissions(&locked, std::fs::Permissions::from_mode(0o555)).unwrap();
+    if std::fs::write(locked.join("probe"), "").is_err() {
+        places.push(locked.join("place"));
+    }
+    let _ = std::fs::remove_file(locked.join("probe"));
+
+    let cells = [INV.to_string()];
+    for place in &places {
+        for (setting, default) in [("out", "build/lib"), ("runs", "build/runs")] {
+            let from = format!("{} = \"{}\"", setting, default);
+            let to = format!("{} = \"{}\"", setting, place.display());
+            let config = config_file(&folder, &[(from.as_str(), to.as_str())], "");
+            for mode in [feqcrit::jobs::Mode::Plan(folder.join("plan.txt")), feqcrit::jobs::Mode::Run(1)] {
+                let error = feqcrit::flow::characterize(&config, "tt", &mode, Some(&cells), None, true).unwrap_err().to_string();
+                assert!(error.contains(&place.join("tt").display().to_string()), "{}", error);
+                assert!(error.contains(&format!("library.{}", setting)), "{}", error);
+                assert_eq!(count_files(&folder, ngspice::DECK), 0, "{:?} wrote a deck before failing", mode);
+            }
+        }
+    }
+    std::fs::set_permissions(&locked, std::fs::Permissions::from_mode(0o755)).unwrap();
+}
+
+#[test]
+fn a_name_that_is_no_kit_cell_is_refused() {
+    let folder = scratch("runs-no-kit-cell");
+    let extra = "\n[[cell]]\nname = \"sky130_fd_sc_hd__inv_9\"\nfunction = { Y = \"!A\" }\n";
+    let config = config_file(&folder, &[], extra);
+    let mode = feqcrit::jobs::Mode::Plan(folder.join("plan.txt"));
+    let error = feqcrit::flow::characterize(&config, "tt", &mode, None, None, true).unwrap_err().to_string();
+    assert!(error.contains("sky130_fd_sc_hd__inv_9 is not a cell of the kit sky130hd (no MACRO sky130_fd_sc_hd__inv_9 in "), "{}", error);
+    assert!(!error.contains("signoff extract"), "{}", error);
 }

@@ -28,6 +28,36 @@ pub fn config(extra: &str, replace: &[(&str, &str)]) -> Config {
     config
 }
 
+/// The default configuration written into `folder`, on the fixture netlists; its runs and tables land in `folder`.
+pub fn config_file(folder: &Path, replace: &[(&str, &str)], extra: &str) -> PathBuf {
+    let whole = |path: &str| std::fs::canonicalize(path).unwrap().display().to_string();
+    let mut text = std::fs::read_to_string("feqcrit.toml").unwrap();
+    let fixtures = format!("extracted = \"{}\"", whole("tests/fixtures/extracted"));
+    let pending = format!("pending = \"{}\"", whole("signoff/pending"));
+    for (from, to) in [("extracted = \"build/extracted\"", fixtures.as_str()), ("pending = \"signoff/pending\"", pending.as_str())].iter().chain(replace) {
+        assert!(text.contains(from), "feqcrit.toml has no '{}'", from);
+        text = text.replace(from, to);
+    }
+    text.push_str(extra);
+    let path = folder.join("feqcrit.toml");
+    std::fs::write(&path, text).unwrap();
+    path
+}
+
+/// How many files of this name lie under `folder`.
+pub fn count_files(folder: &Path, name: &str) -> usize {
+    let mut count = 0;
+    for entry in std::fs::read_dir(folder).unwrap_or_else(|error| panic!("{}: {}", folder.display(), error)) {
+        let path = entry.unwrap().path();
+        if path.is_dir() {
+            count += count_files(&path, name);
+        } else if path.file_name().is_some_and(|file| file == name) {
+            count += 1;
+        }
+    }
+    count
+}
+
 pub fn header(config: &Config) -> String {
     feqcrit::deck::model_header(config, config.corner("tt").unwrap()).unwrap()
 }
