@@ -187,8 +187,14 @@ its critical charge and pulses, and up to three loads a case over two passes whe
 interpolation in load. Such a load is a row of the critical-charge table too. Output-node cases keep the
 cell's one sidecar axis.
 
-Playback rides on the critical-charge playback. At each point one third into a load interval whose two rows
-are charges, the fresh critical charge is known, and the pulses are struck at ratios of it. Using the fresh
+Playback of the pulse tables rides on a critical-charge playback. At each point one third into a load
+interval whose two rows are charges, the pulse bench bisects the critical charge afresh, and the pulses are
+struck at ratios of it. Each cell has two signoff benches: ``playback_qcrit_CELL`` replays the
+critical-charge table (``feqcrit playback --tables qcrit``, which reads the Liberty and that table alone),
+and ``playback_pulse_CELL`` the pulse and broadening tables (``--tables pulse``, which reads all three and
+the Liberty). The points that anchor strikes are so bisected in both benches. A fault copy whose row
+judges the critical charge then builds and replays that table alone, and cannot fail its row on a pulse
+table that it never built (design review, finding 24). Using the fresh
 charge and not the table's interpolated one judges the pulse table on its own claim. Near r = 1.1 the
 output's width rises by 150 to 1600 ps per unit of ln r, so a 2% error of the interpolated critical charge,
 well within its own bound, would alone move a pulse by more than the pulse bound. The targets are:
@@ -374,8 +380,21 @@ The four faults are patches in ``tests/faults/``, planted by signoff in a copy o
 there with ``make lib CELLS=...``, which characterises only the cell whose row must fail and the next
 stage, on the cases that the row judges: the sample ``ci`` for lpflow_clkinvkapwr_2, ``swap`` (the two X
 cases that polarity_swapped exchanges) for lpflow_inputiso1p_1, and ``feedback`` (the two loop cases)
-for the latch, whose copy also skips the constraints (``--no-constraints``, ``NO_CONSTRAINTS=1`` to
-make), since its row reads no setup or hold. signoff runs two copies side by side on 2 cores, so the
+for the latch. Every row that a fault fails is a critical-charge row, so each copy builds with
+``TABLES=qcrit`` (``--tables qcrit``): the pins, the delay and slew grid and the critical-charge table,
+without the latch's constraints, the pulse stages, the load points that the pulse stages add to an
+inner-node case, and the pulse and broadening tables. The row's bench, ``playback_qcrit_CELL``, reads
+the Liberty and the critical-charge table and nothing else. ``playback::inputs`` opens the files of
+``Part::reads`` and no others, ``characterize`` names its outputs from ``Tables::written``, and
+``tests/fault_inputs.rs`` checks for each ``[[fault]]`` that the first list lies within the second, that
+the build characterises the bench's cell, that its sample is in the configuration and that the bench
+prints the row's figure. A ``--tables qcrit`` build removes the pulse and broadening tables of an earlier
+build from the output folder once its own files are written, since they no longer match its critical
+charge; the Liberty and the critical-charge table name the option in their command line. Without the
+faults' patches, each copy's build and bench met their ratio row on 1833d07 (``make lib ... TABLES=qcrit``
+and ``signoff sim`` of the row's bench, on 2 cores): 0.0627 for the latch's two loop cases, 0.1346 for
+the two X cases of lpflow_inputiso1p_1 and 0.094 for lpflow_clkinvkapwr_2, so a patched copy fails its
+row on the patch's values and not on the narrower build. signoff runs two copies side by side on 2 cores, so the
 latch's copy, the longest, comes first in ``signoff/feqcrit.toml``. In ``.ci/run`` on a2bbecb the four
 faults took 760 s, of which the latch's copy ran for about 9 minutes, 210 s of it in the constraints,
 and the polarity copy for 8, most of it replaying all eight cases of lpflow_inputiso1p_1. Characterising a cell reads no other cell's netlist but the next stage's, so the copy writes that
