@@ -37,6 +37,15 @@ A run's deck, netlist and model header are hashed, and a folder whose ``result.t
 is read back instead of run. ``--plan`` writes the folders of the first stage that is not done and
 stops, so a cluster can run them with ``feqcrit run-job`` and the next ``--plan`` moves on.
 
+A characterisation stopped by SIGINT (Ctrl-C) or SIGTERM kills the ngspice runs that it started, hands
+out no further jobs, says how many finished runs the runs folder keeps, and exits with 130 or 143 as a
+shell would. A killed run, and any run that ends while the signal is pending, writes no ``result.txt``, so
+running the same command again simulates those folders anew and reads the finished ones back. While it
+runs, feqcrit holds an exclusive lock on ``build/runs/CORNER/feqcrit.lock``, which the system releases
+when the process ends, however it ends. A second characterisation of the same runs folder fails at once
+and names the folder. Before the lock, two runs wrote into the same folders and one failed on a value
+"printed twice".
+
 Largest load
 ------------
 

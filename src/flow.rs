@@ -15,6 +15,7 @@ use crate::set::pulse::{self, Pulse, Strike};
 use crate::set::qcrit::{self, Found, Request};
 use crate::set::strike::{self, Case};
 use crate::sidecar::{self, BroadeningRow, PulseRow, PulseState, Qcrit, QcritRow};
+use crate::stop;
 use crate::table::{self, Interpolation, Table2};
 
 fn key(value: f64) -> u64 {
@@ -122,6 +123,7 @@ pub fn characterize(
     let lef = std::fs::read_to_string(&lef_path).map_err(|error| Error(format!("{}: {}", lef_path.display(), error)))?;
     let cells: Vec<Cell> = config.cells.iter().map(|cell| Cell::load(&config, &cell.name, &lef)).collect::<Result<_>>()?;
     let runs_root = config.runs_folder(&corner.name);
+    let _held = stop::lock(&runs_root)?;
     if let Mode::Plan(file) = mode {
         let _ = std::fs::remove_file(file);
     }

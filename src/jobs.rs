@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use std::sync::{Arc, Mutex};
 use std::time::Instant;
 
-use crate::error::{Error, Result};
-use crate::ngspice::{Run, Values};
+use crate::error::{fail, Error, Result};
+use crate::ngspice::{Run, Values, RESULT};
+use crate::stop;
 
 #[derive(Debug, Clone)]
 pub enum Mode {
@@ -53,6 +54,21 @@ fn append(file: &Path, text: &str) -> Result<()> {
     Ok(())
 }
 
+/// Run folders under `folder` that hold a result, which a rerun reads back instead of simulating.
+pub fn finished_runs(folder: &Path) -> usize {
+    let Ok(entries) = std::fs::read_dir(folder) else { return 0 };
+    let mut count = 0;
+    for entry in entries.flatten() {
+        let path = entry.path();
+        if path.is_dir() {
+            count += finished_runs(&path);
+        } else if path.file_name().is_some_and(|name| name == RESULT) {
+            count += 1;
+        }
+    }
+    count
+}
+
 struct Shared {
     todo: VecDeque<usize>,
     running: Vec<String>,
@@ -72,7 +88,7 @@ fn pool(runs: &[Run], todo: VecDeque<usize>, workers: usize) -> Result<Vec<(usiz
             scope.spawn(move || loop {
                 let index = {
                     let mut state = shared.lock().unwrap();
-                    if state.failed.is_some() {
+                    if state.failed.is_some() || stop::caught().is_some() {
                         return;
                     }
                     let Some(index) = state.todo.pop_front() else { return };
@@ -83,14 +99,15 @@ fn pool(runs: &[Run], todo: VecDeque<usize>, workers: usize) -> Result<Vec<(usiz
                 let outcome = runs[index].execute();
                 let mut state = shared.lock().unwrap();
                 state.running.retain(|label| *label != runs[index].label);
-                state.finished += 1;
                 match outcome {
                     Ok(values) => {
+                        state.finished += 1;
                         progress.finished(&runs[index].label, state.finished);
                         state.done.push((index, values));
                     }
                     Err(error) => {
-                        if state.failed.is_none() {
+                        // a job that fails once a signal is caught failed because of it
+                        if state.failed.is_none() && stop::caught().is_none() {
                             state.failed = Some(Error(format!("{}: {}", runs[index].label, error)));
                         }
                     }
@@ -103,6 +120,9 @@ fn pool(runs: &[Run], todo: VecDeque<usize>, workers: usize) -> Result<Vec<(usiz
     let mut state = shared.lock().unwrap();
     if let Some(error) = state.failed.take() {
         return Err(error);
+    }
+    if let Some(signal) = stop::caught() {
+        return fail(stop::stopped(signal));
     }
     Ok(std::mem::take(&mut state.done))
 }
@@ -143,5 +163,23 @@ impl Progress {
         if self.terminal {
             eprintln!();
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn results_are_counted_in_every_folder() {
+        let folder = std::env::temp_dir().join(format!("feqcrit-test-count-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        for job in ["inv_1/probe", "inv_1/qcrit-p0/c0", "inv_1/qcrit-p0/c1"] {
+            std::fs::create_dir_all(folder.join(job)).unwrap();
+        }
+        std::fs::write(folder.join("inv_1/probe").join(RESULT), "").unwrap();
+        std::fs::write(folder.join("inv_1/qcrit-p0/c1").join(RESULT), "").unwrap();
+        std::fs::write(folder.join("inv_1/qcrit-p0/c0/values.txt"), "").unwrap();
+        assert_eq!(finished_runs(&folder), 2);
     }
 }

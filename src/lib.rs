@@ -15,4 +15,5 @@ pub mod pending;
 pub mod playback;
 pub mod set;
 pub mod sidecar;
+pub mod stop;
 pub mod table;

@@ -1,8 +1,9 @@
 use std::path::PathBuf;
 use std::process::ExitCode;
 
-use feqcrit::error::{fail, Result};
+use feqcrit::error::{fail, Error, Result};
 use feqcrit::jobs::Mode;
+use feqcrit::stop;
 
 const USAGE: &str = "\
 usage:
@@ -74,7 +75,7 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             let jobs = match parsed.value("--jobs") {
                 Some(text) => text.parse::<usize>().ok().filter(|n| *n > 0).ok_or_else(|| {
-                    feqcrit::error::Error(format!("--jobs takes a positive count, not {}", text))
+                    Error(format!("--jobs takes a positive count, not {}", text))
                 })?,
                 None => cores(),
             };
@@ -86,7 +87,21 @@ fn run(arguments: &[String]) -> Result<()> {
             };
             let only: Option<Vec<String>> = parsed.value("--cells").map(|text| text.split(',').map(|name| name.trim().to_string()).collect());
             let sample = parsed.value("--sample");
-            if let Some(done) = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref(), !parsed.flag("--no-constraints"))? {
+            stop::catch()?;
+            let outcome = feqcrit::flow::characterize(&config, &corner, &mode, only.as_deref(), sample.as_deref(), !parsed.flag("--no-constraints"));
+            if let (Err(error), Some(signal)) = (&outcome, stop::caught()) {
+                if error.to_string() != stop::stopped(signal) {
+                    eprintln!("feqcrit: {}", error);
+                }
+                let runs = feqcrit::config::Config::load(&config)?.runs_folder(&corner);
+                return fail(format!(
+                    "{}; {} runs that finished are kept in {}; rerun the same command to resume",
+                    stop::stopped(signal),
+                    feqcrit::jobs::finished_runs(&runs),
+                    runs.display()
+                ));
+            }
+            if let Some(done) = outcome? {
                 println!("wrote {}", done.liberty.display());
                 println!("wrote {}", done.qcrit.display());
                 println!("wrote {}", done.pulse.display());
@@ -97,7 +112,11 @@ fn run(arguments: &[String]) -> Result<()> {
         "run-job" => {
             let parsed = parse(rest, &[], &[])?;
             let folder = parsed.one_word("run folder")?;
-            let values = feqcrit::ngspice::run_folder(&folder)?;
+            stop::catch()?;
+            let values = feqcrit::ngspice::run_folder(&folder).map_err(|error| match stop::caught() {
+                Some(signal) => Error(format!("{}; {} keeps no result, run it again", stop::stopped(signal), folder.display())),
+                None => error,
+            })?;
             println!("{}: {} values", folder.display(), values.len());
             Ok(())
         }
@@ -156,7 +175,10 @@ fn main() -> ExitCode {
         Ok(()) => ExitCode::SUCCESS,
         Err(error) => {
             eprintln!("feqcrit: {}", error);
-            ExitCode::FAILURE
+            match stop::caught() {
+                Some(signal) => ExitCode::from(stop::exit_code(signal)),
+                None => ExitCode::FAILURE,
+            }
         }
     }
 }

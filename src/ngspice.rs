@@ -1,15 +1,21 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::time::Duration;
 
 use sha2::{Digest, Sha256};
 
 use crate::error::{fail, Error, Result};
+use crate::stop;
 
 pub const DECK: &str = "deck.sp";
 pub const LOG: &str = "run.log";
 pub const VALUES: &str = "values.txt";
 pub const RESULT: &str = "result.txt";
+
+pub const STOPPED: &str = "stopped";
+
+const POLL: Duration = Duration::from_millis(10);
 
 const SPICEINIT: &str = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n";
 
@@ -78,6 +84,11 @@ impl Run {
 
 /// Run the deck of a written run folder and keep its values, named by the folder's hash.
 pub fn run_folder(folder: &Path) -> Result<Values> {
+    run_until(folder, &|| stop::caught().is_some())
+}
+
+/// `run_folder`, which kills ngspice and fails with "stopped" as soon as `stopping` holds.
+pub fn run_until(folder: &Path, stopping: &dyn Fn() -> bool) -> Result<Values> {
     let read = |name: &str| {
         std::fs::read_to_string(folder.join(name))
             .map_err(|error| Error(format!("{}: {}", folder.join(name).display(), error)))
@@ -88,7 +99,7 @@ pub fn run_folder(folder: &Path) -> Result<Values> {
     for name in [VALUES, RESULT, LOG] {
         let _ = std::fs::remove_file(folder.join(name));
     }
-    let status = Command::new("ngspice")
+    let mut child = Command::new("ngspice")
         .args(["-b", "-o", LOG, DECK])
         .current_dir(folder)
         .env("SPICE_USERINIT_DIR", folder)
@@ -96,8 +107,30 @@ pub fn run_folder(folder: &Path) -> Result<Values> {
         .stdin(std::process::Stdio::null())
         .stdout(std::process::Stdio::null())
         .stderr(std::process::Stdio::null())
-        .status()
+        .spawn()
         .map_err(|error| Error(format!("ngspice could not start ({}), for {}", error, place)))?;
+
+    // poll instead of a blocking wait, so that a caught signal ends ngspice within one poll
+    let status = loop {
+        if stopping() {
+            let _ = child.kill();
+            let _ = child.wait();
+            return fail(STOPPED);
+        }
+        match child.try_wait() {
+            Ok(Some(status)) => break status,
+            Ok(None) => std::thread::sleep(POLL),
+            Err(error) => {
+                let _ = child.kill();
+                return fail(format!("waiting for ngspice failed ({}), in {}", error, place));
+            }
+        }
+    };
+
+    // ngspice gets a terminal's Ctrl-C too and may end its deck early, so nothing is kept once we stop
+    if stopping() {
+        return fail(STOPPED);
+    }
     let log = std::fs::read_to_string(folder.join(LOG)).unwrap_or_default();
     if let Some(line) = log_error(&log) {
         return fail(format!("ngspice reported '{}', in {}", line, place));
@@ -286,6 +319,30 @@ mod tests {
         assert_eq!(run.reusable().unwrap()["a"], 1.0);
         std::fs::write(run.folder.join(RESULT), "# hash 0000\na = 1\n").unwrap();
         assert!(run.reusable().is_none());
+    }
+
+    #[test]
+    fn a_stopped_run_leaves_no_result_and_no_ngspice() {
+        let mut run = run_in(scratch("stopped"));
+        run.deck = "* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 10u\n\
+echo \"a = 1\" >> values.txt\nquit\n.endc\n.end\n".into();
+        run.write().unwrap();
+        std::fs::write(run.folder.join(RESULT), format!("# hash {}\na = 1\n", run.hash())).unwrap();
+        assert!(run.reusable().is_some());
+        let polls = std::cell::Cell::new(0);
+        let stop = || {
+            polls.set(polls.get() + 1);
+            polls.get() > 20
+        };
+        let error = run_until(&run.folder, &stop).unwrap_err().to_string();
+        assert_eq!(error, STOPPED);
+        assert!(!run.folder.join(RESULT).exists());
+        assert!(run.reusable().is_none());
+        let folder = std::fs::canonicalize(&run.folder).unwrap();
+        for entry in std::fs::read_dir("/proc").unwrap().flatten() {
+            let cwd = std::fs::read_link(entry.path().join("cwd"));
+            assert!(!cwd.is_ok_and(|cwd| cwd == folder), "process {:?} still runs in {}", entry.file_name(), folder.display());
+        }
     }
 
     #[test]

@@ -99,16 +99,18 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
 and model header is reused, so an interrupted run resumes where it stopped and a repeated `make`
-simulates nothing new. Playback prints each miss by cell, node and error on stderr; one bench runs alone with
-`signoff sim signoff/feqcrit.toml playback_inv_1`. The paths bench prints each path with its STA and
-ngspice delays on stderr, and keeps the mapping, the STA report and one run folder a path under `paths/` of
-its signoff folder.
+simulates nothing new. Ctrl-C or SIGTERM ends the ngspice runs of `feqcrit characterize`, which exits
+with 130 or 143 and names the runs folder, and the same command run again resumes. A second
+characterisation of a runs folder is refused while one is running there. Playback prints each miss by
+cell, node and error on stderr; one bench runs alone with `signoff sim signoff/feqcrit.toml playback_inv_1`.
+The paths bench prints each path with its STA and ngspice delays on stderr, and keeps the mapping, the STA
+report and one run folder a path under `paths/` of its signoff folder.
 
 ## Layout
 
 | path | contents |
 |---|---|
-| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit, pulse), table, liberty, sidecar, playback (replay), mapping, paths, pending, flow |
+| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, jobs, set (probe, strike, qcrit, pulse), table, liberty, sidecar, playback (replay), mapping, paths, pending, stop, flow |
 | decks/ | SPICE deck templates with their .control loops |
 | synth/ | iso_parity.v and the Yosys script map.tcl, which maps it onto the Liberty with `abc -liberty` |
 | sta/ | paths.tcl, the OpenSTA script of the timed-path bench |
