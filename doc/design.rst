@@ -49,6 +49,15 @@ created, and a small file is written into each and removed, so a folder that can
 its path before any simulation and not after the last one. A table write that fails later names its
 path as well.
 
+A characterisation stopped by SIGINT (Ctrl-C) or SIGTERM kills the ngspice runs that it started, hands
+out no further jobs, says how many finished runs the runs folder keeps, and exits with 130 or 143 as a
+shell would. A killed run, and any run that ends while the signal is pending, writes no ``result.txt``, so
+running the same command again simulates those folders anew and reads the finished ones back. While it
+runs, feqcrit holds an exclusive lock on ``build/runs/CORNER/feqcrit.lock``, which the system releases
+when the process ends, however it ends. A second characterisation of the same runs folder fails at once
+and names the folder. Before the lock, two runs wrote into the same folders and one failed on a value
+"printed twice".
+
 Largest load
 ------------
 

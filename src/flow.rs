@@ -15,6 +15,7 @@ use crate::set::pulse::{self, Pulse, Strike};
 use crate::set::qcrit::{self, Found, Request};
 use crate::set::strike::{self, Case};
 use crate::sidecar::{self, BroadeningRow, PulseRow, PulseState, Qcrit, QcritRow};
+use crate::stop;
 use crate::table::{self, Interpolation, Table2};
 
 fn key(value: f64) -> u64 {
@@ -162,6 +163,7 @@ pub fn characterize(
     let runs_root = config.runs_folder(&corner.name);
     writable(&config.out_folder(&corner.name), "output", "out", config_path)?;
     writable(&runs_root, "runs", "runs", config_path)?;
+    let _held = stop::lock(&runs_root)?;
     if let Mode::Plan(file) = mode {
         let _ = std::fs::remove_file(file);
     }
