@@ -7,7 +7,8 @@ limit (see design.rst), rows S1 to S5 the cases of a second review of the plan (
 those of the review of the critical-charge table's form (issue 8), rows P1 to P5 those of the review of
 the pulse and broadening tables (issue 3), rows L1 to L6, C1 to C5 and D1 to D5 those of the three
 reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of the masking change (issue
-15), rows 21 to 25 the architecture's third reading, and rows B1 to B3 faults found while building. Each names the
+15), rows 21 to 25 the architecture's third reading, rows H1 to H8 those of the review of the change for
+fault copies and clean stops (issue 16), and rows B1 to B3 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -600,8 +601,8 @@ issue's.
      - high
      - split playback into a critical-charge bench and a pulse bench a cell, and test that each fault
        row's bench reads only what its build writes
-     - not built yet (issue 16); today each copy builds every table of its cell, so its row fails on a
-       value (signoff run, check faults)
+     - ``tests/fault_inputs.rs`` (each fault's bench reads only what its ``TABLES=qcrit`` build writes);
+       signoff run, check faults, on the qcrit builds; rows H2 and H4 below
    * - 25
      - the budgets did not close: CI Monte Carlo about 1,500 core-seconds, windows about 670, CI about
        49 minutes before dfxtp_1 and the ss and ff sample
@@ -611,3 +612,94 @@ issue's.
        states CI's core-seconds before and after
      - issues 9, 10, 17 and 18 state their CI core-seconds; this issue's change to the sample ``ci`` states
        its own in design.rst (Figures)
+
+Findings of the review of the change for fault copies and clean stops (issue 16)
+--------------------------------------------------------------------------------
+
+A fresh reviewer read issue 16, the architecture and the proposed change: ``--tables qcrit``, playback
+split into a critical-charge and a pulse bench a cell, the test of the faults' inputs, stopping on a
+signal with a lock on the runs folder, the folders checked before the first run, the hash of a result's
+values, the configuration's cell checks and plain miss lines.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - H1
+     - the pass and flip charges of the architecture have no bench once playback is split, and a qcrit
+       build has no pulse session to measure them in, so it might write ``none`` for them
+     - high
+     - they are not built yet (issue 17): no table holds a q_pass_fc or q_flip_fc column today. When they
+       are built, the pulse bench prints their figures, and a qcrit build writes no such column
+     - not built yet (issue 17)
+   * - H2
+     - the test compares two declared lists, so a copy could still fail on a missing input (the next
+       stage not built, a sample without the cell) or on a narrower table that the unpatched copy would
+       also fail
+     - high
+     - playback opens its inputs only through ``Part::reads`` and characterize names its outputs only from
+       ``Tables::written``, so the lists are the code's. The test also checks that the build characterises
+       the bench's cell and that its sample exists; characterize always builds the next stage. Each
+       fault's build and bench were run without the patch, and met their ratio row
+     - ``fault_inputs::each_fault_bench_reads_only_what_its_build_writes``,
+       ``fault_inputs::a_fault_whose_bench_reads_more_than_its_build_is_refused``,
+       ``fault_inputs::playback_of_the_critical_charge_loads_from_a_qcrit_build_alone``; unpatched controls
+       on 1833d07 (design.rst, Faults: 0.0627, 0.1346 and 0.094 of the bound)
+   * - H3
+     - Ctrl-C in a terminal reaches ngspice too; it may abort one analysis, go on through its deck and exit
+       0, and the run's cut-off values would be kept under a valid hash
+     - high
+     - once a signal is caught no run writes ``result.txt``, whatever its exit; a run folder is kept only
+       when ngspice ended on its own before the signal
+     - ``ngspice::tests::a_stopped_run_leaves_no_result_and_no_ngspice``,
+       ``stop::a_stopped_run_ends_its_ngspice_and_the_rerun_resumes`` (SIGTERM to feqcrit, then SIGINT to
+       its whole process group, ngspice included; each rerun's tables are byte-equal to an uninterrupted
+       run's)
+   * - H4
+     - ``make lib TABLES=qcrit`` after ``make`` overwrites the full Liberty with one without the latch's
+       constraints and leaves the old pulse tables beside it
+     - medium
+     - the Liberty and the critical-charge table name ``--tables qcrit`` in their command line, and the
+       pulse and broadening tables of an earlier build are removed, saying so, after the new files are
+       written. A folder of its own for qcrit builds was not taken: the fault copies and playback read
+       the configured output folder
+     - ``stop::a_stopped_run_ends_its_ngspice_and_the_rerun_resumes`` (its last part: a qcrit build in a
+       built folder)
+   * - H5
+     - a lock that is a file's existence outlives a killed process and refuses every later run; run-job is
+       not locked
+     - medium
+     - the lock is the system's file lock (``File::try_lock``), which ends with the process. ``run-job``
+       takes no lock: a scheduler that runs one planned folder twice while characterize also runs it is
+       left alone, since plan mode runs nothing itself
+     - ``stop::a_second_run_on_the_same_folder_is_refused`` (a second run refused at once, and the lock
+       free again after SIGTERM and after SIGKILL); ``stop::tests::a_held_folder_is_refused_until_released``
+   * - H6
+     - the pulse bench bisects again the critical charges that anchor its strikes, which may eat the
+       faults' saving
+     - medium
+     - measured: see design.rst, Figures, for the spec check and the faults before and after. Sharing the
+       bisections between the two benches was not taken, since signoff gives each bench its own folder
+     - ``.ci/run`` on this issue's head (design.rst, Figures)
+   * - H7
+     - a check of permission bits passes on a read-only mount, and a chmod test passes as root
+     - low
+     - each folder is made, and a probe file written and removed in it, before the first run; the test
+       uses a path below a regular file, which fails for root too
+     - ``runs::an_unwritable_folder_fails_before_any_run``,
+       ``flow::tests::a_table_that_cannot_be_written_names_its_path``
+   * - H8
+     - a miss line without the corner or the ratio cannot be matched to a pending key, and a cell judged
+       unknown for a missing netlist would mislead before ``signoff extract``
+     - low
+     - each miss line starts with CELL/CORNER/WHEN/NODE/POLARITY, gives the load and, for pulses, the ratio
+       or charge struck and the rows' keys. A cell is unknown when the kit's LEF has no MACRO of its name;
+       a kit cell without its netlist keeps the hint to extract
+     - ``playback::tests::miss_lines_are_plain_words``, ``playback::replay::tests::miss_lines_are_plain_words``,
+       ``runs::a_name_that_is_no_kit_cell_is_refused``,
+       ``cell::tests::a_kit_cell_without_its_netlist_asks_for_the_extraction``

@@ -147,6 +147,33 @@ fn a_stopped_run_ends_its_ngspice_and_the_rerun_resumes() {
     }
     eprintln!("stopped and resumed in {:.1} s", started.elapsed().as_secs_f64());
 
+    // Ctrl-C in a terminal: SIGINT to the whole process group, so ngspice gets it too and may cut its deck
+    // short; no such run may be kept, and the rerun's tables are the uninterrupted run's
+    let interrupted = folder("interrupted");
+    let runs = interrupted.join("runs/tt");
+    let mut child = {
+        use std::os::unix::process::CommandExt;
+        characterize(&interrupted, "2").process_group(0).stdout(Stdio::piped()).stderr(Stdio::piped()).spawn().unwrap()
+    };
+    let pid = child.id();
+    wait_for(&mut child, "three finished runs and a running ngspice", || {
+        feqcrit::jobs::finished_runs(&runs) >= 3 && !ngspice_children(pid).is_empty()
+    });
+    let status = Command::new("kill").args(["-INT", "--", &format!("-{}", pid)]).status().unwrap();
+    assert!(status.success(), "kill -INT -{} failed", pid);
+    let output = child.wait_with_output().unwrap();
+    let stderr = text(&output.stderr);
+    assert_eq!(output.status.code(), Some(130), "{}", stderr);
+    assert!(stderr.contains("stopped by SIGINT"), "{}", stderr);
+    assert_eq!(ngspice_under(&interrupted), Vec::<u32>::new(), "ngspice still runs under {}", interrupted.display());
+    let output = characterize(&interrupted, "2").output().unwrap();
+    assert!(output.status.success(), "{}", text(&output.stderr));
+    for name in TABLES {
+        let first = std::fs::read(whole.join("lib/tt").join(name)).unwrap();
+        let again = std::fs::read(interrupted.join("lib/tt").join(name)).unwrap();
+        assert!(first == again, "{} differs between {} and {}", name, whole.display(), interrupted.display());
+    }
+
     // a build of the critical-charge table alone in the same folder simulates nothing new, writes the same
     // rows (inv_1 has no inner node, so the pulse stages add no load), names its option, and removes the
     // pulse and broadening tables that no longer match it
