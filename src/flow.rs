@@ -1180,6 +1180,9 @@ fn report(work: &[CellWork], corner: &Corner) {
                 own.upsets.len() + own.none.iter().count()
             );
             let pulses: Vec<&Pulse> = one.pulses.iter().filter(|((case, _, _), _)| *case == index).map(|(_, pulse)| pulse).collect();
+            if pulses.is_empty() {
+                continue;
+            }
             eprintln!(
                 "    pulses: ratios {:?} ({} added), {} loads added for the widths, {} strikes, {} filtered by the next stage, {} flipped the stored value, {} run again with a longer stop",
                 one.ratios[index],
