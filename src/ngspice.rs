@@ -371,7 +371,7 @@ mod tests {
         run.deck = "* long\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\ntran 1p 10u\n\
 echo \"a = 1\" >> values.txt\nquit\n.endc\n.end\n".into();
         run.write().unwrap();
-        std::fs::write(run.folder.join(RESULT), format!("# hash {}\na = 1\n", run.hash())).unwrap();
+        std::fs::write(run.folder.join(RESULT), format!("# hash {}\n# values {}\na = 1\n", run.hash(), values_hash("a = 1\n"))).unwrap();
         assert!(run.reusable().is_some());
         let polls = std::cell::Cell::new(0);
         let stop = || {
