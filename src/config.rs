@@ -244,6 +244,10 @@ impl Config {
                 return fail(format!("sample {} of {}: cases are WHEN/NODE/POLARITY, and at least one", sample.name, sample.cell));
             }
         }
+        // the pulse rows are struck inside the refinement passes, so with none no pulse table could be written
+        if self.refine.passes == 0 {
+            return fail("refine passes must be at least 1, since pulses are measured in the refinement passes");
+        }
         let ratios = &self.pulse.ratios;
         if ratios.len() < 2 || ratios[0] <= 1.0 || ratios.windows(2).any(|pair| pair[1] <= pair[0]) {
             return fail("pulse ratios must be two or more, rising, and above 1 (an upset)");
@@ -380,6 +384,14 @@ mod tests {
             let error = Config::parse(&text).unwrap_err().to_string();
             assert!(error.contains(&format!("cell {} is listed twice", name)), "{}", error);
         }
+    }
+
+    #[test]
+    fn no_refinement_pass_fails() {
+        assert!(SAMPLE.contains("passes = 2\n"));
+        let error = Config::parse(&SAMPLE.replace("passes = 2\n", "passes = 0\n")).unwrap_err().to_string();
+        assert!(error.contains("refine passes must be at least 1"), "{}", error);
+        assert!(Config::parse(&SAMPLE.replace("passes = 2\n", "passes = 1\n")).is_ok());
     }
 
     #[test]
