@@ -361,6 +361,7 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str, part: Pa
         strike_time: config.strike.time_ps * 1e-12 + write,
         next_pf,
         limit: config.qcrit.max_charge_pc * 1e-12,
+        judge_only: !part.pulse(),
     };
     // one deck a case that has points or rows to replay, run side by side and always afresh
     let mut runs = Vec::new();
@@ -589,7 +590,14 @@ struct Deck<'a> {
     strike_time: f64,
     next_pf: f64,
     limit: f64,
+    /// the deck judges the critical-charge table and strikes no pulse, so its bisections need not anchor one
+    judge_only: bool,
 }
+
+/// Relative widths at which a playback bisection stops: fine enough to anchor a pulse strike near r = 1.1,
+/// or a twentieth of the 5% bound where the charge is only judged.
+const ANCHOR_TOLERANCE: f64 = 0.0005;
+const JUDGE_TOLERANCE: f64 = 0.0025;
 
 impl Deck<'_> {
     /// The deck of one case's points, strikes and rows; the names it prints keep the numbering of the whole plan.
@@ -730,18 +738,34 @@ impl Deck<'_> {
                         Check::NoUpsetUpTo { charge_fc } => charge_fc * 1e-15,
                         _ => self.limit,
                     };
-                    // own bracket: from the load's charge at vdd, doubled up to the limit, then halved to 0.05%
-                    let _ = writeln!(deck, "let q_low = 0\nlet q_try = {:e}\nlet found = 0\nlet grown = 0", (point.load_pf * 1e-12 * self.vdd).min(limit));
+                    let tolerance = if self.judge_only { JUDGE_TOLERANCE } else { ANCHOR_TOLERANCE };
+                    match point.check {
+                        Check::Interpolated { expected_fc } if self.judge_only => {
+                            // 5% either side of the table's charge, each end simulated, then halved to a
+                            // twentieth of the bound; a pulse strike needs its anchor to 0.05%, a judgement no finer
+                            let (low, high) = (expected_fc * 0.95e-15, (expected_fc * 1.05e-15).min(limit));
+                            let _ = writeln!(deck, "let q_low = 0\nlet q_try = {:e}\nlet found = 0\nlet grown = 0", high);
+                            trial(&mut deck);
+                            let _ = writeln!(deck, "if hit = 1\n  let found = 1\n  let q_high = q_try\n  let q_try = {:e}", low);
+                            trial(&mut deck);
+                            let _ = writeln!(deck, "  if hit = 1\n    let q_high = q_try\n  else\n    let q_low = q_try\n  end\nelse\n  let q_low = q_try");
+                            let _ = writeln!(deck, "  let q_try = 2 * q_try\n  if q_try > {:e}\n    let q_try = {:e}\n  end\nend", limit, limit);
+                        }
+                        _ => {
+                            // own bracket: from the load's charge at vdd, doubled up to the limit, then halved
+                            let _ = writeln!(deck, "let q_low = 0\nlet q_try = {:e}\nlet found = 0\nlet grown = 0", (point.load_pf * 1e-12 * self.vdd).min(limit));
+                        }
+                    }
                     let _ = writeln!(deck, "while found = 0 & grown < 16");
                     trial(&mut deck);
                     let _ = writeln!(deck, "  if hit = 1\n    let found = 1\n    let q_high = q_try\n  else\n    let q_low = q_try");
                     let _ = writeln!(deck, "    if q_try >= {:e}\n      let grown = 16\n    end\n    let q_try = 2 * q_try\n    if q_try > {:e}\n      let q_try = {:e}\n    end\n    let grown = grown + 1\n  end\nend", limit, limit, limit);
-                    let _ = writeln!(deck, "let k = 0\nwhile found = 1 & k < 40 & q_high - q_low > 0.0005 * q_high & q_high - q_low > 2e-18");
+                    let _ = writeln!(deck, "let k = 0\nwhile found = 1 & k < 40 & q_high - q_low > {} * q_high & q_high - q_low > 2e-18", tolerance);
                     let _ = writeln!(deck, "  let q_try = (q_low + q_high) / 2");
                     trial(&mut deck);
                     let _ = writeln!(deck, "  if hit = 1\n    let q_high = q_try\n  else\n    let q_low = q_try\n  end\n  let k = k + 1\nend");
                     let _ = writeln!(deck, "if found = 0\n  let q_high = q_low\nend");
-                    let _ = writeln!(deck, "let converged = 0\nif found = 0 | q_high - q_low <= 0.0005 * q_high | q_high - q_low <= 2e-18\n  let converged = 1\nend");
+                    let _ = writeln!(deck, "let converged = 0\nif found = 0 | q_high - q_low <= {} * q_high | q_high - q_low <= 2e-18\n  let converged = 1\nend", tolerance);
                 }
             }
             let _ = writeln!(deck, "echo \"pu_p{} = $&found\" >> values.txt", index);
