@@ -36,7 +36,7 @@ pub fn run_all(runs: &[Run], mode: &Mode) -> Result<std::result::Result<Vec<Valu
             Ok(Err(Planned(todo.len())))
         }
         Mode::Run(workers) => {
-            let done = pool(runs, todo, (*workers).max(1))?;
+            let done = pool(runs, longest_first(runs, todo), (*workers).max(1))?;
             for (index, found) in done {
                 values[index] = Some(found);
             }
@@ -67,6 +67,20 @@ pub fn finished_runs(folder: &Path) -> usize {
         }
     }
     count
+}
+
+/// The jobs in the order that ends a stage soonest when each worker takes the next: the largest first,
+/// sized by the deck's length times that of the netlists it includes, since a cell's transistors and a deck's
+/// analyses both scale a run. A long job left to the end of a stage would otherwise run alone.
+fn longest_first(runs: &[Run], todo: VecDeque<usize>) -> VecDeque<usize> {
+    let size = |index: &usize| {
+        let run = &runs[*index];
+        let included: usize = run.files.iter().map(|(_, text)| text.len()).sum();
+        run.deck.len() as u128 * (included as u128 + 1)
+    };
+    let mut order: Vec<usize> = todo.into_iter().collect();
+    order.sort_by(|a, b| size(b).cmp(&size(a)).then(a.cmp(b)));
+    order.into()
 }
 
 struct Shared {
@@ -169,6 +183,25 @@ impl Progress {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn sized(deck: usize, netlist: usize) -> Run {
+        Run {
+            label: format!("{} {}", deck, netlist),
+            folder: PathBuf::from("unused"),
+            deck: "*".repeat(deck),
+            files: vec![("cells.spice".into(), "x".repeat(netlist))],
+            expect: Default::default(),
+        }
+    }
+
+    #[test]
+    fn the_largest_jobs_go_first() {
+        // deck by netlist: 400 by 10, 100 by 100, 10 by 10, and 100 by 100 again, which keeps its place
+        let runs = vec![sized(400, 10), sized(100, 100), sized(10, 10), sized(100, 100)];
+        assert_eq!(Vec::from(longest_first(&runs, (0..4).collect())), vec![1, 3, 0, 2]);
+        assert_eq!(Vec::from(longest_first(&runs, [2, 0].into_iter().collect())), vec![0, 2]);
+        assert_eq!(Vec::from(longest_first(&runs, [0, 2].into_iter().collect())), vec![0, 2]);
+    }
 
     #[test]
     fn results_are_counted_in_every_folder() {
