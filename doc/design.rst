@@ -367,16 +367,22 @@ With six cells the whole build took about 10,250 core-seconds of characterisatio
 of it in its pulse stages), and the playback of lpflow_isobufsrc_4 alone 615, against 5,400 core-seconds
 for all of CI in 45 minutes on 2 cores. So ``make test`` builds the fixed sample ``ci`` of
 ``feqcrit.toml``: every cell's Liberty, every case of inv_1 and lpflow_clkinvkapwr_2, and only the cases
-that its ``[[sample]]`` entries name for the other four. These are every case of lpflow_inputiso1p_1 but
-(!A&SLEEP, a_150_297, positive), which upsets only past the clamp and whose pC-scale bisections cost about
-150 core-seconds of playback in CI and as much again in the polarity_swapped copy, the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
+that its ``[[sample]]`` entries name for the other four. These are six of the nine cases of
+lpflow_inputiso1p_1, the two output-node cases and the two masked cases of lpflow_isobufsrc_4, the two output-node cases of
 lpflow_clkbufkapwr_8, a node of the latch's loop at each stored value, (!D&!SLEEP_B&!Q, a_476_47,
 negative) and (!D&!SLEEP_B&Q, a_476_47, positive), which the latch fault moves beyond the bound, and the
 latch's Q open and holding, (!D&SLEEP_B, Q, positive) and (!D&!SLEEP_B&!Q, Q, positive). Every strike of
 the two loop cases flips the latch, while a strike on Q, which lies outside the loop, comes back as a
 pulse, so these two give CI pulses and broadening points of the latch to replay. They were the two
 cheapest of its six Q cases in the whole build. The latch fault's copy builds the sample ``feedback``
-instead, the two loop cases alone, since its row judges only their critical charge. ``make`` builds
+instead, the two loop cases alone, since its row judges only their critical charge. Of
+lpflow_inputiso1p_1 the sample keeps the four a_68_297 cases and the two X cases that polarity_swapped
+exchanges, (!A&!SLEEP, X, positive) and (A&!SLEEP, X, negative). It leaves out (!A&SLEEP, a_150_297,
+positive), which upsets only past the clamp and whose pC-scale bisections cost about 150 core-seconds of
+playback in CI and as much again in the polarity_swapped copy, and the two X cases that SLEEP holds high,
+(!A&SLEEP, X, negative) and (A&SLEEP, X, negative). Those two were left out in issue 16, when playback was
+split into two benches a cell and CI took 2990 s on 2 cores (run on 14bdffe); they cost about 110 s of
+its sign-off. ``make`` builds
 every case, and ``make signoff`` after it judges the whole build; the figures below name which build they
 come from. Every sidecar header names the sample and the cases it left out (``not_sampled``), and the
 pending guard accepts a listed row of such a case, since the whole build writes it. A job that builds
