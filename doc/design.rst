@@ -281,6 +281,16 @@ steps a case needs and to one fewer.
 Playback counts
 ---------------
 
+The two benches bisect to different ends. A pulse strike near r = 1.1 needs its anchor to 0.05%, so the
+pulse bench brackets each anchor as characterisation does, from the load's charge at vdd doubled upward,
+and halves the bracket to 0.05%. The critical-charge bench only judges the charge against its 5% bound, so
+it starts 5% either side of the table's value, simulates both ends, widens the bracket where an end does
+not hold, and stops at 0.25%, a twentieth of the bound. A fault that moves the table far still gets its
+fresh charge, since a bracket whose ends both upset is bisected down from zero, and one whose ends both
+pass doubles upward. On playback_qcrit_inputiso1p_1 of the sample (eight cases) this cut the transients from
+1089 to 640, and its ratio moved from 0.535 to 0.513 (signoff run on 1833d07 and signoff sim on
+8fb28a1).
+
 Playback prints ``qcrit_points``, the points where a fresh critical charge was compared with an
 interpolated table value, and ``qcrit_shortfall``. The shortfall is counted target by target: every
 interval between two rows of a case, every ``none`` row and every masked case that the written table holds
