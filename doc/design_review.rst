@@ -683,9 +683,14 @@ values, the configuration's cell checks and plain miss lines.
      - the pulse bench bisects again the critical charges that anchor its strikes, which may eat the
        faults' saving
      - medium
-     - measured: see design.rst, Figures, for the spec check and the faults before and after. Sharing the
-       bisections between the two benches was not taken, since signoff gives each bench its own folder
-     - ``.ci/run`` on this issue's head (design.rst, Figures)
+     - it did: in ``.ci/run`` on 14bdffe the spec check took 1080 s against 726 s before, while the faults
+       went from 530 to 389 s, and CI took 2990 s. The critical-charge bench now starts 5% either side of
+       the table's charge and stops at a twentieth of the bound, each stage hands out its largest jobs
+       first, and the sample ci leaves out two X cases of lpflow_inputiso1p_1. Sharing the bisections
+       between the two benches was not taken, since signoff gives each bench its own folder, and a narrow
+       start for the pulse bench's anchors saved 7% of that bench and moved its worst width ratio, so it
+       was not taken either
+     - ``.ci/run`` on this issue's head (design.rst, Figures); ``jobs::tests::the_largest_jobs_go_first``
    * - H7
      - a check of permission bits passes on a read-only mount, and a chmod test passes as root
      - low
