@@ -287,7 +287,8 @@ and halves the bracket to 0.05%. The critical-charge bench only judges the charg
 it starts 5% either side of the table's value, simulates both ends, widens the bracket where an end does
 not hold, and stops at 0.25%, a twentieth of the bound. A fault that moves the table far still gets its
 fresh charge, since a bracket whose ends both upset is bisected down from zero, and one whose ends both
-pass doubles upward. On playback_qcrit_inputiso1p_1 of the sample (eight cases) this cut the transients from
+pass doubles upward. ``tests/bracket.rs`` replays one interval of inv_1 with the table's charges, 30%
+above them and 30% below, and the three fresh charges agree within 0.5% (13.0018, 13.0151 and 12.9906 fC). On playback_qcrit_inputiso1p_1 of the sample (eight cases) this cut the transients from
 1089 to 640, and its ratio moved from 0.535 to 0.513 (signoff run on 1833d07 and signoff sim on
 8fb28a1).
 
