@@ -89,7 +89,7 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
 | command | what it does |
 |---|---|
-| `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B] [--sample NAME] [--no-constraints]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage, `--sample` (`SAMPLE=`) only the cases of a `[[sample]]` for the cells it names, `--no-constraints` (`NO_CONSTRAINTS=1`) leaves the latch's setup, hold and pulse width out of the Liberty, and `--tables qcrit` (`TABLES=qcrit`) writes the Liberty's delays and slews and the critical-charge table alone, with no constraints, pulse or broadening tables (it removes those tables of an earlier build from the output folder, since they no longer match) |
+| `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B] [--sample NAME] [--no-constraints] [--tables all\|qcrit]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage, `--sample` (`SAMPLE=`) only the cases of a `[[sample]]` for the cells it names, `--no-constraints` (`NO_CONSTRAINTS=1`) leaves the latch's setup, hold and pulse width out of the Liberty, and `--tables qcrit` (`TABLES=qcrit`) writes the Liberty's delays and slews and the critical-charge table alone, with no constraints, pulse or broadening tables (it removes those tables of an earlier build from the output folder, since they no longer match) |
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
 | `feqcrit playback feqcrit.toml --cell CELL [--tables qcrit\|pulse]` | a signoff [[bench]] command: replays the written critical-charge table (`qcrit`, reading the Liberty and that table), or the pulse and broadening tables (`pulse`, which bisects afresh the critical charges that anchor its strikes), or both (the default), at points they never held |
