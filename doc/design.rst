@@ -444,15 +444,18 @@ fault's copy builds, move by more than the bound.
 Figures
 -------
 
-From ``.ci/run`` on a clean clone of commit ee362fe, alone on 2 cores (``taskset -c 0,1``) with an empty
-HOME (2026-12-20), which ended in SIGNOFF PASS after 2586 s in all (4641 core-seconds of user time), on
-the sample ``ci``. The tests took about 5 minutes, the build of the sample about 17, and of the sign-off
-the spec check with its seven benches 726 s and the four faults 530 s. That is 43 minutes, close to the
-45 that CI is held to. Before this issue CI took 2089 to 2493 s (3562 to 3956 core-seconds on 72ea374 and
-50eda0d). The latch's two Q cases, the cases that upset only past the clamp and the new tests added about
-1,100 core-seconds, and at a2bbecb, before the fault copies were narrowed, CI took 2865 s (5088
-core-seconds). The narrower copies, with the latch's first, and the constraints job beside the first delay
-and slew pass brought it under 45 minutes.
+From ``.ci/run`` on a clean clone of commit f0b88f3, alone on 2 cores (``taskset -c 0,1``) with an empty
+HOME (2026-12-20), which ended in SIGNOFF PASS after 2567 s in all (4635 core-seconds of user time), on
+the sample ``ci``. The tests took 389 s with the build of the crate, the build of the sample 919 s, and of
+the sign-off the spec check with its thirteen benches 836 s and the four faults 422 s. Of the faults, the
+latch's copy took 419 s, most of it in its two Liberty passes (128 and 141 s), each a single job, and the
+other three copies took 89 to 140 s beside it. Before issue 16, on ee362fe, CI took 2586 s (4641
+core-seconds), with the spec check at 726 s and the faults at 530 s. With playback split into two
+benches a cell, the fault copies narrowed to the critical-charge table and the new tests, but before the
+savings below, CI took 2990 s on 14bdffe (5306 core-seconds): the spec check rose to 1080 s, since the pulse bench bisects
+again the charges that anchor its strikes, and the faults fell to 389 s. The critical-charge bench's
+bracket at the table's charge, the largest jobs first in each stage, and the two X cases of
+lpflow_inputiso1p_1 left out of the sample brought CI back to 2567 s.
 
 .. list-table::
    :header-rows: 1
@@ -467,21 +470,21 @@ and slew pass brought it under 45 minutes.
    * - cases built (of all)
      - 2
      - 2
-     - 8 of 9
+     - 6 of 9
      - 4 of 9
      - 2 of 4
      - 4 of 38
    * - qcrit_worst_ratio (at most 1)
-     - 0.138
-     - 0.094
-     - 0.535
-     - 0.418
-     - 0.243
-     - 0.177
+     - 0.155
+     - 0.093
+     - 0.513
+     - 0.428
+     - 0.247
+     - 0.186
    * - qcrit_points
      - 12
      - 16
-     - 78
+     - 66
      - 22
      - 16
      - 24
@@ -495,7 +498,7 @@ and slew pass brought it under 45 minutes.
    * - pulse_points
      - 97
      - 137
-     - 540
+     - 443
      - 159
      - 121
      - 158
@@ -509,7 +512,7 @@ and slew pass brought it under 45 minutes.
    * - bf_points
      - 12
      - 16
-     - 77
+     - 65
      - 19
      - 16
      - 12
@@ -517,10 +520,11 @@ and slew pass brought it under 45 minutes.
 Every shortfall was 0. The masked case of lpflow_isobufsrc_4, (!A&SLEEP, a_419_21, negative), moved X by at
 most 0.598 of vdd/2 (``masked_worst_ratio``, one point). The median error of delays and slews against the
 kit's tt tables was 5.71% (at most 10%), and all 82 arcs items passed, among them the latch's D to Q,
-SLEEP_B to Q and min_pulse_width. The faults were caught with ratios of 19984 (charge_scaled_1000),
-17.4 (threshold_at_rail), 19.2 (polarity_swapped) and 2.60 (latch_feedback_length). The
-timed paths agree within 1.36%. The same playback figures came from the run on a2bbecb, whose tables are
-the same.
+SLEEP_B to Q and min_pulse_width. The faults were caught with ratios of 19976 (charge_scaled_1000),
+17.4 (threshold_at_rail), 19.1 (polarity_swapped) and 2.62 (latch_feedback_length). The timed paths agree
+within 1.36%. The pulse and broadening figures are those of ee362fe, since the pulse bench bisects its
+anchors as the single bench did. The critical-charge ratios moved by at most 0.022 of the bound, since
+that bench now starts at the table's charge and stops its bisections at 0.25%.
 
 Rows that missed are listed on ``signoff/pending``: the rows of issues 3 and 4, and the latch's rows of
 the whole build's playback below.
