@@ -599,6 +599,48 @@ so all 58 rows passed (``signoff run --only spec`` at e66c586 on the whole build
 4,575 core-seconds of user time). The build itself reused the first build's run folders wherever a deck
 was unchanged, so its user time measures only what changed and is not a figure of the whole build.
 
+Issue 16 split playback into a critical-charge and a pulse bench a cell and gave the critical-charge
+bench its own bracket and tolerance, so the whole build was built and replayed again, at 57b3819. Since
+result files now carry a hash of their values, no earlier run folder was reused. ``make`` took 981 s on
+8 cores (5,849 core-seconds of user time), and ``signoff run signoff/feqcrit.toml --only spec`` passed
+all 58 rows in 743 s on 8 cores, with every shortfall 0, the masked case at 0.598 of vdd/2 and the timed
+paths within 1.358%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - qcrit ratio (points)
+     - width ratio (points)
+     - bf, % (points)
+   * - inv_1
+     - 0.155 (12)
+     - 0.978 (97)
+     - 0.33 (12)
+   * - clkinvkapwr_2
+     - 0.093 (16)
+     - 0.921 (137)
+     - 0.39 (16)
+   * - inputiso1p_1
+     - 0.513 (91)
+     - 0.958 (639)
+     - 0.70 (86)
+   * - isobufsrc_4
+     - 0.428 (77)
+     - 0.995 (536)
+     - 1.02 (72)
+   * - clkbufkapwr_8
+     - 0.308 (30)
+     - 0.942 (209)
+     - 0.84 (30)
+   * - inputisolatch_1
+     - 0.746 (239)
+     - 0.969 (1401)
+     - 1.01 (120)
+
+The pulse and broadening figures and counts are those of the run at e66c586. The critical-charge ratios
+moved by at most 0.03 of the bound.
+
 Mapping and timed paths
 -----------------------
 
