@@ -243,19 +243,18 @@ impl Part {
         }
     }
 
-    /// The figures that this part prints.
-    pub fn figures(self) -> &'static [&'static str] {
-        const QCRIT: &[&str] = &["qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points"];
-        const PULSE: &[&str] = &["pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall"];
-        const ALL: &[&str] = &[
-            "qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points",
-            "pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall",
-        ];
-        match self {
-            Part::Qcrit => QCRIT,
-            Part::Pulse => PULSE,
-            Part::All => ALL,
+    /// The figures that this part prints, in order; playback prints exactly these.
+    pub fn figures(self) -> Vec<&'static str> {
+        const QCRIT: [&str; 5] = ["qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points"];
+        const PULSE: [&str; 6] = ["pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall"];
+        let mut names = Vec::new();
+        if self.qcrit() {
+            names.extend(QCRIT);
         }
+        if self.pulse() {
+            names.extend(PULSE);
+        }
+        names
     }
 
     fn qcrit(self) -> bool {
@@ -397,6 +396,7 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str, part: Pa
     }
     std::fs::write(env.folder.join("points.txt"), report)?;
 
+    let mut figures: Vec<(&str, String)> = Vec::new();
     if part.qcrit() {
         let percent = config.qcrit.bound_pct;
         let absolute = config.qcrit.bound_fc;
@@ -405,11 +405,11 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str, part: Pa
         for line in &scored.misses {
             eprintln!("miss: {}/{}/{}", cell_name, corner.name, line);
         }
-        println!("qcrit_worst_ratio = {:.4}", scored.worst);
-        println!("qcrit_points = {}", scored.charges);
-        println!("qcrit_shortfall = {}", shortfall);
-        println!("masked_worst_ratio = {:.4}", scored.masked_worst);
-        println!("masked_points = {}", scored.masked);
+        figures.push(("qcrit_worst_ratio", format!("{:.4}", scored.worst)));
+        figures.push(("qcrit_points", scored.charges.to_string()));
+        figures.push(("qcrit_shortfall", shortfall.to_string()));
+        figures.push(("masked_worst_ratio", format!("{:.4}", scored.masked_worst)));
+        figures.push(("masked_points", scored.masked.to_string()));
     }
     if part.pulse() {
         let name = |target: replay::Target| -> String {
@@ -456,12 +456,20 @@ pub fn playback(config_path: &Path, cell_name: &str, corner_name: &str, part: Pa
         }
         eprintln!("worst pulse point: {}", pulses.pw_worst_at);
         eprintln!("worst broadening point: {}", pulses.bf_worst_at);
-        println!("pw_worst_ratio = {:.4}", pulses.pw_worst);
-        println!("pulse_points = {}", pulses.pulse_points());
-        println!("pulse_shortfall = {}", pulse_shortfall);
-        println!("bf_worst_pct = {:.4}", pulses.bf_worst_pct);
-        println!("bf_points = {}", pulses.bf_points());
-        println!("bf_shortfall = {}", bf_shortfall);
+        figures.push(("pw_worst_ratio", format!("{:.4}", pulses.pw_worst)));
+        figures.push(("pulse_points", pulses.pulse_points().to_string()));
+        figures.push(("pulse_shortfall", pulse_shortfall.to_string()));
+        figures.push(("bf_worst_pct", format!("{:.4}", pulses.bf_worst_pct)));
+        figures.push(("bf_points", pulses.bf_points().to_string()));
+        figures.push(("bf_shortfall", bf_shortfall.to_string()));
+    }
+    // the fault test reads Part::figures to know which bench prints a row's figure
+    let names: Vec<&str> = figures.iter().map(|(name, _)| *name).collect();
+    if names != part.figures() {
+        return fail(format!("playback printed {:?}, not the figures of its part {:?}", names, part.figures()));
+    }
+    for (name, value) in figures {
+        println!("{} = {}", name, value);
     }
     Ok(())
 }

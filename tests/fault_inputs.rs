@@ -169,10 +169,8 @@ fn parts_and_tables_parse_and_refuse_garbled_names() {
     assert_eq!(Tables::parse("qcrit").unwrap(), Tables::Qcrit);
     assert_eq!(Tables::parse("all").unwrap(), Tables::All);
     assert!(Tables::parse("pulse").is_err());
-    // the two parts print the whole's figures between them, once each
-    let mut both: Vec<&str> = Part::Qcrit.figures().iter().chain(Part::Pulse.figures()).copied().collect();
-    let mut all: Vec<&str> = Part::All.figures().to_vec();
-    both.sort();
-    all.sort();
-    assert_eq!(both, all);
+    // the two parts print the whole's figures between them, once each and in its order
+    let both: Vec<&str> = Part::Qcrit.figures().into_iter().chain(Part::Pulse.figures()).collect();
+    assert_eq!(both, Part::All.figures());
+    assert!(Part::Qcrit.figures().contains(&"qcrit_worst_ratio") && !Part::Qcrit.figures().contains(&"pw_worst_ratio"));
 }
