@@ -4,8 +4,7 @@
 
 * supplies, the driver's input and the clock, which feqcrit moves with alter between runs
 {{supplies}}
-v_drive drive 0 {{drive}}
-v_{{clock}} {{clock}} 0 pulse({{inactive}} {{inactive}} 0 1p 1p 1 2)
+{{sources}}
 
 xdriver {{driver_ports}}
 c_data {{data_net}} 0 {{extra}}

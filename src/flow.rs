@@ -371,24 +371,74 @@ pub fn characterize(
         }
     }
 
-    // capture searches of the latches and flops, on the driver's load axis
+    // capture searches of the latches and flops, on the driver's load axis, with load points added where
+    // the least captured charge or the nominal width misses its midpoint
     let mut captured = Vec::new();
+    let mut capture_left: Vec<String> = Vec::new();
     if tables == Tables::All {
-        let mut runs = Vec::new();
         let mut planned = Vec::new();
         for index in &clocked_cells {
-            let one = &work[*index];
-            for (search, load, extra) in capture_plan(&config, &corner, one, &work[next_index], sample)? {
-                let job = folder(&one.cell, &format!("capture-d{}-{:.7}", search.data as u8, load * 1e12));
-                runs.push(capture::job(&one.cell, &cells[next_index], &corner, &search, load, extra, config.liberty.first_load_pf * 1e-12, &header, &job)?);
-                planned.push((*index, search, load));
+            let (searches, left) = capture_plan(&config, &corner, &work[*index], &work[next_index], sample)?;
+            planned.extend(searches.into_iter().map(|(search, load, extra)| (*index, search, load, extra)));
+            capture_left.extend(left);
+        }
+        let capture_folder = |index: usize, search: &capture::Search, load: f64| {
+            let kind = if search.ratios.is_empty() { "capture-mid" } else { "capture" };
+            folder(&work[index].cell, &format!("{}-d{}-{:.7}", kind, search.data as u8, load * 1e12))
+        };
+        let run_searches = |planned: &[(usize, capture::Search, f64, f64)]| -> Result<Option<Vec<(usize, capture::Search, f64, capture::Found)>>> {
+            let mut runs = Vec::new();
+            for (index, search, load, extra) in planned {
+                let job = capture_folder(*index, search, *load);
+                runs.push(capture::job(&work[*index].cell, &cells[next_index], &corner, search, *load, *extra, config.liberty.first_load_pf * 1e-12, &header, &job)?);
             }
+            let Some(values) = stage(&runs, mode)? else { return Ok(None) };
+            let mut found = Vec::new();
+            for ((index, search, load, _), values) in planned.iter().zip(values) {
+                let read = capture::read(search, &values).map_err(|error| Error(format!("{} capture with D at {} and {} pF: {}", work[*index].cell.name, search.data as u8, load * 1e12, error)))?;
+                found.push((*index, search.clone(), *load, read));
+            }
+            Ok(Some(found))
+        };
+        let Some(base) = run_searches(&planned)? else { return Ok(None) };
+        captured = base;
+
+        let mut added: BTreeMap<(usize, bool), Vec<f64>> = BTreeMap::new();
+        let mut last_misses: Vec<String> = Vec::new();
+        for pass in 0..config.refine.passes {
+            let mids = capture_midpoints(&captured, &added, pass == 0);
+            if mids.is_empty() {
+                break;
+            }
+            let asked: Vec<(usize, capture::Search, f64, f64)> = mids
+                .iter()
+                .map(|(index, data, load)| {
+                    let pin = capture_pin(&work[*index])?;
+                    let search = capture_search(&config, &corner, &work[*index], *data, *load, Vec::new())?;
+                    Ok((*index, search, *load, load - pin))
+                })
+                .collect::<Result<_>>()?;
+            let Some(fresh) = run_searches(&asked)? else { return Ok(None) };
+            let names: Vec<String> = work.iter().map(|one| one.cell.name.clone()).collect();
+            let (new, misses) = capture_refine(&config, &captured, &fresh, &added, &names)?;
+            last_misses = misses;
+            if new.is_empty() {
+                break;
+            }
+            let mut full = Vec::new();
+            for (index, data, load) in &new {
+                let pin = capture_pin(&work[*index])?;
+                let search = capture_search(&config, &corner, &work[*index], *data, *load, window_ratios(&config.capture.ratios))?;
+                full.push((*index, search, *load, load - pin));
+                added.entry((*index, *data)).or_default().push(*load);
+            }
+            let Some(found) = run_searches(&full)? else { return Ok(None) };
+            captured.extend(found);
         }
-        let Some(values) = stage(&runs, mode)? else { return Ok(None) };
-        for ((index, search, load), values) in planned.into_iter().zip(values) {
-            let found = capture::read(&search, &values).map_err(|error| Error(format!("{} capture with D at {} and {} pF: {}", work[index].cell.name, search.data as u8, load * 1e12, error)))?;
-            captured.push((index, search, load, found));
+        for line in &last_misses {
+            eprintln!("capture midpoint still missing after refinement: {}", line);
         }
+        captured.sort_by(|a, b| (a.0, a.1.data).cmp(&(b.0, b.1.data)).then(a.2.total_cmp(&b.2)));
     }
 
     // tables
@@ -470,21 +520,40 @@ pub fn characterize(
         let header = with_sample(sidecar::header(&config, &corner, "broadening factor", sidecar::BROADENING_LINES, &command));
         write_atomic(&path_of("broadening.csv")?, &sidecar::write_broadening(&header, &broadening_rows))?;
         let axes = window_axes(&config, &captured)?;
-        let (mut window_rows, capture_rows) = capture_tables(&work, &captured, &axes);
+        let (mut window_rows, mut capture_rows) = capture_tables(&work, &captured, &axes);
+
+        // a data value whose capture rows are listed loses its windows too, since they stand on its least charges
+        let listed = |cell: &str, data: u8, kind: &str| pending::capture_left_out(&pending_rows, cell, &corner.name, data, kind);
         let mut windows_left = Vec::new();
-        window_rows.retain(|row| {
-            let left = pending::window_left_out(&pending_rows, &row.cell, &corner.name, row.data);
-            let key = format!("{}/{}/d{}/window", row.cell, corner.name, row.data);
-            if left && !windows_left.contains(&key) {
-                windows_left.push(key);
+        let mut captures_left = Vec::new();
+        for (index, search, _, _) in &captured {
+            let cell = &work[*index].cell.name;
+            for (kind, left) in [("window", &mut windows_left), ("capture", &mut captures_left)] {
+                let key = format!("{}/{}/d{}/{}", cell, corner.name, search.data as u8, kind);
+                if listed(cell, search.data as u8, kind) && !left.contains(&key) {
+                    left.push(key);
+                }
             }
-            !left
-        });
+        }
+        window_rows.retain(|row| !listed(&row.cell, row.data, "window") && !listed(&row.cell, row.data, "capture"));
+        capture_rows.retain(|row| !listed(&row.cell, row.data, "capture"));
+        let words = |list: &[String]| if list.is_empty() { "none".to_string() } else { list.join(" ") };
+        let axes_line: Vec<String> = axes
+            .iter()
+            .map(|((index, data), axis)| {
+                let ratios: Vec<String> = axis.iter().map(|ratio| table::round(*ratio).to_string()).collect();
+                format!("{}/d{}={}", work[*index].cell.name, *data as u8, ratios.join(","))
+            })
+            .collect();
         let mut header = with_sample(sidecar::capture_header(&config, &corner, "window of vulnerability", &command));
         let at = header.len() - 1;
-        header.insert(at, ("left_out".into(), if windows_left.is_empty() { "none".into() } else { windows_left.join(" ") }));
+        header.insert(at, ("left_out".into(), words(&windows_left)));
+        header.insert(at + 1, ("ratio_axes".into(), words(&axes_line)));
         write_atomic(&path_of("window.csv")?, &sidecar::write_window(&header, &window_rows))?;
-        let header = with_sample(sidecar::capture_header(&config, &corner, "nominal minimum capturable width", &command));
+        let mut header = with_sample(sidecar::capture_header(&config, &corner, "nominal minimum capturable width", &command));
+        let at = header.len() - 1;
+        header.insert(at, ("left_out".into(), words(&captures_left)));
+        header.insert(at + 1, ("capture_not_sampled".into(), words(&capture_left)));
         write_atomic(&path_of("capture.csv")?, &sidecar::write_capture(&header, &capture_rows))?;
     }
     // tables of an earlier build that this one did not write no longer match its critical charge
@@ -499,16 +568,23 @@ pub fn characterize(
     Ok(Some(Characterized { written }))
 }
 
-/// The capture searches of a latch or flop: each data value and load that the sample keeps, the loads
-/// being the driver's Liberty loads above the D pin's capacitance, led by the D pin alone.
-fn capture_plan(config: &Config, corner: &Corner, one: &CellWork, driver: &CellWork, sample: Option<&str>) -> Result<Vec<(capture::Search, f64, f64)>> {
+/// The D pin's capacitance of a latch or flop, the least load of its capture bench.
+fn capture_pin(one: &CellWork) -> Result<f64> {
     let cell = &one.cell;
-    let (data_pin, clock_pin, rising) = match (&cell.flop, &cell.latch) {
-        (Some(flop), _) => (flop.data_in.clone(), flop.clock.clone(), true),
-        (None, Some(latch)) => (latch.data_in.clone(), latch.enable.clone(), false),
+    let data_pin = match (&cell.flop, &cell.latch) {
+        (Some(flop), _) => &flop.data_in,
+        (None, Some(latch)) => &latch.data_in,
         (None, None) => return fail(format!("{} is no latch or flop, so it has no capture bench", cell.name)),
     };
-    let pin = table::round(one.pins.mean(&data_pin));
+    Ok(table::round(one.pins.mean(data_pin)))
+}
+
+/// The capture searches of a latch or flop: each data value and load that the sample keeps, the loads
+/// being the driver's Liberty loads above the D pin's capacitance, led by the D pin alone; and the cell,
+/// corner and data value of each search that the sample leaves out.
+fn capture_plan(config: &Config, corner: &Corner, one: &CellWork, driver: &CellWork, sample: Option<&str>) -> Result<(Vec<(capture::Search, f64, f64)>, Vec<String>)> {
+    let cell = &one.cell;
+    let pin = capture_pin(one)?;
     let mut loads = vec![pin];
     loads.extend(driver.loads.iter().copied().filter(|load| *load > pin));
     let kept = config.capture_sampled(sample, &cell.name)?;
@@ -516,11 +592,30 @@ fn capture_plan(config: &Config, corner: &Corner, one: &CellWork, driver: &CellW
         Some(kept) => kept.data.iter().map(|value| *value == 1).collect(),
         None => vec![false, true],
     };
+    let left = [false, true].iter().filter(|value| !data.contains(value)).map(|value| format!("{}/{}/d{}", cell.name, corner.name, *value as u8)).collect();
     match kept.as_ref().map(|kept| kept.loads.as_str()) {
         Some("ends") if loads.len() > 2 => loads = vec![loads[0], loads[loads.len() - 1]],
         Some("lightest") => loads.truncate(2),
         _ => {}
     }
+    let mut planned = Vec::new();
+    for value in data {
+        for load in &loads {
+            let search = capture_search(config, corner, one, value, *load, window_ratios(&config.capture.ratios))?;
+            planned.push((search, *load, load - pin));
+        }
+    }
+    Ok((planned, left))
+}
+
+/// One capture search of a cell at a data value and load; no ratios search the least captured charge alone.
+fn capture_search(config: &Config, corner: &Corner, one: &CellWork, data: bool, load: f64, ratios: Vec<f64>) -> Result<capture::Search> {
+    let cell = &one.cell;
+    let (data_pin, clock_pin, rising) = match (&cell.flop, &cell.latch) {
+        (Some(flop), _) => (flop.data_in.clone(), flop.clock.clone(), true),
+        (None, Some(latch)) => (latch.data_in.clone(), latch.enable.clone(), false),
+        (None, None) => return fail(format!("{} is no latch or flop, so it has no capture bench", cell.name)),
+    };
 
     // the nominal clock-to-Q delay: the slower Q edge at the bench's clock transition and Q load
     let capture = &config.capture;
@@ -531,32 +626,76 @@ fn capture_plan(config: &Config, corner: &Corner, one: &CellWork, driver: &CellW
     if !(delay > 0.0) {
         return fail(format!("{}: a clock-to-Q delay of {:e} s", cell.name, delay));
     }
+    Ok(capture::Search {
+        vdd: corner.vdd,
+        data,
+        clock: crate::cell::net(&clock_pin),
+        data_net: crate::cell::net(&data_pin),
+        out: crate::cell::net(&cell.outputs[0]),
+        rising,
+        flop: cell.flop.is_some(),
+        ramp: liberty::ramp(capture.clock_transition_ps * 1e-12),
+        delay,
+        judge_delays: capture.judge_delays,
+        tau_rise: config.strike.tau_rise_ps * 1e-12,
+        tau_fall: config.strike.tau_fall_ps * 1e-12,
+        start_charge: load * corner.vdd,
+        doublings: capture.doublings,
+        ratios,
+        limits: crate::set::window::Limits::of(capture),
+        tmax: 2e-12,
+    })
+}
 
-    let mut planned = Vec::new();
-    for value in data {
-        for load in &loads {
-            let search = capture::Search {
-                vdd: corner.vdd,
-                data: value,
-                clock: crate::cell::net(&clock_pin),
-                data_net: crate::cell::net(&data_pin),
-                out: crate::cell::net(&cell.outputs[0]),
-                rising,
-                ramp: liberty::ramp(capture.clock_transition_ps * 1e-12),
-                delay,
-                judge_delays: capture.judge_delays,
-                tau_rise: config.strike.tau_rise_ps * 1e-12,
-                tau_fall: config.strike.tau_fall_ps * 1e-12,
-                start_charge: load * corner.vdd,
-                doublings: capture.doublings,
-                ratios: window_ratios(&capture.ratios),
-                limits: crate::set::window::Limits::of(capture),
-                tmax: 2e-12,
-            };
-            planned.push((search, *load, load - pin));
-        }
+/// The load midpoints of each cell and data value to search: every interval in the first pass, then only
+/// the intervals next to a load that refinement added.
+fn capture_midpoints(captured: &[(usize, capture::Search, f64, capture::Found)], added: &BTreeMap<(usize, bool), Vec<f64>>, first: bool) -> Vec<(usize, bool, f64)> {
+    let keys: BTreeSet<(usize, bool)> = captured.iter().map(|(index, search, _, _)| (*index, search.data)).collect();
+    let mut mids = Vec::new();
+    for key in keys {
+        let mut loads: Vec<f64> = captured.iter().filter(|entry| (entry.0, entry.1.data) == key).map(|entry| entry.2).collect();
+        loads.sort_by(f64::total_cmp);
+        let points = if first { table::all_midpoints(&loads) } else { table::new_midpoints(&loads, added.get(&key).map(Vec::as_slice).unwrap_or(&[])) };
+        mids.extend(points.into_iter().filter(|load| !loads.contains(load)).map(|load| (key.0, key.1, load)));
     }
-    Ok(planned)
+    mids
+}
+
+/// The midpoints that join the capture table: where the least captured charge (the charge bound) or the
+/// nominal width (the capture bound), read linearly in load, misses the fresh search by more than half its
+/// bound, worst first and within the budget of added points of each cell and data value. Also the misses
+/// that the budget left, in words.
+#[allow(clippy::type_complexity)]
+fn capture_refine(
+    config: &Config,
+    captured: &[(usize, capture::Search, f64, capture::Found)],
+    fresh: &[(usize, capture::Search, f64, capture::Found)],
+    added: &BTreeMap<(usize, bool), Vec<f64>>,
+    names: &[String],
+) -> Result<(Vec<(usize, bool, f64)>, Vec<String>)> {
+    let mut new = Vec::new();
+    let mut left = Vec::new();
+    let keys: BTreeSet<(usize, bool)> = fresh.iter().map(|(index, search, _, _)| (*index, search.data)).collect();
+    for key in keys {
+        let mut rows: Vec<&(usize, capture::Search, f64, capture::Found)> = captured.iter().filter(|entry| (entry.0, entry.1.data) == key).collect();
+        rows.sort_by(|a, b| a.2.total_cmp(&b.2));
+        let loads: Vec<f64> = rows.iter().map(|entry| entry.2).collect();
+        let charges: Vec<f64> = rows.iter().map(|entry| entry.3.least * 1e15).collect();
+        let widths: Vec<f64> = rows.iter().map(|entry| entry.3.width * 1e12).collect();
+        let mut misses = Vec::new();
+        for (_, _, load, found) in fresh.iter().filter(|entry| (entry.0, entry.1.data) == key) {
+            let charge = table::miss(table::linear(&loads, &charges, *load)?, found.least * 1e15, config.qcrit.bound_pct, config.qcrit.bound_fc);
+            let width = table::miss(table::linear(&loads, &widths, *load)?, found.width * 1e12, config.capture.bound_pct, config.capture.bound_ps);
+            misses.push((*load, charge.max(width)));
+        }
+        let budget = config.refine.added_points.saturating_sub(added.get(&key).map(Vec::len).unwrap_or(0));
+        let (_, chosen) = table::refine(&loads, &misses, budget);
+        for (load, miss) in misses.iter().filter(|(load, miss)| *miss > 1.0 && !chosen.contains(load)) {
+            left.push(format!("{} with D at {} at {:.7} pF, {:.2} of half the bound", names[key.0], key.1 as u8, load * 1e12, miss));
+        }
+        new.extend(chosen.into_iter().map(|load| (key.0, key.1, load)));
+    }
+    Ok((new, left))
 }
 
 /// Every ratio a capture search strikes: the configured ones, their midpoints in ln(ratio - 1), and the
@@ -621,6 +760,7 @@ fn capture_tables(work: &[CellWork], captured: &[(usize, capture::Search, f64, c
             data: search.data as u8,
             load_pf: load * 1e12,
             pair: pair.into(),
+            previous: found.previous.name().into(),
             charge_fc: found.least * 1e15,
             uncaptured_fc: found.uncaptured * 1e15,
             nominal_ps: found.width * 1e12,
@@ -1435,7 +1575,7 @@ mod tests {
                 .iter()
                 .map(|ratio| capture::WindowPoint { ratio: *ratio, charge: ratio * 20e-15, window: window(*ratio, load), spans: 1, early: -200e-12, late: -50e-12, width: 150e-12, height: 2.6 })
                 .collect();
-            let found = capture::Found { least: 20e-15, uncaptured: 19.9e-15, width: 120e-12, height: 2.5, early: -120e-12, late: -110e-12, windows, runs: 300 };
+            let found = capture::Found { previous: capture::Previous::Opposite, both: false, least: 20e-15, uncaptured: 19.9e-15, width: 120e-12, height: 2.5, early: -120e-12, late: -110e-12, windows, runs: 300 };
             captured.push((0, search, load, found));
         }
         (config, captured)
@@ -1470,4 +1610,63 @@ mod tests {
         assert!(window_axes(&config, &captured).unwrap_err().to_string().contains("no window at ratio"));
     }
 
+
+    /// Searches of one cell and data value at `loads`, each with its least charge (fC) and width (ps).
+    fn least(points: &[(f64, f64, f64)]) -> Vec<(usize, capture::Search, f64, capture::Found)> {
+        points
+            .iter()
+            .map(|(load, charge, width)| {
+                let found = capture::Found {
+                    previous: capture::Previous::Opposite,
+                    both: false,
+                    least: charge * 1e-15,
+                    uncaptured: 0.995 * charge * 1e-15,
+                    width: width * 1e-12,
+                    height: 2.5,
+                    early: -120e-12,
+                    late: -110e-12,
+                    windows: Vec::new(),
+                    runs: 100,
+                };
+                (0, capture::example(Vec::new()), *load, found)
+            })
+            .collect()
+    }
+
+    #[test]
+    fn capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint() {
+        let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
+        let names = vec!["flop".to_string()];
+        let table = least(&[(2e-15, 22.0, 120.0), (8e-15, 60.0, 200.0), (20e-15, 100.0, 300.0)]);
+        assert_eq!(capture_midpoints(&table, &BTreeMap::new(), true).iter().map(|mid| mid.2).collect::<Vec<_>>(), vec![5e-15, 14e-15]);
+
+        // linear at both midpoints: nothing added; half the charge bound (2.5% of the fresh charge) just past
+        // at the first, either way: that midpoint added
+        let linear = least(&[(5e-15, 41.0, 160.0), (14e-15, 80.0, 250.0)]);
+        assert!(capture_refine(&config, &table, &linear, &BTreeMap::new(), &names).unwrap().0.is_empty());
+        for (charge, added) in [(41.0 / (1.0 - 0.0249), false), (41.0 / (1.0 - 0.0251), true), (41.0 / (1.0 + 0.0251), true), (41.0 / (1.0 + 0.0249), false)] {
+            let fresh = least(&[(5e-15, charge, 160.0), (14e-15, 80.0, 250.0)]);
+            let (new, _) = capture_refine(&config, &table, &fresh, &BTreeMap::new(), &names).unwrap();
+            assert_eq!(new.iter().map(|point| point.2).collect::<Vec<_>>(), if added { vec![5e-15] } else { vec![] }, "{}", charge);
+        }
+
+        // the width misses past half of 5% at the second midpoint only, in either order of the searches
+        let mut fresh = least(&[(5e-15, 41.0, 160.0), (14e-15, 80.0, 250.0 / (1.0 - 0.0251))]);
+        for _ in 0..2 {
+            let (new, _) = capture_refine(&config, &table, &fresh, &BTreeMap::new(), &names).unwrap();
+            assert_eq!(new.iter().map(|point| point.2).collect::<Vec<_>>(), vec![14e-15]);
+            fresh.reverse();
+        }
+
+        // with the budget spent, a miss is left and named
+        let spent = BTreeMap::from([((0, true), vec![1e-15, 3e-15, 4e-15])]);
+        let (new, left) = capture_refine(&config, &table, &fresh, &spent, &names).unwrap();
+        assert!(new.is_empty() && left.len() == 1 && left[0].contains("flop with D at 1 at 0.0140000 pF"), "{:?}", left);
+
+        // the second pass looks only next to the added load
+        let mut grown = table.clone();
+        grown.extend(least(&[(14e-15, 85.0, 260.0)]));
+        let added = BTreeMap::from([((0, true), vec![14e-15])]);
+        assert_eq!(capture_midpoints(&grown, &added, false).iter().map(|mid| mid.2).collect::<Vec<_>>(), vec![11e-15, 17e-15]);
+    }
 }

@@ -456,6 +456,7 @@ pub struct CaptureRow {
     pub data: u8,
     pub load_pf: f64,
     pub pair: String,
+    pub previous: String,
     pub charge_fc: f64,
     pub uncaptured_fc: f64,
     pub nominal_ps: f64,
@@ -465,7 +466,7 @@ pub struct CaptureRow {
     pub judge_ps: f64,
 }
 
-pub const CAPTURE_COLUMNS: &str = "cell,data,load_pf,pair,charge_fc,uncaptured_fc,nominal_ps,height_v,early_ps,late_ps,judge_ps";
+pub const CAPTURE_COLUMNS: &str = "cell,data,load_pf,pair,previous,charge_fc,uncaptured_fc,nominal_ps,height_v,early_ps,late_ps,judge_ps";
 
 /// What the capture bench is and how to read both of its tables.
 pub const CAPTURE_LINES: &[(&str, &str)] = &[
@@ -476,12 +477,13 @@ pub const CAPTURE_LINES: &[(&str, &str)] = &[
     ("strike_time", "early_ps and late_ps are strike times from the sampling edge's 50% point, negative before it"),
     ("pw_d_ps", "width of D's pulse at vdd/2 after the strike with the clock held inactive, 0 where D stays short of vdd/2"),
     ("height_v", "how far D moves from its rail"),
-    ("wov_ps", "window of vulnerability: the total length of the spans of strike times that are captured, each edge found by bisection to 1 ps"),
+    ("wov_ps", "window of vulnerability: the length of the one span of strike times that are captured, each edge found by bisection to 1 ps; at the largest ratio a sweep over the run's strike times captures nothing outside it, or the job fails"),
     ("nominal_ps", "the minimum capturable pulse width: pw_d_ps of the least charge captured at any strike time (charge_fc), bisected on charge above uncaptured_fc"),
     ("pair", "min at the least load, max at the largest, middle between them"),
+    ("previous", "what Q holds before the sampling edge: opposite (the opposite of D, which a warm-up edge of the flop stores before every capture run, the case that each search takes first), same (D, searched too where the check of the other value failed, and written where it is the worse: the lower least captured charge with a window at the largest ratio no narrower, or the wider window where both charges agree within charge_tolerance; a job where neither is the worse fails), or transparent (a latch, whose Q follows D before its edge); every flop search checks the value it did not write: at charge_fc it is captured nowhere within the span and 16 ps either side, and its window at the largest ratio is no wider by more than two resolutions; the window table's rows come from the search that the capture row names"),
     ("judge_ps", "the judging time after the sampling edge: judge_delays times the clock-to-Q delay of this Liberty at clock_transition_ps and its least load"),
     ("ratio", "charge_fc over the least captured charge of the row's load"),
-    ("interpolation", "nominal_ps is linear in load between neighbouring rows of a cell and data value; wov_ps is linear in load and in ln(ratio - 1), since a span opens with the logarithm of the charge above the least captured one"),
+    ("interpolation", "charge_fc and nominal_ps are linear in load between neighbouring rows of a cell and data value, which gain a load point where a search at an interval's midpoint misses either by more than half its bound (5% or 0.5 fC, and 5% or 2 ps); wov_ps is linear in load and in ln(ratio - 1), since a span opens with the logarithm of the charge above the least captured one"),
     ("time_unit", "ps"),
 ];
 
@@ -502,8 +504,8 @@ pub fn write_capture(header: &[(String, String)], rows: &[CaptureRow]) -> String
     for row in rows {
         let _ = writeln!(
             out,
-            "{},{},{:.7},{},{:.6},{:.6},{:.3},{:.4},{:.3},{:.3},{:.3}",
-            row.cell, row.data, row.load_pf, row.pair, row.charge_fc, row.uncaptured_fc, row.nominal_ps, row.height_v, row.early_ps, row.late_ps, row.judge_ps
+            "{},{},{:.7},{},{},{:.6},{:.6},{:.3},{:.4},{:.3},{:.3},{:.3}",
+            row.cell, row.data, row.load_pf, row.pair, row.previous, row.charge_fc, row.uncaptured_fc, row.nominal_ps, row.height_v, row.early_ps, row.late_ps, row.judge_ps
         );
     }
     out
@@ -558,18 +560,20 @@ pub fn read_capture(text: &str) -> Result<Sidecar<CaptureRow>> {
         if !["min", "max", "middle"].contains(&pair.as_str()) {
             return fail(format!("line {}: pair '{}' is not min, max or middle", line, pair));
         }
+        let previous = crate::set::capture::Previous::parse(fields[4]).map_err(|error| Error(format!("line {}: {}", line, error)))?;
         let row = CaptureRow {
             cell: fields[0].to_string(),
             data: data_value(line, fields[1])?,
             load_pf: positive(line, fields[2])?,
             pair,
-            charge_fc: positive(line, fields[4])?,
-            uncaptured_fc: positive(line, fields[5])?,
-            nominal_ps: not_negative(line, fields[6])?,
-            height_v: not_negative(line, fields[7])?,
-            early_ps: finite(line, fields[8])?,
-            late_ps: finite(line, fields[9])?,
-            judge_ps: positive(line, fields[10])?,
+            previous: previous.name().to_string(),
+            charge_fc: positive(line, fields[5])?,
+            uncaptured_fc: positive(line, fields[6])?,
+            nominal_ps: not_negative(line, fields[7])?,
+            height_v: not_negative(line, fields[8])?,
+            early_ps: finite(line, fields[9])?,
+            late_ps: finite(line, fields[10])?,
+            judge_ps: positive(line, fields[11])?,
         };
         if row.uncaptured_fc >= row.charge_fc || row.late_ps < row.early_ps {
             return fail(format!("line {}: uncaptured {} fC against captured {} fC, span {} to {} ps", line, row.uncaptured_fc, row.charge_fc, row.early_ps, row.late_ps));
@@ -800,6 +804,7 @@ mod tests {
             data: 1,
             load_pf: 0.0018294,
             pair: "min".into(),
+            previous: "opposite".into(),
             charge_fc: 22.639196,
             uncaptured_fc: 22.433385,
             nominal_ps: 123.377,
@@ -815,7 +820,7 @@ mod tests {
             assert!(text.contains(from), "{}", from);
             assert!(read_window(&text.replace(from, to)).is_err(), "{}", to);
         }
-        for (from, to) in [(",min,", ",least,"), (",22.433385,", ",22.639196,"), (",1162.306", ",0"), (",1162.306", "")] {
+        for (from, to) in [(",min,", ",least,"), (",opposite,", ",previous,"), (",opposite,", ",,"), (",22.433385,", ",22.639196,"), (",1162.306", ",0"), (",1162.306", "")] {
             assert!(nominal.contains(from), "{}", from);
             assert!(read_capture(&nominal.replace(from, to)).is_err(), "{}", to);
         }

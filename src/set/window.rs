@@ -184,6 +184,17 @@ fn confirm(bench: &mut dyn Bench, charge: f64, span: Span) -> Result<Span> {
     Ok(span)
 }
 
+/// Equal steps across the bounds, both included.
+fn sweep_times(bounds: &Bounds, limits: &Limits) -> Vec<f64> {
+    let last = limits.sweep_steps - 1;
+    (0..limits.sweep_steps)
+        .map(|index| match index {
+            _ if index == last => bounds.last,
+            _ => bounds.first + (bounds.last - bounds.first) * index as f64 / last as f64,
+        })
+        .collect()
+}
+
 /// Every span at one charge, from equal steps across the bounds.
 pub fn sweep(bench: &mut dyn Bench, charge: f64, bounds: &Bounds, limits: &Limits) -> Result<Vec<Span>> {
     check(charge, bounds, limits)?;
@@ -193,12 +204,7 @@ pub fn sweep(bench: &mut dyn Bench, charge: f64, bounds: &Bounds, limits: &Limit
 
     // samples
     let last = limits.sweep_steps - 1;
-    let times: Vec<f64> = (0..limits.sweep_steps)
-        .map(|index| match index {
-            _ if index == last => bounds.last,
-            _ => bounds.first + (bounds.last - bounds.first) * index as f64 / last as f64,
-        })
-        .collect();
+    let times = sweep_times(bounds, limits);
     let mut seen = Vec::with_capacity(times.len());
     for time in &times {
         seen.push(run(bench, charge, *time)?);
@@ -359,6 +365,50 @@ pub fn minimum(bench: &mut dyn Bench, top: f64, span: &Span, bounds: &Bounds, li
     }
 
     Ok(Minimum { charge: top, span, uncaptured: bottom, trials, runs: counted.runs })
+}
+
+/// The sweep's strike times outside `tracked`, each of which must not be captured: a window holds one span,
+/// and the span tracked from the least captured charge must be it. Returns the runs it took.
+pub fn alone(bench: &mut dyn Bench, charge: f64, tracked: &Span, bounds: &Bounds, limits: &Limits) -> Result<usize> {
+    check(charge, bounds, limits)?;
+    if limits.sweep_steps < 2 {
+        return fail(format!("a sweep of {} strike times", limits.sweep_steps));
+    }
+    let mut runs = 0;
+    let mut outside: Vec<f64> = Vec::new();
+    for time in sweep_times(bounds, limits) {
+        // the tracked edges lie within the resolution of the true ones
+        if time >= tracked.early - limits.resolution && time <= tracked.late + limits.resolution {
+            continue;
+        }
+        runs += 1;
+        if run(bench, charge, time)? {
+            outside.push(time);
+        }
+    }
+    if let (Some(first), Some(last)) = (outside.first(), outside.last()) {
+        return fail(format!(
+            "charge {:e} C: a sweep captures {} strike times from {:e} s to {:e} s outside the tracked span {:e} s to {:e} s, \
+             so the window holds more than one span",
+            charge,
+            outside.len(),
+            first,
+            last,
+            tracked.early,
+            tracked.late
+        ));
+    }
+    Ok(runs)
+}
+
+/// The first of `times` that is captured.
+pub fn first_captured(bench: &mut dyn Bench, charge: f64, times: &[f64]) -> Result<Option<f64>> {
+    for time in times {
+        if run(bench, charge, *time)? {
+            return Ok(Some(*time));
+        }
+    }
+    Ok(None)
 }
 
 /// Overlapping spans joined.
@@ -762,5 +812,58 @@ mod tests {
         let width = off[0].1[0].width();
         assert!(found[1].1[0].width() < width && width < found[2].1[0].width());
         assert!(near(off[0].1[0], Latch::edges(between).unwrap()));
+    }
+
+    #[test]
+    fn a_second_span_at_the_largest_charge_fails_and_one_span_passes() {
+        // two spans that open at the same charge, 52 and 42 ps: a sweep finds both, 94 ps in all, while
+        // tracking from either one alone returns just that span
+        let spans = [(-200.0 * PS, -148.0 * PS), (-60.0 * PS, -18.0 * PS)];
+        let found = sweep(&mut Fixed::new(&spans), REFERENCE, &bounds(), &limits()).unwrap();
+        assert_eq!(found.len(), 2);
+        let total: f64 = found.iter().map(Span::width).sum();
+        assert!((total - 94.0 * PS).abs() <= 2.0 * PS, "{:e}", total);
+        for (start, other) in [(found[0], found[1]), (found[1], found[0])] {
+            let tracked = windows(&mut Fixed::new(&spans), &[5.0 * REFERENCE], (REFERENCE, &start), &bounds(), &limits()).unwrap();
+            let [(_, kept)] = tracked.as_slice() else { panic!("{:?}", tracked) };
+            assert_eq!(kept.len(), 1);
+            assert!((kept[0].width() - start.width()).abs() <= 2.0 * PS && (kept[0].width() - other.width()).abs() > 5.0 * PS);
+            let text = message(alone(&mut Fixed::new(&spans), 5.0 * REFERENCE, &kept[0], &bounds(), &limits()));
+            assert!(text.contains("outside the tracked span") && text.contains("more than one span"), "{}", text);
+        }
+
+        // one span passes, and runs only the sweep's times outside it
+        let one = [spans[0]];
+        let kept = sweep(&mut Fixed::new(&one), REFERENCE, &bounds(), &limits()).unwrap()[0];
+        let mut fixed = Fixed::new(&one);
+        let runs = alone(&mut fixed, 5.0 * REFERENCE, &kept, &bounds(), &limits()).unwrap();
+        assert_eq!(runs, fixed.runs);
+        assert!(runs < limits().sweep_steps && runs > limits().sweep_steps - 10, "{}", runs);
+    }
+
+    #[test]
+    fn a_captured_time_one_resolution_past_the_tracked_edge_fails() {
+        // the sweep's 20th time, and a span that reaches it from inside
+        let (bounds, limits) = (bounds(), limits());
+        let time = bounds.first + (bounds.last - bounds.first) * 19.0 / (limits.sweep_steps - 1) as f64;
+        let spans = [(-200.0 * PS, time)];
+        let inside = Span { early: -200.0 * PS, late: time - 0.99 * limits.resolution };
+        alone(&mut Fixed::new(&spans), REFERENCE, &inside, &bounds, &limits).unwrap();
+        let short = Span { early: -200.0 * PS, late: time - 1.01 * limits.resolution };
+        assert!(message(alone(&mut Fixed::new(&spans), REFERENCE, &short, &bounds, &limits)).contains("1 strike times"));
+
+        // a garbled capture result fails
+        let text = message(alone(&mut Garbled { runs: 0, good: 3 }, REFERENCE, &short, &bounds, &limits));
+        assert!(text.contains("no value q_judge"), "{}", text);
+    }
+
+    #[test]
+    fn the_first_captured_time_is_found_in_order() {
+        let fixed = [(10.0 * PS, 12.0 * PS)];
+        let times: Vec<f64> = (0..20).map(|step| step as f64 * PS).collect();
+        assert_eq!(first_captured(&mut Fixed::new(&fixed), REFERENCE, &times).unwrap(), Some(10.0 * PS));
+        let backwards: Vec<f64> = times.iter().rev().copied().collect();
+        assert_eq!(first_captured(&mut Fixed::new(&fixed), REFERENCE, &backwards).unwrap(), Some(12.0 * PS));
+        assert_eq!(first_captured(&mut Fixed::new(&fixed), REFERENCE, &times[..10]).unwrap(), None);
     }
 }
