@@ -81,11 +81,12 @@ pub fn liberty_left_out(rows: &[Row], cell: &str, corner: &str, pin: &str) -> Ve
     kinds
 }
 
-/// The windows of one cell and data value left out of the window table:
-/// `feqcrit-capture:CELL/CORNER/dDATA/window`.
-pub fn window_left_out(rows: &[Row], cell: &str, corner: &str, data: u8) -> bool {
-    let key = format!("{}/{}/d{}/window", cell, corner, data);
-    rows.iter().any(|row| row.name == "feqcrit-capture" && row.check == key)
+/// The rows of one cell and data value left out of a capture bench's table:
+/// `feqcrit-capture:CELL/CORNER/dDATA/window` for its windows, `.../capture` for its least captured
+/// charges and nominal widths.
+pub fn capture_left_out(rows: &[Row], cell: &str, corner: &str, data: u8, kind: &str) -> bool {
+    let key = format!("{}/{}/d{}/{}", cell, corner, data, kind);
+    rows.iter().any(|row| row.name == "feqcrit-capture" && row.check == key && row.item.is_empty())
 }
 
 /// A row of the pulse or broadening table that is listed: `feqcrit-set:CASE/pulse/LOAD/RATIO` or
@@ -117,6 +118,20 @@ pub fn stale<'a>(rows: &'a [Row], corner: &str, items: &[String], unsampled: &[S
             // a row of a case that a sample did not build names what the whole build writes
             let case: Vec<&str> = row.check.split('/').take(5).collect();
             !items.iter().any(|item| matches(&pattern, item)) && !unsampled.contains(&case.join("/"))
+        })
+        .collect()
+}
+
+/// `feqcrit-capture` rows of a corner that name nothing that its capture tables left out: `items` are the
+/// keys on the `left_out` lines of its window and capture tables, and `unsampled` the searches
+/// (CELL/CORNER/dDATA) that a sample did not build, whose rows name what the whole build writes.
+pub fn stale_capture<'a>(rows: &'a [Row], corner: &str, items: &[String], unsampled: &[String]) -> Vec<&'a Row> {
+    rows.iter()
+        .filter(|row| row.name == "feqcrit-capture")
+        .filter(|row| row.check.split('/').nth(1) == Some(corner))
+        .filter(|row| {
+            let search: Vec<&str> = row.check.split('/').take(3).collect();
+            !(row.item.is_empty() && items.contains(&row.check)) && !unsampled.contains(&search.join("/"))
         })
         .collect()
 }
@@ -176,22 +191,26 @@ pub fn configurations(folder: &Path) -> Result<Vec<String>> {
     Ok(names)
 }
 
+/// The one table of a corner's folder whose name ends with `suffix`, and its text.
+fn table_text(folder: &Path, suffix: &str) -> Result<(std::path::PathBuf, String)> {
+    let mut found = Vec::new();
+    for entry in std::fs::read_dir(folder).map_err(|error| Error(format!("{}: {}", folder.display(), error)))? {
+        let path = entry?.path();
+        if path.to_string_lossy().ends_with(suffix) {
+            found.push(path);
+        }
+    }
+    let [path] = found.as_slice() else {
+        return fail(format!("{} holds {} files ending {}, not one", folder.display(), found.len(), suffix));
+    };
+    let text = std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+    Ok((path.clone(), text))
+}
+
 /// What the tables written for one corner hold, as `feqcrit-set` keys name it: every case, those left out
 /// included (the critical-charge table's `left_out` header line), and every pulse and broadening row.
 pub fn written_items(folder: &Path, corner: &str) -> Result<(Vec<String>, Vec<String>)> {
-    let read = |suffix: &str| -> Result<String> {
-        let mut found = Vec::new();
-        for entry in std::fs::read_dir(folder).map_err(|error| Error(format!("{}: {}", folder.display(), error)))? {
-            let path = entry?.path();
-            if path.to_string_lossy().ends_with(suffix) {
-                found.push(path);
-            }
-        }
-        let [path] = found.as_slice() else {
-            return fail(format!("{} holds {} files ending {}, not one", folder.display(), found.len(), suffix));
-        };
-        std::fs::read_to_string(path).map_err(|error| Error(format!("{}: {}", path.display(), error)))
-    };
+    let read = |suffix: &str| table_text(folder, suffix).map(|(_, text)| text);
     let place = |path: &str, error: Error| Error(format!("{}/*{}: {}", folder.display(), path, error));
     let qcrit = crate::sidecar::read_qcrit(&read(".qcrit.csv")?).map_err(|error| place(".qcrit.csv", error))?;
     let pulse = crate::sidecar::read_pulse(&read(".pulse.csv")?).map_err(|error| place(".pulse.csv", error))?;
@@ -210,6 +229,34 @@ pub fn written_items(folder: &Path, corner: &str) -> Result<(Vec<String>, Vec<St
         return fail(format!("{}: the critical-charge table has no not_sampled line", folder.display()));
     };
     let unsampled = unsampled.split_whitespace().filter(|word| *word != "none").map(str::to_string).collect();
+    Ok((items, unsampled))
+}
+
+/// What the capture tables written for one corner left out (the `left_out` lines of the window and capture
+/// tables) and the searches that their sample did not build (`capture_not_sampled`).
+pub fn capture_items(folder: &Path) -> Result<(Vec<String>, Vec<String>)> {
+    let mut items = Vec::new();
+    let mut unsampled = Vec::new();
+    for (suffix, lines) in [(".window.csv", &["left_out"][..]), (".capture.csv", &["left_out", "capture_not_sampled"][..])] {
+        let (path, text) = table_text(folder, suffix)?;
+        let header = if suffix == ".window.csv" {
+            crate::sidecar::read_window(&text).map(|table| table.header)
+        } else {
+            crate::sidecar::read_capture(&text).map(|table| table.header)
+        }
+        .map_err(|error| Error(format!("{}: {}", path.display(), error)))?;
+        for line in lines {
+            let Some(value) = header.get(*line) else {
+                return fail(format!("{}: the table has no {} line", path.display(), line));
+            };
+            let words = value.split_whitespace().filter(|word| *word != "none").map(str::to_string);
+            if *line == "capture_not_sampled" {
+                unsampled.extend(words);
+            } else {
+                items.extend(words);
+            }
+        }
+    }
     Ok((items, unsampled))
 }
 
@@ -246,12 +293,14 @@ pub fn guard(pending: &Path, folder: &Path, tables: Option<&Path>) -> Result<()>
     for corner in corners {
         let name = corner.file_name().and_then(|name| name.to_str()).unwrap_or("").to_string();
         let (items, unsampled) = written_items(&corner, &name)?;
-        let stale = stale(&rows, &name, &items, &unsampled);
+        let mut stale = stale(&rows, &name, &items, &unsampled);
+        let (items, unsampled) = capture_items(&corner)?;
+        stale.extend(stale_capture(&rows, &name, &items, &unsampled));
         if !stale.is_empty() {
             let keys: Vec<&str> = stale.iter().map(|row| row.key.as_str()).collect();
             return fail(format!("{} rows of {} name nothing in {}: {}", keys.len(), pending.display(), corner.display(), keys.join(", ")));
         }
-        println!("every feqcrit-set row of {} names a case or row of {}", name, corner.display());
+        println!("every feqcrit-set and feqcrit-capture row of {} names a case, row or search of {}", name, corner.display());
     }
     Ok(())
 }
@@ -477,7 +526,56 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
             largest_ratio: 2.0,
         };
         std::fs::write(folder.join("x.broadening.csv"), write_broadening(&header(&[]), &[bf])).unwrap();
+
+        // a flop searched with D at 1, its windows listed, and D at 0 left out by the sample
+        let capture = CaptureRow {
+            cell: "flop".into(),
+            data: 1,
+            load_pf: 0.0018294,
+            pair: "min".into(),
+            previous: "opposite".into(),
+            charge_fc: 22.6,
+            uncaptured_fc: 22.4,
+            nominal_ps: 123.4,
+            height_v: 2.47,
+            early_ps: -126.0,
+            late_ps: -118.0,
+            judge_ps: 1162.3,
+        };
+        let lines = header(&[("left_out", "none"), ("capture_not_sampled", "flop/tt/d0")]);
+        std::fs::write(folder.join("x.capture.csv"), write_capture(&lines, &[capture])).unwrap();
+        let window = WindowRow { cell: "flop".into(), data: 1, load_pf: 0.0018294, ratio: 1.1, charge_fc: 24.9, pw_d_ps: 130.7, height_v: 2.6, wov_ps: 86.1, spans: 1, early_ps: -149.2, late_ps: -63.2 };
+        let lines = header(&[("left_out", "flop/tt/d1/window"), ("ratio_axes", "flop/d1=1.1,2")]);
+        std::fs::write(folder.join("x.window.csv"), write_window(&lines, &[window])).unwrap();
         root
+    }
+
+    #[test]
+    fn a_capture_row_that_names_nothing_left_out_is_stale() {
+        let root = tables("capture", "none");
+        let pending = root.join("pending");
+        let good = "feqcrit-capture:flop/tt/d1/window  missed by six bounds\n\
+                    feqcrit-capture:flop/tt/d0/window  left out of a sample\n\
+                    feqcrit-capture:flop/ss/d1/capture  a corner with no tables\n";
+        std::fs::write(&pending, good).unwrap();
+        guard(&pending, Path::new("signoff"), Some(&root)).unwrap();
+        for stale in [
+            "feqcrit-capture:flop/tt/d1/capture  written and not left out\n",
+            "feqcrit-capture:latch/tt/d1/window  no such search\n",
+            "feqcrit-capture:flop/tt/d1/window:x  an item the tables never name\n",
+        ] {
+            std::fs::write(&pending, format!("{}{}", good, stale)).unwrap();
+            let error = guard(&pending, Path::new("signoff"), Some(&root)).unwrap_err().to_string();
+            assert!(error.contains("name nothing") && error.contains(stale.split_whitespace().next().unwrap()), "{}", error);
+        }
+
+        // a capture table with no left_out line, or missing, fails
+        std::fs::write(&pending, good).unwrap();
+        let text = std::fs::read_to_string(root.join("tt/x.capture.csv")).unwrap().replace("# left_out = none\n", "");
+        std::fs::write(root.join("tt/x.capture.csv"), text).unwrap();
+        assert!(guard(&pending, Path::new("signoff"), Some(&root)).unwrap_err().to_string().contains("no left_out line"));
+        std::fs::remove_file(root.join("tt/x.capture.csv")).unwrap();
+        assert!(guard(&pending, Path::new("signoff"), Some(&root)).unwrap_err().to_string().contains("ending .capture.csv"));
     }
 
     #[test]
@@ -553,10 +651,11 @@ feqcrit:spec:path_delay_error  the mapped path misses by 15%
     #[test]
     fn a_listed_window_names_one_cell_corner_and_data_value() {
         let rows = parse("feqcrit-capture:latch/tt/d1/window  missed by six bounds\nfeqcrit-set:latch/tt/d0/window  another kind of row\n").unwrap();
-        assert!(window_left_out(&rows, "latch", "tt", 1));
-        assert!(!window_left_out(&rows, "latch", "tt", 0));
-        assert!(!window_left_out(&rows, "latch", "ss", 1));
-        assert!(!window_left_out(&rows, "flop", "tt", 1));
+        assert!(capture_left_out(&rows, "latch", "tt", 1, "window"));
+        assert!(!capture_left_out(&rows, "latch", "tt", 1, "capture"));
+        assert!(!capture_left_out(&rows, "latch", "tt", 0, "window"));
+        assert!(!capture_left_out(&rows, "latch", "ss", 1, "window"));
+        assert!(!capture_left_out(&rows, "flop", "tt", 1, "window"));
     }
 
 }

@@ -253,7 +253,7 @@ impl Part {
     pub fn figures(self) -> Vec<&'static str> {
         const QCRIT: [&str; 5] = ["qcrit_worst_ratio", "qcrit_points", "qcrit_shortfall", "masked_worst_ratio", "masked_points"];
         const PULSE: [&str; 6] = ["pw_worst_ratio", "pulse_points", "pulse_shortfall", "bf_worst_pct", "bf_points", "bf_shortfall"];
-        const CAPTURE: [&str; 6] = ["capture_worst_ratio", "capture_points", "capture_shortfall", "window_worst_ratio", "window_points", "window_shortfall"];
+        const CAPTURE: [&str; 7] = ["capture_worst_ratio", "capture_points", "capture_shortfall", "charge_worst_ratio", "window_worst_ratio", "window_points", "window_shortfall"];
         if self == Part::Capture {
             return CAPTURE.to_vec();
         }
@@ -527,9 +527,16 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
     let netlist_text = std::fs::read_to_string(&env.netlist).map_err(|error| Error(format!("{}: {}", env.netlist.display(), error)))?;
     let cell = Subckt::parse(&netlist_text, cell_name)?;
     let driver = Subckt::parse(&netlist_text, &config.library.next_stage)?;
-    let points = capture::plan(cell_name, &nominal.rows, &windows.rows)?;
-    let expected_nominal: usize = [0u8, 1].iter().map(|data| nominal.rows.iter().filter(|row| row.cell == cell_name && row.data == *data).count().saturating_sub(1)).sum();
-    let expected_windows: usize = points.iter().map(|point| point.windows.len()).sum();
+    // what the tables call for, less exactly what signoff/pending lists and the tables name as left out
+    let pending_rows = crate::pending::read(&config.path(&config.library.pending))?;
+    let axes = capture::ratio_axes(&windows.header, cell_name).map_err(|error| named("window.csv", error))?;
+    let searched: Vec<u8> = axes.keys().copied().collect();
+    let excused = capture::excused(cell_name, &corner.name, &searched, &pending_rows, &windows.header, &nominal.header)?;
+    let listed_capture: BTreeSet<u8> =
+        searched.iter().copied().filter(|data| crate::pending::capture_left_out(&pending_rows, cell_name, &corner.name, *data, "capture")).collect();
+    let (expected_nominal, expected_windows) = capture::expected(cell_name, &nominal.rows, &axes, &excused, &listed_capture)?;
+    let points = capture::plan(cell_name, &nominal.rows, &windows.rows, &excused)?;
+    let flop = cell_config.flop.is_some();
 
     // one search a point, side by side
     let workers = std::thread::available_parallelism().map(|count| count.get()).unwrap_or(1);
@@ -544,7 +551,7 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
                     break;
                 }
                 let folder = env.folder.join(format!("p{}", at));
-                let found = capture::search(&env, &config, &cell, &driver, (&data_pin, &clock_pin, output), rising, d_pin_pf, &nominal.header, point, &folder);
+                let found = capture::search(&env, &config, &cell, &driver, (&data_pin, &clock_pin, output), rising, flop, d_pin_pf, &nominal.header, point, &folder);
                 results.lock().unwrap().push((at, found));
             });
         }
@@ -552,7 +559,7 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
     let mut results = results.into_inner().unwrap();
     results.sort_by_key(|(at, _)| *at);
     let bound = &config.capture;
-    let (mut nominal_worst, mut window_worst) = (0.0f64, 0.0f64);
+    let (mut nominal_worst, mut window_worst, mut charge_worst) = (0.0f64, 0.0f64, 0.0f64);
     let (mut nominal_points, mut window_points) = (0, 0);
     let mut report = String::new();
     for (at, found) in &results {
@@ -564,6 +571,14 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
         let _ = writeln!(report, "{} d{} {:.7} pF nominal table {:.3} ps fresh {:.3} ps ratio {:.3} ({} runs)", cell_name, point.data, point.load_pf, point.nominal_ps, found.nominal_ps, ratio, found.runs);
         if ratio > 1.0 {
             eprintln!("miss: {}/{}/d{}/capture/{:.7} nominal width {:.3} ps where a fresh search gives {:.3} ps, {:.2} of the bound", cell_name, corner.name, point.data, point.load_pf, point.nominal_ps, found.nominal_ps, ratio);
+        }
+
+        // the least captured charge, against the charge bound of the critical charge
+        let charge = table::ratio(point.least_fc, found.least_fc, config.qcrit.bound_pct, config.qcrit.bound_fc);
+        charge_worst = charge_worst.max(charge);
+        let _ = writeln!(report, "{} d{} {:.7} pF least charge table {:.4} fC fresh {:.4} fC ratio {:.3}", cell_name, point.data, point.load_pf, point.least_fc, found.least_fc, charge);
+        if charge > 1.0 {
+            eprintln!("miss: {}/{}/d{}/capture/{:.7} least captured charge {:.4} fC where a fresh search gives {:.4} fC, {:.2} of the bound", cell_name, corner.name, point.data, point.load_pf, point.least_fc, found.least_fc, charge);
         }
         for ((ratio_k, table), fresh) in point.windows.iter().zip(&found.windows) {
             let ratio = table::ratio(*table, *fresh, bound.bound_pct, bound.bound_ps);
@@ -584,6 +599,7 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
         ("capture_worst_ratio", format!("{:.4}", nominal_worst)),
         ("capture_points", nominal_points.to_string()),
         ("capture_shortfall", expected_nominal.saturating_sub(nominal_points).to_string()),
+        ("charge_worst_ratio", format!("{:.4}", charge_worst)),
         ("window_worst_ratio", format!("{:.4}", window_worst)),
         ("window_points", window_points.to_string()),
         ("window_shortfall", expected_windows.saturating_sub(window_points).to_string()),
