@@ -31,7 +31,7 @@ fn tolerance(expected: f64) -> f64 {
 }
 
 #[test]
-#[ignore = "listed miss (feqcrit-check:window-width): at 1.8294 fF with D at 1 and twice the least charge, wov is 166.1 ps where pw_d less the nominal width is 167.2 - 123.4 = 43.8 ps; the aperture narrows as the strike drives D further past the rail"]
+#[ignore = "listed miss (feqcrit-check:window-width): at 1.8294 fF with D at 1 and twice the least charge, wov is 167.2 ps where pw_d less the nominal width is 166.1 - 121.5 = 44.6 ps; the aperture narrows as the strike drives D further past the rail"]
 fn the_window_is_the_width_less_the_nominal_width() {
     let (row, windows) = lightest();
     let window = windows.iter().find(|window| window.ratio == 2.0).unwrap();
@@ -56,35 +56,6 @@ fn the_window_grows_with_the_width_from_two_to_five_times_the_least_charge() {
     for window in &windows {
         assert!(window.wov_ps > 0.0 && window.late_ps > window.early_ps && window.wov_ps <= window.late_ps - window.early_ps + 1e-9);
     }
-}
-
-/// The first value of a timing group's table of D in the flop's Liberty cell.
-fn first_value(liberty: &str, timing_type: &str, table: &str) -> f64 {
-    let cell = &liberty[liberty.find(&format!("cell (\"{}\")", FLOP)).unwrap()..];
-    let pin = &cell[cell.find("pin (\"D\")").unwrap()..];
-    let group = &pin[pin.find(&format!("timing_type : {};", timing_type)).unwrap()..];
-    let values = &group[group.find(table).unwrap()..];
-    let values = &values[values.find("values (\"").unwrap() + 9..];
-    values[..values.find(',').unwrap()].trim().parse().unwrap()
-}
-
-#[test]
-fn the_nominal_width_beside_the_conventional_window() {
-    // A strike on D at 1 moves D down and back up: setup_rising of D falling and hold_rising of D rising,
-    // at the fastest transitions of both pins, the nearest to the bench's 20 ps clock and the strike's edge.
-    let liberty = std::fs::read_to_string("doc/samples/feqcrit_tt.lib").unwrap();
-    let setup = first_value(&liberty, "setup_rising", "fall_constraint") * 1e3;
-    let hold = first_value(&liberty, "hold_rising", "rise_constraint") * 1e3;
-    let (row, _) = lightest();
-    println!(
-        "dfxtp_1 with D at 1 at {:.4} fF: nominal minimum capturable width {:.1} ps; setup_rising {:.1} ps plus hold_rising {:.1} ps = {:.1} ps",
-        row.load_pf * 1e3,
-        row.nominal_ps,
-        setup,
-        hold,
-        setup + hold
-    );
-    assert!(row.nominal_ps > 0.0 && setup + hold > 0.0);
 }
 
 #[test]
@@ -116,4 +87,64 @@ fn d_pulse_width_and_height_match_a_second_simulation() {
     // 1 ps and 1% of the height, far inside a factor of 2 or a swapped polarity
     assert!((width - window.pw_d_ps).abs() <= 1.0, "{} ps against {} ps", width, window.pw_d_ps);
     assert!((height - window.height_v).abs() <= 0.01 * window.height_v, "{} V against {} V", height, window.height_v);
+}
+
+#[test]
+fn least_charges_and_window_edges_match_a_second_simulation() {
+    // The sample's row at the lightest load with D at 1, struck again in a deck written apart: a warm-up
+    // edge stores Q at 0, the opposite of D, as the row's previous value says, and Q is judged at the
+    // row's judging time. Every edge was bisected to 1 ps, so 2 ps past an edge lies on its side.
+    let (row, windows) = lightest();
+    assert_eq!(row.previous, "opposite");
+    let window = windows.iter().find(|window| window.ratio == 2.0).unwrap();
+    let middle = 0.5 * (row.early_ps + row.late_ps);
+    let points = [
+        (row.charge_fc, middle, true),
+        (row.uncaptured_fc, middle - 4.0, false),
+        (row.uncaptured_fc, middle, false),
+        (row.uncaptured_fc, middle + 4.0, false),
+        (window.charge_fc, window.early_ps - 2.0, false),
+        (window.charge_fc, window.early_ps + 2.0, true),
+        (window.charge_fc, window.late_ps - 2.0, true),
+        (window.charge_fc, window.late_ps + 2.0, false),
+    ];
+    let edge = 2.5e-9;
+    let ramp = 20e-12 / 0.6;
+    let words = |list: Vec<String>| list.join(" ");
+    let deck = std::fs::read_to_string("tests/cases/capture_check.sp")
+        .unwrap()
+        .replace("{{extra}}", "0")
+        .replace("{{edge}}", &format!("{:e}", edge))
+        .replace("{{clock_start}}", &format!("{:e}", edge - ramp / 2.0))
+        .replace("{{clock_end}}", &format!("{:e}", edge + ramp / 2.0))
+        .replace("{{quiet}}", "1.8e-9")
+        .replace("{{stop}}", &format!("{:e}", edge + row.judge_ps * 1e-12))
+        .replace("{{charges}}", &words(points.iter().map(|point| format!("({:e})", point.0 * 1e-15)).collect()))
+        .replace("{{offsets}}", &words(points.iter().map(|point| format!("({:e})", point.1 * 1e-12)).collect()));
+    let config = config("", &[]);
+    let mut expect = std::collections::BTreeSet::new();
+    for index in 0..points.len() {
+        for name in ["q_before", "d_before", "q_end"] {
+            expect.insert(format!("{}_{}", name, index));
+        }
+    }
+    let run = feqcrit::ngspice::Run {
+        label: "capture check".into(),
+        folder: scratch("capture-check"),
+        deck,
+        files: vec![("header.spice".into(), header(&config)), ("cell.spice".into(), format!("{}\n{}", fixture(INV), fixture(FLOP)))],
+        expect,
+    };
+    let values = run.execute().unwrap();
+    let mut wrong = Vec::new();
+    for (index, (charge, offset, expected)) in points.iter().enumerate() {
+        let value = |name: &str| values[&format!("{}_{}", name, index)];
+        assert!(value("q_before") < 0.18 && value("d_before") > 1.62, "point {}: Q {} V and D {} V before the strike", index, value("q_before"), value("d_before"));
+        let captured = value("q_end") < 0.9;
+        println!("{:.4} fC at {:.3} ps: Q ends at {:.3} V, {} (the table says {})", charge, offset, value("q_end"), if captured { "captured" } else { "not captured" }, if *expected { "captured" } else { "not captured" });
+        if captured != *expected {
+            wrong.push(index);
+        }
+    }
+    assert!(wrong.is_empty(), "points {:?} disagree with the table", wrong);
 }
