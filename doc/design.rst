@@ -409,26 +409,46 @@ edge plus four times the clock-to-Q delay that our own Liberty gives at a 20 ps 
 (1162 ps for dfxtp_1 at tt). The loads are inv_1's Y axis above the D pin's capacitance, led by the D pin
 alone (1.8294 fF for dfxtp_1). Each (cell, data value, load) is one job, one ngspice session driven over a
 pipe (``src/session.rs``): feqcrit sends ``alter`` and ``tran`` lines and reads tagged values back, so the
-search itself is Rust code (``src/set/window.rs``) that the tests drive with a capture oracle. A run
-folder holds the deck and ``search.txt``, the search's settings with a hash of its code, so a changed
-delay, ratio axis or search is run again rather than reused.
+search itself is Rust code (``src/set/window.rs`` and ``find`` in ``src/set/capture.rs``) that the tests
+drive with a capture oracle. A run folder holds the deck and ``search.txt``, the search's settings with a
+hash of its code, so a changed delay, ratio axis or search is run again rather than reused.
+
+A flop's slave keeps the previous cycle's value, and with CLK low the DC point leaves its loop at whichever
+solution ngspice finds. So every capture run of dfxtp_1 first stores Q by a warm-up edge: a clock pulse
+in series with the sampling edge's source rises at 20 ps and stays high for two clock-to-Q delays, and
+where Q is to hold the opposite of D, inv_1's input steps one clock-to-Q delay after the warm-up edge, so
+D reaches its value while the master is closed. A run with no strike measures when D is back within 10%
+of vdd for good and Q rests at the stored level, and the earliest strike comes 20 ps after that. Every
+capture run then checks there that the clock is at rest, D at its value and Q at the stored level. The
+latch is transparent before its falling edge, so Q follows D and its runs have no warm-up, as before.
 
 The sampling edge sits at a fixed time in every run and the strike moves. The edge is placed after a
 lead equal to the time D takes to come back within 10% of vdd after the largest charge of the phase, plus
-two clock-to-Q delays, and every run checks at t = 0 that the clock is at rest and D at its value. A span
-that touches the earliest strike time, or the latest one (one clock-to-Q delay after the edge), fails the
-job.
+two clock-to-Q delays, and every run checks at t = 0 that the clock is at rest. A span that touches the
+earliest strike time, or the latest one (one clock-to-Q delay after the edge), fails the job.
 
 A job first doubles the charge from C·vdd until D's pulse is wider than half a clock-to-Q delay, and
 sweeps that charge over the strike times in 64 steps; each span's edges are bisected to 1 ps. The minimum
 is then bisected on charge to 1%, each trial tracking the span from the least captured charge so far: the
 old centre first, then the old span scanned from its late edge, then both edges bisected to 1 ps. The scan
-steps 4 ps. The span opens steeply above the minimum (8 ps wide at the least charge of dfxtp_1 at
-1.8294 fF, 86 ps at 1.1 times it), so a span narrower than 4 ps lies within a fraction of the 1% charge
-bracket, and on the test's oracle a 4 ps scan finds the same minimum within its tolerance as a 1 ps scan
-(``set::window::tests::a_coarser_scan_finds_the_same_minimum_within_its_tolerance``). At 1 ps the scans
-took 363 of 559 runs of a job. The windows are found by tracking from the minimum's span, never by a
-sweep.
+steps 4 ps. The span opens steeply above the minimum, so a span narrower than 4 ps lies within a fraction
+of the 1% charge bracket, and on the test's oracle a 4 ps scan finds the same minimum within its tolerance
+as a 1 ps scan (``set::window::tests::a_coarser_scan_finds_the_same_minimum_within_its_tolerance``). The
+windows are found by tracking from the minimum's span, never by a sweep. A window holds one span, so at
+the largest ratio the job sweeps the 64 strike times once more, outside the tracked span, and fails where
+one of them is captured, naming both (``set::window::tests::a_second_span_at_the_largest_charge_fails_and_one_span_passes``).
+Before this check the job kept the widest span of its first sweep and tracked only that one, while the
+header called wov_ps the total length of the spans.
+
+The search takes Q at the opposite of D, the case that the architecture calls the worse, and then checks
+Q already at D at each load: at the least captured charge no strike within the span and 16 ps either side,
+1 ps apart, may be captured, and its window at the largest ratio, from a sweep of its own, may not be
+wider by more than two resolutions, one for each edge. Where the check fails, both are searched and the
+worse is written: the lower least captured charge with a window at the largest ratio no narrower, or the
+wider window where both charges agree within the 1% bracket. Where neither is the worse on both counts
+the job fails, since one row cannot say both. The capture table's ``previous`` column names the value
+written (``opposite``, ``same``, or ``transparent`` for the latch), and the window rows come from the same
+search (``set::capture::tests::a_worse_other_previous_value_is_searched_and_written``).
 
 The window's ratio axis is 1.1, 1.5, 2, 3 and 5 times the load's least captured charge, and the window
 is read linear in load and in ln(ratio - 1): a span opens with the logarithm of the charge above the
@@ -441,28 +461,50 @@ build's playback at 37b801f missed one third into the first interval at three po
 the bound (dfxtp_1 with D at 0 at 1.98 fF), and one pass of refinement had spent its three points
 elsewhere. Offline, on the windows that the whole build's jobs struck at 0553492, the two passes in
 ln(ratio - 1) leave every struck ratio off the axis within 0.50 of the bound, against 1.29 in ln(ratio).
-The sample's axis gains no point, and its playback's worst window is 0.19 of the bound, where ln(ratio)
-with one added point gave 0.56.
+
+The least captured charge and the nominal width are read linearly in load. After the searches on the
+load axis, a search of the least captured charge alone runs at each load interval's midpoint, and the
+midpoint joins the table, with a full search of its own, where either value misses the interpolation by
+more than half its bound (5% or 0.5 fC, and 5% or 2 ps). Two passes add three loads at most to each cell
+and data value, and the second looks only next to the loads that the first added
+(``flow::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``). A midpoint
+that still misses is printed at the end of the characterisation, and a data value whose rows miss in
+playback is listed on ``signoff/pending`` as ``feqcrit-capture:CELL/CORNER/dDATA/capture``, which leaves
+its capture rows and its windows out.
 
 The minimum capturable width at a load is D's width at vdd/2 after the least captured strike with the
-clock held at rest. It does not match the thesis's picture of a pulse that covers the setup and hold
-aperture. At 1.8294 fF with D at 1 the least captured charge is 22.64 fC, D's width 123.4 ps, and the
-conventional window, setup_rising of D falling (113.8 ps) plus hold_rising of D rising (-31.4 ps) at
-0.01 ns of our Liberty, is 82.4 ps. At twice that charge the window is 166.1 ps, where the width less the
-minimum gives 43.8 ps (``tests/capture.rs``, a listed miss). The strike drives D past ground (by 0.67 V at
-the least charge, 1.2 V at five times it), and the sampling aperture narrows as it does: the window's late
-edge moves from -118.7 ps at the least charge to -63.2 ps at 1.1 times it and -38.2 ps at twice it. From
-2 to 5 times the charge the window grows by 62.7 ps and D's width by 49.5 ps, which agrees within the
-test's tolerance of 3 ps and a quarter of the width's growth. The tables also carry D's height, since the
-thesis takes a pulse of fixed height vdd. A second simulation of the same strike in a deck written apart
-(``tests/capture.rs``) gives 167.154 ps and 2.7879 V at the sample's row of 167.196 ps and 2.7884 V.
+clock held at rest. The strike drives D past ground (by 0.6 V at the least charge of dfxtp_1 at
+1.8294 fF, 1.2 V at five times it), and the sampling aperture narrows as it does, so the window at twice
+the least charge is not D's width less the minimum width (``tests/capture.rs``, a listed miss). From 2 to
+5 times the charge the window grows by about the width's growth, within the test's tolerance of 3 ps and
+a quarter of that growth. The tables also carry D's height, since the thesis takes a pulse of fixed
+height vdd. Two decks written apart check the sample's row at the lightest load with D at 1
+(``tests/capture.rs``): one strikes D with the clock at rest and compares D's width and height at twice
+the least charge, and one stores Q by a warm-up edge of its own and strikes at the row's charges and
+times: the least captured charge at the middle of its span is captured, the greatest uncaptured charge at
+the middle and 4 ps either side is not, and at the ratio-2 window strikes 2 ps outside either edge are not
+captured and 2 ps inside are.
 
 Playback (``feqcrit playback --tables capture``) runs a fresh search one third into each load interval of
-each data value, in a deck of its own on signoff's models and netlist, and compares the nominal width,
-interpolated linearly in load, and the windows at ratios one third into each interval of the axis in
-ln(ratio - 1), interpolated in load and ln(ratio - 1), within 5% or 2 ps. It reuses the search of
-``src/set/window.rs`` and writes its own bench: the strike, the clock, the judging rule and the pulse
-measurement.
+each data value, in a deck of its own on signoff's models and netlist, with the previous value that the
+rows name (both where the two rows differ, the worse kept), and compares the least captured charge
+within 5% or 0.5 fC, the nominal width within 5% or 2 ps, both interpolated linearly in load, and the
+windows at ratios one third into each interval of the axis in ln(ratio - 1), interpolated in load and
+ln(ratio - 1), within 5% or 2 ps. It sweeps its largest window's charge outside the tracked span as the
+characterisation does. It reuses the search of ``src/set/window.rs`` and writes its own bench: the strike,
+the clock and its warm-up, the judging rule and the pulse measurement, whose run must reach its stop time
+with D crossing vdd/2 twice or not at all. The fresh bisection starts at twice the table's charge, so
+where the table's charge is captured and 0.8% below it is not, the fresh charge equals the table's and
+the figure reads 0: the charge figure resolves the 1% bracket, a fifth of the bound.
+
+The expected counts come from the written tables: each data value that the window table's ``ratio_axes``
+line names has its capture rows' load intervals, and as many windows as those intervals times the
+intervals of its axis, less exactly the data values whose windows or capture rows ``signoff/pending``
+lists. The tables' ``left_out`` lines must name exactly those, so a table written against another list
+fails the bench, and a window row deleted from the table is a shortfall
+(``playback::capture::tests::deleted_window_rows_leave_a_shortfall``). The pending guard refuses a
+``feqcrit-capture`` row that no ``left_out`` line names, unless the capture table's
+``capture_not_sampled`` line names its search as left out of the sample.
 
 Jobs and the bracket
 --------------------

@@ -8,7 +8,8 @@ those of the review of the critical-charge table's form (issue 8), rows P1 to P5
 the pulse and broadening tables (issue 3), rows L1 to L6, C1 to C5 and D1 to D5 those of the three
 reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of the masking change (issue
 15), rows 21 to 25 the architecture's third reading, rows H1 to H8 those of the review of the change for
-fault copies and clean stops (issue 16), and rows B1 to B3 faults found while building. Each names the
+fault copies and clean stops (issue 16), rows I1 to I5 those of the review of the capture session (issue 9),
+rows 31 and 32 the capture hold-out (issue 23), and rows B1 to B3 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -36,7 +37,8 @@ Findings of the architecture review
      - the 64-step strike-time sweep misses spans narrower than a step
      - high
      - search by bisection on charge with edges found to 1 ps
-     - not built yet (window and capture)
+     - ``set::window::tests::a_span_off_its_old_centre_is_found_and_followed_to_the_minimum``,
+       ``the_charge_bisection_one_trial_short_fails`` (built with issue 9)
    * - 3
      - the latch's loop picks a stored value by its Newton start
      - high
@@ -97,7 +99,8 @@ Findings of the architecture review
      - medium
      - inv_1 joins the library, extracted and characterised
      - signoff run (logic, liberty, arcs and reference judge inv_1); every qcrit deck drives the next
-       stage from the extracted inv_1. Capture is not built yet.
+       stage from the extracted inv_1, and so does every capture deck (``set::capture::job``;
+       ``tests/capture.rs``, d_pulse_width_and_height_match_a_second_simulation)
    * - 11
      - three corners tripled the CI work
      - medium
@@ -187,7 +190,8 @@ Cases of the second review of the plan (issue 6)
      - the minimum capturable width search loses a span that shrinks from its early edge
      - high
      - scan the whole previous span before calling a charge uncaptured
-     - not built yet; the rule stands in feqcrit-unbuilt:check/capturable-width-search
+     - ``set::window::tests::a_span_off_its_old_centre_is_found_and_followed_to_the_minimum``,
+       ``nothing_in_the_old_span_counts_as_not_captured`` (built with issue 9)
    * - S2
      - ss and ff tables written without any sign-off
      - high
@@ -197,7 +201,8 @@ Cases of the second review of the plan (issue 6)
      - capture runs that start 150 ps before the edge cut off the window at large loads
      - high
      - set the start from load and charge, and fail where a captured span touches it
-     - not built yet; feqcrit-unbuilt:check/capture-timing
+     - ``set::window::tests::a_span_at_either_bound_fails``; the lead follows D's recovery after the
+       largest charge of each phase (``set::capture``, built with issue 9)
    * - S4
      - the CI budget left out ss and ff and undercounted the search
      - medium
@@ -772,3 +777,45 @@ test drives the same search with an oracle.
      - ``session::tests`` (14 tests against ngspice, among them ``a_failed_meas_fails_the_batch``,
        ``an_aborted_transient_fails_the_batch``, ``values_keep_their_digits``,
        ``ngspice_quitting_mid_batch_ends_the_batch``)
+
+Findings of the capture hold-out (issue 23)
+-------------------------------------------
+
+Rows 31 and 32 of the architecture's review came from decks written apart that replayed the whole build's
+capture and window tables at unseen points. Issue 23 built their fixes with the other capture gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 31
+     - dfxtp_1 with D at 1 at 2.33 fF: the rows were reproduced only with Q starting at the opposite of D,
+       where the DC point with CLK low happened to leave the slave; a flop that already holds D needs 2 to
+       9% more charge, and no header said which was measured
+     - high
+     - every flop capture run first stores Q at the opposite of D by a warm-up edge, and D moves to its
+       value after it; at each load the search checks Q already at D (not captured at the least charge
+       within the span and 16 ps either side, no wider window at the largest ratio), searches that value
+       too where the check fails and writes the worse; a ``previous`` column names what was written
+     - ``set::capture::tests::a_worse_other_previous_value_is_searched_and_written``,
+       ``the_other_previous_value_just_past_the_margin_is_not_captured``; ``tests/capture.rs``
+       (least_charges_and_window_edges_match_a_second_simulation, whose deck stores Q by a warm-up edge
+       of its own); ``make lib SAMPLE=ci`` and the whole build, where each search prints the other value's
+       check (design.rst, Runs of issue 23)
+   * - 32
+     - the latch with D at 1 between 8.38 and 21.43 fF: its least captured charge dips to about 62 fC,
+       where the rows read linearly give about 70 fC, 2.59 of the charge bound, and playback compared
+       only widths and windows
+     - high
+     - playback replays charge_fc one third into each load interval against the charge bound (5% or
+       0.5 fC) in a spec row of its own, and refinement searches each load interval's midpoint for its least
+       charge and nominal width and adds the load where either misses by more than half its bound, three
+       loads at most over two passes
+     - spec row ``charge_ratio_dfxtp_1``;
+       ``flow::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``;
+       the whole build's capture bench of the latch (design.rst, Runs of issue 23)

@@ -40,7 +40,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 | feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
 | feqcrit_tt.broadening.csv | broadening factor for each case and load |
 | feqcrit_tt.window.csv | window of vulnerability of the latch and dfxtp_1 for each data value, load and charge, in multiples of the load's least captured charge, with D's pulse width and height |
-| feqcrit_tt.capture.csv | nominal minimum capturable width for each data value and load, with its least captured charge |
+| feqcrit_tt.capture.csv | nominal minimum capturable width for each data value and load, with its least captured charge and what Q held before the sampling edge (`previous`) |
 
 A strike is an EXP current source between ground and the node: a positive strike drives current into
 the node and a negative one draws it out. It upsets the cell when the output moves toward the other rail by
@@ -89,6 +89,17 @@ stage's width lies between 0 and the widest pw_next_ps of the four corners.
 The broadening factor is the widest pulse behind the next stage over the widest at the output, over the
 load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 
+The capture tables come from one search a cell, data value and load: inv_1 holds D, a strike on D flips
+it, and Q is judged well after the sampling edge. Before every capture run a warm-up edge stores Q at the
+opposite of D in dfxtp_1; the search then checks Q already at D, and searches that case too and writes
+the worse where the check fails, as the `previous` column says. The latch is transparent before its edge
+and has no previous value. A window is one span of strike times, and a sweep at the largest ratio fails
+the job where it captures a strike outside that span. The least captured charge and the nominal width
+are read linearly in load; a search at each load interval's midpoint adds the load where either misses
+by more than half its bound. A row of signoff/pending keyed
+`feqcrit-capture:CELL/CORNER/dDATA/window` leaves that data value's windows out of the window table, and
+one keyed `.../capture` its capture rows and windows; each table's `left_out` line names them.
+
 ## Commands
 
 | command | what it does |
@@ -96,7 +107,7 @@ load's strikes up to `largest_ratio`; above 1 the next stage widens the pulse.
 | `feqcrit characterize feqcrit.toml --corner tt [--jobs N] [--cells A,B] [--sample NAME] [--no-constraints] [--tables all\|qcrit]` | plans, runs and collects every job, then writes the Liberty and the sidecar; `--cells` (`make lib CELLS=A,B`) builds only those cells and the next stage, `--sample` (`SAMPLE=`) only the cases of a `[[sample]]` for the cells it names, `--no-constraints` (`NO_CONSTRAINTS=1`) leaves the setup, hold and pulse width of the latch and the flip-flop out of the Liberty, and `--tables qcrit` (`TABLES=qcrit`) writes the Liberty's delays and slews and the critical-charge table alone, with no constraints, pulse, broadening, window or capture tables (it removes those tables of an earlier build from the output folder, since they no longer match) |
 | `feqcrit characterize feqcrit.toml --corner tt --plan` | writes the run folders that are not done and lists them in build/runs/tt/plan.txt |
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
-| `feqcrit playback feqcrit.toml --cell CELL [--tables qcrit\|pulse\|capture]` | a signoff [[bench]] command: replays the written critical-charge table (`qcrit`, reading the Liberty and that table), or the pulse and broadening tables (`pulse`, which bisects afresh the critical charges that anchor its strikes), or both (the default), at points they never held; `capture` replays a latch's or flop's window and capture tables with a fresh search one third into each load interval |
+| `feqcrit playback feqcrit.toml --cell CELL [--tables qcrit\|pulse\|capture]` | a signoff [[bench]] command: replays the written critical-charge table (`qcrit`, reading the Liberty and that table), or the pulse and broadening tables (`pulse`, which bisects afresh the critical charges that anchor its strikes), or both (the default), at points they never held; `capture` replays a latch's or flop's least captured charge, nominal width and windows with a fresh search one third into each load interval |
 | `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
 | `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
 | `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if a row holds a signoff check of a configuration open, unless its reason starts with `tool:` or it leaves a cell or corner out of the Liberty (`feqcrit:liberty:CELL/CORNER/present`, `feqcrit:liberty:CORNER/present`) |
