@@ -347,10 +347,11 @@ impl Fresh {
             if (values["clock_zero"] - rest).abs() > BAND * vdd {
                 return fail(format!("a playback warm-up run starts with the clock at {} V", values["clock_zero"]));
             }
-            if (values["data_end"] - self.rail()).abs() <= BAND * vdd && (values["out_end"] - self.held(previous)).abs() <= BAND * vdd {
+            // D within half the band here leaves it inside the band at every capture run's check
+            if (values["data_end"] - self.rail()).abs() <= 0.5 * BAND * vdd && (values["out_end"] - self.held(previous)).abs() <= BAND * vdd {
                 let mut settled = low;
                 if previous == Previous::Opposite {
-                    let (level, back) = if self.setting.data { ((1.0 - BAND) * vdd, "rise") } else { (BAND * vdd, "fall") };
+                    let (level, back) = if self.setting.data { ((1.0 - 0.5 * BAND) * vdd, "rise") } else { (0.5 * BAND * vdd, "fall") };
                     let line = format!("meas tran data_in_band when v({})={:e} {}=LAST", self.setting.data_net, level, back);
                     settled = settled.max(self.session.batch(&[line], &["data_in_band"])?["data_in_band"]);
                 }

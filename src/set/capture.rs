@@ -575,11 +575,13 @@ impl Rig for Capture<'_> {
             let values = self.session.batch(&lines, &["clock_start", "d_last", "q_last", "t_last"])?;
             check_stop(values["t_last"], stop)?;
             check_start(values["clock_start"], inactive, vdd)?;
+            // D settles to half the band, so that every capture run finds it inside the band before the
+            // earliest strike with room to spare
             let (d_last, q_last) = (values["d_last"], values["q_last"]);
-            if (d_last - search.quiet()).abs() <= BAND * vdd && (q_last - held).abs() <= BAND * vdd {
+            if (d_last - search.quiet()).abs() <= 0.5 * BAND * vdd && (q_last - held).abs() <= BAND * vdd {
                 let mut quiet = self.clock_low();
                 if previous == Previous::Opposite {
-                    let (level, back) = if search.data { ((1.0 - BAND) * vdd, "rise") } else { (BAND * vdd, "fall") };
+                    let (level, back) = if search.data { ((1.0 - 0.5 * BAND) * vdd, "rise") } else { (0.5 * BAND * vdd, "fall") };
                     let line = format!("meas tran d_settled when v({})={:e} {}=LAST", search.data_net, level, back);
                     quiet = quiet.max(self.session.batch(&[line], &["d_settled"])?["d_settled"]);
                 }
@@ -589,12 +591,14 @@ impl Rig for Capture<'_> {
             if reruns == PULSE_RERUNS {
                 return fail(format!(
                     "after the warm-up edge that stores the {} value, D is at {:.3} V and Q at {:.3} V at {:e} s, {} stop-time doublings, \
-                     where they should rest at {} V and {} V",
+                     where they should rest within {} and {} of vdd of {} V and {} V",
                     previous.name(),
                     d_last,
                     q_last,
                     stop,
                     PULSE_RERUNS,
+                    0.5 * BAND,
+                    BAND,
                     search.quiet(),
                     held
                 ));
