@@ -746,6 +746,97 @@ The latch with D at 1 needs a wide pulse on D (about 285 ps at every load up to 
 grows only with the logarithm of the charge, so at the least load it takes 425 fC, where 8.4 fF of slower
 recovery needs 83 fC. Its least captured charge therefore falls with load before it rises.
 
+Runs of issue 23
+----------------
+
+The whole build before the issue (``feqcrit characterize`` of every case at b90b108, 6 jobs, run
+2026-12-21) took 65:47 and 17,353 core-seconds of user time, on a machine whose other 2 cores were
+busy for part of it. The build after it reused every run folder of that build but the capture searches
+(whose code hash changed) and ran the capture stage with its load refinement in 68:31 on 5 jobs and 6
+cores, 16,922 core-seconds, with CI on the other 2 cores. The Liberty and the critical-charge, pulse and
+broadening tables of the two builds are bit-equal.
+
+Every search of dfxtp_1 found the other previous value, Q already at D, no worse: never captured at the
+least captured charge within the span and 16 ps either side, and its window at the largest ratio 19 to
+34 ps narrower, so every row is written as ``opposite`` and no load searched both. With D at 0 the least
+captured charges and nominal widths are bit-equal to the rows before, whose DC point had left Q at the
+opposite of D. With D at 1 the warm-up moves the light loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - dfxtp_1, D at 1
+     - least captured charge before, after
+     - nominal width before, after
+   * - 1.8294 fF
+     - 22.64, 22.23 fC (-1.8%)
+     - 123.4, 121.5 ps
+   * - 2.2766 fF
+     - 23.31, 23.05 fC (-1.1%)
+     - 128.7, 127.1 ps
+   * - 3.2737 fF
+     - 25.41, 25.04 fC (-1.4%)
+     - 141.1, 138.6 ps
+   * - 5.8253 fF
+     - 30.31, 29.98 fC (-1.1%)
+     - 166.1, 163.7 ps
+   * - 8.3768 fF
+     - 34.87, 34.63 fC (-0.7%)
+     - 186.7, 185.0 ps
+   * - 21.43, 54.85 and 140.3 fF
+     - unchanged
+     - unchanged
+
+The latch's rows are bit-equal to those before, since its runs have no warm-up. The load midpoints
+added 14.91 and 97.60 fF to the latch with D at 0, and 4.55, 7.10 and 14.91 fF to the latch with D at 1,
+where the least captured charge falls from 424.9 fC at the D pin alone to 83.4 fC at 8.38 fF and then
+dips to about 56 fC before it rises to 66.3 fC at 21.43 fF. With the three points spent, the midpoint at
+11.64 fF still missed: 70.63 fC read linearly against 55.99 fC searched, 5.23 of the charge bound. Those
+rows are listed on ``signoff/pending`` as ``feqcrit-capture:sky130_fd_sc_hd__lpflow_inputisolatch_1/tt/d1/capture``
+and left out with their windows. No midpoint of dfxtp_1 missed by half a bound.
+
+``signoff sim`` of the capture benches of both cells on that build, from a configuration of the same
+benches with a longer time-out (not committed, since ``signoff/feqcrit.toml`` judges the sample ``ci``
+and the latch's capture bench waits for the release configuration), gave on cores 2 to 7:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - nominal width (points)
+     - least captured charge
+     - windows (points)
+     - time
+   * - dfxtp_1
+     - 0.379 (14)
+     - 0.155
+     - 0.739 (98)
+     - 20:51, 3,526 core-seconds
+   * - lpflow_inputisolatch_1, D at 0 (D at 1 listed)
+     - 0.314 (9)
+     - 0.155
+     - 0.549 (63)
+     - 7:55, 1,006 core-seconds
+
+At 63801c7, before the issue, the same benches gave 0.561 and 0.741 for dfxtp_1 and 0.353 and 0.68
+(D at 0) for the latch, and compared no least captured charge.
+
+``signoff run signoff/feqcrit.toml --only spec -j 6`` on the same build (cores 2 to 7, 37:44) passed every
+critical-charge, pulse, broadening and timed-path row with the figures of b90b108's whole build (worst
+ratios 0.746 for the critical charge and 0.995 for the widths, 1.02% for the broadening factor), and
+failed the capture rows of dfxtp_1 because playback_capture_dfxtp_1 had not finished after signoff's
+30 minutes beside the other thirteen benches, as at b90b108. The faster capture playback of issue 25
+is meant to end it.
+
+``.ci/run`` on a clean clone of 4213ce1 ended in SIGNOFF PASS after 4362 s and 7,985 core-seconds of
+user time, while the whole build's capture stage and its playback ran on the other 6 cores, so its times
+are those of a loaded machine (the spec check 1011 s and the faults 663 s, against 672 and 459 s alone on
+b90b108). Its capture searches of dfxtp_1 with D at 1 took 300 and 309 s at 1.8294 and 2.2766 fF, and
+the midpoint's search of the least charge alone 130 s. A capture run with the warm-up costs about 1.4
+times one without (20 runs at one strike time, 8.73 against 6.15 s of ngspice), and a search makes about
+680 runs where it made about 500, of which about 125 check the other previous value and 51 sweep for a
+second span.
+
 The whole build's playback
 --------------------------
 
