@@ -33,6 +33,17 @@ Flow of one corner
 
 A stage with nothing to simulate writes no folder.
 
+Each stage is a module of ``src/stage/`` with one shape: a ``Step`` plans its jobs from what the stages
+before it wrote, ``stage::run`` runs them through the job pool and hands each step its values back, and
+the module's ``run`` refines where its rule says and plans again. ``flow::characterize`` is the list of
+stages in order: ``probe``, then ``liberty`` with ``constraints`` beside its first pass, ``masking`` and
+``charge::on_axis`` in each pass, ``liberty::refine``, then ``charge``, ``pulses`` and ``capture``, and
+``tables`` writes the files. The Liberty's passes and the critical charge's on the sidecar axis stay one
+loop, because a linear case's charge that misses at a Liberty midpoint adds that load to the grid. Steps
+that run in one call share the pool, so the constraints' long jobs fill the cores beside the first
+pass's arcs. ``src/set/state.rs`` holds what the probe finds of a state and the masking test's forced
+levels, below ``set::probe`` and ``set::strike``, which both read them.
+
 A run's deck, netlist and model header are hashed, and a folder whose ``result.txt`` carries that hash
 is read back instead of run. The second line of ``result.txt`` holds a hash of the value lines below it,
 so a result that was edited after its run, even to a value that still parses, is run again. A result
@@ -467,7 +478,7 @@ load axis, a search of the least captured charge alone runs at each load interva
 midpoint joins the table, with a full search of its own, where either value misses the interpolation by
 more than half its bound (5% or 0.5 fC, and 5% or 2 ps). Two passes add three loads at most to each cell
 and data value, and the second looks only next to the loads that the first added
-(``flow::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``). A midpoint
+(``stage::capture::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``). A midpoint
 that still misses is printed at the end of the characterisation, and a data value whose rows miss in
 playback is listed on ``signoff/pending`` as ``feqcrit-capture:CELL/CORNER/dDATA/capture``, which leaves
 its capture rows and its windows out.

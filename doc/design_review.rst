@@ -592,7 +592,7 @@ issue's.
        on inv_1 (!A, Y, negative) at 2.43 fF from the axes alone
      - medium
      - both widest pulses come from the same strikes of the r axis
-     - the factor today takes both from the same strikes (``flow::pulse_tables``); the s axis and the
+     - the factor today takes both from the same strikes (``stage::pulses::tables``); the s axis and the
        test with pw_next equal to pw_out come with issue 17
    * - 23
      - the pass charge can lie below the critical charge (inv_1 (A, Y, positive) at 140.3 fF), so a
@@ -702,7 +702,7 @@ values, the configuration's cell checks and plain miss lines.
      - each folder is made, and a probe file written and removed in it, before the first run; the test
        uses a path below a regular file, which fails for root too
      - ``runs::an_unwritable_folder_fails_before_any_run``,
-       ``flow::tests::a_table_that_cannot_be_written_names_its_path``
+       ``stage::tables::tests::a_table_that_cannot_be_written_names_its_path``
    * - H8
      - a miss line without the corner or the ratio cannot be matched to a pending key, and a cell judged
        unknown for a missing netlist would mislead before ``signoff extract``
@@ -817,5 +817,5 @@ capture and window tables at unseen points. Issue 23 built their fixes with the 
        charge and nominal width and adds the load where either misses by more than half its bound, three
        loads at most over two passes
      - spec row ``charge_ratio_dfxtp_1``;
-       ``flow::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``;
+       ``stage::capture::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``;
        the whole build's capture bench of the latch (design.rst, Runs of issue 23)

@@ -16,5 +16,6 @@ pub mod playback;
 pub mod session;
 pub mod set;
 pub mod sidecar;
+pub mod stage;
 pub mod stop;
 pub mod table;

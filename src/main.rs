@@ -70,8 +70,8 @@ fn run(arguments: &[String]) -> Result<()> {
         "characterize" => {
             let parsed = parse(rest, &["--corner", "--jobs", "--cells", "--sample", "--tables"], &["--plan", "--no-constraints"])?;
             let tables = match parsed.value("--tables") {
-                Some(text) => feqcrit::flow::Tables::parse(&text)?,
-                None => feqcrit::flow::Tables::All,
+                Some(text) => feqcrit::stage::tables::Tables::parse(&text)?,
+                None => feqcrit::stage::tables::Tables::All,
             };
             let config = parsed.one_word("configuration")?;
             let Some(corner) = parsed.value("--corner") else {

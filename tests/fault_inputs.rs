@@ -4,7 +4,7 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use feqcrit::flow::Tables;
+use feqcrit::stage::tables::Tables;
 use feqcrit::playback::{self, Part};
 
 /// The words of a command, with its `NAME=VALUE` settings apart and `--option value` pairs kept in order.

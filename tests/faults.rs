@@ -8,5 +8,5 @@ fn polarity_swapped_exchanges_once_at_each_load() {
     let tree = patched_copy("polarity_swapped", "tests/faults/polarity_swapped.patch");
 
     // the check goes into the patched module, where the exchange is visible
-    check_in_copy(&tree, "src/flow.rs", "tests/cases/polarity_exchange.rs", "exchange_check", &[]);
+    check_in_copy(&tree, "src/stage/tables.rs", "tests/cases/polarity_exchange.rs", "exchange_check", &[]);
 }

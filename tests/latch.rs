@@ -6,7 +6,8 @@ use common::*;
 
 use std::collections::BTreeMap;
 
-use feqcrit::set::probe::{self, StateFacts};
+use feqcrit::set::probe;
+use feqcrit::set::state::StateFacts;
 use feqcrit::set::pulse;
 use feqcrit::set::qcrit::{self, Request};
 

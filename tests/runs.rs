@@ -108,7 +108,7 @@ fn fault_patches_apply_and_say_what_they_are() {
 fn a_cell_that_the_configuration_lacks_is_refused() {
     let mode = feqcrit::jobs::Mode::Run(1);
     let cells = ["sky130_fd_sc_hd__nocell_1".to_string()];
-    let error = feqcrit::flow::characterize(std::path::Path::new("feqcrit.toml"), "tt", &mode, Some(&cells), None, true, feqcrit::flow::Tables::All).unwrap_err().to_string();
+    let error = feqcrit::flow::characterize(std::path::Path::new("feqcrit.toml"), "tt", &mode, Some(&cells), None, true, feqcrit::stage::tables::Tables::All).unwrap_err().to_string();
     assert!(error.contains("nocell_1 is not in the configuration"), "{}", error);
 }
 
@@ -137,7 +137,7 @@ fn an_unwritable_folder_fails_before_any_run() {
             let to = format!("{} = \"{}\"", setting, place.display());
             let config = config_file(&folder, &[(from.as_str(), to.as_str())], "");
             for mode in [feqcrit::jobs::Mode::Plan(folder.join("plan.txt")), feqcrit::jobs::Mode::Run(1)] {
-                let error = feqcrit::flow::characterize(&config, "tt", &mode, Some(&cells), None, true, feqcrit::flow::Tables::All).unwrap_err().to_string();
+                let error = feqcrit::flow::characterize(&config, "tt", &mode, Some(&cells), None, true, feqcrit::stage::tables::Tables::All).unwrap_err().to_string();
                 assert!(error.contains(&place.join("tt").display().to_string()), "{}", error);
                 assert!(error.contains(&format!("library.{}", setting)), "{}", error);
                 assert_eq!(count_files(&folder, ngspice::DECK), 0, "{:?} wrote a deck before failing", mode);
@@ -153,7 +153,7 @@ fn a_name_that_is_no_kit_cell_is_refused() {
     let extra = "\n[[cell]]\nname = \"sky130_fd_sc_hd__inv_9\"\nfunction = { Y = \"!A\" }\n";
     let config = config_file(&folder, &[], extra);
     let mode = feqcrit::jobs::Mode::Plan(folder.join("plan.txt"));
-    let error = feqcrit::flow::characterize(&config, "tt", &mode, None, None, true, feqcrit::flow::Tables::All).unwrap_err().to_string();
+    let error = feqcrit::flow::characterize(&config, "tt", &mode, None, None, true, feqcrit::stage::tables::Tables::All).unwrap_err().to_string();
     assert!(error.contains("sky130_fd_sc_hd__inv_9 is not a cell of the kit sky130hd (no MACRO sky130_fd_sc_hd__inv_9 in "), "{}", error);
     assert!(!error.contains("signoff extract"), "{}", error);
 }

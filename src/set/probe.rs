@@ -6,25 +6,7 @@ use crate::config::Corner;
 use crate::error::{fail, Result};
 use crate::deck::{self, fields, number};
 use crate::ngspice::{get, Run, Values};
-use crate::set::strike::forced_level;
-
-/// DC facts of one input state: output levels, and for each candidate node its level, its own capacitance
-/// and the outputs with the node forced past either rail.
-#[derive(Debug, Clone)]
-pub struct StateFacts {
-    pub inputs: Vec<(String, bool)>,
-    pub outputs: BTreeMap<String, f64>,
-    pub nodes: Vec<NodeFacts>,
-}
-
-#[derive(Debug, Clone)]
-pub struct NodeFacts {
-    pub node: String,
-    pub level: f64,
-    pub capacitance: f64,
-    /// outputs with the node forced to 0 V and to vdd
-    pub forced: [BTreeMap<String, f64>; 2],
-}
+use crate::set::state::{forced_level, NodeFacts, StateFacts};
 
 /// The renamed copy of a cell with its inner candidate nodes as last ports, and the top-level net of every node.
 pub struct StrikeCopy {

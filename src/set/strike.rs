@@ -3,7 +3,7 @@ use crate::config::Strike;
 use crate::error::{fail, Result};
 use crate::deck::number;
 use crate::netlist::Diffusion;
-use crate::set::probe::StateFacts;
+use crate::set::state::{forced_level, StateFacts};
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum Polarity {
@@ -34,15 +34,6 @@ impl Polarity {
             Polarity::Negative => -1,
         }
     }
-}
-
-/// How far past a rail the masking test forces a node: a strike drives a node beyond the rail until its
-/// junction clamps, and there a device that is off at the rail can conduct.
-pub const CLAMP_V: f64 = 0.7;
-
-/// The level that the masking test forces a node to: below ground (index 0) or above vdd (index 1).
-pub fn forced_level(rail: usize, vdd: f64) -> f64 {
-    if rail == 0 { -CLAMP_V } else { vdd + CLAMP_V }
 }
 
 /// One (state, node, polarity) of a cell.

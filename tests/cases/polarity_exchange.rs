@@ -1,6 +1,8 @@
 #[cfg(test)]
 mod exchange_check {
     use super::*;
+    use crate::sidecar::{Qcrit, QcritRow};
+    use crate::table::Interpolation;
 
     fn row(when: &str, node: &str, polarity: &str, load_pf: f64, charge: f64) -> QcritRow {
         QcritRow {

@@ -7,7 +7,8 @@ use feqcrit::cell::Cell;
 use feqcrit::config::Config;
 use feqcrit::liberty::{self, Pins};
 use feqcrit::netlist::Subckt;
-use feqcrit::set::probe::{self, StateFacts};
+use feqcrit::set::probe;
+use feqcrit::set::state::StateFacts;
 use feqcrit::set::qcrit::{self, Found, Request};
 use feqcrit::set::strike::{self, Case};
 

@@ -127,7 +127,7 @@ run folder a path under `paths/` of its signoff folder.
 
 | path | contents |
 |---|---|
-| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, session, jobs, set (probe, strike, qcrit, pulse, window, capture), table, liberty, constraint, sidecar, playback (replay, capture), mapping, paths, pending, stop, flow |
+| src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, session, jobs, set (benches and searches: state, probe, strike, qcrit, pulse, window, capture), stage (one module a stage: probe, liberty, constraints, masking, charge, pulses, capture, and tables, which writes the files), table, liberty, constraint, sidecar, playback (replay, capture), mapping, paths, pending, stop, flow (the stages in order) |
 | decks/ | SPICE deck templates with their .control loops; capture.sp has none, since feqcrit drives its session over a pipe |
 | synth/ | iso_parity.v and the Yosys script map.tcl, which maps it onto the Liberty with `abc -liberty` |
 | sta/ | paths.tcl, the OpenSTA script of the timed-path bench |
