@@ -848,6 +848,14 @@ times one without (20 runs at one strike time, 8.73 against 6.15 s of ngspice), 
 680 runs where it made about 500, of which about 125 check the other previous value and 51 sweep for a
 second span.
 
+CI's core-seconds before and after the issue, from ``.ci/run`` on clean clones of b90b108 and 0c0ab93
+started together on this machine (2026-12-21, cores 0 and 1 and cores 2 and 3, with an empty HOME, while
+``cargo test`` of issue 24 ran on cores 4 to 7 for part of the time): before, SIGNOFF PASS in 3332 s with
+6,207 core-seconds of user time; after, SIGNOFF PASS in 3682 s with 6,727, so the issue adds about 520
+core-seconds (8%). Most of it is the sample's capture stage: the two searches of dfxtp_1 took 116 s each
+before and 238 and 255 s after, and the midpoint's search 94 s more; the spec check took 839 and 878 s and
+the faults 538 and 550 s. The landing's CI of 0c0ab93 passed in 2364 s.
+
 The whole build's playback
 --------------------------
 
