@@ -856,6 +856,28 @@ core-seconds (8%). Most of it is the sample's capture stage: the two searches of
 before and 238 and 255 s after, and the midpoint's search 94 s more; the spec check took 839 and 878 s and
 the faults 538 and 550 s. The landing's CI of 0c0ab93 passed in 2364 s.
 
+Runs of issue 24
+----------------
+
+``characterize`` went from 439 lines at 0c0ab93 to 62 (``src/flow.rs``, 106 lines in all), with one module
+a stage under ``src/stage/`` (lines without tests): ``mod.rs`` 234 (the build's context, the work of each
+cell, ``Step`` and ``run``, and the axes and stop times that the strike stages share), ``probe.rs`` 103,
+``liberty.rs`` 179, ``constraints.rs`` 53, ``masking.rs`` 66, ``charge.rs`` 276, ``pulses.rs`` 297,
+``capture.rs`` 335 and ``tables.rs`` 241. ``src/set/state.rs`` (31 lines) takes ``StateFacts``,
+``NodeFacts`` and the forced levels from ``set::probe`` and ``set::strike``, which no longer import each
+other. The ``polarity_swapped`` patch now plants its exchange in ``src/stage/tables.rs``.
+
+Two runs show the stages write what ``characterize`` wrote before, with ``ngspice`` off the PATH so that a
+run folder that could not be read back would have failed the build (2026-12-21, at 18d47c2):
+
+* ``feqcrit characterize feqcrit.toml --corner tt --sample ci`` (``make lib SAMPLE=ci``) over the run
+  folders of the clean clone of 0c0ab93 that ran ``.ci/run``: 0.37 s, nothing simulated, the Liberty and
+  the critical-charge, broadening, window and capture tables byte-equal to ``doc/samples/`` and all six
+  files and the report on stderr equal to that clone's.
+* ``feqcrit characterize feqcrit.toml --corner tt`` over the run folders of the whole build of issue 23:
+  2.2 s, nothing simulated, all six files and the report equal to what the binary of 0c0ab93 wrote over the
+  same folders.
+
 The whole build's playback
 --------------------------
 
