@@ -504,9 +504,20 @@ windows at ratios one third into each interval of the axis in ln(ratio - 1), int
 ln(ratio - 1), within 5% or 2 ps. It sweeps its largest window's charge outside the tracked span as the
 characterisation does. It reuses the search of ``src/set/window.rs`` and writes its own bench: the strike,
 the clock and its warm-up, the judging rule and the pulse measurement, whose run must reach its stop time
-with D crossing vdd/2 twice or not at all. The fresh bisection starts at twice the table's charge, so
-where the table's charge is captured and 0.8% below it is not, the fresh charge equals the table's and
-the figure reads 0: the charge figure resolves the 1% bracket, a fifth of the bound.
+with D crossing vdd/2 twice or not at all. The fresh least charge starts from the table's, interpolated
+with its span (``early_ps`` and ``late_ps``) one third into the interval: the top of the bracket, 2.5%
+(half the charge bound) above the table's charge, is tracked from that span, and the bottom, 2.5% below,
+from the top's span, both run; an end that the table puts on the wrong side is widened by doubling its
+distance from the table's charge until it is right, and the bracket is then bisected to 1% as before
+(``window::minimum_near``). A table whose span lies where nothing is captured widens the top until the
+charge steps run out and fails. Before issue 25 the search swept every strike time at twice the table's
+charge and halved down from there: on the test's oracle (``set::window::tests::a_search_from_the_known_least_charge_agrees_with_the_cold_search_in_fewer_runs``)
+the new start takes 51 runs where the sweep and halvings took 140, for the same charge within 1%, and on
+the sample's point between its two loads with D at 1 (``capture_folders::playback_replays_a_least_charge_between_the_sample_rows``,
+16 sweep steps) 85 runs and 25 s where the old search took 103 runs and 33 s. The old start also
+returned the table's charge wherever 0.8% below it was not captured, so its charge figure read 0 or
+about 0.15; the new bracket lies across the table's charge, and the figure resolves the 1% bracket, a
+fifth of the bound. Each point prints a line as its search ends.
 
 The expected counts come from the written tables: each data value that the window table's ``ratio_axes``
 line names has its capture rows' load intervals, and as many windows as those intervals times the

@@ -552,7 +552,13 @@ fn playback_capture(config_path: &Path, cell_name: &str, corner_name: &str) -> R
                 }
                 let folder = env.folder.join(format!("p{}", at));
                 let found = capture::search(&env, &config, &cell, &driver, (&data_pin, &clock_pin, output), rising, flop, d_pin_pf, &nominal.header, point, &folder);
-                results.lock().unwrap().push((at, found));
+                let outcome = match &found {
+                    Ok(found) => format!("least charge {:.4} fC, nominal width {:.3} ps, {} runs", found.least_fc, found.nominal_ps, found.runs),
+                    Err(error) => format!("failed: {}", error),
+                };
+                let mut done = results.lock().unwrap();
+                done.push((at, found));
+                eprintln!("  {}/{} searched: {} d{} {:.7} pF, {}", done.len(), points.len(), cell_name, point.data, point.load_pf, outcome);
             });
         }
     });

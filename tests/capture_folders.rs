@@ -106,6 +106,7 @@ fn playback_replays_a_least_charge_between_the_sample_rows() {
         data: 1,
         load_pf: low.load_pf + (high.load_pf - low.load_pf) * share,
         least_fc: low.charge_fc + (high.charge_fc - low.charge_fc) * share,
+        least_span_ps: (low.early_ps + (high.early_ps - low.early_ps) * share, low.late_ps + (high.late_ps - low.late_ps) * share),
         nominal_ps: low.nominal_ps + (high.nominal_ps - low.nominal_ps) * share,
         judge_ps: low.judge_ps,
         windows: Vec::new(),

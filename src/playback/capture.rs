@@ -26,6 +26,8 @@ pub struct Point {
     pub load_pf: f64,
     /// fC, ps and V interpolated linearly in load
     pub least_fc: f64,
+    /// ps from the sampling edge: the span at the least captured charge, interpolated as the charge is
+    pub least_span_ps: (f64, f64),
     pub nominal_ps: f64,
     pub judge_ps: f64,
     /// ratios between the table's, each with the window interpolated in load and ln(ratio - 1)
@@ -98,6 +100,7 @@ pub fn plan(cell: &str, capture: &[CaptureRow], windows: &[WindowRow], excused: 
                 data,
                 load_pf,
                 least_fc: between(first.charge_fc, second.charge_fc, share),
+                least_span_ps: (between(first.early_ps, second.early_ps, share), between(first.late_ps, second.late_ps, share)),
                 nominal_ps: between(first.nominal_ps, second.nominal_ps, share),
                 judge_ps: first.judge_ps,
                 windows: between_ratios,
@@ -528,20 +531,20 @@ pub struct Found {
 }
 
 /// One fresh search with one previous value.
-fn search_with(fresh: &mut Fresh, point: &Point, previous: Previous, limits: &Limits) -> Result<Found> {
+fn search_with(fresh: &mut Fresh, point: &Point, previous: Previous, spread: f64, limits: &Limits) -> Result<Found> {
     fresh.hold(previous)?;
     let start = fresh.runs;
 
-    // sweep at twice the interpolated least charge, with room before the edge for every charge struck
+    // the least charge from the table's, both ends of its bracket run and widened where the table is
+    // wrong, with room before the edge for every charge struck
     let hint = point.least_fc * 1e-15;
     let largest = point.windows.iter().map(|(ratio, _)| *ratio).fold(2.0, f64::max) * hint * 1.5;
     fresh.reach(largest)?;
     let bounds = fresh.bounds();
-    let spans = window::sweep(fresh, 2.0 * hint, &bounds, limits)?;
-    let Some(widest) = spans.iter().max_by(|a, b| a.width().total_cmp(&b.width())).copied() else {
-        return fail(format!("no strike of twice the table's least charge, {:e} C, was captured at {} pF", 2.0 * hint, point.load_pf));
-    };
-    let least = window::minimum(fresh, 2.0 * hint, &widest, &bounds, limits)?;
+    let (early, late) = point.least_span_ps;
+    let span = Span { early: (early * 1e-12).max(bounds.first), late: (late * 1e-12).min(bounds.last) };
+    let least = window::minimum_near(fresh, hint, &span, spread, &bounds, limits)
+        .map_err(|error| Error(format!("from the table's least charge {:e} C and span {} to {} ps: {}", hint, early, late, error)))?;
     let (width, _) = fresh.pulse(least.charge)?;
     let charges: Vec<f64> = point.windows.iter().map(|(ratio, _)| ratio * least.charge).collect();
     if charges.iter().any(|charge| *charge > largest) {
@@ -604,11 +607,13 @@ pub fn search(
     let session = Session::start(folder, &text, &[])?;
     let mut fresh = Fresh { session, setting, lead: 0.0, runs: 0, previous: Previous::Transparent, settled: 0.0 };
     let limits = Limits::of(&config.capture);
+    // half the charge bound either side of the table's least charge
+    let spread = config.qcrit.bound_pct / 200.0;
 
     // the table's previous value, or the worse of the two where its rows differ
     let mut best: Option<Found> = None;
     for previous in &point.previous {
-        let found = search_with(&mut fresh, point, *previous, &limits)?;
+        let found = search_with(&mut fresh, point, *previous, spread, &limits)?;
         if best.as_ref().is_none_or(|known| found.least_fc < known.least_fc) {
             best = Some(found);
         }

@@ -327,7 +327,7 @@ pub fn minimum(bench: &mut dyn Bench, top: f64, span: &Span, bounds: &Bounds, li
     let mut trials = 0;
 
     // halve down to an uncaptured charge
-    let mut bottom = loop {
+    let bottom = loop {
         if trials == limits.charge_steps {
             return fail(format!(
                 "every charge halved down to {:e} C was captured, and {} trial charges find no bottom",
@@ -345,7 +345,14 @@ pub fn minimum(bench: &mut dyn Bench, top: f64, span: &Span, bounds: &Bounds, li
         }
     };
 
-    // bisect
+    bisect(&mut counted, (top, span), bottom, trials, bounds, limits)
+}
+
+/// The bracket from a captured `top` with its span down to an uncaptured `bottom`, bisected to the charge
+/// tolerance; `trials` counts the trial charges run before it.
+fn bisect(counted: &mut Counted, top: (f64, Span), bottom: f64, trials: usize, bounds: &Bounds, limits: &Limits) -> Result<Minimum> {
+    let (mut top, mut span) = top;
+    let (mut bottom, mut trials) = (bottom, trials);
     while top - bottom > limits.charge_tolerance * top {
         if trials == limits.charge_steps {
             return fail(format!(
@@ -355,7 +362,7 @@ pub fn minimum(bench: &mut dyn Bench, top: f64, span: &Span, bounds: &Bounds, li
         }
         let charge = 0.5 * (top + bottom);
         trials += 1;
-        match track(&mut counted, charge, &span, bounds, limits)? {
+        match track(counted, charge, &span, bounds, limits)? {
             Some(found) => {
                 top = charge;
                 span = found;
@@ -363,8 +370,74 @@ pub fn minimum(bench: &mut dyn Bench, top: f64, span: &Span, bounds: &Bounds, li
             None => bottom = charge,
         }
     }
-
     Ok(Minimum { charge: top, span, uncaptured: bottom, trials, runs: counted.runs })
+}
+
+/// The least captured charge near a known one, `hint` with its span `span` (a table's): the bracket
+/// hint × (1 + spread) to hint / (1 + spread) with both ends run, the top tracked from `span` and the
+/// bottom from the top's span, each end widened by doubling its spread where it is wrong, then bisected
+/// as `minimum` bisects. A top that finds no span counts as uncaptured, so a span that lies elsewhere
+/// widens the top until the charge steps run out, and fails there.
+pub fn minimum_near(bench: &mut dyn Bench, hint: f64, span: &Span, spread: f64, bounds: &Bounds, limits: &Limits) -> Result<Minimum> {
+    check(hint, bounds, limits)?;
+    if !(limits.charge_tolerance > 0.0 && limits.charge_tolerance < 1.0) {
+        return fail(format!("a charge tolerance of {}", limits.charge_tolerance));
+    }
+    if !(spread > 0.0 && spread.is_finite()) {
+        return fail(format!("a spread of {} about the known least charge", spread));
+    }
+    let mut counted = Counted::new(bench);
+    let mut trials = 0;
+    let mut bottom: Option<f64> = None;
+
+    // the top: captured, widened upward where it is not
+    let mut distance = spread;
+    let top = loop {
+        if trials == limits.charge_steps {
+            return fail(format!(
+                "no charge up to {:e} C, {} times the known least charge {:e} C, was captured from the span {:e} s to {:e} s in {} trial charges",
+                hint * (1.0 + 0.5 * distance),
+                1.0 + 0.5 * distance,
+                hint,
+                span.early,
+                span.late,
+                limits.charge_steps
+            ));
+        }
+        let charge = hint * (1.0 + distance);
+        trials += 1;
+        match track(&mut counted, charge, span, bounds, limits)? {
+            Some(found) => break (charge, found),
+            None => {
+                bottom = Some(charge);
+                distance *= 2.0;
+            }
+        }
+    };
+
+    // the bottom: not captured, widened downward where it is
+    let (mut top, mut distance) = (top, spread);
+    let bottom = match bottom {
+        Some(charge) => charge,
+        None => loop {
+            if trials == limits.charge_steps {
+                return fail(format!(
+                    "every charge down to {:e} C was captured, and {} trial charges find no bottom below the known least charge {:e} C",
+                    top.0, limits.charge_steps, hint
+                ));
+            }
+            let charge = hint / (1.0 + distance);
+            trials += 1;
+            match track(&mut counted, charge, &top.1, bounds, limits)? {
+                Some(found) => {
+                    top = (charge, found);
+                    distance *= 2.0;
+                }
+                None => break charge,
+            }
+        },
+    };
+    bisect(&mut counted, top, bottom, trials, bounds, limits)
 }
 
 /// The sweep's strike times outside `tracked`, each of which must not be captured: a window holds one span,
@@ -701,6 +774,88 @@ mod tests {
         let finer = Limits { resolution: 0.999 * exact.resolution, ..exact };
         let text = message(sweep(&mut fixed, REFERENCE, &bounds, &finer));
         assert!(text.contains("needs 17 halvings, more than 16"), "{}", text);
+    }
+
+    /// The least charge as playback searched it before it started from the table: a sweep at twice the
+    /// known charge, then halvings and bisection from the widest span there; and the runs it took.
+    fn cold(known: f64) -> (Minimum, usize) {
+        let mut latch = Latch::default();
+        let spans = sweep(&mut latch, 2.0 * known, &bounds(), &limits()).unwrap();
+        let widest = spans.iter().max_by(|a, b| a.width().total_cmp(&b.width())).copied().unwrap();
+        let found = minimum(&mut latch, 2.0 * known, &widest, &bounds(), &limits()).unwrap();
+        (found, latch.runs)
+    }
+
+    #[test]
+    fn a_search_from_the_known_least_charge_agrees_with_the_cold_search_in_fewer_runs() {
+        // a table 1% above the least charge, with its span there
+        let known = 1.01 * LEAST;
+        let (edges_early, edges_late) = Latch::edges(known).unwrap();
+        let span = Span { early: edges_early, late: edges_late };
+        let (before, before_runs) = cold(known);
+        let mut latch = Latch::default();
+        let after = minimum_near(&mut latch, known, &span, 0.025, &bounds(), &limits()).unwrap();
+        println!("least charge {:e} C in {} runs from the table, {:e} C in {} runs before", after.charge, latch.runs, before.charge, before_runs);
+        assert!(after.charge >= LEAST && after.charge - LEAST <= 0.01 * after.charge, "{:?}", after);
+        assert!((after.charge - before.charge).abs() <= 0.01 * before.charge, "{:?} {:?}", after, before);
+        assert!(near(after.span, Latch::edges(after.charge).unwrap()));
+        assert_eq!(after.runs, latch.runs);
+        assert!(2 * latch.runs < before_runs, "{} runs against {}", latch.runs, before_runs);
+    }
+
+    #[test]
+    fn a_table_too_high_or_too_low_widens_its_bracket_and_finds_the_same_charge() {
+        // 30% too high, with the span of that charge, and 30% too low, with the span of the true least charge
+        let true_span = |charge: f64| {
+            let (early, late) = Latch::edges(charge).unwrap();
+            Span { early, late }
+        };
+        for (known, span) in [(1.3 * LEAST, true_span(1.3 * LEAST)), (0.7 * LEAST, true_span(1.001 * LEAST))] {
+            let found = minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &limits()).unwrap();
+            assert!(found.charge >= LEAST && found.charge - LEAST <= 0.01 * found.charge, "from {:e} C: {:?}", known, found);
+            assert!(found.uncaptured < LEAST && found.charge - found.uncaptured <= 0.01 * found.charge, "{:?}", found);
+        }
+    }
+
+    #[test]
+    fn a_search_from_a_known_charge_one_trial_short_fails() {
+        // from 30% too low: the top widens five times before 1.8 times the table is captured, then bisects
+        let span = Span { early: LATE - 2.0 * PS, late: LATE - 2.0 * PS };
+        let known = 0.7 * LEAST;
+        let found = minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &limits()).unwrap();
+        let enough = Limits { charge_steps: found.trials, ..limits() };
+        assert_eq!(minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &enough).unwrap().charge, found.charge);
+        let short = Limits { charge_steps: found.trials - 1, ..limits() };
+        let text = message(minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &short));
+        assert!(text.contains("charge bracket") && text.contains(&format!("after {} trial charges", found.trials - 1)), "{}", text);
+
+        // the top's widening: captured at its sixth trial, so five trials find none
+        let five = Limits { charge_steps: 5, ..limits() };
+        let text = message(minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &five));
+        assert!(text.contains("no charge up to") && text.contains("in 5 trial charges"), "{}", text);
+        let six = Limits { charge_steps: 6, ..limits() };
+        let text = message(minimum_near(&mut Latch::default(), known, &span, 0.025, &bounds(), &six));
+        assert!(text.contains("charge bracket"), "{}", text);
+
+        // the bottom's widening, from 30% too high: every charge down to the table's over 1.2 is captured
+        let high = 1.3 * LEAST;
+        let (early, late) = Latch::edges(high).unwrap();
+        let four = Limits { charge_steps: 4, ..limits() };
+        let text = message(minimum_near(&mut Latch::default(), high, &Span { early, late }, 0.025, &bounds(), &four));
+        assert!(text.contains("find no bottom below the known least charge"), "{}", text);
+    }
+
+    #[test]
+    fn a_known_span_where_nothing_is_captured_or_a_bad_spread_fails() {
+        // every charge is captured far before the table's span, which the search never sweeps
+        let mut elsewhere = Fixed::new(&[(-250.0 * PS, -240.0 * PS)]);
+        let span = Span { early: 30.0 * PS, late: 40.0 * PS };
+        let text = message(minimum_near(&mut elsewhere, LEAST, &span, 0.025, &bounds(), &limits()));
+        assert!(text.contains("no charge up to") && text.contains("from the span"), "{}", text);
+        for spread in [0.0, -0.025, f64::NAN] {
+            let text = message(minimum_near(&mut Latch::default(), LEAST, &span, spread, &bounds(), &limits()));
+            assert!(text.contains("a spread of"), "{}", text);
+        }
     }
 
     #[test]
