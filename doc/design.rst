@@ -889,6 +889,22 @@ run folder that could not be read back would have failed the build (2026-12-21, 
   2.2 s, nothing simulated, all six files and the report equal to what the binary of 0c0ab93 wrote over the
   same folders.
 
+Runs of issue 25
+----------------
+
+The first lever is built: playback's capture search starts its least charge from the table's (see The
+capture bench). ``signoff run signoff/feqcrit.toml --only spec -j 6`` on the whole build's tables (those of
+issue 23, rewritten by the stages of issue 24 from the same run folders) at e706b17, on cores 2 to 7 with CI on
+cores 0 and 1, passed all 65 rows in 1680 s with 9,602 core-seconds of user time: the first whole-build
+spec run in which every row passed. playback_capture_dfxtp_1 ended after 25:11 of signoff's 30 minutes,
+14 searches and 4,223 runs in all (244 to 446 a search, most of them in the windows and the one-span
+sweep), and printed a line as each search ended; at b90b108 and 0c0ab93 it had printed nothing when
+the time-out stopped it. Its figures: nominal width 0.288 of the bound (14 points), least captured
+charge 0.129, windows 0.735 (98 points), each shortfall 0. The other rows kept the figures of issue 23's
+run: critical charge at worst 0.746 (lpflow_inputisolatch_1), widths 0.995 (lpflow_isobufsrc_4),
+broadening 1.02%, timed paths 1.358%. 25 of 30 minutes is not yet well inside the time-out; the windows'
+tracking and the one-span sweep are what is left of the bench's runs.
+
 The whole build's playback
 --------------------------
 
