@@ -25,10 +25,11 @@ impl Step for Pass {
         let mut runs = Vec::new();
         self.asked.clear();
         for one in &work.cells {
-            let requests = timing_requests(one)?;
-            for request in &requests {
-                let job = build.folder(&one.cell, &format!("liberty-p{}-a{}", self.pass, request.0));
-                runs.push(liberty::liberty_run(build.config, build.corner, &one.cell, &one.pins, std::slice::from_ref(request), build.header, &job, self.pass)?);
+            let mut requests = Vec::new();
+            for (name, request) in halves(timing_requests(one)?) {
+                let job = build.folder(&one.cell, &format!("liberty-p{}-{}", self.pass, name));
+                runs.push(liberty::liberty_run(build.config, build.corner, &one.cell, &one.pins, std::slice::from_ref(&request), build.header, &job, self.pass)?);
+                requests.push(request);
             }
             self.asked.push(requests);
         }
@@ -118,6 +119,19 @@ fn refine_cell(config: &crate::config::Config, one: &mut CellWork) -> Result<()>
     Ok(())
 }
 
+/// Each arc's points in two jobs of about half each, so that a cell with one slow arc, or an odd number of
+/// them, does not end its pass on one job alone; each named by its arc and half.
+fn halves(requests: Vec<(usize, Vec<Point>)>) -> Vec<(String, (usize, Vec<Point>))> {
+    let mut split = Vec::new();
+    for (arc, points) in requests {
+        let size = points.len().div_ceil(2).max(1);
+        for (half, chunk) in points.chunks(size).enumerate() {
+            split.push((format!("a{}-h{}", arc, half), (arc, chunk.to_vec())));
+        }
+    }
+    split
+}
+
 fn timing_requests(one: &CellWork) -> Result<Vec<(usize, Vec<Point>)>> {
     let mut requests = Vec::new();
     for arc in one.cell.arcs()? {
@@ -176,4 +190,28 @@ pub fn timings(one: &CellWork) -> Result<Vec<Timing>> {
         found.push(Timing { pin, output, positive, edge, tables: tables.try_into().unwrap() });
     }
     Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn points(count: usize) -> Vec<Point> {
+        (0..count).map(|at| Point { transition: 1e-11 * (at + 1) as f64, load: 1e-15 }).collect()
+    }
+
+    #[test]
+    fn each_arc_splits_into_two_jobs_that_keep_every_point_once() {
+        for (count, sizes) in [(49, vec![25, 24]), (2, vec![1, 1]), (1, vec![1]), (9, vec![5, 4])] {
+            let split = halves(vec![(3, points(count)), (0, points(4))]);
+            let ours: Vec<usize> = split.iter().filter(|(_, (arc, _))| *arc == 3).map(|(_, (_, points))| points.len()).collect();
+            assert_eq!(ours, sizes, "{} points", count);
+            let again: Vec<Point> = split.iter().filter(|(_, (arc, _))| *arc == 3).flat_map(|(_, (_, points))| points.clone()).collect();
+            assert_eq!(again, points(count));
+            let names: Vec<&str> = split.iter().map(|(name, _)| name.as_str()).collect();
+            assert_eq!(names[0], "a3-h0");
+            assert_eq!(*names.last().unwrap(), "a0-h1");
+        }
+        assert!(halves(Vec::new()).is_empty());
+    }
 }

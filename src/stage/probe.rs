@@ -98,6 +98,6 @@ pub fn run(build: &Build) -> Result<Option<Work>> {
     Ok(super::run(build, &mut work, &mut [&mut Probe])?.then_some(work))
 }
 
-fn ratio_midpoints(axis: &[f64]) -> Vec<f64> {
+pub fn ratio_midpoints(axis: &[f64]) -> Vec<f64> {
     axis.windows(2).map(|pair| table::geometric_midpoint(pair[0], pair[1])).collect()
 }

@@ -95,7 +95,7 @@ pub fn run(build: &Build, work: &mut Work) -> Result<bool> {
 
     // inner-node cases: load midpoints, each with its critical charge and pulses, where widths bend in load
     for pass in 0..passes {
-        let asked: Vec<Vec<(usize, Vec<f64>)>> = work.cells.iter().map(pulse_load_mids).collect();
+        let asked: Vec<Vec<(usize, Vec<f64>)>> = work.cells.iter().map(|one| pulse_load_mids(config, one)).collect();
         let label = format!("pulse loads {}", pass);
         if !super::run(build, work, &mut [&mut Charges::new(format!("qcrit-w{}", pass), label.clone(), asked.clone())])? {
             return Ok(false);
@@ -111,11 +111,12 @@ pub fn run(build: &Build, work: &mut Work) -> Result<bool> {
     Ok(true)
 }
 
-/// Midpoints of each log case's load intervals whose ends both upset, not judged for the pulse widths yet.
-fn pulse_load_mids(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+/// Midpoints of each log case's load intervals whose ends both upset, not judged for the pulse widths yet,
+/// of the cases whose budget of added loads is not spent.
+fn pulse_load_mids(config: &Config, one: &CellWork) -> Vec<(usize, Vec<f64>)> {
     let mut asked = Vec::new();
     for (case, facts) in one.cases.iter().enumerate() {
-        if facts.masked.is_some() || interpolation(facts) != Interpolation::Log {
+        if facts.masked.is_some() || interpolation(facts) != Interpolation::Log || one.own[case].pulse_points.len() >= config.refine.added_points {
             continue;
         }
         let axis = case_axis(one, case);
@@ -200,14 +201,22 @@ fn refine_ratios(config: &Config, one: &mut CellWork) -> Result<()> {
         let budget = config.refine.added_points.saturating_sub(one.added_ratios[case]);
         let (axis, added) = table::refine(&one.ratios[case], &misses, budget);
         one.added_ratios[case] += added.len();
-        one.ratio_mids[case] = axis
-            .windows(2)
-            .filter(|pair| added.contains(&pair[0]) || added.contains(&pair[1]))
-            .map(|pair| table::geometric_midpoint(pair[0], pair[1]))
-            .collect();
+        one.ratio_mids[case] = next_ratio_mids(&axis, &added, config.refine.added_points.saturating_sub(one.added_ratios[case]));
         one.ratios[case] = axis;
     }
     Ok(())
+}
+
+/// The ratio midpoints that the next pass strikes: those beside the points just added, and none where the
+/// case's budget is spent, since refinement could keep none of them.
+fn next_ratio_mids(axis: &[f64], added: &[f64], budget_left: usize) -> Vec<f64> {
+    if budget_left == 0 {
+        return Vec::new();
+    }
+    axis.windows(2)
+        .filter(|pair| added.contains(&pair[0]) || added.contains(&pair[1]))
+        .map(|pair| table::geometric_midpoint(pair[0], pair[1]))
+        .collect()
 }
 
 /// The pulse rows of every case at every row of its critical-charge table, and the broadening row of each load.
@@ -294,4 +303,53 @@ pub fn tables(config: &Config, one: &CellWork, corner: &Corner, pending_rows: &[
         }
     }
     Ok((pulses, broadening))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// Two passes of ratio refinement on one case with a width that bends in ln r, striking the midpoints
+    /// that `mids` picks after the first; gives the axis and the strikes of the second pass.
+    fn two_passes(mids: impl Fn(&[f64], &[f64], usize) -> Vec<f64>) -> (Vec<f64>, usize) {
+        let width = |ratio: f64| 100e-12 * (1.0 + 3.0 * (ratio.ln() - 0.8).powi(2)).sqrt() * ratio.powf(0.3);
+        let (budget, bound_pct, bound_s) = (3, 5.0, 2e-12);
+        let mut axis = vec![1.1, 1.25, 1.5, 2.0, 3.0, 5.0, 10.0];
+        let mut pending = crate::stage::probe::ratio_midpoints(&axis);
+        let mut added_total = 0;
+        let mut struck = 0;
+        for pass in 0..2 {
+            if pass == 1 {
+                struck = pending.len();
+            }
+            let mut misses = Vec::new();
+            for mid in &pending {
+                let at = axis.windows(2).position(|pair| pair[0] < *mid && *mid < pair[1]).unwrap();
+                let ends = [axis[at], axis[at + 1]];
+                let interpolated = table::linear_in_log(&ends, &[width(ends[0]), width(ends[1])], *mid).unwrap();
+                misses.push((*mid, table::miss(interpolated, width(*mid), bound_pct, bound_s)));
+            }
+            let (refined, added) = table::refine(&axis, &misses, budget - added_total);
+            added_total += added.len();
+            pending = mids(&refined, &added, budget - added_total);
+            axis = refined;
+        }
+        (axis, struck)
+    }
+
+    #[test]
+    fn a_spent_budget_strikes_no_midpoint_and_keeps_the_axis() {
+        let unchanged = |axis: &[f64], added: &[f64], _: usize| next_ratio_mids(axis, added, 1);
+        let (before, struck_before) = two_passes(unchanged);
+        let (after, struck_after) = two_passes(next_ratio_mids);
+        // the first pass spends the budget of 3, so the second pass's midpoints could add nothing
+        assert_eq!(before.len(), 10, "{:?}", before);
+        assert_eq!(before, after);
+        assert!(struck_before >= 3 && struck_after == 0, "{} and {}", struck_before, struck_after);
+        // with budget left, the midpoints beside each added point are struck, in both orders of the ends
+        assert_eq!(next_ratio_mids(&[1.0, 2.0, 4.0], &[2.0], 1).len(), 2);
+        assert_eq!(next_ratio_mids(&[1.0, 2.0, 4.0], &[4.0], 1).len(), 1);
+        assert_eq!(next_ratio_mids(&[1.0, 2.0, 4.0], &[1.0], 1).len(), 1);
+        assert!(next_ratio_mids(&[1.0, 2.0, 4.0], &[2.0], 0).is_empty());
+    }
 }
