@@ -23,6 +23,10 @@ while load_index < {{count}}
   let charge = start
   let phase = 0
   if guess > 0
+    * an upper end past the limit is struck at the limit, and the lower end stays below it
+    if guess * (1 + {{spread}}) > charge_limit
+      let guess = charge_limit / (1 + {{spread}})
+    end
     let spread = {{spread}} * guess
     let charge = guess + spread
     let phase = -1
@@ -34,6 +38,10 @@ while load_index < {{count}}
   let steps = 0
   let transients = 0
   while phase < 2
+    if charge > charge_limit
+      echo "error case {{case}} load $&load_index: a strike of $&charge C lies above the charge limit" >> values.txt
+      quit
+    end
     let peak = {{sign}} * charge / (tau_fall - tau_rise)
     alter @i_strike{{node_index}}[exp] = [ 0 $&peak $&strike $&tau_rise $&strike $&tau_fall ]
     let stop = stops[load_index]

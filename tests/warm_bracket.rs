@@ -62,6 +62,11 @@ fn a_guessed_bracket_gives_the_cold_search_charge_with_fewer_transients() {
         assert!(found.iter().all(|(_, one)| one.doublings > 0) == (scale < 1.0), "{}: {:?}", label, found);
     }
 
+    // a guess past the charge limit: both ends stay at or below it, and the bracket widens down to the charge
+    let limit = config.qcrit.max_charge_pc * 1e-12;
+    let far = run(&setup, &cases, Request { case, loads: vec![loads[5]], stops: stops(1), guesses: vec![2.0 * limit] }, "past-limit");
+    agree("past the limit", &far, &cold[5..]);
+
     // the stage's guess at the midpoints, read linearly between the cold loads either side
     let mids: Vec<f64> = loads.windows(2).map(|pair| feqcrit::table::midpoint(pair[1], pair[0])).collect();
     let mut mid_cold = Vec::new();
