@@ -45,14 +45,6 @@ let converged = 0
 let seen = 0
 let start = 0
 let written = 0
-let guess = 0
-let spread = 0
-let transients = 0
-let chain = 0
-let q_last = 0
-let l_last = 0
-let q_before = 0
-let l_before = 0
 {{cases}}
 quit
 .endc

@@ -544,6 +544,30 @@ the masking test at the rail), the 118 charges that both tables hold differ by 0
 bit-equal, and every masked and ``none`` row is the same: within a tenth of the bound (build of
 2026-12-20, every case).
 
+Issue 25 tried brackets started from a guess, as playback's critical-charge bench starts them: the case's
+charge read between the nearest bisected loads either side, or extrapolated in load from the session's
+two heavier loads that upset, with both ends 2.5% either side run and widened by doubling. On inv_1's
+(!A, Y, negative) at six loads it took 54 transients against 66, and 35 against 55 at the five
+midpoints, with every charge within 0.13% of the cold search (tests/warm_bracket.rs at 788c2ec). But a bracket that ends elsewhere within
+the same 0.2% tolerance moves the pulse rows struck at 1.1 to 1.37 times the charge by about five times
+as much: in the sample ``ci`` (.ci/run at 788c2ec against d305c3a, 2026-12-21) the 156 critical charges
+moved by at most 0.029 of their bound, but 42 width figures of the 1482 pulse rows moved by more than a
+tenth of theirs (at most 0.161), one next-stage width at the filtering edge of lpflow_clkinvkapwr_2
+(!A, Y, negative) at 9.63 fF and r = 1.369 went from 5.018 ps to filtered, and playback_pulse_isobufsrc_4
+failed at 1.0098 of the bound on (A&!SLEEP, X, negative) at 54.98 fF and r = 1.41, where the table's
+next-stage width interpolated from r = 1.369 fell from 199.8 to 199.1 ps against 209.7 ps fresh (0.94
+of the bound before). So the lever was taken out again and the brackets start as before; it waits for
+an anchor that ends at the same charge whatever the bracket, or for issue 17's pass charge, which takes
+the next stage's widths off the r axis.
+
+What issue 25 keeps strikes less and leaves the tables as they were. The midpoints of a case whose budget
+of added points is spent are no longer struck, since refinement could keep none of them: the pulse
+stage's ratio midpoints after its budget of three ratios
+(``stage::pulses::tests::a_spent_budget_strikes_no_midpoint_and_keeps_the_axis``), and its load
+midpoints, with their critical charges, after three added loads. Each arc's Liberty points run in two
+jobs of about half each, so that the latch's two slow arcs (62 and 79 s a pass on 6 cores) no longer end
+a pass on one job alone (``stage::liberty::tests::each_arc_splits_into_two_jobs_that_keep_every_point_once``).
+
 The fixed sample ``ci``
 -----------------------
 

@@ -59,8 +59,8 @@ fn a_stored_value_that_the_write_failed_to_set_fails_the_job() {
     let corner = config.corner("tt").unwrap();
     let bench = qcrit::Bench { config: &config, corner, cell: &latch, next: &next, next_capacitance: 2.4e-15, header: &header };
     let requests = [
-        Request::cold(loop_node, vec![5e-15], vec![1.5e-9]),
-        Request::cold(output, vec![5e-15], vec![1.5e-9]),
+        Request { case: loop_node, loads: vec![5e-15], stops: vec![1.5e-9] },
+        Request { case: output, loads: vec![5e-15], stops: vec![1.5e-9] },
     ];
 
     // as written, Q holds 1; at 1.5 times the critical charge a strike on the loop flips it, and one on

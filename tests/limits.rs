@@ -123,7 +123,7 @@ fn a_pulse_that_outlasts_the_stop_time_is_run_again_twice_then_fails() {
         header: &header,
     };
     let at = |stop: f64, name: &str| {
-        let requests = [feqcrit::set::qcrit::Request::cold(index, vec![140e-15], vec![stop])];
+        let requests = [feqcrit::set::qcrit::Request { case: index, loads: vec![140e-15], stops: vec![stop] }];
         bench.run(&cases, &requests, &folder.join(name), "test").unwrap().execute()
     };
     // 0.4 ns, doubled to 1.6 ns, sees the second crossing

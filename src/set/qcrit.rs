@@ -9,22 +9,12 @@ use crate::ngspice::{count, get, Run, Values};
 use crate::set::probe::{strike_copy, supply_names};
 use crate::set::strike::{self, Case};
 
-/// Loads of one strike case to bisect, with the stop time of each and a guess of its charge from known
-/// loads either side (0 where there is none, and the deck extrapolates from the session's heavier loads).
+/// Loads of one strike case to bisect, with the stop time of each.
 #[derive(Debug, Clone)]
 pub struct Request {
     pub case: usize,
     pub loads: Vec<f64>,
     pub stops: Vec<f64>,
-    pub guesses: Vec<f64>,
-}
-
-impl Request {
-    /// A request with no guess at any load.
-    pub fn cold(case: usize, loads: Vec<f64>, stops: Vec<f64>) -> Request {
-        let guesses = vec![0.0; loads.len()];
-        Request { case, loads, stops, guesses }
-    }
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -36,8 +26,6 @@ pub struct Found {
     pub doublings: usize,
     /// the last bracket is narrower than its tolerance; false where the bisection ran out of steps
     pub converged: bool,
-    /// the transients run for this load, reruns at a longer stop included
-    pub transients: usize,
 }
 
 pub struct Bench<'a> {
@@ -78,16 +66,10 @@ impl Bench<'_> {
             if request.loads.windows(2).any(|pair| pair[1] >= pair[0]) {
                 return crate::error::fail(format!("case c{}: loads must fall, so each bracket starts from a heavier load's charge", request.case));
             }
-            if request.stops.len() != request.loads.len() || request.guesses.len() != request.loads.len() {
-                return crate::error::fail(format!("case c{}: a stop time and a guess for each of its {} loads", request.case, request.loads.len()));
-            }
-            if request.guesses.iter().any(|guess| !(guess.is_finite() && *guess >= 0.0)) {
-                return crate::error::fail(format!("case c{}: a guess must be a charge or 0, not {:?}", request.case, request.guesses));
-            }
             let extras = request.loads.iter().map(|load| extra_capacitance(*load, self.next_capacitance)).collect::<Result<Vec<f64>>>()?;
-            let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops), vector("guesses", &request.guesses)].join("\n");
+            let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops)].join("\n");
             for index in 0..request.loads.len() {
-                for prefix in ["q", "u", "n", "d", "c", "t"] {
+                for prefix in ["q", "u", "n", "d", "c"] {
                     expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
                 }
             }
@@ -105,7 +87,6 @@ impl Bench<'_> {
                 ("start", if case.from_limit { "charge_limit".to_string() } else { format!("(loads[load_index] + {}) * vdd", number(case.node_capacitance)) }),
                 ("start_from", if case.from_limit { "the charge limit, where alone the case was seen to upset" } else { "the load's charge at vdd" }.to_string()),
                 ("doublings", limits.doublings.to_string()),
-                ("spread", number(spread(limits))),
                 ("rel_tol", number(limits.rel_tol)),
                 ("abs_tol", number(limits.abs_tol_fc * 1e-15)),
                 ("steps", limits.steps.to_string()),
@@ -223,12 +204,6 @@ impl Bench<'_> {
     }
 }
 
-/// Half the width of a guessed bracket, as a fraction of the guess: half of half the bound, so that a
-/// guess interpolated within the bound usually lies inside the bracket's two ends.
-pub fn spread(limits: &crate::config::QcritConfig) -> f64 {
-    limits.bound_pct / 200.0
-}
-
 /// Deck lines at a block's depth.
 pub fn indented(depth: usize, lines: &[&str]) -> String {
     lines.iter().map(|line| format!("{}{}", " ".repeat(depth), line)).collect::<Vec<_>>().join("\n")
@@ -340,7 +315,6 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Fo
                 steps: count(values, &name("n"))?,
                 doublings: count(values, &name("d"))?,
                 converged: flag(values, &name("c"))?,
-                transients: count(values, &name("t"))?,
             };
             if one.upset && !one.converged {
                 return crate::error::fail(format!(
@@ -359,7 +333,7 @@ mod tests {
     use super::*;
 
     fn found(charge: f64, upset: bool) -> Found {
-        Found { charge, upset, steps: 0, doublings: 0, converged: true, transients: 0 }
+        Found { charge, upset, steps: 0, doublings: 0, converged: true }
     }
 
     #[test]
@@ -414,9 +388,9 @@ mod tests {
 
     #[test]
     fn an_unconverged_upset_fails_and_garbled_flags_fail() {
-        let requests = [Request::cold(3, vec![5e-15], vec![1e-9])];
+        let requests = [Request { case: 3, loads: vec![5e-15], stops: vec![1e-9] }];
         let values = |upset: f64, converged: f64| -> Values {
-            [("q_c3_l0", 2e-14), ("u_c3_l0", upset), ("n_c3_l0", 24.0), ("d_c3_l0", 1.0), ("c_c3_l0", converged), ("t_c3_l0", 27.0)]
+            [("q_c3_l0", 2e-14), ("u_c3_l0", upset), ("n_c3_l0", 24.0), ("d_c3_l0", 1.0), ("c_c3_l0", converged)]
                 .into_iter()
                 .map(|(name, value)| (name.to_string(), value))
                 .collect()

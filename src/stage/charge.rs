@@ -42,8 +42,7 @@ impl Step for Charges {
                 needed.sort_by(|a, b| b.total_cmp(a));
                 needed.dedup();
                 let stops = needed.iter().map(|load| stop_time(build.config, one, *case, *load)).collect::<Result<Vec<f64>>>()?;
-                let guesses = needed.iter().map(|load| guess(one, *case, *load)).collect::<Result<Vec<f64>>>()?;
-                let request = Request { case: *case, loads: needed, stops, guesses };
+                let request = Request { case: *case, loads: needed, stops };
                 let label = format!("{} c{}", self.label, case);
                 let case_folder = build.folder(&one.cell, &self.name).join(format!("c{}", case));
                 runs.push(build.bench(work, &one.cell).run(&one.cases, std::slice::from_ref(&request), &case_folder, &label)?);
@@ -65,24 +64,6 @@ impl Step for Charges {
     }
 }
 
-/// A guess of a case's charge at a load: read by the case's rule between the nearest loads either side that
-/// a stage before has bisected, where both upset; 0 where either is missing or shows no upset.
-pub fn guess(one: &CellWork, case: usize, load: f64) -> Result<f64> {
-    let known: Vec<(f64, Found)> =
-        one.charges.iter().filter(|((at, _), _)| *at == case).map(|((_, at), found)| (f64::from_bits(*at), *found)).collect();
-    guess_between(&known, interpolation(&one.cases[case]), load)
-}
-
-/// The guess at `load` from the bisected loads of one case, in any order.
-pub fn guess_between(known: &[(f64, Found)], rule: Interpolation, load: f64) -> Result<f64> {
-    let below = known.iter().filter(|(at, _)| *at < load).max_by(|a, b| a.0.total_cmp(&b.0));
-    let above = known.iter().filter(|(at, _)| *at > load).min_by(|a, b| a.0.total_cmp(&b.0));
-    match (below, above) {
-        (Some((low, a)), Some((high, b))) if a.upset && b.upset => rule.at(&[*low, *high], &[a.charge, b.charge], load),
-        _ => Ok(0.0),
-    }
-}
-
 /// A pass of the critical charge on the sidecar axis and its midpoints not yet judged, beside the Liberty
 /// stage's pass of the same number; false in plan mode.
 pub fn on_axis(build: &Build, work: &mut Work, pass: usize) -> Result<bool> {
@@ -97,7 +78,7 @@ pub fn run(build: &Build, work: &mut Work) -> Result<bool> {
     for step in 0..mask_steps + config.refine.own_passes {
         let masking = step < mask_steps;
         let asked: Vec<Vec<(usize, Vec<f64>)>> =
-            work.cells.iter().map(|one| if masking { mask_loads(one) } else { own_loads(config, one) }).collect();
+            work.cells.iter().map(|one| if masking { mask_loads(one) } else { own_loads(one) }).collect();
         let (name, label) = if masking {
             (format!("qcrit-m{}", step), format!("load bisection {}", step))
         } else {
@@ -162,10 +143,8 @@ fn own_intervals(one: &CellWork, case: usize) -> Vec<(f64, f64)> {
         .collect()
 }
 
-/// The midpoints to bisect for the own points, of the cases whose budget of own points is not spent.
-fn own_loads(config: &Config, one: &CellWork) -> Vec<(usize, Vec<f64>)> {
+fn own_loads(one: &CellWork) -> Vec<(usize, Vec<f64>)> {
     (0..one.cases.len())
-        .filter(|case| one.own[*case].points.len() < config.refine.own_points)
         .map(|case| {
             let mids: Vec<f64> = own_intervals(one, case)
                 .iter()
@@ -182,10 +161,6 @@ fn own_loads(config: &Config, one: &CellWork) -> Vec<(usize, Vec<f64>)> {
 fn own_refine(config: &Config, one: &mut CellWork) -> Result<()> {
     let limits = &config.qcrit;
     for case in 0..one.cases.len() {
-        // own_loads bisected no midpoint of a case whose budget is spent
-        if one.own[case].points.len() >= config.refine.own_points {
-            continue;
-        }
         let mut misses = Vec::new();
         for (low, high) in own_intervals(one, case) {
             let mid = table::midpoint(low, high);
@@ -298,44 +273,4 @@ pub fn rows(one: &CellWork, corner: &crate::config::Corner, pending_rows: &[pend
         }
     }
     Ok(rows)
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    fn found(charge: f64, upset: bool) -> Found {
-        Found { charge, upset, steps: 0, doublings: 0, converged: true, transients: 0 }
-    }
-
-    #[test]
-    fn a_guess_reads_the_nearest_loads_either_side_in_any_order() {
-        // unequal charges at loads either side, listed in both orders; the nearest pair is 2 and 4 fF
-        let mut known = vec![(1e-15, found(5e-15, true)), (2e-15, found(8e-15, true)), (4e-15, found(20e-15, true)), (8e-15, found(60e-15, true))];
-        for _ in 0..2 {
-            let guess = guess_between(&known, Interpolation::Linear, 3e-15).unwrap();
-            assert!((guess - 14e-15).abs() < 1e-24, "{}", guess);
-            // by the log rule the same pair gives the geometric mean
-            let guess = guess_between(&known, Interpolation::Log, 3e-15).unwrap();
-            assert!((guess - (8e-15f64 * 20e-15).sqrt()).abs() < 1e-24, "{}", guess);
-            // in the last interval
-            let guess = guess_between(&known, Interpolation::Linear, 7e-15).unwrap();
-            assert!((guess - 50e-15).abs() < 1e-24, "{}", guess);
-            known.reverse();
-        }
-    }
-
-    #[test]
-    fn no_guess_without_an_upset_load_either_side() {
-        let known = [(2e-15, found(8e-15, true)), (4e-15, found(1e-11, false))];
-        // a none above: the masking bisection starts cold
-        assert_eq!(guess_between(&known, Interpolation::Linear, 3e-15).unwrap(), 0.0);
-        // outside the known loads, and with nothing known
-        assert_eq!(guess_between(&known, Interpolation::Linear, 1e-15).unwrap(), 0.0);
-        assert_eq!(guess_between(&known, Interpolation::Linear, 5e-15).unwrap(), 0.0);
-        assert_eq!(guess_between(&[], Interpolation::Linear, 3e-15).unwrap(), 0.0);
-        // a none below is no guess either
-        let known = [(2e-15, found(1e-11, false)), (4e-15, found(20e-15, true))];
-        assert_eq!(guess_between(&known, Interpolation::Linear, 3e-15).unwrap(), 0.0);
-    }
 }

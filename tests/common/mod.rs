@@ -126,7 +126,7 @@ pub fn bisect(
         .map(|(case, loads)| {
             let mut loads = loads.clone();
             loads.sort_by(|a, b| b.total_cmp(a));
-            Request::cold(*case, loads.clone(), loads.iter().map(|_| 1.5e-9).collect())
+            Request { case: *case, stops: loads.iter().map(|_| 1.5e-9).collect(), loads }
         })
         .collect();
     let run = bench.run(cases, &requests, &folder.join("qcrit"), "test").map_err(|error| error.to_string())?;
