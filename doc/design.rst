@@ -21,7 +21,8 @@ Flow of one corner
    first in the stage of ``liberty-p0``, since nothing before the Liberty needs it.
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
-   midpoints, then the refinement decision. Each critical-charge stage runs one job a case, in ``cK``.
+   midpoints, then the refinement decision. Each arc's points run in two jobs, ``liberty-pN-aK-h0`` and
+   ``-h1``, and each critical-charge stage runs one job a case, in ``cK``.
    Between ``liberty-p0`` and ``qcrit-p0``, ``masking/cK`` strikes each case that the DC test masks at
    the charge limit (see Masking).
 4. ``qcrit-mN`` for N = 0 to 5, the bisection on load where a case stops upsetting, and ``qcrit-oN`` for
@@ -560,7 +561,9 @@ of the bound before). So the lever was taken out again and the brackets start as
 an anchor that ends at the same charge whatever the bracket, or for issue 17's pass charge, which takes
 the next stage's widths off the r axis.
 
-What issue 25 keeps strikes less and leaves the tables as they were. The midpoints of a case whose budget
+What issue 25 keeps strikes less and leaves the tables as they were: ``feqcrit characterize feqcrit.toml
+--corner tt --sample ci`` at af1e909, over the run folders of .ci/run at d305c3a, wrote the five committed
+samples and the pulse table byte-equal to that run's. The midpoints of a case whose budget
 of added points is spent are no longer struck, since refinement could keep none of them: the pulse
 stage's ratio midpoints after its budget of three ratios
 (``stage::pulses::tests::a_spent_budget_strikes_no_midpoint_and_keeps_the_axis``), and its load
@@ -928,6 +931,25 @@ charge 0.129, windows 0.735 (98 points), each shortfall 0. The other rows kept t
 run: critical charge at worst 0.746 (lpflow_inputisolatch_1), widths 0.995 (lpflow_isobufsrc_4),
 broadening 1.02%, timed paths 1.358%. 25 of 30 minutes is not yet well inside the time-out; the windows'
 tracking and the one-span sweep are what is left of the bench's runs.
+
+The levers that keep the tables (see Jobs and the bracket) were measured in CI, where the sample's build
+is the part they touch. Every run below ran on cores 0 and 1 of this machine with an empty HOME, while
+whole builds of 6 jobs ran on cores 2 to 7, so the core-seconds carry the load of the shared cores and are
+not comparable with the runs of other days. ``.ci/run`` on a clean clone of d305c3a passed in 4751 s with
+8,404 core-seconds of user time; its sample build took 2,092 s, of which the Liberty's first pass with the
+constraints 620 s, the critical charge 270 s, the pulses 420 s and the capture searches 438 s. On a clean
+clone of 788c2ec, which also held the guessed critical-charge brackets, it took 4571 s with 7,606
+core-seconds and failed on the renewed samples and on pw_ratio_isobufsrc_4 (1.0098); its sample build took
+1,886 s: the pulse stage's second pass fell from 94 to 2 s, since every case had spent its three ratios in
+the first, the Liberty's first pass with the constraints from 620 to 560 s in 32 jobs in place of 22, and
+the critical charge from 270 to about 200 s with the brackets that were then taken out. The four faults
+took 795 and 932 s, so splitting the latch's Liberty jobs shows no gain there that the load of the
+machine does not hide. CI stays well above 3,000 core-seconds on this machine, and the sample keeps the
+cases it has. The whole build of d305c3a (``feqcrit characterize feqcrit.toml --corner tt --jobs 6`` on a
+clean clone, cores 2 to 7) took 8,496 s and 27,064 core-seconds of user time, about 95 minutes of it beside
+a second whole build of 6 jobs on the same cores; b90b108's took 14,033 beside CI alone. So the load of
+the machine roughly doubles a build's core-seconds here, and a before and after of the whole build must
+run under the same load to say anything.
 
 The whole build's playback
 --------------------------

@@ -819,3 +819,34 @@ capture and window tables at unseen points. Issue 23 built their fixes with the 
      - spec row ``charge_ratio_dfxtp_1``;
        ``stage::capture::tests::capture_loads_are_added_where_the_charge_or_the_width_misses_its_midpoint``;
        the whole build's capture bench of the latch (design.rst, Runs of issue 23)
+
+Finding 29 (issue 25)
+---------------------
+
+Row 29 of the architecture's review asks for a speed step before the later items. Issue 25 built the
+levers below; the goal of CI under 3,000 core-seconds is not reached, and the later items do not start
+(``signoff/pending``, the ``feqcrit-unbuilt:speed/`` rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - 29
+     - from about 4,800 core-seconds, the supply, clock slew and sg13g2 items would take CI to about
+       7,100 core-seconds, about 70 minutes on 2 cores, and the section named no saving for them
+     - high
+     - playback's capture search starts from the table's least charge and span (e706b17); the pulse
+       stage strikes no ratio or load midpoint of a case whose budget is spent; each arc's Liberty points
+       run in two jobs; critical-charge brackets started from a guess were built and taken out again,
+       since they moved pulse rows by more than a tenth of the bound (design.rst, Jobs and the bracket).
+       The later items stay behind the speed rows of ``signoff/pending`` until CI is under 3,000
+       core-seconds
+     - ``set::window::tests`` (the four ``minimum_near`` tests);
+       ``stage::pulses::tests::a_spent_budget_strikes_no_midpoint_and_keeps_the_axis``;
+       ``stage::liberty::tests::each_arc_splits_into_two_jobs_that_keep_every_point_once``; .ci/run at
+       d305c3a and 788c2ec and the whole build of d305c3a (design.rst, Runs of issue 25)
