@@ -568,8 +568,8 @@ of added points is spent are no longer struck, since refinement could keep none 
 stage's ratio midpoints after its budget of three ratios
 (``stage::pulses::tests::a_spent_budget_strikes_no_midpoint_and_keeps_the_axis``), and its load
 midpoints, with their critical charges, after three added loads. Each arc's Liberty points run in two
-jobs of about half each, so that the latch's two slow arcs (62 and 79 s a pass on 6 cores) no longer end
-a pass on one job alone (``stage::liberty::tests::each_arc_splits_into_two_jobs_that_keep_every_point_once``).
+jobs of about half each, so that a cell with slow arcs, the latch above all, no longer ends a pass on one
+job alone (``stage::liberty::tests::each_arc_splits_into_two_jobs_that_keep_every_point_once``).
 
 The fixed sample ``ci``
 -----------------------
@@ -937,12 +937,14 @@ is the part they touch. Every run below ran on cores 0 and 1 of this machine wit
 whole builds of 6 jobs ran on cores 2 to 7, so the core-seconds carry the load of the shared cores and are
 not comparable with the runs of other days. ``.ci/run`` on a clean clone of d305c3a passed in 4751 s with
 8,404 core-seconds of user time; its sample build took 2,092 s, of which the Liberty's first pass with the
-constraints 620 s, the critical charge 270 s, the pulses 420 s and the capture searches 438 s. On a clean
+constraints 620 s, the critical-charge stages 248 s, the pulse stages with their load midpoints' charges
+432 s and the capture searches 438 s (each stage's wall time from its last progress line). On a clean
 clone of 788c2ec, which also held the guessed critical-charge brackets, it took 4571 s with 7,606
 core-seconds and failed on the renewed samples and on pw_ratio_isobufsrc_4 (1.0098); its sample build took
-1,886 s: the pulse stage's second pass fell from 94 to 2 s, since every case had spent its three ratios in
-the first, the Liberty's first pass with the constraints from 620 to 560 s in 32 jobs in place of 22, and
-the critical charge from 270 to about 200 s with the brackets that were then taken out. The four faults
+1,886 s: the pulse stage's second pass fell from 94 to 2 s, since all cases but one had spent their three
+ratios in the first, and its second round of load midpoints (32 s) ran no job; the pulse stages took 356 s
+in all, the Liberty's first pass with the constraints 560 s in 32 jobs in place of 22, and the
+critical-charge stages 186 s with the brackets that were then taken out. The four faults
 took 795 and 932 s, so splitting the latch's Liberty jobs shows no gain there that the load of the
 machine does not hide. CI stays well above 3,000 core-seconds on this machine, and the sample keeps the
 cases it has. The whole build of d305c3a (``feqcrit characterize feqcrit.toml --corner tt --jobs 6`` on a
