@@ -17,8 +17,11 @@ Flow of one corner
    against the output levels, and the masking test reads the forced outputs. A holding latch is read at
    the end of a transient instead (see The latch).
 2. ``pins``: charge over swing on each input at the grid's middle transition, and the largest load of
-   each output (see below). ``constraints``: a latch's setup, hold and pulse width, one long job that runs
-   first in the stage of ``liberty-p0``, since nothing before the Liberty needs it.
+   each output (see below). ``constraints``: a latch's or flop's setup and hold, one job a kind and D
+   edge, and its pulse widths at the three base points and their two midpoints, one job a D edge, beside
+   ``liberty-p0``, since nothing before the Liberty needs them. A setup or hold that ``signoff/pending``
+   leaves out of the Liberty is not run. ``constraints-p1`` bisects the pulse widths at the midpoints
+   that refinement asks for, beside ``liberty-p1``.
 3. ``liberty-pN`` and ``qcrit-pN`` for passes N = 0, 1, 2: delay and slew on the grid and at the
    midpoints of the intervals that pass N checks, then critical charge on the sidecar loads and their
    midpoints, then the refinement decision. Each arc's points run in two jobs, ``liberty-pN-aK-h0`` and
@@ -352,15 +355,19 @@ session (``decks/constraint*.sp``), each by bisection to 1 ps. A setup trial pas
 within 10% of vdd of the new rail to the end of the run: at 0.01 ns of SLEEP_B, 1.5 ns of D, D rising and
 an offset of 167 ps, Q crossed 50% in time and then fell back to 0 V as the latch closed.
 
-The constraint tables are 3 by 3 as the architecture says, on 0.01, 0.1225 and 1.5 ns of each transition.
-``tests/setup_hold.rs`` checks capture just outside and failure just inside the interpolated value, with a
-margin of max(5%, 2 ps) plus the 1 ps resolution, in a deck of its own. It holds off the grid in the first
-intervals and misses in the last interval of D's transition, because setup against D's transition is
-concave (at 0.0475 ns of SLEEP_B: -37.6, -5.4, 36.4, 70.8, 107.4, 132.3 and 155.8 ps at 0.01, 0.122, 0.3,
-0.5, 0.8, 1.1 and 1.5 ns of D). A refined table was proposed and reviewed (rows C1 to C5 of the design
-review): it would still read optimistic inside its bound and cost about 700 core-seconds. So setup_falling
-and hold_falling are left out of the Liberty and listed on ``signoff/pending`` with their errors, and the
-last-interval test stays in as an ignored, listed miss.
+The setup and hold tables are 3 by 3 as the architecture says, on 0.01, 0.1225 and 1.5 ns of each
+transition. ``tests/setup_hold.rs`` checks capture just outside and failure just inside the interpolated
+value, with a margin of max(5%, 2 ps) plus the 1 ps resolution, in a deck of its own. It holds off the grid
+in the first intervals and misses in the last interval of D's transition, because setup against D's
+transition is concave (at 0.0475 ns of SLEEP_B: -37.6, -5.4, 36.4, 70.8, 107.4, 132.3 and 155.8 ps at
+0.01, 0.122, 0.3, 0.5, 0.8, 1.1 and 1.5 ns of D). So setup_falling and hold_falling are left out of the
+Liberty and listed on ``signoff/pending`` with their errors, the build does not characterise them, and the
+last-interval test stays in as an ignored, listed miss. The same test characterises them for itself.
+
+The pulse width of SLEEP_B is refined on its axis as every pulse width table is (see The flip-flop). The
+three base points missed the midpoint at 0.8112 ns by 1.7 times the bound (253.7 ps interpolated against
+277.4 ps), so the written table holds 0.01, 0.1225, 0.8112 and 1.5 ns (``make lib SAMPLE=ci`` of issue
+35). ``tests/setup_hold.rs`` checks the written table one third into its first and last intervals.
 
 **Masking.** The DC masking test forces a node 0.7 V past the rail, where a strike clamps it at its
 junction, in the probe and in playback. Forced only to the rail, a_381_47 of the latch (!D&!SLEEP_B&!Q)
@@ -393,13 +400,43 @@ each transition. CLK stays low for at least 1 ns after every ramp before the sam
 low time the first stage had not yet taken D, and setup came out as that low time: 534 ps at the fastest
 point with D falling, where it is 114 ps with 1 ns.
 
-``tests/flop_constraints.rs`` checks each value of the committed sample at the fastest point of its table
-(0.01 ns on both pins) in a deck of its own with piecewise-linear sources: one margin (5% or 2 ps, and
-the 1 ps resolution) outside the value Q takes the new value within 110% of the long-margin delay, one
-margin inside it does not. For setup_rising with D rising (73.6 ps) the delays were 271.8 ps at the long
-margin, 294.6 ps outside and 303.7 ps inside. For min_pulse_width the table holds the wider of the two D
-values, so only that one must fail inside: the high pulse (161.5 ps) fails inside with D rising and the low
-pulse (233.9 ps) with D falling.
+The pulse width tables depart from the architecture's 3 by 3 constraint tables. Each is refined on its
+related transition by the rule of the Liberty's delay tables: the first pass bisects the base points
+0.01, 0.1225 and 1.5 ns and the two midpoints, each midpoint that linear interpolation misses by more than
+half the bound (5% or 2 ps) joins the axis, worst first, the midpoints of the intervals that a new point
+bounds are bisected in the next pass and judged the same way, and a table gains at most three points in
+two rounds. The high and the low pulse each have an axis of their own and write it as their ``index_1``,
+under a template named for its size (``feqcrit_constraint_6``). With ``make lib SAMPLE=ci`` of issue 35
+the high pulse holds 0.01, 0.0662, 0.1225, 0.4669, 0.8112 and 1.5 ns and the low pulse 0.01, 0.1225,
+0.4669, 0.8112 and 1.5 ns. Their base points are bit-equal to the 3-point tables before, which missed at
+0.8112 ns by 3.04 (high, 320.3 against 377.8 ps) and 1.87 (low, 592.7 against 653.8 ps) times the bound.
+
+setup_rising and hold_rising stay 3 by 3, and they miss between their points. A run of 8491d8e's constraint decks
+with the transition axis set to 13 points (0.01 to 1.5 ns, with 0.0662, 0.467, 0.8112, 1.0, 1.156 and
+1.328 ns among them; a change not kept in the repository, 2026-12-22) gave both tables of both D edges at
+169 points. Both curve strongly in CLK's transition (setup
+with D rising at 0.01 ns of D: 73.6, 55.7, 35.4, 14.1, 2.2, -7.7 and -5.7 ps at 0.01, 0.053, 0.1225,
+0.2823, 0.467, 0.8112 and 1.5 ns of CLK), and near zero the 2 ps floor is the bound. Read with a local
+cubic through the four nearest of its points (a short script, not kept), that run put the worst midpoint of the four tables at 2.2 times the bound for
+the best common axis of 6 points, and at 1.6 times for 7, 8 and 9 points, the rest between 0.1225 and
+0.2823 ns of CLK, where the run had no point. A table that holds would need 10 or more points on each axis,
+about 100 bisections of about 3 s a table, about 1,200 core-seconds a build against about 110 for the 3 by
+3 tables. So both groups are left out of the Liberty and listed on ``signoff/pending`` with their errors,
+as the latch's are, and the build does not characterise them. The Liberty's second comment line names
+every group that is left out, so a reader sees that OpenSTA checks no setup or hold at D.
+
+``tests/flop_constraints.rs`` checks the Liberty in a deck of its own with piecewise-linear sources: one
+margin (5% or 2 ps, and the 1 ps resolution) outside the value Q takes the new value within 110% of the
+long-margin delay and ends within 10% of vdd of the new rail, one margin inside it does not. For
+min_pulse_width it checks the committed sample at the fastest point, at the point one third into and the
+midpoint of every interval, and at the two midpoints of the base axis, with both D values; the table holds
+the wider of the two, so only one must fail inside. Every point holds, and the fresh widths at 0.8112 ns
+match the characterisation's to 0.1 ps (377.8 and 653.8 ps). Its setup and hold test characterises the 3 by
+3 tables with the product's decks and checks the midpoint of every interval on either axis and on both,
+16 points a table, where 33 of the 64 miss, worst setup_rising with D falling at 0.8112 ns of CLK and
+0.0662 ns of D, 33.0 ps against a fresh 1.1 ps, 15.9 times the bound. That test is ignored as the listed
+miss, and a test that runs in CI fails if the sample writes either group without it holding at every such
+point, or leaves one out that ``signoff/pending`` does not list.
 
 A flop's constraint transients step at most 5 ps, where the latch's step 2 ps: on the nine setup points of
 D rising, 5 ps left eight bit-equal and moved one by 0.59 ps, inside the 1 ps resolution, in 56% of the
@@ -408,8 +445,8 @@ three clock periods, where the other arcs settle for six. The delay transients k
 fortieth of the expected output transition: twice that moved the flop's delays by up to 2.1% (19 ps).
 
 Each constraint kind and D edge is a job of its own (``constraints-setup-rise`` and so on), for the latch
-too, and the Liberty runs one job an arc, so the long jobs share the cores. The two changes leave every
-value as it was, since each block is its own loop of transients either way.
+too, and the Liberty runs one job an arc, so the long jobs share the cores. Each point of a block is its
+own loop of transients, so the values do not depend on how the points are split into jobs.
 
 Capture bench, window and nominal width
 ---------------------------------------

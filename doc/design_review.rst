@@ -9,7 +9,8 @@ the pulse and broadening tables (issue 3), rows L1 to L6, C1 to C5 and D1 to D5 
 reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of the masking change (issue
 15), rows 21 to 25 the architecture's third reading, rows H1 to H8 those of the review of the change for
 fault copies and clean stops (issue 16), rows I1 to I5 those of the review of the capture session (issue 9),
-rows 31 and 32 the capture hold-out (issue 23), and rows B1 to B3 faults found while building. Each names the
+rows 31 and 32 the capture hold-out (issue 23), rows K1 to K8 those of the review of the constraint tables
+(issue 35), and rows B1 to B4 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -501,6 +502,12 @@ Faults found while building
      - counts are read as whole numbers that are not negative
      - ``ngspice::tests::counts_are_whole_and_not_negative``,
        ``set::pulse::tests::inconsistent_or_garbled_results_fail``
+   * - B4
+     - dfxtp_1's 3 by 3 setup and hold and 3-point pulse widths missed between grid points, up to 15.9
+       times the bound; the test read the fastest point only
+     - high
+     - pulse widths refined; setup and hold listed
+     - ``tests/flop_constraints.rs``
 
 Findings of the review of the masking change (issue 15)
 -------------------------------------------------------
@@ -850,3 +857,91 @@ levers below; the goal of CI under 3,000 core-seconds is not reached, and the la
        ``stage::pulses::tests::a_spent_budget_strikes_no_midpoint_and_keeps_the_axis``;
        ``stage::liberty::tests::each_arc_splits_into_two_jobs_that_keep_every_point_once``; .ci/run at
        d305c3a and 788c2ec and the whole build of d305c3a (design.rst, Runs of issue 25)
+
+Findings of the review of the constraint tables (issue 35)
+---------------------------------------------------------
+
+A fresh reviewer read issue 35, the architecture and the proposed change: the pulse width tables refined
+by the architecture's rule for tables, dfxtp_1's setup and hold left out and listed, and the tests between
+grid points. Its findings are rows K1 to K8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - K1
+     - the build never bisects the midpoints of the intervals that its last round made, and one budget
+       for a shared axis lets a table ship that misses between its points
+     - high
+     - the high and the low pulse each have an axis and a budget of their own. The last round's new
+       midpoints are not bisected by the build, as for the Liberty's delay tables; the written tables are
+       checked at every midpoint and every third in CI, on the committed sample that signoff's rebuilt
+       check holds equal to the build
+     - ``stage::constraints::tests`` (the_last_round_adds_points_and_bisects_no_more,
+       the_budget_takes_the_worst_misses_in_either_order); ``tests/flop_constraints.rs``
+       (pulse_widths_hold_at_every_midpoint)
+   * - K2
+     - at ss and ff the flop's setup and hold would be written at 3 by 3 and judged by nothing
+     - high
+     - none needed yet: only tt is built. The two corner rows of ``signoff/pending`` say that a corner,
+       when it is built, needs rows of its own for the latch's and the flop's setup and hold, or a test
+       between their grid points
+     - ``signoff/pending`` (feqcrit-unbuilt:corner/ss_n40C_1v60 and ff_n40C_1v95);
+       ``tests/flop_constraints.rs`` (setup_and_hold_of_the_sample_hold_at_every_midpoint) at tt
+   * - K3
+     - all four tables are dropped on one pooled figure, in which the 1 ps resolution at the 2 ps floor
+       may explain the residual, and hold_rising goes with setup_rising
+     - medium
+     - the pulse tables have axes of their own. Setup and hold stay out: each of the four misses at 3 by
+       3 by 1.9 to 15.9 times the bound, and in the survey the curvature in CLK's transition, not the
+       resolution, sets the remaining misses (2 to 3 ps between 0.1225 and 0.2823 ns); 10 or more points
+       an axis would cost about 1,200 core-seconds a build
+     - the survey of design.rst (The flip-flop); ``tests/flop_constraints.rs``
+       (setup_and_hold_hold_at_every_midpoint, ignored as the listed miss)
+   * - K4
+     - with setup and hold gone OpenSTA checks nothing at dfxtp_1's D, and a user is not told
+     - medium
+     - the Liberty's second comment line names every group that ``signoff/pending`` leaves out, and the
+       README's table of outputs says that STA checks no setup or hold at the two D pins. The mapped
+       design is combinational, so the paths bench meets no flop
+     - the committed sample's second line; signoff run, check liberty (OpenSTA reads it with no warning)
+   * - K5
+     - a high pulse just too short lets Q cross and fall back, and a writer that swaps rise_constraint and
+       fall_constraint goes unseen where the test reuses its mapping
+     - medium
+     - none needed: a check passes only where Q also ends within 10% of vdd of the new rail 1.5 ns after
+       the pulse, and the test maps rise_constraint to the high pulse in its own code. OpenSTA reads the
+       tables in signoff's liberty check, and its arcs check simulates each pulse width at one grid point
+     - ``tests/flop_constraints.rs`` (pulse_widths_hold_at_every_midpoint);
+       ``constraint::tests::refined_pulse_tables_write_their_own_axis``
+   * - K6
+     - refinement already bisected most midpoints that the test checks, so few are points the fit never
+       saw, and an arithmetic midpoint may miss the knee of a curve
+     - medium
+     - the test checks the point one third into every interval too, which no build bisects, besides the
+       midpoints and the fastest point
+     - ``tests/flop_constraints.rs`` (pulse_widths_hold_at_every_midpoint: 23 points over the two tables)
+   * - K7
+     - the setup and hold test gives only pass or fail, and as an ignored test it would not judge the
+       groups if a later change wrote them again
+     - medium
+     - the test bisects each miss afresh in its own deck and prints its error over the bound, which the
+       pending rows carry. A test that runs in CI checks each group that the sample writes at every point
+       off its grid, and fails where the sample leaves a group out that the list does not name
+     - ``tests/flop_constraints.rs`` (setup_and_hold_of_the_sample_hold_at_every_midpoint,
+       setup_and_hold_hold_at_every_midpoint)
+   * - K8
+     - the change adds CI time with no saving named, refines the latch's table outside the issue, and
+       leaves the architecture's "3 by 3" standing
+     - medium
+     - a setup or hold that the list leaves out is not characterised, which saves more than the
+       refinement costs (design.rst, Runs of issue 35). The latch's pulse width follows the same rule, and
+       its 3-point table missed at 0.8112 ns by 1.7 times the bound. design.rst states where the tables
+       depart from the architecture
+     - .ci/run before and after (design.rst, Runs of issue 35); ``tests/setup_hold.rs``
+       (pulse_width_holds_off_the_grid_in_the_last_interval, on the written table)

@@ -419,7 +419,9 @@ fn table_text(out: &mut String, name: &str, table: &Table2) {
     let _ = writeln!(out, "        }}");
 }
 
-pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], templates: &str, command: &str) -> Result<String> {
+/// The library of `cells`; `left_out` names the timing groups that signoff/pending leaves out, as CELL PIN
+/// TIMING_TYPE, for a comment under the first line.
+pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], templates: &str, command: &str, left_out: &[String]) -> Result<String> {
     let name = config.file_stem(&corner.name);
     let mut out = String::new();
     let mut sizes = BTreeSet::new();
@@ -432,6 +434,9 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], templates:
         }
     }
     let _ = writeln!(out, "/* Written by `{}` from feqcrit's own ngspice runs. */", command);
+    if !left_out.is_empty() {
+        let _ = writeln!(out, "/* Left out, as signoff/pending lists them: {}. */", left_out.join(", "));
+    }
     let _ = writeln!(out, "library (\"{}\") {{", name);
     let _ = writeln!(out, "  technology (cmos);");
     let _ = writeln!(out, "  delay_model : table_lookup;");

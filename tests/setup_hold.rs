@@ -44,7 +44,7 @@ fn characterised() -> &'static Constraints {
         let config = latch_config();
         let cell = kit_cell(&config, LATCH);
         let folder = scratch("setup-hold");
-        let runs = constraint::runs(&config, config.corner("tt").unwrap(), &cell, &header(&config), &folder.join("constraints")).unwrap();
+        let runs = constraint::base_runs(&config, config.corner("tt").unwrap(), &cell, &header(&config), &folder.join("constraints")).unwrap();
         let start = Instant::now();
 
         // the jobs on two workers, as CI's two cores run them
@@ -62,23 +62,24 @@ fn characterised() -> &'static Constraints {
         });
         let values = found.into_inner().unwrap();
         println!("constraint runs: {:.1} s on two workers", start.elapsed().as_secs_f64());
-        constraint::read(&config, &cell, &values).unwrap()
+        constraint::read_base(&config, &cell, &values).unwrap()
     })
 }
 
 #[test]
 fn whole_run_at_tt() {
     let found = characterised();
-    print_table("setup_falling rise_constraint", &found.setup_rise);
-    print_table("setup_falling fall_constraint", &found.setup_fall);
-    print_table("hold_falling rise_constraint", &found.hold_rise);
-    print_table("hold_falling fall_constraint", &found.hold_fall);
-    println!("min_pulse_width rise_constraint (ns) {:?} at related {:?} ns", found.min_pulse_width, found.setup_rise.index_1);
+    let (setup, hold) = (found.setup.as_ref().unwrap(), found.hold.as_ref().unwrap());
+    print_table("setup_falling rise_constraint", &setup.rise);
+    print_table("setup_falling fall_constraint", &setup.fall);
+    print_table("hold_falling rise_constraint", &hold.rise);
+    print_table("hold_falling fall_constraint", &hold.fall);
+    println!("min_pulse_width rise_constraint (ns) {:?} at related {:?} ns", found.high.widths, found.high.axis);
 
     let config = latch_config();
     let cell = kit_cell(&config, LATCH);
     let (data, enable) = constraint::liberty_groups(found, &cell, &[]).unwrap();
-    print!("{}{}{}", constraint::templates(), data, enable);
+    print!("{}{}{}", constraint::templates(true, &std::collections::BTreeSet::from([found.high.axis.len()])), data, enable);
     assert_eq!(data.matches("timing () {").count(), 2);
     assert!(data.contains("timing_type : setup_falling;") && data.contains("timing_type : hold_falling;"));
     assert!(enable.contains("timing_type : min_pulse_width;") && enable.contains("rise_constraint (\"feqcrit_constraint_3\")"));
@@ -196,7 +197,10 @@ fn off_grid(related: f64, constrained: f64, name: &str) -> Vec<String> {
     let (related_ramp, constrained_ramp) = (liberty::ramp(related * 1e-9), liberty::ramp(constrained * 1e-9));
     let mut failed = Vec::new();
 
-    for (edge, rising, setup_table, hold_table) in [("rise", true, &found.setup_rise, &found.hold_rise), ("fall", false, &found.setup_fall, &found.hold_fall)] {
+    for (edge, rising, setup_table, hold_table) in {
+        let (setup, hold) = (found.setup.as_ref().unwrap(), found.hold.as_ref().unwrap());
+        [("rise", true, &setup.rise, &hold.rise), ("fall", false, &setup.fall, &hold.fall)]
+    } {
         let setup = setup_table.bilinear(related, constrained).unwrap() * 1e-9;
         let hold = hold_table.bilinear(related, constrained).unwrap() * 1e-9;
         // The margin is the Liberty bound (5% or 2 ps) plus the 1 ps bisection resolution, because a table
@@ -241,7 +245,7 @@ fn off_grid(related: f64, constrained: f64, name: &str) -> Vec<String> {
 #[test]
 fn setup_and_hold_hold_off_the_grid_in_the_first_intervals() {
     // one third into the first interval of both axes
-    let axis = &characterised().setup_rise.index_1;
+    let axis = &characterised().setup.as_ref().unwrap().rise.index_1;
     let failed = off_grid(table::third(axis[0], axis[1]), table::third(axis[0], axis[1]), "setup-hold-first");
     assert!(failed.is_empty(), "{:#?}", failed);
 }
@@ -250,7 +254,7 @@ fn setup_and_hold_hold_off_the_grid_in_the_first_intervals() {
 #[ignore = "listed miss: at related 0.0475 ns and constrained 0.5816 ns, setup rise interpolates to 46.9 ps against 82.3 ps fresh (margin 3.3 ps), hold rise to -22.4 ps against -56.1 ps (margin 3.0 ps) and hold fall to -311.9 ps against -335.3 ps (margin 16.6 ps)"]
 fn setup_and_hold_hold_off_the_grid_in_the_last_constrained_interval() {
     // related one third into the first interval, constrained one third into the last
-    let axis = &characterised().setup_rise.index_1;
+    let axis = &characterised().setup.as_ref().unwrap().rise.index_1;
     let failed = off_grid(table::third(axis[0], axis[1]), table::third(axis[1], axis[2]), "setup-hold-last");
     assert!(failed.is_empty(), "{:#?}", failed);
 }
@@ -331,15 +335,19 @@ fn fresh_widths(config: &Config, folder: &Path, cases: &[(f64, bool)]) -> Vec<f6
     brackets.iter().map(|bracket| bracket.1).collect()
 }
 
-/// The SLEEP_B pulse width at one related transition off the grid, against pulses in the pulse deck:
-/// every failed check, by name.
+/// The committed sample's SLEEP_B pulse width table: axis and widths in ns.
+fn pulse_table() -> (Vec<f64>, Vec<f64>) {
+    sample_pulse_table(LATCH, "SLEEP_B", "rise_constraint")
+}
+
+/// The sample's SLEEP_B pulse width at one related transition off the grid, against pulses in the pulse
+/// deck: every failed check, by name.
 fn pulse_off_grid(related: f64, name: &str) -> Vec<String> {
-    let found = characterised();
     let config = latch_config();
     assert_eq!(config.corner("tt").unwrap().vdd, VDD, "the pulse deck is written for 1.8 V");
     let folder = scratch(name);
-    let axis = constraint::transitions(&config);
-    let interpolated = table::linear(&axis, &found.min_pulse_width, related).unwrap() * 1e-9;
+    let (axis, widths) = pulse_table();
+    let interpolated = table::linear(&axis, &widths, related).unwrap() * 1e-9;
     // The margin is the setup and hold test's, the Liberty bound (5% or 2 ps) plus the 1 ps bisection
     // resolution, because a width within its own bound must then write D outside the margin and fail inside it.
     let margin = (config.liberty.bound_pct / 100.0 * interpolated).max(config.liberty.bound_ps * 1e-12) + constraint::RESOLUTION;
@@ -379,7 +387,7 @@ fn pulse_off_grid(related: f64, name: &str) -> Vec<String> {
 #[test]
 fn pulse_width_holds_off_the_grid_in_the_first_interval() {
     // one third into the first interval in ln of the transition
-    let axis = constraint::transitions(&latch_config());
+    let (axis, _) = pulse_table();
     let failed = pulse_off_grid(table::geometric_third(axis[0], axis[1]), "pulse-width-first");
     assert!(failed.is_empty(), "{:#?}", failed);
 }
@@ -387,7 +395,8 @@ fn pulse_width_holds_off_the_grid_in_the_first_interval() {
 #[test]
 fn pulse_width_holds_off_the_grid_in_the_last_interval() {
     // one third into the last interval in ln of the transition
-    let axis = constraint::transitions(&latch_config());
-    let failed = pulse_off_grid(table::geometric_third(axis[1], axis[2]), "pulse-width-last");
+    let (axis, _) = pulse_table();
+    let last = axis.len() - 1;
+    let failed = pulse_off_grid(table::geometric_third(axis[last - 1], axis[last]), "pulse-width-last");
     assert!(failed.is_empty(), "{:#?}", failed);
 }

@@ -142,8 +142,10 @@ pub struct CellWork {
     added_ratios: Vec<usize>,
     /// (case, load, ratio)
     pulses: BTreeMap<(usize, u64, u64), Pulse>,
-    /// a latch's setup, hold and pulse width
+    /// a latch's or flop's setup, hold and pulse width, and the axes of its pulse widths (high, then a
+    /// flop's low)
     constraints: Option<constraint::Constraints>,
+    pulse_axes: Vec<constraints::PulseAxis>,
     /// cases that the DC test masks and a strike at the charge limit upsets
     unmasked: Vec<usize>,
 }

@@ -76,6 +76,7 @@ impl Step for Probe {
                 added_ratios: Vec::new(),
                 pulses: BTreeMap::new(),
                 constraints: None,
+                pulse_axes: Vec::new(),
                 unmasked: Vec::new(),
             });
         }

@@ -1,7 +1,7 @@
 //! The written files: the Liberty and the sidecar tables from what the stages measured, each named by the
 //! sample it was built for, and written whole or not at all.
 
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
 use crate::config::Corner;
@@ -117,6 +117,9 @@ pub fn write(build: &Build, work: &Work) -> Result<Vec<PathBuf>> {
     let out = config.out_folder(&corner.name);
     std::fs::create_dir_all(&out).map_err(|error| Error(format!("{}: {}", out.display(), error)))?;
     let mut liberty_cells = Vec::new();
+    let mut left_groups = Vec::new();
+    let mut pulse_sizes = BTreeSet::new();
+    let mut two_d = false;
     let mut rows = Vec::new();
     let mut pulse_rows = Vec::new();
     let mut broadening_rows = Vec::new();
@@ -133,9 +136,19 @@ pub fn write(build: &Build, work: &Work) -> Result<Vec<PathBuf>> {
                 (None, None) => None,
             };
             if let (Some((data_pin, related_pin)), Some(constraints)) = (clocked, &one.constraints) {
-                let mut left = pending::liberty_left_out(&pending_rows, &one.cell.name, &corner.name, &data_pin);
-                left.extend(pending::liberty_left_out(&pending_rows, &one.cell.name, &corner.name, &related_pin));
+                let mut left = Vec::new();
+                for pin in [&data_pin, &related_pin] {
+                    for kind in pending::liberty_left_out(&pending_rows, &one.cell.name, &corner.name, pin) {
+                        left_groups.push(format!("{} {} {}", one.cell.name, pin, kind));
+                        left.push(kind);
+                    }
+                }
                 let (data, related) = constraint::liberty_groups(constraints, &one.cell, &left)?;
+                if !related.is_empty() {
+                    pulse_sizes.insert(constraints.high.axis.len());
+                    pulse_sizes.extend(constraints.low.iter().map(|low| low.axis.len()));
+                }
+                two_d |= !data.is_empty();
                 pin_groups.insert(data_pin, data);
                 pin_groups.insert(related_pin, related);
             }
@@ -157,8 +170,8 @@ pub fn write(build: &Build, work: &Work) -> Result<Vec<PathBuf>> {
         }
     };
     let liberty_path = path_of("lib")?;
-    let templates = if liberty_cells.iter().any(|one| !one.pin_groups.is_empty()) { constraint::templates() } else { String::new() };
-    write_atomic(&liberty_path, &liberty::write(config, corner, &liberty_cells, &templates, command)?)?;
+    let templates = if liberty_cells.iter().any(|one| !one.pin_groups.is_empty()) { constraint::templates(two_d, &pulse_sizes) } else { String::new() };
+    write_atomic(&liberty_path, &liberty::write(config, corner, &liberty_cells, &templates, command, &left_groups)?)?;
     let qcrit_path = path_of("qcrit.csv")?;
     let mut left: Vec<String> = Vec::new();
     for one in work {

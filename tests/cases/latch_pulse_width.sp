@@ -68,7 +68,9 @@ while k < {{count}}
 
   alter @v_d[pwl] = [ 0 $&new $&write_start $&new $&write_end $&old $&move_start $&old $&move_end $&new 1 $&new ]
   alter @v_sleep_b[pwl] = [ 0 1.8 $&close_start 1.8 $&close_end 0 $&rise_start 0 $&rise_end $&top $&fall_start $&top $&fall_end 0 1 0 ]
-  tran 0.1p $&stop 0 1p
+  * At a 1 ps step ngspice stopped with "timestep too small" at the end of a 1.66 ns SLEEP_B ramp, so
+  * the step is the product's own 2 ps.
+  tran 0.1p $&stop 0 2p
 
   * Q before the pulse, the pulse's 50% width, Q at the end
   meas tran m_before find v(q) at=$&rise_start

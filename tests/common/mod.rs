@@ -211,3 +211,30 @@ pub fn check_in_copy(tree: &Path, module: &str, check: &str, filter: &str, varia
     assert!(log.contains("1 passed"), "{}", log);
     log
 }
+
+/// A cell's timing group of this pin and timing type in the committed sample Liberty, from its start; None
+/// where the Liberty leaves it out.
+pub fn sample_group(cell: &str, pin: &str, timing_type: &str) -> Option<String> {
+    let liberty = std::fs::read_to_string("doc/samples/feqcrit_tt.lib").unwrap();
+    let cell = &liberty[liberty.find(&format!("cell (\"{}\")", cell)).unwrap_or_else(|| panic!("the sample has no {}", cell))..];
+    let cell = &cell[..cell[1..].find("\n  cell (").map(|at| at + 1).unwrap_or(cell.len())];
+    let pin = &cell[cell.find(&format!("pin (\"{}\")", pin)).unwrap()..];
+    let pin = &pin[..pin[1..].find("\n    pin (").map(|at| at + 1).unwrap_or(pin.len())];
+    pin.find(&format!("timing_type : {};", timing_type)).map(|at| pin[at..].to_string())
+}
+
+/// A list of numbers after `name ("` in a group, up to its closing quote.
+pub fn numbers(text: &str, name: &str) -> Vec<f64> {
+    let text = &text[text.find(&format!("{} (\"", name)).unwrap_or_else(|| panic!("no {}", name)) + name.len() + 3..];
+    text[..text.find('"').unwrap()].split(',').map(|value| value.trim().parse::<f64>().unwrap()).collect()
+}
+
+/// A min_pulse_width table of a cell's pin in the committed sample: axis and values in ns.
+pub fn sample_pulse_table(cell: &str, pin: &str, table: &str) -> (Vec<f64>, Vec<f64>) {
+    let group = sample_group(cell, pin, "min_pulse_width").unwrap_or_else(|| panic!("the sample has no min_pulse_width of {}", pin));
+    let group = &group[group.find(&format!("{} (", table)).unwrap_or_else(|| panic!("no {} in {}'s min_pulse_width", table, pin))..];
+    let group = &group[..group.find('}').unwrap()];
+    let (axis, values) = (numbers(group, "index_1"), numbers(group, "values"));
+    assert!(axis.len() >= 2 && axis.len() == values.len(), "{}: {} points on an axis of {}", table, values.len(), axis.len());
+    (axis, values)
+}

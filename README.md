@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 
 | file in build/lib/tt/ | contents |
 |---|---|
-| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins; for the latch its latch group, D to Q, SLEEP_B to Q (rising_edge) and min_pulse_width of SLEEP_B; for dfxtp_1 its ff group, CLK to Q (rising_edge), setup_rising and hold_rising of D and min_pulse_width of CLK |
+| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins; for the latch its latch group, D to Q, SLEEP_B to Q (rising_edge) and min_pulse_width of SLEEP_B; for dfxtp_1 its ff group, CLK to Q (rising_edge) and min_pulse_width of CLK, high and low. The setup and hold of both are left out, as signoff/pending lists them with their errors between grid points, so STA checks no setup or hold at their D pins; the file's second comment line names what is left out |
 | feqcrit_tt.qcrit.csv | critical charge for each cell, when, node, polarity and load, with a `#` header |
 | feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
 | feqcrit_tt.broadening.csv | broadening factor for each case and load |
