@@ -411,32 +411,34 @@ the high pulse holds 0.01, 0.0662, 0.1225, 0.4669, 0.8112 and 1.5 ns and the low
 0.4669, 0.8112 and 1.5 ns. Their base points are bit-equal to the 3-point tables before, which missed at
 0.8112 ns by 3.04 (high, 320.3 against 377.8 ps) and 1.87 (low, 592.7 against 653.8 ps) times the bound.
 
-setup_rising and hold_rising stay 3 by 3, and they miss between their points. A run of 8491d8e's constraint decks
-with the transition axis set to 13 points (0.01 to 1.5 ns, with 0.0662, 0.467, 0.8112, 1.0, 1.156 and
-1.328 ns among them; a change not kept in the repository, 2026-12-22) gave both tables of both D edges at
-169 points. Both curve strongly in CLK's transition (setup
-with D rising at 0.01 ns of D: 73.6, 55.7, 35.4, 14.1, 2.2, -7.7 and -5.7 ps at 0.01, 0.053, 0.1225,
-0.2823, 0.467, 0.8112 and 1.5 ns of CLK), and near zero the 2 ps floor is the bound. Read with a local
-cubic through the four nearest of its points (a short script, not kept), that run put the worst midpoint of the four tables at 2.2 times the bound for
-the best common axis of 6 points, and at 1.6 times for 7, 8 and 9 points, the rest between 0.1225 and
-0.2823 ns of CLK, where the run had no point. A table that holds would need 10 or more points on each axis,
-about 100 bisections of about 3 s a table, about 1,200 core-seconds a build against about 110 for the 3 by
-3 tables. So both groups are left out of the Liberty and listed on ``signoff/pending`` with their errors,
-as the latch's are, and the build does not characterise them. The Liberty's second comment line names
-every group that is left out, so a reader sees that OpenSTA checks no setup or hold at D.
+setup_rising and hold_rising stay 3 by 3, and they miss between their points. A run of 8491d8e's
+constraint decks with the transition axis set to 13 points (0.01 to 1.5 ns, with 0.0662, 0.467, 0.8112,
+1.0, 1.156 and 1.328 ns among them; a change not kept in the repository, 2026-12-22) gave both tables of
+both D edges at 169 points. Both curve strongly in CLK's transition (setup with D rising at 0.01 ns of D:
+73.6, 55.7, 35.4, 14.1, 2.2, -7.7 and -5.7 ps at 0.01, 0.053, 0.1225, 0.2823, 0.467, 0.8112 and 1.5 ns of
+CLK), and near zero the 2 ps floor is the bound. Read with a local cubic through the four nearest of its
+points (a short script, not kept), that run put the worst midpoint of the four tables at 2.2 times the
+bound for the best common axis of 6 points, and at 1.6 times for 7, 8 and 9 points, the rest between
+0.1225 and 0.2823 ns of CLK, where the run had no point. A table that holds would need 10 or more points
+on each axis, about 100 bisections of about 3 s a table, about 1,200 core-seconds a build against about
+110 for the 3 by 3 tables. So both groups are left out of the Liberty and listed on ``signoff/pending``
+with their errors, as the latch's are, and the build does not characterise them. The Liberty's second
+comment line names every group that is left out, so a reader sees that OpenSTA checks no setup or hold at
+D.
 
 ``tests/flop_constraints.rs`` checks the Liberty in a deck of its own with piecewise-linear sources: one
 margin (5% or 2 ps, and the 1 ps resolution) outside the value Q takes the new value within 110% of the
 long-margin delay and ends within 10% of vdd of the new rail, one margin inside it does not. For
 min_pulse_width it checks the committed sample at the fastest point, at the point one third into and the
 midpoint of every interval, and at the two midpoints of the base axis, with both D values; the table holds
-the wider of the two, so only one must fail inside. Every point holds, and the fresh widths at 0.8112 ns
-match the characterisation's to 0.1 ps (377.8 and 653.8 ps). Its setup and hold test characterises the 3 by
-3 tables with the product's decks and checks the midpoint of every interval on either axis and on both,
-16 points a table, where 33 of the 64 miss, worst setup_rising with D falling at 0.8112 ns of CLK and
-0.0662 ns of D, 33.0 ps against a fresh 1.1 ps, 15.9 times the bound. That test is ignored as the listed
-miss, and a test that runs in CI fails if the sample writes either group without it holding at every such
-point, or leaves one out that ``signoff/pending`` does not list.
+the wider of the two, so only one must fail inside. Every point holds. Run on the 3-point sample before
+the change, the same test bisected the two misses at 0.8112 ns afresh to 377.8 and 653.8 ps, the values
+that the characterisation gives there. Its setup and hold test characterises the 3 by 3 tables with the
+product's decks and checks the midpoint of every interval on either axis and on both, 16 points a table,
+where 33 of the 64 miss, worst setup_rising with D falling at 0.8112 ns of CLK and 0.0662 ns of D, 33.0 ps
+against a fresh 1.1 ps, 15.9 times the bound. That test is ignored as the listed miss, and a test that
+runs in CI fails if the sample writes either group without it holding at every such point, or leaves one
+out that ``signoff/pending`` does not list.
 
 A flop's constraint transients step at most 5 ps, where the latch's step 2 ps: on the nine setup points of
 D rising, 5 ps left eight bit-equal and moved one by 0.59 ps, inside the 1 ps resolution, in 56% of the
@@ -989,6 +991,28 @@ clean clone, cores 2 to 7) took 8,496 s and 27,064 core-seconds of user time, ab
 a second whole build of 6 jobs on the same cores; b90b108's took 14,033 beside CI alone. So the load of
 the machine roughly doubles a build's core-seconds here, and a before and after of the whole build must
 run under the same load to say anything.
+
+Runs of issue 35
+----------------
+
+``.ci/run`` on clean clones of 8491d8e (before) and d913f6f (after) ran side by side with empty HOMEs, on
+cores 4 and 5 and on cores 6 and 7 of this machine, while the whole build below ran on cores 0 to 3. Both
+ended in SIGNOFF PASS: before in 2350 s with 4,284 core-seconds of user time, after in 2398 s with 4,335.
+The pulse widths' refinement (the two midpoints in the first pass and up to four a table in the second)
+and the pulse width test between grid points (53 s on two workers, against 10 s for the fastest point
+alone) cost a little more than the build saves by not characterising the setup and hold that
+``signoff/pending`` leaves out; the flop's four setup and hold jobs had run until 161 s into the sample's
+first Liberty pass. signoff's arcs check now simulates 94 items where it simulated 98, since the four
+setup and hold groups are out of the Liberty.
+
+The whole build (``make`` at d913f6f, on cores 0 to 3, reusing the run folders of the sample's build) took
+3,182 s and 11,184 core-seconds of user time, and wrote the same Liberty as the sample's but for its first
+line. ``signoff run signoff/feqcrit.toml --only spec`` on its tables, with the machine otherwise idle,
+passed all 65 rows in 705 s (5,309 core-seconds) with the figures of issue 25's run: critical charge at
+worst 0.746 of the bound (lpflow_inputisolatch_1), widths 0.995 (lpflow_isobufsrc_4), broadening 1.02%,
+the masked case 0.598, nominal capture width 0.288, least captured charge 0.129, windows 0.735 and timed
+paths 1.358%, every shortfall 0. The sidecar tables do not depend on the constraints, so those figures
+were expected to stay as they were.
 
 The whole build's playback
 --------------------------
