@@ -612,7 +612,7 @@ pub fn list_template(points: usize) -> String {
 fn pulse_text(out: &mut String, cell: &Cell, name: &str, table: &PulseTable) -> Result<()> {
     let rising = table.axis.windows(2).all(|pair| pair[1] > pair[0]);
     if table.axis.len() < 2 || table.axis.len() != table.widths.len() || !rising {
-        return fail(format!("{}: a pulse width table of {} values on a rising axis of {}, or not rising", cell.name, table.widths.len(), table.axis.len()));
+        return fail(format!("{}: a pulse width table needs two or more widths on a rising axis of as many points, not {} on {}", cell.name, table.widths.len(), table.axis.len()));
     }
     let _ = writeln!(out, "        {} (\"{}\") {{", name, list_template(table.axis.len()));
     let _ = writeln!(out, "          index_1 (\"{}\");", list(&table.axis));

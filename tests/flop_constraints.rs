@@ -361,7 +361,7 @@ fn pulse_widths_hold_at_every_midpoint() {
 fn characterised(config: &Config) -> Vec<(bool, bool, Table2)> {
     let cell = kit_cell(config, FLOP);
     let folder = scratch("flop-characterised");
-    let runs = constraint::base_runs(config, config.corner("tt").unwrap(), &cell, &header(config), &folder.join("constraints")).unwrap();
+    let runs = constraint::runs(config, config.corner("tt").unwrap(), &cell, &header(config), &folder.join("constraints"), &constraint::KINDS).unwrap();
     let next = std::sync::atomic::AtomicUsize::new(0);
     let found = std::sync::Mutex::new(feqcrit::ngspice::Values::new());
     std::thread::scope(|scope| {
@@ -374,8 +374,8 @@ fn characterised(config: &Config) -> Vec<(bool, bool, Table2)> {
             });
         }
     });
-    let found = constraint::read_base(config, &cell, &found.into_inner().unwrap()).unwrap();
-    let (setup, hold) = (found.setup.unwrap(), found.hold.unwrap());
+    let (setup, hold) = constraint::read(config, &cell, &found.into_inner().unwrap(), &constraint::KINDS).unwrap();
+    let (setup, hold) = (setup.unwrap(), hold.unwrap());
     vec![(false, true, setup.rise), (false, false, setup.fall), (true, true, hold.rise), (true, false, hold.fall)]
 }
 
