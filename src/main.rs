@@ -11,7 +11,7 @@ usage:
   feqcrit run-job FOLDER
   feqcrit playback CONFIG --cell NAME [--corner NAME] [--tables all|qcrit|pulse|capture]
   feqcrit map CONFIG --corner NAME
-  feqcrit paths CONFIG [--corner NAME]
+  feqcrit paths CONFIG [--corner NAME] [--netlist FILE --transition NS --load PF]
   feqcrit pending-guard [PENDING] [SIGNOFF_FOLDER] [TABLES_FOLDER]";
 
 struct Arguments {
@@ -153,13 +153,31 @@ fn run(arguments: &[String]) -> Result<()> {
             Ok(())
         }
         "paths" => {
-            let parsed = parse(rest, &["--corner"], &[])?;
+            let parsed = parse(rest, &["--corner", "--netlist", "--transition", "--load"], &[])?;
             let config = parsed.one_word("configuration")?;
             let corner = match parsed.value("--corner").or_else(|| std::env::var("SIGNOFF_CORNER").ok()) {
                 Some(corner) => corner,
                 None => return fail("paths needs --corner or SIGNOFF_CORNER"),
             };
-            feqcrit::paths::paths(&config, &corner)
+            let number = |name: &str, zero: bool| -> Result<f64> {
+                let text = parsed.value(name).ok_or_else(|| Error(format!("paths --netlist needs {}\n{}", name, USAGE)))?;
+                match text.parse::<f64>() {
+                    Ok(value) if value.is_finite() && (value > 0.0 || zero && value == 0.0) => Ok(value),
+                    _ => fail(format!("{} {} is not a number above 0{}", name, text, if zero { " or 0" } else { "" })),
+                }
+            };
+            let short = match parsed.value("--netlist") {
+                Some(netlist) => Some(feqcrit::paths::Short {
+                    netlist: PathBuf::from(netlist),
+                    input_transition_ns: number("--transition", false)?,
+                    output_load_pf: number("--load", true)?,
+                }),
+                None if parsed.value("--transition").is_some() || parsed.value("--load").is_some() => {
+                    return fail(format!("--transition and --load go with --netlist\n{}", USAGE));
+                }
+                None => None,
+            };
+            feqcrit::paths::paths(&config, &corner, short.as_ref())
         }
         "pending-guard" => {
             let parsed = parse(rest, &[], &[])?;

@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 
 use feqcrit::mapping::{self, LibertyCells};
 use feqcrit::ngspice::Values;
-use feqcrit::paths::{self, Bench, Edge, Logic, Sensitised, Stage, TimedPath};
+use feqcrit::paths::{self, Bench, Edge, Logic, Sensitised, Short, Stage, TimedPath};
 
 const SAMPLE: &str = "tests/cases/sta_paths.rpt";
 const LIBERTY: &str = "doc/samples/feqcrit_tt.lib";
@@ -88,6 +88,10 @@ fn a_missing_script_or_folder_fails() {
     assert!(error.contains("map.tcl"), "{}", error);
     let error = paths::run_sta(&folder, liberty, Path::new("tests/cases/one_inverter.v"), &folder.join("sta.rpt")).unwrap_err().to_string();
     assert!(error.contains("paths.tcl"), "{}", error);
+    let netlist = mapping::read_netlist(&std::fs::read_to_string(SHORT[0]).unwrap()).unwrap();
+    let asked = short(SHORT[0], 1.0, 0.00971);
+    let error = paths::run_short_sta(&folder, liberty, &netlist, &absolute(SHORT[0]), &asked, &folder.join("short.rpt")).unwrap_err().to_string();
+    assert!(error.contains("short_paths.tcl"), "{}", error);
     let error = mapping::map(Path::new("."), &folder.join("nowhere.lib"), &folder.join("synth")).unwrap_err().to_string();
     assert!(error.contains("nowhere.lib"), "{}", error);
 }
@@ -122,6 +126,86 @@ fn iso_parity_maps_and_each_path_is_sensitised() {
             }
         }
     }
+}
+
+const SHORT: [&str; 3] = ["sta/short/inv_clkinv.v", "sta/short/inv_clkinv_fanout.v", "sta/short/inv_inv_fanout.v"];
+
+fn short(netlist: &str, input_transition_ns: f64, output_load_pf: f64) -> Short {
+    Short { netlist: netlist.into(), input_transition_ns, output_load_pf }
+}
+
+#[test]
+fn each_short_netlist_reads_and_holds_only_cells_of_the_liberty() {
+    let cells = cells();
+    for file in SHORT {
+        let netlist = mapping::read_netlist(&std::fs::read_to_string(file).unwrap()).unwrap();
+        mapping::check_netlist(&netlist, &cells).unwrap();
+        assert_eq!((netlist.inputs.as_slice(), netlist.outputs.as_slice()), (["a".to_string()].as_slice(), ["y".to_string()].as_slice()), "{}", file);
+        let fanout = netlist.instances.iter().filter(|instance| instance.net("A") == Some("y")).count();
+        assert_eq!(fanout, if file.contains("fanout") { 4 } else { 0 }, "{}", file);
+    }
+}
+
+/// sta gives the rising path first and the falling one second, each checked against what was asked.
+#[test]
+fn a_short_report_holds_both_edges_at_the_settings_asked_for() {
+    let folder = absolute("target/feqcrit-tests/paths-short");
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    let file = Path::new(SHORT[0]);
+    let netlist = mapping::read_netlist(&std::fs::read_to_string(file).unwrap()).unwrap();
+    let asked = short(SHORT[0], 1.0, 0.00971);
+    let report = paths::run_short_sta(Path::new("."), Path::new(LIBERTY), &netlist, file, &asked, &folder.join("sta.rpt")).unwrap();
+    let edges: Vec<Edge> = report.paths.iter().map(|path| path.start_edge()).collect();
+    assert_eq!(edges, [Edge::Rise, Edge::Fall]);
+    assert!(report.paths.iter().all(|path| path.hops().len() == 2), "{:?}", report.paths.iter().map(TimedPath::summary).collect::<Vec<_>>());
+
+    // the net into lpflow_clkinvkapwr_2 carries its fall_capacitance as it falls and rise_capacitance as it rises
+    for (path, name) in report.paths.iter().zip(["fall_capacitance", "rise_capacitance"]) {
+        let written = sample_pin_value(KAPWR_INV, "A", name);
+        let net = path.stages.iter().find(|stage| stage.pin == "u1/Y").unwrap();
+        assert!((net.capacitance_pf.unwrap() - written).abs() < 1e-5, "{}: {:?} pF against {} pF", name, net.capacitance_pf, written);
+    }
+
+    // the settings, just off what was asked in either direction
+    for (transition, load) in [(1.0001, 0.00971), (0.9999, 0.00971), (1.0, 0.00972), (1.0, 0.0097)] {
+        let error = paths::check_short(&report, &netlist, &short(SHORT[0], transition, load)).unwrap_err().to_string();
+        assert!(error.contains("not"), "{}", error);
+    }
+
+    // the two paths swapped, one left out, and one twice
+    let mut swapped = report.clone();
+    swapped.paths.reverse();
+    let mut one = report.clone();
+    one.paths.pop();
+    let mut twice = report.clone();
+    twice.paths.push(report.paths[1].clone());
+    for broken in [swapped, one, twice] {
+        let error = paths::check_short(&broken, &netlist, &asked).unwrap_err().to_string();
+        assert!(error.contains("were asked for"), "{}", error);
+    }
+
+    // a netlist whose top sta cannot link, and a missing netlist
+    let other = mapping::read_netlist(&std::fs::read_to_string("tests/cases/one_inverter.v").unwrap()).unwrap();
+    assert!(paths::run_short_sta(Path::new("."), Path::new(LIBERTY), &other, file, &asked, &folder.join("other.rpt")).is_err());
+    assert!(paths::run_short_sta(Path::new("."), Path::new(LIBERTY), &netlist, &folder.join("nowhere.v"), &asked, &folder.join("nowhere.rpt")).is_err());
+}
+
+/// The bench's arguments: a zero or garbled transition, and a transition or load without a netlist.
+#[test]
+fn short_path_arguments_that_fail() {
+    let run = |arguments: &[&str]| {
+        let output = std::process::Command::new(env!("CARGO_BIN_EXE_feqcrit")).args(["paths", "feqcrit.toml", "--corner", "tt"]).args(arguments).output().unwrap();
+        assert!(!output.status.success(), "{:?} passed", arguments);
+        String::from_utf8_lossy(&output.stderr).to_string()
+    };
+    let netlist = ["--netlist", SHORT[0]];
+    for (transition, load) in [("0", "0"), ("-1", "0"), ("x", "0"), ("1", "-0.001"), ("1", "nan")] {
+        let error = run(&[&netlist[..], &["--transition", transition, "--load", load]].concat());
+        assert!(error.contains("is not a number above 0"), "{}", error);
+    }
+    assert!(run(&netlist).contains("needs --transition"));
+    assert!(run(&["--transition", "1", "--load", "0"]).contains("go with --netlist"));
 }
 
 const TWO_CELLS: &str = "module t(a, b, y);\n  input a;\n  wire a;\n  input b;\n  wire b;\n  output y;\n  wire y;\n  wire n;\n  sky130_fd_sc_hd__inv_1 _0_ (\n    .A(a),\n    .Y(n)\n  );\n  sky130_fd_sc_hd__lpflow_inputiso1p_1 _1_ (\n    .A(a),\n    .SLEEP(SIDE),\n    .X(y)\n  );\nendmodule\n";

@@ -238,3 +238,12 @@ pub fn sample_pulse_table(cell: &str, pin: &str, table: &str) -> (Vec<f64>, Vec<
     assert!(axis.len() >= 2 && axis.len() == values.len(), "{}: {} points on an axis of {}", table, values.len(), axis.len());
     (axis, values)
 }
+
+/// A number that a pin of a cell carries in the committed sample Liberty, such as its fall_capacitance.
+pub fn sample_pin_value(cell: &str, pin: &str, name: &str) -> f64 {
+    let liberty = std::fs::read_to_string("doc/samples/feqcrit_tt.lib").unwrap();
+    let cell = &liberty[liberty.find(&format!("cell (\"{}\")", cell)).unwrap_or_else(|| panic!("the sample has no {}", cell))..];
+    let pin = &cell[cell.find(&format!("pin (\"{}\")", pin)).unwrap_or_else(|| panic!("the sample has no pin {}", pin))..];
+    let value = &pin[pin.find(&format!("\n      {} : ", name)).unwrap_or_else(|| panic!("pin {} has no {}", pin, name)) + name.len() + 10..];
+    value[..value.find(';').unwrap()].trim().parse().unwrap()
+}
