@@ -12,14 +12,21 @@ use crate::table::Table2;
 /// Liberty's slew thresholds: a transition is the 20% to 80% time, so a full ramp is 1/0.6 of it.
 pub const SLEW_SHARE: f64 = 0.6;
 
+/// The share of an edge's swing at which it meets its first slew threshold, and then the delay threshold.
+pub const SLEW_START: f64 = (1.0 - SLEW_SHARE) / 2.0;
+pub const DELAY_SHARE: f64 = 0.5;
+
 pub fn ramp(transition: f64) -> f64 {
     transition / SLEW_SHARE
 }
 
 #[derive(Debug, Clone, Default)]
 pub struct Pins {
-    /// rise and fall capacitance of each input, in F
+    /// charge over the whole swing of each input, rising and falling, in F
     pub capacitance: BTreeMap<String, (f64, f64)>,
+    /// rise_capacitance and fall_capacitance of each input: charge from the first slew threshold to the
+    /// delay threshold, over that part of the swing, in F
+    pub rise_fall: BTreeMap<String, (f64, f64)>,
     /// largest load of each output, in F
     pub max_capacitance: BTreeMap<String, f64>,
 }
@@ -59,6 +66,8 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
         let half = delay + rise + width / 2.0;
         let (from, to, rise_window, fall_window) =
             if arc.edge { (vdd, 0.0, (half, stop), (0.0, half)) } else { (0.0, vdd, (0.0, half), (half, stop)) };
+        let (first, second) = (delay, delay + rise + width);
+        let (rise_start, fall_start) = if arc.edge { (second, first) } else { (first, second) };
         caps.push(deck::render(
             "pins_cap.sp",
             &fields([
@@ -79,10 +88,16 @@ pub fn pins_run(config: &Config, corner: &Corner, cell: &Cell, header: &str, fol
                 ("rise_to", number(rise_window.1)),
                 ("fall_from", number(fall_window.0)),
                 ("fall_to", number(fall_window.1)),
+                ("rise_slew", number(rise_start + SLEW_START * rise)),
+                ("rise_delay", number(rise_start + DELAY_SHARE * rise)),
+                ("fall_slew", number(fall_start + SLEW_START * rise)),
+                ("fall_delay", number(fall_start + DELAY_SHARE * rise)),
+                ("part", number(DELAY_SHARE - SLEW_START)),
             ]),
         )?);
-        expect.insert(format!("cr_{}", cell::net(pin)));
-        expect.insert(format!("cf_{}", cell::net(pin)));
+        for name in ["cr", "cf", "tr", "tf"] {
+            expect.insert(format!("{}_{}", name, cell::net(pin)));
+        }
     }
 
     // largest load, by secant on the slowest input transition
@@ -175,14 +190,17 @@ fn secant(config: &Config, arc: &Arc, vdd: f64, delay: f64, rise: f64) -> BTreeM
 pub fn pins_read(config: &Config, cell: &Cell, values: &Values) -> Result<Pins> {
     let mut pins = Pins::default();
     for pin in &cell.inputs {
-        let rise = get(values, &format!("cr_{}", cell::net(pin)))?;
-        let fall = get(values, &format!("cf_{}", cell::net(pin)))?;
-        for value in [rise, fall] {
+        let value = |name: &str, what: &str| -> Result<f64> {
+            let value = get(values, &format!("{}_{}", name, cell::net(pin)))?;
             if !(value > 0.0 && value < 1e-12) {
-                return fail(format!("{}: pin {} shows {} F by charge over swing", cell.name, pin, value));
+                return fail(format!("{}: pin {} shows {} F by {}", cell.name, pin, value, what));
             }
-        }
-        pins.capacitance.insert(pin.clone(), (rise, fall));
+            Ok(value)
+        };
+        let swing = "charge over swing";
+        pins.capacitance.insert(pin.clone(), (value("cr", swing)?, value("cf", swing)?));
+        let part = "charge up to the delay threshold";
+        pins.rise_fall.insert(pin.clone(), (value("tr", part)?, value("tf", part)?));
     }
     let target = config.liberty.max_transition_ns * 1e-9;
     let mut found = Vec::new();
@@ -500,7 +518,7 @@ pub fn write(config: &Config, corner: &Corner, cells: &[LibertyCell], templates:
             let _ = writeln!(out, "    ff (\"{}\", \"{}_N\") {{\n      clocked_on : \"{}\";\n      next_state : \"{}\";\n    }}", state, state, flop.clock, flop.data_in);
         }
         for pin in &cell.inputs {
-            let (rise, fall) = one.pins.capacitance[pin];
+            let (rise, fall) = one.pins.rise_fall[pin];
             let _ = writeln!(out, "    pin (\"{}\") {{", pin);
             let _ = writeln!(out, "      direction : input;");
             let _ = writeln!(out, "      capacitance : {:.6};", one.pins.mean(pin) * 1e12);

@@ -95,7 +95,7 @@ pub fn header(config: &Config, corner: &Corner, what: &str, lines: &[(&str, &str
     header.extend([
         ("strike".into(), "EXP current source between ground and the node with ipeak = Q / (tau_fall - tau_rise); a positive strike drives current into the node and a negative one draws it out".into()),
         ("upset".into(), "the output moves toward the other rail by more than vdd/2 from its quiescent level; a move away from the other rail (below ground from a low output or above vdd from a high one) is no upset however far it goes".into()),
-        ("load".into(), "total capacitance on the struck output net: the next stage's input and the added capacitor; the struck cell's own output capacitance is not counted".into()),
+        ("load".into(), "total capacitance on the struck output net: the next stage's input (its Liberty capacitance, the charge over the whole swing) and the added capacitor; the struck cell's own output capacitance is not counted".into()),
     ]);
     header.extend(lines.iter().map(|(key, value)| (key.to_string(), value.to_string())));
     header.extend([
@@ -471,7 +471,7 @@ pub const CAPTURE_COLUMNS: &str = "cell,data,load_pf,pair,previous,charge_fc,unc
 /// What the capture bench is and how to read both of its tables.
 pub const CAPTURE_LINES: &[(&str, &str)] = &[
     ("bench", "sky130_fd_sc_hd__inv_1 drives D to the data value; a capacitor on D sets the load; a strike on D of the polarity that flips it; the clock is a ramp of clock_transition_ps (20% to 80%) from its inactive level, and Q is judged at the sampling edge plus judge_delays times the nominal clock-to-Q delay"),
-    ("load", "total capacitance on the D net: the D pin and the added capacitor; inv_1's own output capacitance is not counted"),
+    ("load", "total capacitance on the D net: the D pin (its Liberty capacitance, the charge over the whole swing) and the added capacitor; inv_1's own output capacitance is not counted"),
     ("captured", "Q holds the opposite of the data value at the judging time, past vdd/2"),
     ("sampling_edge", "the rising CLK edge of a flip-flop, the falling enable edge of a latch"),
     ("strike_time", "early_ps and late_ps are strike times from the sampling edge's 50% point, negative before it"),

@@ -128,14 +128,59 @@ fn every_arc_of_o21ai_stays_within_max_transition_at_max_capacitance() {
 #[test]
 fn pin_capacitance_agrees_with_a_second_deck() {
     // signoff compares capacitance only within a factor of 1.35; this deck, with another transition,
-    // holds it to 2% on each edge
+    // holds the charge over the whole swing to 2% on each edge
     let Inverter { config, folder, pins, .. } = inverter("pin-capacitance");
     let (rise, fall) = pins.capacitance["A"];
     let deck = std::fs::read_to_string("tests/cases/pincap.sp").unwrap();
-    let values = case_deck(&config, &folder.join("check"), deck, INV, &["rise", "fall"]);
+    let values = case_deck(&config, &folder.join("check"), deck, INV, &["rise", "fall", "timing_rise", "timing_fall"]);
     println!("rise {:.4} fF against {:.4} fF, fall {:.4} fF against {:.4} fF", rise * 1e15, values["rise"] * 1e15, fall * 1e15, values["fall"] * 1e15);
     assert!((rise / values["rise"] - 1.0).abs() < 0.02);
     assert!((fall / values["fall"] - 1.0).abs() < 0.02);
+
+    // from the first slew threshold to the delay threshold, at the pins run's own ramp; the two edges lie
+    // further apart than the 2%
+    let (rise, fall) = pins.rise_fall["A"];
+    println!("to the delay threshold: rise {:.4} fF against {:.4} fF, fall {:.4} fF against {:.4} fF", rise * 1e15, values["timing_rise"] * 1e15, fall * 1e15, values["timing_fall"] * 1e15);
+    assert!((rise / values["timing_rise"] - 1.0).abs() < 0.02);
+    assert!((fall / values["timing_fall"] - 1.0).abs() < 0.02);
+    assert!(rise / fall > 1.1, "the rise and fall values are too close to catch a swap");
+}
+
+/// inv_1 driving the real A of lpflow_clkinvkapwr_2 must have, to 50%, the delay of inv_1 driving a capacitor
+/// of the written rise or fall capacitance, within the arcs' bound; the charge over the whole swing, or the
+/// two values swapped, must miss on the falling pin.
+#[test]
+fn a_driver_into_a_pin_has_the_delay_of_its_written_capacitance() {
+    let config = config("", &[]);
+    let pin = |name: &str| sample_pin_value(KAPWR_INV, "A", name) * 1e-12;
+    let (rise, fall, swing) = (pin("rise_capacitance"), pin("fall_capacitance"), pin("capacitance"));
+    let run = |name: &str, rise: f64, fall: f64| -> Vec<[f64; 4]> {
+        let folder = scratch(&format!("driver-delay-{}", name));
+        let deck = std::fs::read_to_string("tests/cases/driver_delay.sp").unwrap().replace("{{rise}}", &format!("{:e}", rise)).replace("{{fall}}", &format!("{:e}", fall));
+        let names: Vec<String> = (0..3).flat_map(|k| ["pin_falling", "cap_falling", "pin_rising", "cap_rising"].map(|name| format!("{}_{}", name, k))).collect();
+        let run = feqcrit::ngspice::Run {
+            label: folder.display().to_string(),
+            folder,
+            deck,
+            files: vec![("header.spice".into(), header(&config)), ("cells.spice".into(), fixture(KAPWR_INV) + &fixture(INV))],
+            expect: names.iter().cloned().collect(),
+        };
+        let values = run.execute().unwrap();
+        (0..3).map(|k| ["pin_falling", "cap_falling", "pin_rising", "cap_rising"].map(|name| values[&format!("{}_{}", name, k)] * 1e12)).collect()
+    };
+    let bound = |real: f64| (config.liberty.bound_pct / 100.0 * real).max(config.liberty.bound_ps);
+    let ramps = ["0.05", "0.4", "1.0"];
+
+    let written = run("written", rise, fall);
+    for (ramp, [pin_falling, cap_falling, pin_rising, cap_rising]) in ramps.iter().zip(&written) {
+        println!("{} ns: pin falling {:.2} ps, {:.4} fF gives {:.2} ps; pin rising {:.2} ps, {:.4} fF gives {:.2} ps", ramp, pin_falling, fall * 1e15, cap_falling, pin_rising, rise * 1e15, cap_rising);
+        assert!((cap_falling - pin_falling).abs() <= bound(*pin_falling), "{} ns, falling: {} ps against {} ps", ramp, cap_falling, pin_falling);
+        assert!((cap_rising - pin_rising).abs() <= bound(*pin_rising), "{} ns, rising: {} ps against {} ps", ramp, cap_rising, pin_rising);
+    }
+    for (name, rise, fall) in [("swing", swing, swing), ("swapped", fall, rise)] {
+        let missed = run(name, rise, fall).iter().any(|[pin_falling, cap_falling, ..]| (cap_falling - pin_falling).abs() > bound(*pin_falling));
+        assert!(missed, "{} values give the falling pin's delay within the bound, so the test cannot tell them apart", name);
+    }
 }
 
 #[test]

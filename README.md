@@ -35,7 +35,7 @@ Only a last line of `SIGNOFF PASS` from `signoff run signoff/feqcrit.toml` is si
 
 | file in build/lib/tt/ | contents |
 |---|---|
-| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance, pg_pins; for the latch its latch group, D to Q, SLEEP_B to Q (rising_edge) and min_pulse_width of SLEEP_B; for dfxtp_1 its ff group, CLK to Q (rising_edge) and min_pulse_width of CLK, high and low. The setup and hold of both are left out, as signoff/pending lists them with their errors between grid points, so STA checks no setup or hold at their D pins; the file's second comment line names what is left out |
+| feqcrit_tt.lib | NLDM Liberty: cell_rise, cell_fall, rise_transition and fall_transition, pin capacitance (`capacitance` the charge over the whole swing, `rise_capacitance` and `fall_capacitance` the charge from 20% to the 50% delay threshold), pg_pins; for the latch its latch group, D to Q, SLEEP_B to Q (rising_edge) and min_pulse_width of SLEEP_B; for dfxtp_1 its ff group, CLK to Q (rising_edge) and min_pulse_width of CLK, high and low. The setup and hold of both are left out, as signoff/pending lists them with their errors between grid points, so STA checks no setup or hold at their D pins; the file's second comment line names what is left out |
 | feqcrit_tt.qcrit.csv | critical charge for each cell, when, node, polarity and load, with a `#` header |
 | feqcrit_tt.pulse.csv | pulse width at the struck output and at the next stage for each case, load and ratio r = Q/qcrit |
 | feqcrit_tt.broadening.csv | broadening factor for each case and load |
@@ -54,8 +54,8 @@ the node 0.7 V past the other rail in DC leaves the output where it was and a st
 limit upsets it neither at its lightest nor at its heaviest load. A case that passes the DC test but
 upsets at the limit is bisected like any other, such as (A&SLEEP, a_419_21, positive) of
 lpflow_isobufsrc_4, where 10 pC drives the node far above vdd and couples X up past vdd/2. The load is the
-total capacitance on the struck output net, that is the next stage's input and the added capacitor, without
-the struck cell's own output capacitance. The first row of every case is that input alone (a single inv_1
+total capacitance on the struck output net, that is the next stage's input (its Liberty `capacitance`, the
+charge over the whole swing) and the added capacitor, without the struck cell's own output capacitance. The first row of every case is that input alone (a single inv_1
 on a short net). The latch holding (SLEEP_B low) has a state for each stored value, and `when` carries it, as in
 D&!SLEEP_B&Q; each such state is written by a write phase and checked on Q before the strike. Each row names
 how to read between it and the next row of its case:
@@ -109,7 +109,7 @@ one keyed `.../capture` its capture rows and windows; each table's `left_out` li
 | `feqcrit run-job FOLDER` | runs one planned folder, for a cluster's scheduler (a Slurm job array over plan.txt) |
 | `feqcrit playback feqcrit.toml --cell CELL [--tables qcrit\|pulse\|capture]` | a signoff [[bench]] command: replays the written critical-charge table (`qcrit`, reading the Liberty and that table), or the pulse and broadening tables (`pulse`, which bisects afresh the critical charges that anchor its strikes), or both (the default), at points they never held; `capture` replays a latch's or flop's least captured charge, nominal width and windows with a fresh search one third into each load interval |
 | `feqcrit map feqcrit.toml --corner tt` | maps synth/iso_parity.v onto the corner's Liberty with Yosys into build/synth/, and fails on any warning or error in the log, a cell that is not in the Liberty or an unmapped one |
-| `feqcrit paths feqcrit.toml` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice |
+| `feqcrit paths feqcrit.toml [--netlist FILE --transition NS --load PF]` | a signoff [[bench]] command: maps the design, times it with sta/paths.tcl and simulates its three longest paths in ngspice; with `--netlist`, times a short netlist of sta/short/ with sta/short_paths.tcl at that input transition and output load, and simulates the path from each edge of each input to each output |
 | `feqcrit pending-guard signoff/pending signoff` | prints the open items and fails if a row holds a signoff check of a configuration open, unless its reason starts with `tool:` or it leaves a cell or corner out of the Liberty (`feqcrit:liberty:CELL/CORNER/present`, `feqcrit:liberty:CORNER/present`) |
 
 A run folder keeps its deck, log and result. A folder whose result matches the hash of its deck, netlist
@@ -130,7 +130,7 @@ run folder a path under `paths/` of its signoff folder.
 | src/ | the crate: error, config, logic, netlist, cell, deck, ngspice, session, jobs, set (benches and searches: state, probe, strike, qcrit, pulse, window, capture), stage (one module a stage: probe, liberty, constraints, masking, charge, pulses, capture, and tables, which writes the files), table, liberty, constraint, sidecar, playback (replay, capture), mapping, paths, pending, stop, flow (the stages in order) |
 | decks/ | SPICE deck templates with their .control loops; capture.sp has none, since feqcrit drives its session over a pipe |
 | synth/ | iso_parity.v and the Yosys script map.tcl, which maps it onto the Liberty with `abc -liberty` |
-| sta/ | paths.tcl, the OpenSTA script of the timed-path bench |
+| sta/ | paths.tcl and short_paths.tcl, the OpenSTA scripts of the timed-path benches, and short/, the netlists of the short paths |
 | signoff/ | feqcrit.toml for signoff, and pending |
 | tests/cases/ | inputs written for the tests |
 | tests/fixtures/ | netlists taken from `signoff extract`, and one plain kit netlist |
