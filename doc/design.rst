@@ -16,8 +16,8 @@ Flow of one corner
    (node tied to -0.7 V and to vdd + 0.7 V through 1 ohm). The function in ``feqcrit.toml`` is checked
    against the output levels, and the masking test reads the forced outputs. A holding latch is read at
    the end of a transient instead (see The latch).
-2. ``pins``: charge over swing on each input at the grid's middle transition, and the largest load of
-   each output (see below). ``constraints``: a latch's or flop's setup and hold, one job a kind and D
+2. ``pins``: each input's charge over the whole swing and from 20% to 50% of it, at the grid's middle
+   transition (see Pin capacitance), and the largest load of each output (see Largest load). ``constraints``: a latch's or flop's setup and hold, one job a kind and D
    edge, and its pulse widths at the three base points and their two midpoints, one job a D edge, beside
    ``liberty-p0``, since nothing before the Liberty needs them. A setup or hold that ``signoff/pending``
    leaves out of the Liberty is not run. ``constraints-p1`` bisects the pulse widths at the midpoints
@@ -73,6 +73,103 @@ when the process ends, however it ends. A second characterisation of the same ru
 and names the folder. Before the lock, two runs wrote into the same folders and one failed on a value
 "printed twice".
 
+Pin capacitance
+---------------
+
+An input pin carries three values. ``capacitance`` is the charge over the whole swing, the mean of a
+rising and a falling edge, as the architecture says. ``rise_capacitance`` and ``fall_capacitance``, which
+OpenSTA takes as a net's load by the net's edge, are the charge that the pin draws while its edge moves
+from the first slew threshold (20% of the swing) to the delay threshold (50%), divided by that 30% of vdd.
+This departs from the architecture, whose rise and fall values are also charge over the swing. All of them
+come from one transient of the ``pins`` deck: an ideal ramp at the grid's middle transition (0.1225 ns
+from 20% to 80%), the side state of the first arc that the pin moves (for a flop pin, the other pin low),
+and the first Liberty load, 0.5 fF, on each output. The sidecar's lightest load and the capture bench's D
+load stay on ``capacitance``, and the tables' headers say so.
+
+A driver's delay ends when the pin reaches 50%, and its table was measured into a linear capacitor, which
+takes the same charge per volt all the way. Many pins do not. A falling edge at lpflow_clkinvkapwr_2's A
+draws 5.50 fF over the swing but only 4.2 fF from 20% to 50%, since most of its Miller charge comes after
+50%. With the charge over the swing as its fall value, STA timed inv_1 into that cell 11.9% slower than
+ngspice with a 1.0 ns input transition and 13.5% slower with four inv_1 as the load (the short-path benches
+on the whole build's Liberty of de2f04b, see Mapping and timed paths). The charge from the very start of
+the edge to 50% follows the driver's delay a little closer, but it gave lpflow_clkinvkapwr_2's A 3.999 fF,
+1.376 times below the charge over the swing, and signoff's arcs check, which allows 1.35, failed on a
+scratch Liberty with those values. On that Liberty the short paths came out up to 4.1% fast, and on one with
+the window from 20% within 2.4% (``signoff sim`` of the five short-path benches, 2026-12-22). The values
+of the sample ``ci`` (``doc/samples/feqcrit_tt.lib``), in fF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - capacitance
+     - rise_capacitance
+     - fall_capacitance
+   * - inv_1
+     - A
+     - 2.428
+     - 2.354
+     - 2.010
+   * - lpflow_clkinvkapwr_2
+     - A
+     - 5.502
+     - 5.509
+     - 4.213
+   * - lpflow_inputiso1p_1
+     - A
+     - 1.616
+     - 1.413
+     - 1.351
+   * - lpflow_inputiso1p_1
+     - SLEEP
+     - 1.623
+     - 1.375
+     - 1.326
+   * - lpflow_isobufsrc_4
+     - A
+     - 2.506
+     - 2.337
+     - 2.065
+   * - lpflow_isobufsrc_4
+     - SLEEP
+     - 9.318
+     - 8.892
+     - 7.618
+   * - lpflow_clkbufkapwr_8
+     - A
+     - 4.247
+     - 4.060
+     - 3.352
+   * - lpflow_inputisolatch_1
+     - D
+     - 1.686
+     - 1.699
+     - 1.505
+   * - lpflow_inputisolatch_1
+     - SLEEP_B
+     - 1.899
+     - 1.625
+     - 1.512
+   * - dfxtp_1
+     - CLK
+     - 2.036
+     - 1.751
+     - 1.597
+   * - dfxtp_1
+     - D
+     - 1.829
+     - 1.640
+     - 1.563
+
+The farthest from ``capacitance`` is lpflow_clkinvkapwr_2's fall value, 1.306 times below it. The test
+a_driver_into_a_pin_has_the_delay_of_its_written_capacitance (``tests/second_simulation.rs``, run on
+2026-12-22) drives that pin from inv_1 with input ramps of 0.05, 0.4 and 1.0 ns and compares the delay to
+50% with inv_1 driving a capacitor of the written value. The capacitor is 1.9% to 2.5% slow for the
+falling pin (40.94 against 40.16 ps at 0.05 ns, 97.33 against 94.92 ps at 1.0 ns) and within 2.0% for the
+rising one, where the charge over the swing makes the falling pin 12.5% to 25.9% slow. The same file
+checks inv_1's values against a deck of its own at the pins run's ramp, within 0.3%.
+
 Largest load
 ------------
 
@@ -94,8 +191,9 @@ Loads and refinement
 
 The Liberty's load axis of an output pin starts on a 7-point geometric grid and gains at most three points
 over two passes, where a midpoint misses bilinear interpolation by more than half the bound. The sidecar's
-axis is built on it: its first load is the next stage's input capacitance alone (2.4277 fF, the mean of
-inv_1's rise and fall charge over swing from our own pins run), simulated with no added capacitor, and then
+axis is built on it: its first load is the next stage's input capacitance alone (2.4277 fF, inv_1's
+``capacitance``, the mean of its rise and fall charge over the whole swing from our own pins run), simulated
+with no added capacitor, and then
 every Liberty load above that. A load below the next stage's input cannot be built, so the deck fails on
 one instead of clamping it.
 
@@ -1014,6 +1112,28 @@ the masked case 0.598, nominal capture width 0.288, least captured charge 0.129,
 paths 1.358%, every shortfall 0. The sidecar tables do not depend on the constraints, so those figures
 were expected to stay as they were.
 
+Runs of issue 36
+----------------
+
+``.ci/run`` on clean clones of de2f04b (before) and 6363ed8 (after) ran side by side with empty HOMEs, on
+cores 2 and 3 and on cores 0 and 1 of this machine, while the whole build below ran on cores 4 to 7. Both
+ended in SIGNOFF PASS: before in 2201 s with 3,970 core-seconds of user time, after in 2180 s with 3,973.
+The five short-path benches add ten spec rows (75 in all) and cost too little to show beside the run to
+run spread; the spec check took 544 s after and 570 s before. The pins runs measure two more integrals in
+the same transients.
+
+The whole build (``make`` at 6363ed8, on cores 4 to 7, reusing the run folders of the sample's build) took
+77 s and 179 core-seconds of user time, since only 21 critical-charge, pulse and masking jobs, whose
+folders the sample's build had used for its own cases and loads, ran again. It wrote the same Liberty as
+the sample's but for its first line.
+``signoff run signoff/feqcrit.toml --only spec -j 4`` on its tables, on cores 4 to 7 beside the two CI
+runs, passed all 75 rows in 1560 s (6,039 core-seconds) with the figures of issue 35's run, but for the
+timed paths: critical charge at worst 0.746 of the bound (lpflow_inputisolatch_1), widths 0.995
+(lpflow_isobufsrc_4), broadening 1.02%, the masked case 0.598, nominal capture width 0.288, least
+captured charge 0.129, windows 0.735, timed paths 1.150% and the short paths 2.348% at worst
+(short_inv_inv_fanout_1000ps), every shortfall 0. The sidecar tables rest on ``capacitance``, which did not
+change, so those figures were expected to stay as they were.
+
 The whole build's playback
 --------------------------
 
@@ -1158,7 +1278,7 @@ non-controlling level, and because a cell's output is known only when every valu
 gives the same level, the side input cannot glitch while the start moves. A path that no vector sensitises
 fails the bench.
 
-From the ``timed_paths`` bench of ``.ci/run`` on a clean clone of commit 72ea374 (2026-12-20), whose
+From the ``timed_paths`` bench of ``.ci/run`` on a clean clone of commit 6363ed8 (2026-12-22), whose
 Liberty equals ``doc/samples/feqcrit_tt.lib``:
 
 .. list-table::
@@ -1171,23 +1291,79 @@ Liberty equals ``doc/samples/feqcrit_tt.lib``:
      - error
    * - data[5] rising to parity falling
      - data[4] = 1, others 0
-     - 1.3036
+     - 1.2735
      - 1.2883
-     - 1.19%
+     - 1.15%
    * - sleep rising to parity falling
      - data[4] = 1, others 0
-     - 1.2997
+     - 1.2696
      - 1.2842
-     - 1.21%
+     - 1.14%
    * - data[1] rising to parity falling
      - data[0] = 1, others 0
-     - 1.2878
+     - 1.2578
      - 1.2705
-     - 1.36%
+     - 1.00%
 
-``path_worst_pct`` is 1.358 (at most 10) and ``path_count`` 3 (at least 3). With the OR-and-NOT mapping of
-issue 3 the three paths were 1.48 to 1.50 ns long and within 0.41%; each crossed seven OR cells and five
-inverters. In a scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
+``path_worst_pct`` is 1.150 (at most 10) and ``path_count`` 3 (at least 3). With the rise and fall
+capacitance taken over the whole swing (72ea374) the same paths were 1.2% to 1.4% slow in STA, and now they
+are 1.0% to 1.2% fast (see Pin capacitance). With the OR-and-NOT mapping of issue 3 the three paths were
+1.48 to 1.50 ns long and within 0.41%; each crossed seven OR cells and five inverters. In a scratch run with every cell_rise and cell_fall value of the Liberty scaled by 1.15, the bench gave
 ``path_worst_pct`` of 15.5, so the check does see a delay error of that size. ``tests/paths.rs`` also runs
 one inv_1 as a path of one stage against a plain deck. Both give 43.560 ps with A rising, and the test's
 bound is 0.5%, while A falling takes 76.741 ps, so a swapped edge or a factor of 2 would fail.
+
+These paths start at 50 ps and run mostly through OR cells, where the load of one stage is a small part of
+the delay. Five more benches time short netlists of our own (``sta/short/``) with slow inputs. ``feqcrit
+paths --netlist FILE --transition NS --load PF`` reads the netlist, in the form Yosys writes, times it with
+``sta/short_paths.tcl`` at that input transition and output load, checks that the report holds exactly a
+path from the rising and one from the falling edge of each input to each output, and simulates each path
+as above. ``inv_clkinv.v`` is inv_1 into lpflow_clkinvkapwr_2 with 9.71 fF on the port (four inv_1 inputs
+by their ``capacitance``), ``inv_clkinv_fanout.v`` the same pair with four real inv_1 on its output and
+no port load, and ``inv_inv_fanout.v`` inv_1 into inv_1 with four inv_1. Each bench must agree within 10%
+on both edges. Before the change to the rise and fall capacitance, on the whole build's Liberty of
+de2f04b (``signoff sim``, 2026-12-22), the rising input missed, and after it, in the ``.ci/run`` of 6363ed8
+above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - input transition, ns
+     - rising input, before
+     - rising input, after
+     - falling input, before
+     - falling input, after
+   * - short_inv_clkinv_400ps
+     - 0.4
+     - 8.70%
+     - 1.80%
+     - 1.53%
+     - 1.57%
+   * - short_inv_clkinv_1000ps
+     - 1.0
+     - 11.85%
+     - 1.81%
+     - 0.85%
+     - 0.89%
+   * - short_inv_clkinv_fanout_400ps
+     - 0.4
+     - 10.71%
+     - 0.54%
+     - 3.76%
+     - 1.59%
+   * - short_inv_clkinv_fanout_1000ps
+     - 1.0
+     - 13.49%
+     - 0.95%
+     - 2.47%
+     - 0.66%
+   * - short_inv_inv_fanout_1000ps
+     - 1.0
+     - 9.995%
+     - 2.35%
+     - 4.28%
+     - 1.68%
+
+Before, STA was slower than ngspice on every path. After, it is faster on the four rising inputs through
+lpflow_clkinvkapwr_2 and slower on the other six paths, at most 2.35% either way.

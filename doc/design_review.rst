@@ -10,7 +10,8 @@ reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of t
 15), rows 21 to 25 the architecture's third reading, rows H1 to H8 those of the review of the change for
 fault copies and clean stops (issue 16), rows I1 to I5 those of the review of the capture session (issue 9),
 rows 31 and 32 the capture hold-out (issue 23), rows K1 to K8 those of the review of the constraint tables
-(issue 35), and rows B1 to B4 faults found while building. Each names the
+(issue 35), rows E1 to E10 those of the review of the pin capacitance (issue 36), and rows B1 to B5 faults
+found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -508,6 +509,12 @@ Faults found while building
      - high
      - pulse widths refined; setup and hold listed
      - ``tests/flop_constraints.rs``
+   * - B5
+     - rise and fall capacitance by charge over the whole swing made inv_1 into lpflow_clkinvkapwr_2
+       13.5% slow in STA with slow inputs
+     - high
+     - charge from 20% to 50% of the swing
+     - short-path spec rows; ``tests/second_simulation.rs``
 
 Findings of the review of the masking change (issue 15)
 -------------------------------------------------------
@@ -945,3 +952,91 @@ grid points. Its findings are rows K1 to K8.
        depart from the architecture
      - .ci/run before and after (design.rst, Runs of issue 35); ``tests/setup_hold.rs``
        (pulse_width_holds_off_the_grid_in_the_last_interval, on the written table)
+
+Findings of the review of the pin capacitance (issue 36)
+--------------------------------------------------------
+
+A fresh reviewer read issue 36, the architecture and a proposed change in which rise_capacitance and
+fall_capacitance were the charge from the start of each edge to 50%, over half of vdd. Its fourth finding
+held, so the window now starts at 20% of the swing (design.rst, Pin capacitance). Its findings are rows E1
+to E10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - E1
+     - the issue's 4.06 and 1.96 fF came from elsewhere, so the pins deck might give other values, and the
+       paths' figures might not carry over
+     - high
+     - the deck's values were measured before the change was taken: 3.999 and 1.939 fF from the start to
+       50%, 4.213 and 2.010 fF from 20%, and the short paths were timed on scratch Liberties with each
+     - the sample build's pins runs (design.rst, Pin capacitance);
+       ``second_simulation::pin_capacitance_agrees_with_a_second_deck``
+   * - E2
+     - on a rising edge the output moves before the pin reaches 50%, so the value takes Miller charge,
+       may pass the charge over the swing, and moves with the ramp and the output's load
+     - high
+     - none beyond the tests: the written rise value of lpflow_clkinvkapwr_2's A is 5.509 fF against 5.502
+       over the swing, and inv_1 into that pin holds within 2.0% of its capacitor at 0.05, 0.4 and 1.0 ns.
+       A range attribute was not written. The reviewer's runs at 10 ps and 1.5 ns ramps and at
+       max_capacitance were not made
+     - ``second_simulation::a_driver_into_a_pin_has_the_delay_of_its_written_capacitance``; the
+       short-path spec rows
+   * - E3
+     - the driver's transition runs on to 80%, where the Miller charge of a falling pin lies, so STA's
+       slew at the pin is too fast and a long chain may drift
+     - medium
+     - none needed while the paths hold: NLDM has one load for delay and transition. The window from 20%
+       keeps the first half of the transition's charge, and the short paths hold within the figures of
+       design.rst. A chain of six stages at 1.0 ns was not run
+     - the short-path spec rows (two stages); the timed_paths bench (seven cells at 50 ps)
+   * - E4
+     - signoff's 1.35 check may read rise_capacitance and fall_capacitance too, and the charge to 50% of
+       lpflow_clkinvkapwr_2's A is 1.376 below the charge over the swing
+     - high
+     - it does: signoff's arcs check failed on a scratch Liberty with the charge to 50% ("fall_capacitance
+       is 3.999 fF"). The window starts at 20%, whose largest ratio is 1.306
+     - signoff run, check arcs (the capacitance items of every pin)
+   * - E5
+     - at ss and ff the ratio to the charge over the swing moves, and may pass 1.35
+     - medium
+     - none yet: only tt is built. signoff's arcs check judges every pin of a corner when that corner is
+       built
+     - ``signoff/pending`` (the two corner rows); signoff run, check arcs, at tt
+   * - E6
+     - the sidecar's lightest load and the capture D load stay on the charge over the swing, so a net's load
+       read from STA falls below the first row
+     - medium
+     - the headers of the sidecar tables and the README say that a load holds the Liberty capacitance, the
+       charge over the whole swing
+     - ``sidecar::tests`` (the load line); ``samples::every_case_starts_at_the_next_stage_input_alone``
+   * - E7
+     - a flop's or latch's pin is measured in one state, with the other pin low, where another state draws
+       other charge
+     - medium
+     - none needed today: no STA path ends at those pins (setup and hold are listed), and the state is the
+       one their charge over the swing has always used
+     - signoff run, check arcs (the capacitance items of D, CLK and SLEEP_B)
+   * - E8
+     - a reader that applies attributes in file order would let ``capacitance`` override the two values
+     - medium
+     - ``capacitance`` is written before them, and OpenSTA 3.1.0, the version here, loads the net by edge
+     - ``tests/paths.rs`` (a_short_report_holds_both_edges_at_the_settings_asked_for: the Cap column on
+       the net into lpflow_clkinvkapwr_2 is its fall value as it falls and its rise value as it rises)
+   * - E9
+     - ABC reads the per-edge values, so the mapping of iso_parity and the timed paths may change
+     - low
+     - none needed beyond renewing the figures; the mapping kept its 24 cells
+     - ``tests/paths.rs`` (iso_parity_maps_and_each_path_is_sensitised); the timed_paths bench of .ci/run
+   * - E10
+     - switching power and max_capacitance sums read the smaller per-edge values
+     - low
+     - none needed yet: the Liberty has no power groups, and ``capacitance`` stays the charge over the
+       whole swing for them
+     - ``signoff/pending`` (feqcrit-unbuilt:liberty/power)

@@ -684,6 +684,7 @@ mod tests {
         assert!(line("upset").contains("toward the other rail") && line("upset").contains("is no upset"), "{}", line("upset"));
         assert!(line("strike").contains("negative one draws it out"), "{}", line("strike"));
         assert!(line("load").contains("own output capacitance is not counted"), "{}", line("load"));
+        assert!(line("load").contains("Liberty capacitance, the charge over the whole swing"), "{}", line("load"));
         assert!(line("masked").contains("charge limit"), "{}", line("masked"));
         let pulse = header(&config, config.corner("tt").unwrap(), "pulse widths", PULSE_LINES, "feqcrit characterize");
         let pulse_line = |name: &str| pulse.iter().find(|(key, _)| key == name).unwrap().1.clone();

@@ -178,7 +178,11 @@ fn a_driver_into_a_pin_has_the_delay_of_its_written_capacitance() {
         assert!((cap_rising - pin_rising).abs() <= bound(*pin_rising), "{} ns, rising: {} ps against {} ps", ramp, cap_rising, pin_rising);
     }
     for (name, rise, fall) in [("swing", swing, swing), ("swapped", fall, rise)] {
-        let missed = run(name, rise, fall).iter().any(|[pin_falling, cap_falling, ..]| (cap_falling - pin_falling).abs() > bound(*pin_falling));
+        let delays = run(name, rise, fall);
+        for (ramp, [pin_falling, cap_falling, ..]) in ramps.iter().zip(&delays) {
+            println!("{}, {} ns: pin falling {:.2} ps, {:.4} fF gives {:.2} ps", name, ramp, pin_falling, fall * 1e15, cap_falling);
+        }
+        let missed = delays.iter().any(|[pin_falling, cap_falling, ..]| (cap_falling - pin_falling).abs() > bound(*pin_falling));
         assert!(missed, "{} values give the falling pin's delay within the bound, so the test cannot tell them apart", name);
     }
 }
