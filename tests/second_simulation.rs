@@ -146,6 +146,34 @@ fn pin_capacitance_agrees_with_a_second_deck() {
     assert!(rise / fall > 1.1, "the rise and fall values are too close to catch a swap");
 }
 
+/// The pins run's values read back, then each of the four of a pin missing, at zero and at 1 pF.
+#[test]
+fn missing_or_garbled_pin_values_fail() {
+    let Inverter { config, cell, folder, pins, .. } = inverter("pin-values");
+    let text = std::fs::read_to_string(folder.join("pins").join(feqcrit::ngspice::RESULT)).unwrap();
+    let values: feqcrit::ngspice::Values = text
+        .lines()
+        .filter(|line| !line.starts_with('#'))
+        .map(|line| {
+            let (name, value) = line.split_once(" = ").unwrap();
+            (name.to_string(), value.trim().parse().unwrap())
+        })
+        .collect();
+    let read = feqcrit::liberty::pins_read(&config, &cell, &values).unwrap();
+    assert_eq!((read.capacitance["A"], read.rise_fall["A"]), (pins.capacitance["A"], pins.rise_fall["A"]));
+    for name in ["cr_a", "cf_a", "tr_a", "tf_a"] {
+        let mut missing = values.clone();
+        missing.remove(name);
+        assert!(feqcrit::liberty::pins_read(&config, &cell, &missing).is_err(), "{} missing was read", name);
+        for bad in [0.0, 1e-12] {
+            let mut garbled = values.clone();
+            garbled.insert(name.to_string(), bad);
+            let error = feqcrit::liberty::pins_read(&config, &cell, &garbled).unwrap_err().to_string();
+            assert!(error.contains("pin A shows"), "{} at {}: {}", name, bad, error);
+        }
+    }
+}
+
 /// inv_1 driving the real A of lpflow_clkinvkapwr_2 must have, to 50%, the delay of inv_1 driving a capacitor
 /// of the written rise or fall capacitance, within the arcs' bound; the charge over the whole swing, or the
 /// two values swapped, must miss on the falling pin.
