@@ -287,3 +287,56 @@ fn log_interpolation_of_an_inner_node_agrees_with_a_fresh_bisection() {
     assert!(log_ratio <= 1.0, "log {} fC misses the fresh {} fC by {:.2} bounds", log, fresh, log_ratio);
     assert!(linear_ratio > 1.0, "linear {} fC is within {:.2} bounds of the fresh {} fC", linear, linear_ratio, fresh);
 }
+
+/// The last charge of (!A&!SLEEP, a_68_297, negative) before the case stops upsetting, bisected afresh at
+/// 2 ps and then at each half step until halving moves it by less than a tenth of its bound, must agree
+/// with the written row within the bound.
+#[test]
+#[ignore = "listed miss: signoff/pending, feqcrit-check:qcrit-step"]
+fn the_last_inner_row_agrees_with_a_step_converged_bisection() {
+    use feqcrit::sidecar::Qcrit;
+    use feqcrit::table::ratio;
+
+    let node = "a_68_297";
+    let table = feqcrit::sidecar::read_qcrit(&std::fs::read_to_string("doc/samples/feqcrit_tt.qcrit.csv").unwrap()).unwrap();
+    let rows: Vec<_> = table.rows.iter().filter(|row| row.cell == ISO && row.when == "!A&!SLEEP" && row.node == node && row.polarity == "negative").collect();
+    let last = rows.iter().rev().find(|row| matches!(row.qcrit, Qcrit::Charge(_))).expect("no charge in the case");
+    let written = last.qcrit.charge().unwrap();
+    let liberty = std::fs::read_to_string("doc/samples/feqcrit_tt.lib").unwrap();
+    let added = last.load_pf - feqcrit::playback::liberty_capacitance(&liberty, INV, "A").unwrap();
+
+    let config = config("", &[]);
+    let struck = feqcrit::netlist::Subckt::parse(&fixture(ISO), ISO).unwrap().with_ports("inputiso1p_struck", &[node.into()]).unwrap();
+    let folder = scratch("step-converged-qcrit");
+    let deck = std::fs::read_to_string("tests/cases/step_qcrit.sp")
+        .unwrap()
+        .replace("{{added}}", &format!("{:e}", added * 1e-12))
+        .replace("{{low}}", &format!("{:e}", written * 0.5e-15))
+        .replace("{{high}}", &format!("{:e}", written * 1e-15));
+    let names: Vec<String> = (0..5).map(|k| format!("q_{}", k)).chain(["steps_run".to_string()]).collect();
+    let run = feqcrit::ngspice::Run {
+        label: folder.display().to_string(),
+        folder,
+        deck,
+        files: vec![("header.spice".into(), header(&config)), ("struck.spice".into(), struck), ("next.spice".into(), fixture(INV))],
+        expect: names.into_iter().collect(),
+    };
+    let values = run.execute().unwrap();
+
+    // the first half step that moves the charge by less than a tenth of its bound
+    let bound = |charge: f64| (0.05 * charge).max(0.5);
+    let steps_run = values["steps_run"] as usize;
+    let charges: Vec<f64> = (0..steps_run).map(|k| values[&format!("q_{}", k)] * 1e15).collect();
+    for (k, charge) in charges.iter().enumerate() {
+        println!("{} ps: {:.1} fC", 2.0 / f64::powi(2.0, k as i32), charge);
+    }
+    let converged = (1..charges.len()).find(|&k| (charges[k] - charges[k - 1]).abs() < bound(charges[k]) / 10.0);
+    let Some(k) = converged else {
+        panic!("no half step down to 0.125 ps moved the charge by less than a tenth of its bound: {:?}", charges);
+    };
+    let fresh = charges[k];
+    let error = ratio(written, fresh, 5.0, 0.5);
+    println!("{:.7} pF: written {:.2} fC, step-converged {:.2} fC at {} ps, {:.2} of the bound", last.load_pf, written, fresh, 2.0 / f64::powi(2.0, k as i32), error);
+    assert!(error <= 1.0, "the written {} fC misses the step-converged {} fC by {:.2} of the bound", written, fresh, error);
+}
+
