@@ -45,6 +45,14 @@ let converged = 0
 let seen = 0
 let start = 0
 let written = 0
+let tmax = 0
+let halvings = 0
+let none = 0
+let bisected = 0
+let tenth = 0
+let above = 0
+let handled = 0
+let found_step = 0
 {{cases}}
 quit
 .endc

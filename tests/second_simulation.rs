@@ -292,7 +292,6 @@ fn log_interpolation_of_an_inner_node_agrees_with_a_fresh_bisection() {
 /// 2 ps and then at each half step until halving moves it by less than a tenth of its bound, must agree
 /// with the written row within the bound.
 #[test]
-#[ignore = "listed miss: signoff/pending, feqcrit-check:qcrit-step"]
 fn the_last_inner_row_agrees_with_a_step_converged_bisection() {
     use feqcrit::sidecar::Qcrit;
     use feqcrit::table::ratio;

@@ -17,6 +17,12 @@ pub struct Request {
     pub stops: Vec<f64>,
 }
 
+/// Each written charge is checked at half the maximum step it was bisected at, a tenth of its bound either
+/// side, and bisected again at that step where the check fails, down to this many halvings of the first step.
+pub const FIRST_STEP: f64 = 2e-12;
+pub const HALVINGS: usize = 4;
+pub const STEP_SHARE: f64 = 0.1;
+
 #[derive(Debug, Clone, Copy)]
 pub struct Found {
     /// the top of the last bracket, or where no upset was seen, the largest charge tried
@@ -26,6 +32,8 @@ pub struct Found {
     pub doublings: usize,
     /// the last bracket is narrower than its tolerance; false where the bisection ran out of steps
     pub converged: bool,
+    /// the maximum step the charge was bisected (or a none decided) at; a check at half of it held
+    pub step: f64,
 }
 
 pub struct Bench<'a> {
@@ -69,7 +77,7 @@ impl Bench<'_> {
             let extras = request.loads.iter().map(|load| extra_capacitance(*load, self.next_capacitance)).collect::<Result<Vec<f64>>>()?;
             let vectors = [vector("loads", &request.loads), vector("extras", &extras), vector("stops", &request.stops)].join("\n");
             for index in 0..request.loads.len() {
-                for prefix in ["q", "u", "n", "d", "c"] {
+                for prefix in ["q", "u", "n", "d", "c", "s"] {
                     expect.insert(format!("{}_c{}_l{}", prefix, request.case, index));
                 }
             }
@@ -80,8 +88,18 @@ impl Bench<'_> {
                 Some(_) => indented(10, &["let done = 1"]),
                 None => failing(10, &format!("c{}", request.case), "load $&load_index", "the output crosses once, at $&charge C"),
             };
+            fields.remove("tmax");
+            let case_name = format!("c{}", request.case);
+            let place = "load $&load_index";
             fields.extend([
                 ("once", once),
+                ("first_step", number(FIRST_STEP)),
+                ("halvings", HALVINGS.to_string()),
+                ("bound_share", number(STEP_SHARE * limits.bound_pct / 100.0)),
+                ("bound_floor", number(STEP_SHARE * limits.bound_fc * 1e-15)),
+                ("unsettled", failing(10, &case_name, place, "the charge still moves by more than a tenth of its bound when the step is halved to $&tmax s, from $&bisected C")),
+                ("unsettled_none", failing(10, &case_name, place, "no upset up to $&charge C, but an upset there when the step is halved to $&tmax s")),
+                ("non_monotonic", failing(10, &case_name, place, "at a step of $&tmax s a tenth of the bound above $&bisected C does not upset and a tenth below does")),
                 ("vectors", vectors),
                 ("count", request.loads.len().to_string()),
                 ("start", if case.from_limit { "charge_limit".to_string() } else { format!("(loads[load_index] + {}) * vdd", number(case.node_capacitance)) }),
@@ -315,7 +333,12 @@ pub fn read(values: &Values, requests: &[Request]) -> Result<Vec<(usize, f64, Fo
                 steps: count(values, &name("n"))?,
                 doublings: count(values, &name("d"))?,
                 converged: flag(values, &name("c"))?,
+                step: get(values, &name("s"))?,
             };
+            let halvings = (FIRST_STEP / one.step).log2();
+            if !(halvings.is_finite() && (halvings - halvings.round()).abs() < 1e-6 && halvings.round() >= 0.0 && halvings.round() < HALVINGS as f64) {
+                return crate::error::fail(format!("case c{} at {:e} F: a step of {:e} s is not the first step halved fewer than {} times", request.case, load, one.step, HALVINGS));
+            }
             if one.upset && !one.converged {
                 return crate::error::fail(format!(
                     "case c{} at {:e} F: the bisection stopped after {} steps with its bracket wider than the tolerance, at {:e} C",
@@ -333,7 +356,7 @@ mod tests {
     use super::*;
 
     fn found(charge: f64, upset: bool) -> Found {
-        Found { charge, upset, steps: 0, doublings: 0, converged: true }
+        Found { charge, upset, steps: 0, doublings: 0, converged: true, step: FIRST_STEP }
     }
 
     #[test]
@@ -390,7 +413,7 @@ mod tests {
     fn an_unconverged_upset_fails_and_garbled_flags_fail() {
         let requests = [Request { case: 3, loads: vec![5e-15], stops: vec![1e-9] }];
         let values = |upset: f64, converged: f64| -> Values {
-            [("q_c3_l0", 2e-14), ("u_c3_l0", upset), ("n_c3_l0", 24.0), ("d_c3_l0", 1.0), ("c_c3_l0", converged)]
+            [("q_c3_l0", 2e-14), ("u_c3_l0", upset), ("n_c3_l0", 24.0), ("d_c3_l0", 1.0), ("c_c3_l0", converged), ("s_c3_l0", 2e-12)]
                 .into_iter()
                 .map(|(name, value)| (name.to_string(), value))
                 .collect()
@@ -404,6 +427,27 @@ mod tests {
         assert!(read(&values(2.0, 1.0), &requests).is_err());
         let mut missing = values(1.0, 1.0);
         missing.remove("c_c3_l0");
+        assert!(read(&missing, &requests).is_err());
+    }
+
+    #[test]
+    fn steps_from_the_first_to_the_last_halving_read_and_others_fail() {
+        let requests = [Request { case: 3, loads: vec![5e-15], stops: vec![1e-9] }];
+        let values = |step: f64| -> Values {
+            [("q_c3_l0", 2e-14), ("u_c3_l0", 1.0), ("n_c3_l0", 9.0), ("d_c3_l0", 1.0), ("c_c3_l0", 1.0), ("s_c3_l0", step)]
+                .into_iter()
+                .map(|(name, value)| (name.to_string(), value))
+                .collect()
+        };
+        for (step, good) in [(2e-12, true), (1e-12, true), (0.25e-12, true), (0.125e-12, false), (4e-12, false), (1.5e-12, false), (0.0, false), (-1e-12, false)] {
+            let read = read(&values(step), &requests);
+            assert_eq!(read.is_ok(), good, "{:e} s: {:?}", step, read.err());
+            if good {
+                assert_eq!(read.unwrap()[0].2.step, step);
+            }
+        }
+        let mut missing = values(1e-12);
+        missing.remove("s_c3_l0");
         assert!(read(&missing, &requests).is_err());
     }
 }

@@ -79,13 +79,15 @@ fn report(work: &[CellWork], corner: &Corner) {
         );
         for (index, case) in one.cases.iter().enumerate().filter(|(_, case)| case.masked.is_none()) {
             let own = &one.own[index];
+            let finer = one.charges.iter().filter(|((case, _), found)| *case == index && found.step < crate::set::qcrit::FIRST_STEP).count();
             eprintln!(
-                "  {} ({}): {} loads, {} own points, {} loads of the bisection on load",
+                "  {} ({}): {} loads, {} own points, {} loads of the bisection on load, {} charges bisected again at a finer step",
                 case.key(),
                 interpolation(case).name(),
                 case_axis(one, index).len(),
                 own.points.len(),
-                own.upsets.len() + own.none.iter().count()
+                own.upsets.len() + own.none.iter().count(),
+                finer
             );
             let pulses: Vec<&Pulse> = one.pulses.iter().filter(|((case, _, _), _)| *case == index).map(|(_, pulse)| pulse).collect();
             if pulses.is_empty() {
