@@ -391,6 +391,36 @@ default tolerances that never happens, since even a 10 pC bracket reaches 0.01 f
 output is held by a resistor (``tests/cases/limits.spice``) and on inv_1 with the step count set to the
 steps a case needs and to one fewer.
 
+Time step of the critical charge
+--------------------------------
+
+The critical-charge transients step at most 2 ps. That is fine for most cases, but where the output's peak
+hardly moves with the charge, millivolts decide the upset and the step decides the charge. The case
+(!A&!SLEEP, a_68_297, negative) of lpflow_inputiso1p_1 at 0.1304540 pF, next to the load where it stops
+upsetting, moves X's peak by about 1 mV over 500 fC. Its row held 8327.98 fC, where a bisection at 2 ps
+from another bracket gives 9162.7 fC and bisections at 1, 0.5 and 0.25 ps give 8804.8, 8935.5 and
+8914.5 fC (``tests/second_simulation.rs``, the_last_inner_row_agrees_with_a_step_converged_bisection).
+
+So each charge is checked once its bisection has converged. The case block strikes a tenth of the bound (5%
+or 0.5 fC) above the charge and a tenth below it, at half the step. Above must upset and below must not, and
+then halving the step moves the charge by less than a tenth of its bound, so the charge is written. Where a
+check fails, the charge is bisected again at the half step, from what the checks found, and checked at half
+of that. The last check runs at 0.125 ps, after a bisection at 0.25 ps. A charge that still fails there
+fails the job, as does a check that upsets below and not above, since the case is then not monotonic in
+charge. A ``none`` is checked at its largest charge at half the step, and bisected at that step if it upsets
+there. Every critical-charge stage uses the same case block, so the passes, the bisection on load, the own
+points and the load midpoints are all checked. The deck echoes the step at which each charge was found, and
+the stage's report counts the charges bisected again. The table still holds the top of the last bracket,
+a charge seen to upset at that step.
+
+On the sample ``ci`` 12 charges were bisected again (``make lib SAMPLE=ci`` at 8585f60): four of that case,
+whose last row is now 8876.65 fC, 0.09 of the bound from the test's step-converged 8914.55 fC, and eight of
+lpflow_isobufsrc_4's (A&SLEEP, a_419_21, positive), which moved by up to 1.1%. That case drives the node
+far past the rail (see Masking and the direction of an upset). The other rows of the a_68_297 case start
+their brackets from a moved charge and moved in the fourth digit. Its own points are now 0.0425282 and
+0.1223840 pF in place of 0.1143140 and 0.1291090 pF. The check does not make playback's own bisections,
+which step at 1 ps, any finer.
+
 Playback counts
 ---------------
 
@@ -1133,6 +1163,28 @@ timed paths: critical charge at worst 0.746 of the bound (lpflow_inputisolatch_1
 captured charge 0.129, windows 0.735, timed paths 1.150% and the short paths 2.348% at worst
 (short_inv_inv_fanout_1000ps), every shortfall 0. The sidecar tables rest on ``capacitance``, which did not
 change, so those figures were expected to stay as they were.
+
+Runs of issue 37
+----------------
+
+``.ci/run`` on clean clones of df2720f (before) and 8585f60 (after) ran side by side with empty HOMEs, on
+cores 2 and 3 and on cores 0 and 1, while the whole build below ran on cores 4 to 7. Before ended in SIGNOFF
+PASS in 2106 s with 3,773 core-seconds of user time. After stopped at ``make guard``, since two
+``feqcrit-set`` rows of ``signoff/pending`` named pulse rows at 0.1291090 pF, a load that the case's own
+points no longer hold; the rows were removed. In the two runs' sample builds the critical-charge jobs took
+956 and 1393 job-seconds, so the checks at half the step cost about 440 core-seconds a build, and the
+fault copies, which build critical-charge tables, pay their share too. The closing note of issue 37 gives
+CI's core-seconds on the head that carries these notes.
+
+The whole build (``make`` at 8585f60, on cores 4 to 7) took 666 s and 2,350 core-seconds of user time, and
+bisected 90 charges again at a finer step: 62 of the latch's (42 of them in holding states) and 28 of
+lpflow_inputiso1p_1, lpflow_isobufsrc_4 and lpflow_clkbufkapwr_8, all on inner nodes. Its Liberty is the
+sample's but for the first line. ``signoff run signoff/feqcrit.toml --only spec -j 4`` on its tables, on
+cores 4 to 7, passed all 75 rows in 1371 s: critical charge at worst 0.779 of the bound
+(lpflow_inputiso1p_1, at 0.128661 pF, one third into the interval that now ends at the moved row; issue 36's
+run had 0.746, lpflow_inputisolatch_1, which is unchanged), widths 0.995, broadening 2.01%
+(lpflow_inputisolatch_1; 1.02% before), the masked case 0.598, nominal capture width 0.288, least captured
+charge 0.129, windows 0.735, timed paths 1.150% and the short paths 2.348%, every shortfall 0.
 
 The whole build's playback
 --------------------------

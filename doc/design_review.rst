@@ -10,8 +10,8 @@ reviews of the remaining cells (issue 4), rows M1 to M5 those of the review of t
 15), rows 21 to 25 the architecture's third reading, rows H1 to H8 those of the review of the change for
 fault copies and clean stops (issue 16), rows I1 to I5 those of the review of the capture session (issue 9),
 rows 31 and 32 the capture hold-out (issue 23), rows K1 to K8 those of the review of the constraint tables
-(issue 35), rows E1 to E10 those of the review of the pin capacitance (issue 36), and rows B1 to B5 faults
-found while building. Each names the
+(issue 35), rows E1 to E10 those of the review of the pin capacitance (issue 36), rows Q1 to Q10 those of
+the review of the critical charge's time step (issue 37), and rows B1 to B6 faults found while building. Each names the
 test or run that covers it, or says that its part is not built yet; such parts stand on
 ``signoff/pending``.
 
@@ -515,6 +515,12 @@ Faults found while building
      - high
      - charge from 20% to 50% of the swing
      - short-path spec rows; ``tests/second_simulation.rs``
+   * - B6
+     - the last charge of lpflow_inputiso1p_1's (!A&!SLEEP, a_68_297, negative) before it stops upsetting
+       was set by the 2 ps step, 1.32 of the bound low
+     - high
+     - each charge checked at half its step
+     - ``tests/second_simulation.rs``
 
 Findings of the review of the masking change (issue 15)
 -------------------------------------------------------
@@ -1040,3 +1046,93 @@ to E10.
      - none needed yet: the Liberty has no power groups, and ``capacitance`` stays the charge over the
        whole swing for them
      - ``signoff/pending`` (feqcrit-unbuilt:liberty/power)
+
+Findings of the review of the critical charge's time step (issue 37)
+--------------------------------------------------------------------
+
+A fresh reviewer read issue 37, the architecture and the proposed change: each charge checked a tenth of
+its bound either side at half its maximum step, and bisected again at that step where the check fails.
+Its findings are rows Q1 to Q10.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covering test or run
+   * - Q1
+     - at one step the charge still depends on the bracket's path (8852 against 8938 fC at 0.5 ps for the
+       row of issue 37, 0.19 of the bound), so a row can pass its check and sit off
+     - high
+     - none beyond the check: it strikes the written charge itself at half the step, so it bounds that
+       charge's move, and the test's step-converged charge lies 0.09 of the bound from the row. The lattice
+       of charges that would remove the path belongs to issue 17
+     - ``second_simulation::the_last_inner_row_agrees_with_a_step_converged_bisection``
+   * - Q2
+     - upset may not rise steadily with charge, and strikes a tenth of the bound either side cannot see a
+       lower island
+     - high
+     - both checks always run, and one that upsets below and not above fails the job. Strikes further
+       below were not added
+     - ``make lib SAMPLE=ci`` and the whole build of 8585f60, which met no such case (design.rst, Runs of
+       issue 37)
+   * - Q3
+     - a failed upper check can double into the limit, and the bisection on load took its verdicts at 2 ps
+     - high
+     - a charge that doubles into the limit without an upset becomes a ``none``, which is checked at its
+       largest charge at half the step. The bisection on load runs the same case block, so each of its
+       verdicts is checked
+     - ``tests/limits.rs`` (eight_doublings_reach_an_upset_and_a_ninth_is_not_tried, whose ``none`` is
+       checked at its largest charge, not at the limit); the whole build of 8585f60
+   * - Q4
+     - the cost of the checks and the bisections again is not stated
+     - high
+     - CI before and after, side by side
+     - ``.ci/run`` on df2720f and 8585f60 (design.rst, Runs of issue 37)
+   * - Q5
+     - at 1 ps a reltol of 1e-4 moves the row 83 fC, so below 0.25 ps halving may wander and fail the job
+     - medium
+     - none: the issue asks for convergence in step, and the default reltol stays; the last check runs at
+       0.125 ps. The reviewer's runs at reltol 1e-4 were not made
+     - ``second_simulation::the_last_inner_row_agrees_with_a_step_converged_bisection`` (0.5 to 0.25 ps
+       moves it 21 fC, under the tenth of 44.6 fC)
+   * - Q6
+     - the halved step and the bracket's start carry over between loads, so rows after a moved charge move
+       too
+     - medium
+     - the step, its halvings and the ``none`` flag are set afresh for each load and echoed. The bracket
+       still starts from the heavier load's charge, so the rows that follow a moved one moved in the
+       fourth digit, as design.rst records
+     - ``make lib SAMPLE=ci`` at 8585f60 against the sample before it (design.rst, Time step of the
+       critical charge)
+   * - Q7
+     - in a holding latch a flip that a finer step delays past the first stop reads as no upset
+     - medium
+     - none needed today: such a check fails above and the charge is bisected again at the finer step. The
+       flip charge is not built yet (issue 17). The whole build bisected 62 of the latch's charges again,
+       42 of them in holding states, and its rows hold in playback
+     - the whole build of 8585f60 and its spec run (design.rst, Runs of issue 37; the report counts the
+       charges bisected again for each case)
+   * - Q8
+     - pulse rows anchored on a moved charge move with it, and the pass and flip charges are not checked
+     - medium
+     - the pulses still run at their own deck's step; their rows moved with the anchor and hold in
+       playback. The pass and flip charges are not built yet (issue 17)
+     - playback_pulse_inputiso1p_1 and playback_pulse_isobufsrc_4 in ``.ci/run``
+   * - Q9
+     - playback's bisections step at 1 ps, below the step-converged charge near the ``none`` row, where it
+       checks only that the charge is at least the row's
+     - medium
+     - not changed, since the issue asks for the written charges: the new test holds the row against a
+       step-converged bisection in CI
+     - ``second_simulation::the_last_inner_row_agrees_with_a_step_converged_bisection``
+   * - Q10
+     - a charge that does not converge by 0.125 ps fails the whole job where a miss elsewhere is listed
+     - low
+     - none: an undecided charge is never written, and the job names the case, load, step and charge. The
+       reader fails on any step but 2 ps halved up to three times
+     - ``qcrit::tests::steps_from_the_first_to_the_last_halving_read_and_others_fail``
+

@@ -41,6 +41,7 @@ pub const QCRIT_COLUMNS: &str = "cell,when,node,polarity,load_pf,interpolation,q
 
 /// How to read the critical-charge table between rows.
 pub const QCRIT_LINES: &[(&str, &str)] = &[
+    ("qcrit", "the top of the last bisection bracket, at a maximum step of 2 ps, and where a strike a tenth of the bound (5% or 0.5 fC) above it failed to upset or one below it upset at half that step, at the half step, down to 0.25 ps"),
     ("interpolation_linear", "qcrit is linear in load between two neighbouring rows of a case"),
     ("interpolation_log", "ln(qcrit) is linear in load between two neighbouring rows of a case"),
     ("none", "no upset up to the charge in the note; between a charge and none the critical charge is at least the lower row's charge"),
@@ -677,7 +678,7 @@ mod tests {
         let config = Config::parse(include_str!("../feqcrit.toml")).unwrap();
         let lines = header(&config, config.corner("tt").unwrap(), "critical charge", QCRIT_LINES, "feqcrit characterize");
         let keys: Vec<&str> = lines.iter().map(|(key, _)| key.as_str()).collect();
-        for key in ["interpolation_linear", "interpolation_log", "none", "masked", "tau_rise_ps", "tau_fall_ps", "strike", "upset", "load"] {
+        for key in ["qcrit", "interpolation_linear", "interpolation_log", "none", "masked", "tau_rise_ps", "tau_fall_ps", "strike", "upset", "load"] {
             assert!(keys.contains(&key), "{}", key);
         }
         let line = |name: &str| lines.iter().find(|(key, _)| key == name).unwrap().1.clone();

@@ -65,7 +65,10 @@ how to read between it and the next row of its case:
 | `linear` | qcrit is linear in load | a strike on the output node |
 | `log` | ln(qcrit) is linear in load | a strike on an inner node, whose charge grows roughly exponentially with load |
 
-Between a charge and `none` the critical charge is at least the lower row's charge. Inner-node cases carry
+Each charge is bisected with the transient's step at most 2 ps and then checked at half that step: a strike
+a tenth of the bound (5% or 0.5 fC) above it must upset and one below must not, or it is bisected again at
+the finer step, down to a check at 0.125 ps. Between a charge and `none` the critical charge is at least the
+lower row's charge. Inner-node cases carry
 load points of their own, and the load where a case stops upsetting is bracketed by bisection on load, so
 their rows are denser than those of the output node.
 
